@@ -1,0 +1,54 @@
+# Mastip build, tests and benches
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bias pfd_cp damp lf vco div2 mmd
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/cosim/mastip_mash_cosim.so
+
+.PHONY: all netlist cosim test loop tuning signoff clean
+
+all: netlist cosim
+
+# Netlist the leaf cells
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@$(PYTHON) -m mastip.netcheck $@
+
+# Build the modulator for ngspice d_cosim
+cosim: $(COSIM)
+
+$(COSIM): rtl/mastip_mash.sv rtl/mastip_mash_cosim.sv
+	@mkdir -p build/cosim
+	rm -rf build/cosim/mastip_mash_cosim_obj_dir $@
+	cp rtl/mastip_mash_cosim.sv build/cosim/mastip_mash_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module mastip_mash_cosim -Wall \
+	  ../../rtl/mastip_mash.sv mastip_mash_cosim.v > vlnggen.log 2>&1
+	@test -f $@ || { echo "vlnggen built no $@; see build/cosim/vlnggen.log"; exit 1; }
+
+# Run the unit tests
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Run the closed loop at typical, integer and fractional, with plots
+loop: all
+	$(PYTHON) bench/loop.py integer --out build/loop/integer --plot doc/plots/lock_integer.png
+	$(PYTHON) bench/loop.py fractional --out build/loop/fractional --plot doc/plots/lock_fractional.png
+
+# Run the tuning bench at typical, with its plot
+tuning: all
+	$(PYTHON) bench/tuning.py --out build/tuning --plot doc/plots/tuning.png
+
+# Run sign-off on every configuration
+signoff: all
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "--- signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,7 @@
+* Loop filter behavioural model
+
+.subckt lf vctrl vss params: lf_c=60p
+
+c1 vctrl vss {lf_c}
+
+.ends lf

@@ -1,0 +1,83 @@
+* Multi-modulus divider behavioural model
+
+.subckt mmd vdd vss clk_fb ratio0 ratio1 ratio2 ratio3 div_out
++ params: mmd_vdd=1.8 mmd_tgate=5p mmd_tclk2q=60p mmd_tsample=1n mmd_tedge=30p
++ mmd_rout=200 mmd_cin=2f
+
+* input loads
+cclk clk_fb vss {mmd_cin}
+cratio0 ratio0 vss {mmd_cin}
+cratio1 ratio1 vss {mmd_cin}
+cratio2 ratio2 vss {mmd_cin}
+cratio3 ratio3 vss {mmd_cin}
+
+* sample inputs
+ain [%vd(clk_fb vss) %vd(ratio0 vss) %vd(ratio1 vss) %vd(ratio2 vss) %vd(ratio3 vss)]
++ [clk_d r0_d r1_d r2_d r3_d] mmd_adc
+.model mmd_adc adc_bridge(in_low={mmd_vdd/2} in_high={mmd_vdd/2}
++ rise_delay={mmd_tgate} fall_delay={mmd_tgate})
+
+* ratio register
+* The register is loaded mmd_tsample after each div_out rising edge and the counter takes it
+* at its next terminal count, so a ratio applies to the cycle after the one it was read in.
+* A start pulse loads it once before the first clock edge.
+vstart start vss pulse(0 {mmd_vdd} 10p 10p 10p 20p 1)
+astart [%vd(start vss)] [start_d] mmd_adc
+asample div_q sample_late mmd_delay
+.model mmd_delay d_buffer(rise_delay={mmd_tsample} fall_delay={mmd_tsample})
+aload [sample_late start_d] load_clk mmd_or
+areg0 r0_d load_clk NULL NULL g0 NULL mmd_dff
+areg1 r1_d load_clk NULL NULL g1 NULL mmd_dff
+areg2 r2_d load_clk NULL NULL g2 NULL mmd_dff
+areg3 r3_d load_clk NULL NULL g3 NULL mmd_dff
+
+* down counter, reloaded at a count of one
+* A count of zero also reloads, so the first clock edge after start marks a cycle.
+acnt0 next0 clk_d NULL NULL s0 s0_b mmd_dff
+acnt1 next1 clk_d NULL NULL s1 s1_b mmd_dff
+acnt2 next2 clk_d NULL NULL s2 s2_b mmd_dff
+acnt3 next3 clk_d NULL NULL s3 s3_b mmd_dff
+
+* decrement
+adec1 [s1 s0] dec1 mmd_xnor
+aborrow1 [s0 s1] borrow1 mmd_nor
+adec2 [s2 borrow1] dec2 mmd_xor
+aborrow2 [s0 s1 s2] borrow2 mmd_nor
+adec3 [s3 borrow2] dec3 mmd_xor
+
+* terminal count and load select
+aterm [s1 s2 s3] term mmd_nor
+aterm_b term term_b mmd_inv
+aload0 [term g0] load0 mmd_and
+aload1 [term g1] load1 mmd_and
+aload2 [term g2] load2 mmd_and
+aload3 [term g3] load3 mmd_and
+akeep0 [term_b s0_b] keep0 mmd_and
+akeep1 [term_b dec1] keep1 mmd_and
+akeep2 [term_b dec2] keep2 mmd_and
+akeep3 [term_b dec3] keep3 mmd_and
+anext0 [load0 keep0] next0 mmd_or
+anext1 [load1 keep1] next1 mmd_or
+anext2 [load2 keep2] next2 mmd_or
+anext3 [load3 keep3] next3 mmd_or
+
+* output pulse, one clk_fb period wide
+aout_ff term clk_d NULL NULL div_q NULL mmd_dff_out
+aout [div_q] [%vd(out_int vss)] mmd_dac
+rout out_int div_out {mmd_rout}
+
+* primitives
+.model mmd_dff d_dff(clk_delay={mmd_tgate} set_delay={mmd_tgate} reset_delay={mmd_tgate}
++ rise_delay=1p fall_delay=1p ic=0)
+.model mmd_dff_out d_dff(clk_delay={mmd_tclk2q} set_delay={mmd_tclk2q} reset_delay={mmd_tclk2q}
++ rise_delay=1p fall_delay=1p ic=0)
+.model mmd_and d_and(rise_delay={mmd_tgate} fall_delay={mmd_tgate})
+.model mmd_or d_or(rise_delay={mmd_tgate} fall_delay={mmd_tgate})
+.model mmd_nor d_nor(rise_delay={mmd_tgate} fall_delay={mmd_tgate})
+.model mmd_xor d_xor(rise_delay={mmd_tgate} fall_delay={mmd_tgate})
+.model mmd_xnor d_xnor(rise_delay={mmd_tgate} fall_delay={mmd_tgate})
+.model mmd_inv d_inverter(rise_delay={mmd_tgate} fall_delay={mmd_tgate})
+.model mmd_dac dac_bridge(out_low=0 out_high={mmd_vdd} out_undef={mmd_vdd/2}
++ t_rise={mmd_tedge} t_fall={mmd_tedge})
+
+.ends mmd

@@ -1,0 +1,29 @@
+mastip divide-by-two duty at 600 MHz
+
+* Oscillator stand-in: 1.2 GHz with real edges through a kit inverter
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+vsrc src 0 pulse(0 {vdd} 0.1n 60p 60p 357p 833.33p)
+xdrive src 0 0 vdd vdd vco_out sky130_fd_sc_hd__inv_4
+
+* Divider with its loads: the tile and the multi-modulus divider at N = 12
+xdiv vdd 0 vco_out clk_out clk_fb div2
+ctile clk_out 0 200f
+vr0 r0 0 0
+vr1 r1 0 0
+vr2 r2 0 {vdd}
+vr3 r3 0 {vdd}
+xmmd vdd 0 clk_fb r0 r1 r2 r3 div_out mmd
+clogic div_out 0 10f
+
+.control
+set num_threads=1
+tran 5p 40n 0 5p
+meas tran rise_a when v(clk_out)=v(mid) rise=20
+meas tran fall_a when v(clk_out)=v(mid) fall=1 td=rise_a
+meas tran rise_b when v(clk_out)=v(mid) rise=1 td=fall_a
+let duty_pct = 100*(fall_a-rise_a)/(rise_b-rise_a)
+let period_ns = 1e9*(rise_b-rise_a)
+print duty_pct period_ns
+.endc
+.end

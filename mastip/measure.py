@@ -1,0 +1,363 @@
+"""Waveform measurements"""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or an input that cannot give a valid figure."""
+
+
+class Table(dict):
+    """Vectors of one wrdata file by name, where a missing name raises MeasureError."""
+
+    def __init__(self, columns, source):
+        super().__init__(columns)
+        self.source = source
+
+    def __missing__(self, name):
+        raise MeasureError(f"{self.source}: no vector {name!r} (has {', '.join(self)})")
+
+
+def read_table(path):
+    """Return the vectors of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
+
+    # split header and rows
+    lines = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    names = lines[0][1].split()
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated vector names (wr_singlescale not set?)")
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+
+    # parse numbers
+    rows = []
+    for number, line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+
+    # check the scale
+    rising = np.diff(data[:, 0]) > 0
+    if not np.all(rising):
+        number = lines[int(np.argmin(rising)) + 2][0]
+        raise MeasureError(f"{path}:{number}: {names[0]} does not increase")
+
+    return Table({name: data[:, column].copy() for column, name in enumerate(names)}, path)
+
+
+def _series(t, *values):
+    try:
+        t = np.asarray(t, dtype=float)
+        values = [np.asarray(value, dtype=float) for value in values]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"waveform is not numeric ({error})") from error
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError("waveform needs a 1-D time vector of two points or more")
+    if not np.all(np.isfinite(t)) or not np.all(np.diff(t) > 0):
+        raise MeasureError("time vector is not finite and strictly increasing")
+    arrays = []
+    for value in values:
+        if value.ndim == 0:
+            value = np.full(t.size, float(value))
+        if value.shape != t.shape:
+            raise MeasureError(f"waveform has {value.size} points, time has {t.size}")
+        if not np.all(np.isfinite(value)):
+            raise MeasureError("waveform holds a non-finite value")
+        arrays.append(value)
+    return (t, *arrays)
+
+
+def _edges(edges, name):
+    try:
+        edges = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric ({error})") from error
+    if edges.ndim != 1:
+        raise MeasureError(f"{name} must be a 1-D array of times")
+    if not np.all(np.isfinite(edges)) or not np.all(np.diff(edges) > 0):
+        raise MeasureError(f"{name} must be finite and strictly increasing")
+    return edges
+
+
+def _window(t, start, stop):
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is not inside {t[0]:.4g} to {t[-1]:.4g} s")
+
+
+def _integral(t, y, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+def crossings(t, v, level, edge):
+    """Return the times (s) at which v crosses level on the given edge ('rise' or 'fall')."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t, v = _series(t, v)
+
+    # A sample exactly at the level counts as high, so it gives one crossing, never two.
+    high = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+
+    # interpolate between the samples
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, start=None, stop=None):
+    """Return the mean frequency (Hz) of the rising crossings between start and stop."""
+    edges = crossings(t, v, level, "rise")
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} rising crossings of {level} in the window, need 2")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def windowed_frequency(out_edges, ref_edges, cycles=8):
+    """Return (window end times in s, mean output frequencies in Hz) over sliding reference windows.
+
+    Window k runs from ref_edges[k] to ref_edges[k + cycles] and is reported at its end. A window
+    with fewer than two output edges reads NaN, which every limit check treats as a failure.
+    """
+    out_edges = _edges(out_edges, "out_edges")
+    ref_edges = _edges(ref_edges, "ref_edges")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a positive integer, not {cycles}")
+    cycles = int(cycles)
+    if ref_edges.size <= cycles:
+        raise MeasureError(f"{ref_edges.size} reference edges, need more than {cycles}")
+
+    # count output edges per window
+    starts = ref_edges[:-cycles]
+    stops = ref_edges[cycles:]
+    first = np.searchsorted(out_edges, starts, side="left")
+    last = np.searchsorted(out_edges, stops, side="right") - 1
+    count = last - first + 1
+
+    # average over the edges found
+    freqs = np.full(starts.size, np.nan)
+    valid = count >= 2
+    span = out_edges[last[valid]] - out_edges[first[valid]]
+    freqs[valid] = (count[valid] - 1) / span
+    return stops.copy(), freqs
+
+
+def phase_errors(ref_edges, div_edges, ref_period):
+    """Return (reference edge times in s, t_div - t_ref in s), positive when div lags.
+
+    Each reference edge is paired with the nearest divider edge within half a reference period.
+    A reference edge without one is left out, so spread the result with on_reference before
+    judging lock.
+    """
+    ref_edges = _edges(ref_edges, "ref_edges")
+    div_edges = _edges(div_edges, "div_edges")
+    if not ref_period > 0:
+        raise MeasureError(f"ref_period must be positive, not {ref_period}")
+    if ref_edges.size == 0 or div_edges.size == 0:
+        raise MeasureError("no reference or no divider edges")
+
+    # find the nearest divider edge
+    after = np.clip(np.searchsorted(div_edges, ref_edges), 0, div_edges.size - 1)
+    before = np.clip(after - 1, 0, div_edges.size - 1)
+    lead = div_edges[before] - ref_edges
+    lag = div_edges[after] - ref_edges
+    errors = np.where(np.abs(lead) < np.abs(lag), lead, lag)
+
+    # drop unpaired edges
+    paired = np.abs(errors) <= ref_period / 2
+    if not np.any(paired):
+        raise MeasureError("no divider edge within half a reference period of any reference edge")
+    return ref_edges[paired], errors[paired]
+
+
+def on_reference(ref_edges, times, values):
+    """Return values placed on every reference edge (NaN where an edge has none).
+
+    Use it to align phase_errors and windowed_frequency results cycle by cycle before
+    lock_index. Every time must be one of the reference edges.
+    """
+    ref_edges = _edges(ref_edges, "ref_edges")
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1:
+        raise MeasureError("times and values must be 1-D arrays of one length")
+    if ref_edges.size == 0:
+        raise MeasureError("no reference edges")
+
+    # match each time to its reference edge
+    after = np.clip(np.searchsorted(ref_edges, times), 0, ref_edges.size - 1)
+    before = np.clip(after - 1, 0, ref_edges.size - 1)
+    index = np.where(np.abs(ref_edges[before] - times) <= np.abs(ref_edges[after] - times), before, after)
+    spacing = np.min(np.diff(ref_edges)) if ref_edges.size > 1 else 1e-9
+    if np.any(np.abs(ref_edges[index] - times) > 1e-6 * spacing):
+        raise MeasureError("a time is not one of the reference edges")
+
+    placed = np.full(ref_edges.size, np.nan)
+    placed[index] = values
+    return placed
+
+
+def static_phase_error(errors, count=20):
+    """Return abs(mean) of the last count phase errors (s)."""
+    errors = np.asarray(errors, dtype=float)
+    if int(count) != count or count < 1:
+        raise MeasureError(f"count must be a positive integer, not {count}")
+    if errors.ndim != 1 or errors.size < count:
+        raise MeasureError(f"{errors.size} phase errors, need {count}")
+    tail = errors[-int(count):]
+    if not np.all(np.isfinite(tail)):
+        raise MeasureError("phase errors hold a non-finite value")
+    return float(abs(np.mean(tail)))
+
+
+def lock_index(errors, freq_errors, phase_limit, freq_limit, hold=20):
+    """Return the first reference cycle from which lock holds to the end, or None.
+
+    Both arrays hold one entry per reference edge (spread them with on_reference), so the index
+    also points into ref_edges. A cycle is in lock when abs(phase error) <= phase_limit and
+    abs(frequency error) <= freq_limit. NaN is out of lock. The lock must last hold cycles or more.
+    """
+    errors = np.asarray(errors, dtype=float)
+    freq_errors = np.asarray(freq_errors, dtype=float)
+    if errors.ndim != 1 or errors.shape != freq_errors.shape:
+        raise MeasureError(f"phase and frequency errors differ in length ({errors.size}, {freq_errors.size})")
+    if errors.size == 0:
+        raise MeasureError("no cycles to judge")
+    if not (phase_limit > 0 and freq_limit > 0):
+        raise MeasureError("limits must be positive")
+    if int(hold) != hold or hold < 1:
+        raise MeasureError(f"hold must be a positive integer, not {hold}")
+
+    # find the last cycle out of lock
+    with np.errstate(invalid="ignore"):
+        good = (np.abs(errors) <= phase_limit) & (np.abs(freq_errors) <= freq_limit)
+    bad = np.flatnonzero(~good)
+    first = int(bad[-1]) + 1 if bad.size else 0
+
+    if errors.size - first < hold:
+        return None
+    return first
+
+
+def mean_power(t, current, voltage, start, stop):
+    """Return the mean power (W) delivered by a supply source between start and stop.
+
+    ngspice reports the current of a voltage source that delivers power as negative, so the
+    sign of voltage*current is flipped and a delivering supply reads positive. voltage can be
+    a vector or one number.
+    """
+    t, current, voltage = _series(t, current, voltage)
+    _window(t, start, stop)
+    return -_integral(t, voltage * current, start, stop) / (stop - start)
+
+
+def net_charge_per_cycle(t, current, period, start, cycles):
+    """Return the signed charge (C) per period over cycles whole periods from start."""
+    t, current = _series(t, current)
+    if not period > 0:
+        raise MeasureError(f"period must be positive, not {period}")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError(f"cycles must be a positive integer, not {cycles}")
+    stop = start + cycles * period
+    _window(t, start, stop)
+    return _integral(t, current, start, stop) / cycles
+
+
+def divider_counts(clk_edges, div_edges):
+    """Return the number of clock rising edges in each interval between successive divider rising edges."""
+    clk_edges = _edges(clk_edges, "clk_edges")
+    div_edges = _edges(div_edges, "div_edges")
+    if div_edges.size < 2:
+        raise MeasureError(f"{div_edges.size} divider edges, need 2")
+    if clk_edges.size == 0:
+        raise MeasureError("no clock edges")
+
+    # count clock edges in [div k, div k+1)
+    marks = np.searchsorted(clk_edges, div_edges, side="left")
+    return [int(count) for count in np.diff(marks)]
+
+
+def best_latency(counts, expected, span=3):
+    """Return (latency, mismatches) for the shift of expected within +-span that matches counts best.
+
+    counts[k] is compared with expected[k + latency] for k from span to len(counts) - span, so
+    every latency is judged on the same cycles. Ties go to the smaller shift.
+    """
+    counts, expected = _count_sequences(counts, expected)
+    if int(span) != span or span < 0:
+        raise MeasureError(f"span must be a whole number of cycles, not {span}")
+    span = int(span)
+    if counts.size <= 2 * span:
+        raise MeasureError(f"{counts.size} counts, need more than {2 * span} to search latency")
+
+    # try each shift on the same cycles
+    compared = np.arange(span, counts.size - span)
+    best = None
+    for latency in sorted(range(-span, span + 1), key=lambda shift: (abs(shift), shift)):
+        mismatches = int(np.count_nonzero(counts[compared] != expected[compared + latency]))
+        if best is None or mismatches < best[1]:
+            best = (latency, mismatches)
+    return best
+
+
+def count_errors(counts, expected, latency_search=True):
+    """Return the number of divider cycles whose count differs from the expected ratio.
+
+    With latency_search the expected sequence is first shifted by the best latency within
+    +-3 cycles (best_latency), and the first and last 3 counts are not judged. Only the counted
+    cycles are compared, so check the number of counts against the run as well.
+    """
+    if latency_search:
+        return best_latency(counts, expected, 3)[1]
+    counts, expected = _count_sequences(counts, expected)
+    return int(np.count_nonzero(counts != expected[:counts.size]))
+
+
+def _count_sequences(counts, expected):
+    counts = np.asarray(counts)
+    expected = np.asarray(expected)
+    if counts.ndim != 1 or expected.ndim != 1 or counts.size == 0:
+        raise MeasureError("counts and expected must be non-empty 1-D sequences")
+    if expected.size < counts.size:
+        raise MeasureError(f"expected sequence has {expected.size} entries for {counts.size} counts")
+    for name, sequence in (("counts", counts), ("expected", expected)):
+        if not np.issubdtype(sequence.dtype, np.integer):
+            if not (np.issubdtype(sequence.dtype, np.floating) and np.all(sequence == np.round(sequence))):
+                raise MeasureError(f"{name} must hold whole numbers")
+    return counts.astype(np.int64), expected.astype(np.int64)
+
+
+def presented_ratios(t, bits, edges, level):
+    """Return the ratio that the bit waveforms (LSB first) present at the last sample before each edge."""
+    if not bits:
+        raise MeasureError("no ratio bits")
+    t, *waves = _series(t, *bits)
+    edges = _edges(edges, "edges")
+    indices = np.searchsorted(t, edges, side="left") - 1
+    if np.any(indices < 0):
+        raise MeasureError("an edge comes before the first sample")
+    return [sum(int(wave[index] > level) << bit for bit, wave in enumerate(waves)) for index in indices]

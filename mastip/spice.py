@@ -1,0 +1,149 @@
+"""ngspice runs for the Mastip benches."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+CELLS = ["bias", "pfd_cp", "damp", "lf", "vco", "div2", "mmd"]
+STANDARD_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+COSIM_LIBRARY = ROOT / "build/cosim/mastip_mash_cosim.so"
+
+# Corners of the specification, for runs outside sign-off
+CORNERS = {
+    "tt_27C_1v80": ("tt", 27, 1.80),
+    "ss_125C_1v71": ("ss", 125, 1.71),
+    "ff_m40C_1v89": ("ff", -40, 1.89),
+}
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|singular matrix|timestep too small",
+                        re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setup:
+    """Where a bench runs and what it includes: sign-off's header and cells, or local ones."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    vdd: float
+    temp: float
+
+    @classmethod
+    def from_environment(cls, local_folder, corner="tt_27C_1v80"):
+        if os.environ.get("SIGNOFF_HEADER"):
+            return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                       Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_CORNER"],
+                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+        return cls.local(Path(local_folder), corner)
+
+    @classmethod
+    def local(cls, folder, corner):
+        if corner not in CORNERS:
+            raise SimulationError(f"unknown corner {corner}")
+        process, temp, vdd = CORNERS[corner]
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(f"* {corner}\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
+                          f".option method=trap\n.temp {temp}\n.param vdd={vdd}\n")
+        netlist = folder / "cells.spice"
+        missing = [cell for cell in CELLS if not (ROOT / f"build/xschem/{cell}.spice").exists()]
+        if missing:
+            raise SimulationError(f"no netlist for {', '.join(missing)}: run make netlist")
+        netlist.write_text("".join(f".include {ROOT}/build/xschem/{cell}.spice\n" for cell in CELLS))
+        return cls(folder, header, netlist, corner, vdd, temp)
+
+    def netlist_without(self, cells):
+        path = self.folder / "cells_partial.spice"
+        path.write_text(netlist_without_cells(self.netlist.read_text(), cells))
+        return path
+
+    def preamble(self, title, core=True, standard_cells=False, models=()):
+        """The title line and includes that every deck of a bench starts with. A behavioural model
+        (bench/behavioural/CELL.sp or a fitted copy CELL_fitted.sp) replaces its cell."""
+        replaced = {Path(model).stem.removesuffix("_fitted") for model in models}
+        cells = self.netlist_without(replaced) if replaced else self.netlist
+        lines = [title, f".include {self.header}", *(f".include {model}" for model in models),
+                 f".include {cells}"]
+        if core:
+            lines.append(f".include {ROOT}/spice/mastip_core.spice")
+        if standard_cells:
+            lines.append(f".include {STANDARD_CELLS}")
+        return "\n".join(lines) + "\n"
+
+
+def netlist_without_cells(text, cells):
+    """The cells' netlist with the subcircuits (or includes) of the named cells taken out."""
+    kept, skipping = [], None
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if skipping:
+            if head == ".ends":
+                skipping = None
+            continue
+        if head == ".subckt" and len(words) > 1 and words[1] in cells:
+            skipping = words[1]
+            continue
+        if head == ".include" and len(words) > 1 and Path(words[1].strip('"')).stem in cells:
+            continue
+        kept.append(line)
+    if skipping:
+        raise SimulationError(f"subckt {skipping} has no .ends")
+    return "\n".join(kept) + "\n"
+
+
+def run(setup, name, deck):
+    """Run one deck in the bench's folder and return its log; any ngspice error raises."""
+    path = setup.folder / f"{name}.sp"
+    log = setup.folder / f"{name}.log"
+    path.write_text(deck)
+    print(f"running {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {name}; see {log}")
+    if match := ERROR_LINE.search(result.stdout):
+        raise SimulationError(f"ngspice reported '{match.group(0).strip()}' on {name}; see {log}")
+    return result.stdout
+
+
+def values(log, names):
+    """Read 'name = number' lines that a deck printed; a missing or unparsed one raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise SimulationError(f"the run printed no value for {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+def bits(value, count):
+    """The bits of value, LSB first, as supply levels 0 or 1."""
+    if not 0 <= value < 2 ** count:
+        raise ValueError(f"{value} does not fit in {count} bits")
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def control(*lines):
+    """A .control block that runs on one thread."""
+    return ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def cpu_seconds(log):
+    """The analysis time that ngspice reports with rusage."""
+    match = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
+    if not match:
+        raise SimulationError("the run printed no analysis time (rusage missing)")
+    return float(match.group(1))

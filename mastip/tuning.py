@@ -1,0 +1,41 @@
+"""Band-table figures of the oscillator and dividers."""
+
+
+class TuningError(ValueError):
+    pass
+
+
+def band_spans(table):
+    """{band: (f_low, f_high)} from {band: {vctrl: f}}, taking the lowest and highest vctrl measured."""
+    spans = {}
+    for band, points in table.items():
+        if len(points) < 2:
+            raise TuningError(f"band {band} has fewer than two control points")
+        low, high = points[min(points)], points[max(points)]
+        if high <= low:
+            raise TuningError(f"band {band} does not tune upwards ({low:.4g} to {high:.4g})")
+        spans[band] = (low, high)
+    if sorted(spans) != list(range(len(spans))):
+        raise TuningError(f"bands must be numbered 0 to {len(spans) - 1}, got {sorted(spans)}")
+    return spans
+
+
+def coverage(spans):
+    """(lowest, highest) frequency the bands reach."""
+    return min(low for low, _ in spans.values()), max(high for _, high in spans.values())
+
+
+def overlaps(spans):
+    """Overlap of each adjacent pair, as a share of the narrower band's span (negative for a gap)."""
+    shares = []
+    for band in range(len(spans) - 1):
+        (low_a, high_a), (low_b, high_b) = spans[band], spans[band + 1]
+        common = min(high_a, high_b) - max(low_a, low_b)
+        shares.append(common / min(high_a - low_a, high_b - low_b))
+    return shares
+
+
+def steps(spans):
+    """Ratio of each band's centre (geometric mean of its ends) to the centre of the band below."""
+    centres = [(spans[band][0] * spans[band][1]) ** 0.5 for band in range(len(spans))]
+    return [upper / lower for lower, upper in zip(centres, centres[1:])]

@@ -1,0 +1,56 @@
+"""Tests of the bench helpers that build and read decks."""
+
+import pytest
+
+from mastip import spice
+
+NETLIST = """* The cells of bench loop
+.subckt bias vdd vss en
+XM1 a b c d sky130_fd_pr__nfet_01v8 l=1 w=1
+.ends bias
+.subckt vco vdd vss vctrl
+XM2 a b c d sky130_fd_pr__nfet_01v8 l=1 w=1
+.ends vco
+.include "/somewhere/mmd.spice"
+.include /somewhere/damp.spice
+"""
+
+
+def test_netlist_without_cells_drops_subckts_and_includes():
+    kept = spice.netlist_without_cells(NETLIST, {"vco", "mmd"})
+    assert ".subckt bias" in kept and "XM1" in kept and "damp.spice" in kept
+    assert "vco" not in kept and "XM2" not in kept and "mmd.spice" not in kept
+
+
+def test_netlist_without_cells_keeps_everything_else():
+    assert spice.netlist_without_cells(NETLIST, set()).splitlines() == NETLIST.splitlines()
+
+
+def test_unterminated_subckt_fails():
+    with pytest.raises(spice.SimulationError, match="no .ends"):
+        spice.netlist_without_cells(".subckt vco a b\nXM1 a b c d nfet\n", {"vco"})
+
+
+def test_values_reads_printed_figures():
+    log = "noise\nband7_f = 1.2345e+09\nother = 3\n"
+    assert spice.values(log, ["band7_f"]) == {"band7_f": 1.2345e9}
+
+
+def test_missing_or_garbled_value_fails():
+    with pytest.raises(spice.SimulationError, match="no value for x"):
+        spice.values("x = nan?\n", ["x"])
+    with pytest.raises(spice.SimulationError):
+        spice.values("", ["y"])
+
+
+def test_bits_are_lsb_first_and_bounded():
+    assert spice.bits(12, 4) == [0, 0, 1, 1]
+    assert spice.bits(1, 3) == [1, 0, 0]
+    with pytest.raises(ValueError):
+        spice.bits(8, 3)
+
+
+def test_cpu_seconds_needs_rusage():
+    assert spice.cpu_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
+    with pytest.raises(spice.SimulationError):
+        spice.cpu_seconds("no timing here")
