@@ -18,10 +18,16 @@ SMALL_STEP = 1e-9
 SHORT_CYCLES = 10
 
 
-def first_divider_edge(setup, deck):
-    """Time of the first div_out rising edge with the reference quiet."""
+def reference_delay(setup, deck, lead):
+    """Delay of the reference pulse that puts its first edge `lead` ahead of the first div_out
+    rising edge, found with the reference quiet. The run up to that edge is the same in both."""
     log = spice.run(setup, "first_edge", deck.text(reference_delay=None, stop=80e-9))
-    return spice.values(log, ["first_edge"])["first_edge"]
+    first_edge = spice.values(log, ["first_edge"])["first_edge"]
+    delay = first_edge - lead - LoopDeck.REFERENCE_EDGE_TO_MIDPOINT
+    if delay < 0.5e-9:
+        raise spice.SimulationError(f"the first div_out edge comes at {first_edge * 1e9:.2f} ns, too early "
+                                    f"for a reference edge {lead * 1e9:.1f} ns ahead of it")
+    return first_edge, delay
 
 
 def edges(table, vdd):
@@ -58,26 +64,24 @@ def judge(mode, table, vdd, n_ratio):
 def whole_run(setup, mode, point, plot_path):
     """The whole transistor loop from the preset, with a 2 ns phase step."""
     deck = LoopDeck(setup, mode, point)
-    first_edge = first_divider_edge(setup, deck)
-    delay = first_edge - PHASE_STEP - LoopDeck.REFERENCE_EDGE_TO_MIDPOINT
+    _, delay = reference_delay(setup, deck, PHASE_STEP)
     stop = MODES[mode]["stop"]
     log = spice.run(setup, "loop", deck.text(delay, stop, record="loop.txt"))
     print(f"cpu_s_per_us = {spice.cpu_seconds(log) / (stop * 1e6):.1f}", flush=True)
 
-    table = measure.read_table(setup.folder / "loop.txt")
+    table = measure.read_table(setup.folder / "loop.txt", repeated_times="keep_last")
     figures, trace = judge(mode, table, setup.vdd, n_ratio_of(mode))
-    if plot_path:
-        plot(plot_path, mode, table, trace, "transistor loop, tt 27 C 1.80 V")
+    for path in filter(None, (setup.folder / "lock.png", plot_path)):
+        plot(path, mode, table, trace, f"transistor loop, {setup.corner}")
     return figures
 
 
 def settling_run(setup, mode, point):
     """The loop with the oscillator and dividers behavioural, fitted at this corner."""
     deck = LoopDeck(setup, mode, point, models=fitted_models(setup, point))
-    first_edge = first_divider_edge(setup, deck)
-    delay = first_edge - PHASE_STEP - LoopDeck.REFERENCE_EDGE_TO_MIDPOINT
+    _, delay = reference_delay(setup, deck, PHASE_STEP)
     spice.run(setup, "settling", deck.text(delay, MODES[mode]["stop"], record="settling.txt"))
-    table = measure.read_table(setup.folder / "settling.txt")
+    table = measure.read_table(setup.folder / "settling.txt", repeated_times="keep_last")
     figures, _ = judge(mode, table, setup.vdd, n_ratio_of(mode))
     figures.pop("power_mw", None)
     return figures
@@ -87,12 +91,11 @@ def short_run(setup, mode, point):
     """Ten reference cycles on transistors from the preset, with the reference 1 ns ahead:
     (divider miscounts, vctrl change over the run)."""
     deck = LoopDeck(setup, mode, point)
-    first_edge = first_divider_edge(setup, deck)
-    delay = first_edge - SMALL_STEP - LoopDeck.REFERENCE_EDGE_TO_MIDPOINT
+    first_edge, delay = reference_delay(setup, deck, SMALL_STEP)
     stop = first_edge + (SHORT_CYCLES + 0.5) / MODES[mode]["f_ref"]
     spice.run(setup, "short", deck.text(delay, stop, record="short.txt"))
 
-    table = measure.read_table(setup.folder / "short.txt")
+    table = measure.read_table(setup.folder / "short.txt", repeated_times="keep_last")
     time, level = table["time"], setup.vdd / 2
     reference, divider, output = edges(table, setup.vdd)
     counts = measure.divider_counts(output, divider)

@@ -32,7 +32,7 @@ def count_case(setup, name, n_int, frac, cycles, band=7, vctrl=1.2):
     setup_case = spice.Setup(setup.folder / name, setup.header, setup.netlist, setup.corner, setup.vdd, setup.temp)
     setup_case.folder.mkdir(parents=True, exist_ok=True)
     spice.run(setup_case, "count", count_deck(setup_case, band, vctrl, n_int, frac, cycles))
-    table = measure.read_table(setup_case.folder / "count.txt")
+    table = measure.read_table(setup_case.folder / "count.txt", repeated_times="keep_last")
     time, level = table["time"], setup.vdd / 2
     clock = measure.crossings(time, table["v(clk_fb)"], level, "rise")
     divider = measure.crossings(time, table["v(div_out)"], level, "rise")
@@ -48,7 +48,7 @@ def count_case(setup, name, n_int, frac, cycles, band=7, vctrl=1.2):
     return errors
 
 
-def plot(path, table):
+def plot(path, table, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -60,7 +60,7 @@ def plot(path, table):
     axis.axhspan(300, 600, color="green", alpha=0.08)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("f_out = f_vco / 2 (MHz)")
-    axis.set_title("Mastip tuning curves, schematic, tt 27 C 1.80 V")
+    axis.set_title(f"Mastip tuning curves, schematic, {corner}")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -90,7 +90,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:
-        plot(args.plot, table)
+        plot(args.plot, table, setup.corner)
     return 0
 
 

@@ -178,7 +178,6 @@ class LoopDeck:
         delay = 1.0 if reference_delay is None else reference_delay
         deck += f"""
 vdd vdd 0 {{vdd}}
-vlogic vlogic 0 {{vdd}}
 ven en 0 {{vdd}}
 vhold hold 0 0
 vvsel vsel 0 0
@@ -193,8 +192,9 @@ clogic div_out 0 10f
         deck += self.ratio_logic()
         cells = ("pfd_cp",) if self.models else tuple(INNER_START)
         deck += start_conditions("xcore.", setup.vdd, {"vctrl": point["vctrl"], "idamp": point["pole"]}, cells)
-        # 50 steps a cycle of the oscillator on transistors; the behavioural one places exact edges
-        step = 1 / (50 * 2 * 12 * self.settings["f_ref"]) * (1.5 if self.models else 1)
+        # 50 steps a cycle of the oscillator on transistors. The behavioural one places its edges
+        # as breakpoints, so its step is left to the simulator.
+        step = 2e-10 if self.models else 1 / (50 * 2 * 12 * self.settings["f_ref"])
         if record is None:
             return deck + spice.control(
                 f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -202,7 +202,7 @@ clogic div_out 0 10f
                 "print first_edge", "rusage")
         return deck + f".save {self.RECORDED}\n" + spice.control(
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-            "set wr_singlescale", "set wr_vecnames",
+            "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
             f"wrdata {record} {self.RECORDED}",
             "rusage")
 
@@ -255,6 +255,7 @@ def cosim_lines(n_int, frac, dither=True):
                          for bit in range(4))
     return f"""
 * Modulator logic: one input vector {{clk, rst_n, frac_en, dither_en, n_int, frac}}, one output vector
+vlogic vlogic 0 {{vdd}}
 vreset reset_a 0 pwl(0 {{vdd}} 10p {{vdd}} 30p 0 1n 0 1.02n {{vdd}})
 vone one_a 0 {{vdd}}
 .model to_digital adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=10p fall_delay=10p
@@ -281,6 +282,6 @@ def count_deck(setup, band, vctrl, n_int, frac, cycles):
     deck += ".save v(clk_fb) v(div_out) v(ratio0) v(ratio1) v(ratio2) v(ratio3)\n"
     return deck + spice.control(
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        "set wr_singlescale", "set wr_vecnames",
+        "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
         "wrdata count.txt v(clk_fb) v(div_out) v(ratio0) v(ratio1) v(ratio2) v(ratio3)",
         "rusage")

@@ -20,8 +20,14 @@ class Table(dict):
         raise MeasureError(f"{self.source}: no vector {name!r} (has {', '.join(self)})")
 
 
-def read_table(path):
-    """Return the vectors of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
+def read_table(path, repeated_times="error"):
+    """Return the vectors of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name.
+
+    With repeated_times="keep_last", rows whose time equals the row before are dropped but the
+    last; XSPICE event iterations can print such rows. Time that goes back always fails.
+    """
+    if repeated_times not in ("error", "keep_last"):
+        raise MeasureError(f"repeated_times must be 'error' or 'keep_last', not {repeated_times!r}")
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -53,6 +59,11 @@ def read_table(path):
         raise MeasureError(f"{path}: non-finite value")
 
     # check the scale
+    if repeated_times == "keep_last":
+        last = np.append(np.diff(data[:, 0]) != 0, True)
+        data, lines = data[last], [lines[0]] + [line for line, keep in zip(lines[1:], last) if keep]
+        if data.shape[0] < 2:
+            raise MeasureError(f"{path}: fewer than two distinct times")
     rising = np.diff(data[:, 0]) > 0
     if not np.all(rising):
         number = lines[int(np.argmin(rising)) + 2][0]

@@ -501,3 +501,27 @@ def test_presented_ratios_bad_input_fails():
         measure.presented_ratios(t, [bit[:-1] for bit in bits], [5e-9], 0.9)
     with pytest.raises(measure.MeasureError):
         measure.presented_ratios(t, bits, [-1e-9], 0.9)
+
+
+# repeated times from XSPICE event iterations
+
+def test_repeated_times_kept_last_when_asked(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a)\n 1e-9 0.1\n 2e-9 0.2\n 2e-9 0.3\n 3e-9 0.4\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(path)
+    table = measure.read_table(path, repeated_times="keep_last")
+    assert list(table["time"]) == [1e-9, 2e-9, 3e-9]
+    assert list(table["v(a)"]) == [0.1, 0.3, 0.4]
+
+
+def test_time_going_back_fails_even_when_repeats_are_allowed(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a)\n 1e-9 0.1\n 3e-9 0.2\n 2e-9 0.3\n 4e-9 0.4\n")
+    with pytest.raises(MeasureError, match="does not increase"):
+        measure.read_table(path, repeated_times="keep_last")
+
+
+def test_unknown_repeat_rule_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "run.txt", repeated_times="merge")

@@ -189,7 +189,7 @@ C {lab_pin.sym} 920 400 0 0 {name=l117 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=Cb0r1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l118 lab=r1}
 C {lab_pin.sym} 1200 330 0 0 {name=l119 lab=r1_c0}
-T {1 units} 1260 280 0 0 0.2 0.2 {}
+T {1 unit} 1260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=MNb0r1 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 0 {name=l120 lab=r1_c0}
 C {lab_pin.sym} 1300 430 0 0 {name=l121 lab=vss}

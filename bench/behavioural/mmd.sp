@@ -32,7 +32,7 @@ areg2 r2_d load_clk NULL NULL g2 NULL mmd_dff
 areg3 r3_d load_clk NULL NULL g3 NULL mmd_dff
 
 * down counter, reloaded at a count of one
-* A count of zero also reloads, so the first clock edge after start marks a cycle.
+* A count of zero also reloads.
 acnt0 next0 clk_d NULL NULL s0 s0_b mmd_dff
 acnt1 next1 clk_d NULL NULL s1 s1_b mmd_dff
 acnt2 next2 clk_d NULL NULL s2 s2_b mmd_dff
@@ -61,8 +61,15 @@ anext1 [load1 keep1] next1 mmd_or
 anext2 [load2 keep2] next2 mmd_or
 anext3 [load3 keep3] next3 mmd_or
 
+* arm on the first terminal count
+* The counter starts at zero, so its first terminal count comes at the first clock edge. That
+* count only loads the ratio, and the first div_out edge closes a whole cycle, as in the cell.
+aarm_next [armed term] arm_next mmd_or
+aarm arm_next clk_d NULL NULL armed NULL mmd_dff
+agate [term armed] term_out mmd_and
+
 * output pulse, one clk_fb period wide
-aout_ff term clk_d NULL NULL div_q NULL mmd_dff_out
+aout_ff term_out clk_d NULL NULL div_q NULL mmd_dff_out
 aout [div_q] [%vd(out_int vss)] mmd_dac
 rout out_int div_out {mmd_rout}
 
