@@ -58,26 +58,26 @@ set num_threads=1
 alterparam vc=0.6
 reset
 echo "running lock at vctrl 0.6 V"
-tran 0.05n 300n
+tran 0.05n 200n
 meas tran qstart find v(charge) at=100n
-meas tran qstop find v(charge) at=300n
-let qfc = (qstop - qstart) * 1e-12 / 10 * 1e15
+meas tran qstop find v(charge) at=200n
+let qfc = (qstop - qstart) * 1e-12 / 5 * 1e15
 echo "net_charge_fc_0v6 = $&qfc"
 
 alterparam vc=0.9
 reset
 echo "running lock at vctrl 0.9 V"
-tran 0.05n 300n
+tran 0.05n 200n
 meas tran qstart find v(charge) at=100n
-meas tran qstop find v(charge) at=300n
-let qfc = (qstop - qstart) * 1e-12 / 10 * 1e15
+meas tran qstop find v(charge) at=200n
+let qfc = (qstop - qstart) * 1e-12 / 5 * 1e15
 echo "net_charge_fc_0v9 = $&qfc"
-meas tran vsup avg v(vdd_pump) from=100n to=300n
+meas tran vsup avg v(vdd_pump) from=100n to=200n
 let half = vsup / 2
-meas tran tupr when v(up)=$&half rise=12
-meas tran tupf when v(up)=$&half fall=12
-meas tran tdnr when v(dn)=$&half rise=12
-meas tran tdnf when v(dn)=$&half fall=12
+meas tran tupr when v(up)=$&half rise=7
+meas tran tupf when v(up)=$&half fall=7
+meas tran tdnr when v(dn)=$&half rise=7
+meas tran tdnf when v(dn)=$&half fall=7
 let falls = vector(2)
 let falls[0] = tupf
 let falls[1] = tdnf
@@ -86,8 +86,8 @@ let rises[0] = tupr
 let rises[1] = tdnr
 let overlap = (vecmin(falls) - vecmax(rises)) * 1e12
 echo "overlap_ps = $&overlap"
-meas tran ibias avg i(vvdd_bias) from=100n to=300n
-meas tran ipump avg i(vvdd_pump) from=100n to=300n
+meas tran ibias avg i(vvdd_bias) from=100n to=200n
+meas tran ipump avg i(vvdd_pump) from=100n to=200n
 let pbias = -ibias * vsup * 1e3
 let ppump = -ipump * vsup * 1e3
 echo "power_bias_mw = $&pbias"
@@ -96,10 +96,10 @@ echo "power_pump_mw = $&ppump"
 alterparam vc=1.2
 reset
 echo "running lock at vctrl 1.2 V"
-tran 0.05n 300n
+tran 0.05n 200n
 meas tran qstart find v(charge) at=100n
-meas tran qstop find v(charge) at=300n
-let qfc = (qstop - qstart) * 1e-12 / 10 * 1e15
+meas tran qstop find v(charge) at=200n
+let qfc = (qstop - qstart) * 1e-12 / 5 * 1e15
 echo "net_charge_fc_1v2 = $&qfc"
 
 * up forced on, then dn forced on, over the staircase
