@@ -87,15 +87,16 @@ def settling_run(setup, mode, point):
     return figures
 
 
-def short_run(setup, mode, point):
-    """Ten reference cycles on transistors from the preset, with the reference 1 ns ahead:
+def short_run(setup, mode, point, lead):
+    """Ten reference cycles on transistors from the preset, with the reference `lead` ahead:
     (divider miscounts, vctrl change over the run)."""
+    name = f"short_{'lead' if lead > 0 else 'lag'}"
     deck = LoopDeck(setup, mode, point)
-    first_edge, delay = reference_delay(setup, deck, SMALL_STEP)
+    first_edge, delay = reference_delay(setup, deck, lead)
     stop = first_edge + (SHORT_CYCLES + 0.5) / MODES[mode]["f_ref"]
-    spice.run(setup, "short", deck.text(delay, stop, record="short.txt"))
+    spice.run(setup, name, deck.text(delay, stop, record=f"{name}.txt"))
 
-    table = measure.read_table(setup.folder / "short.txt", repeated_times="keep_last")
+    table = measure.read_table(setup.folder / f"{name}.txt", repeated_times="keep_last")
     time, level = table["time"], setup.vdd / 2
     reference, divider, output = edges(table, setup.vdd)
     counts = measure.divider_counts(output, divider)
@@ -107,23 +108,27 @@ def short_run(setup, mode, point):
     errors = measure.count_errors(counts[1:], expected[1:], latency_search=False)
     vctrl = table["v(xcore.vctrl)"]
     drift = np.interp(time[-1] - 1e-9, time, vctrl) - np.interp(reference[0], time, vctrl)
-    print(f"short run: counts {counts}, presented {expected}, vctrl moved {drift * 1e3:+.3f} mV", flush=True)
+    print(f"{name}: counts {counts}, presented {expected}, vctrl moved {drift * 1e3:+.3f} mV", flush=True)
     return errors, drift
 
 
 def two_run(setup, mode, point):
-    """The two-run form: settling with the behavioural oscillator and dividers, and a short run on
-    transistors alone that must count right and correct in the right direction."""
+    """The two-run form: settling with the behavioural oscillator and dividers, and short runs on
+    transistors alone that must count right and correct in the right direction. The correction is
+    the difference between a run with the reference ahead and one with it behind, which takes out
+    the modulator's own phase swing in the fractional setting."""
     figures = settling_run(setup, mode, point)
-    miscounts, drift = short_run(setup, mode, point)
+    miscounts_lead, drift_lead = short_run(setup, mode, point, SMALL_STEP)
+    miscounts_lag, drift_lag = short_run(setup, mode, point, -SMALL_STEP)
+    miscounts, correction = miscounts_lead + miscounts_lag, drift_lead - drift_lag
     figures["short_run_miscounts"] = miscounts
-    figures["short_run_vctrl_mv"] = drift * 1e3
+    figures["short_run_correction_mv"] = correction * 1e3
     settled = figures["locked"]
-    figures["locked"] = int(settled == 1 and miscounts == 0 and drift > 0)
+    figures["locked"] = int(settled == 1 and miscounts == 0 and correction > 0)
     print(f"note: figures at {setup.corner} come from the two-run form: settling on the behavioural "
           f"oscillator and dividers fitted here (locked {settled}), and {SHORT_CYCLES} reference cycles "
-          f"on transistors ({miscounts} miscounts, vctrl {drift * 1e3:+.3f} mV with the reference ahead)",
-          flush=True)
+          f"on transistors with the reference 1 ns ahead and 1 ns behind ({miscounts} miscounts, "
+          f"vctrl {correction * 1e3:+.3f} mV more with it ahead)", flush=True)
     return figures
 
 

@@ -30,7 +30,29 @@ Each figure names the run that made it. All come from schematics (xschem netlist
 areas and estimated wire loads) simulated in ngspice; nothing here is extracted from a layout, and
 the phase-domain model is not built yet.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run | Source |
+|---|---|---|---|---|
+| Lock, integer N = 12 | locked in LOCK_INT_T µs | locks and holds | `loop`, whole transistor loop, tt | schematic |
+| Lock, fractional N = 10.08 | locked in LOCK_FRAC_T µs | locks and holds | `loop_frac`, whole transistor loop, tt | schematic |
+| Static phase error, integer | SPE_TT ps | ≤ 150 ps | `loop`, whole transistor loop, tt | schematic |
+| Power at 600 MHz | POWER_TT mW | ≤ 11 mW | `loop`, whole transistor loop, tt, from lock to the end | schematic |
+| Initial frequency error of the preset | INIT_INT % (N = 12), INIT_FRAC % (N = 10.08) | none | `loop` and `loop_frac` tuning point, tt | schematic |
+| Lock at ss and ff | LOCK_CORNERS | locks and holds | `loop` and `loop_frac`, two-run form | schematic and fitted behavioural oscillator and dividers |
+| Static phase error at ss and ff | SPE_CORNERS | ≤ 150 ps | `loop`, two-run form (settling run) | transistor detector and pump, behavioural oscillator |
+| Output range covered | 227.9 to 713.6 MHz (tt), 220.3 to 669.6 (ss), 249.6 to 788.4 (ff) | 300 to 600 MHz | `tuning`, each corner | schematic |
+| Overlap of adjacent bands, worst pair | 69.7 % (tt), 54.5 % (ss), 78.7 % (ff) | ≥ 10 % | `tuning`, each corner | schematic |
+| Largest step between band centres | 1.148 (tt), 1.164 (ss), 1.130 (ff) | ≤ 1.22 (own goal) | `tuning`, each corner | schematic |
+| Divider miscounts, ratios 4 and 15 and MASH N = 6.1 and 7.2 | 0 at every corner | 0 | `tuning`, band 7 at 1.2 V | schematic, modulator in d_cosim |
+| UP/DOWN mismatch, 0.6 to 1.2 V | 0.69 % (tt), 1.37 % (ss), 0.47 % (ff) | ≤ 4 % | `pump`, each corner | schematic |
+| UP/DOWN mismatch, 20 mismatch samples | worst 4.20 % (tt), 4.11 % (ss), 4.57 % (ff) | ≤ 4 % | `pump`, 20 samples a corner | schematic, **not met** |
+| Net charge per cycle, equal pulses, at 0.6 / 0.9 / 1.2 V | 0.07 / −0.18 / −0.02 fC (tt), 0.19 / 1.07 / −1.26 fC (ss), −0.09 / −0.62 / 0.60 fC (ff) | 0.5 fC (plan budget) | `pump`, each corner | schematic |
+| UP/DOWN overlap | 362 ps (tt), 510 ps (ss), 278 ps (ff) | 150 to 400 ps (plan) | `pump`, each corner | schematic |
+| Output duty cycle at 600 MHz | 50.22 % (tt), 51.98 % (ss), 49.11 % (ff) | 48 to 52 % | `divider`, each corner | schematic |
+| Output duty cycle, 20 mismatch samples | 49.31 to 50.79 % (tt), 50.73 to 52.83 % (ss), 48.45 to 49.52 % (ff) | 48 to 52 % | `divider`, 20 samples a corner | schematic, **not met** at ss |
+
+The bench runs named here are those of `signoff run signoff/mastip.toml` on this project, which
+`.ci/run` repeats. The phase-domain model, the control logic and the pump layout are not built
+yet, so the bandwidth, peaking, settling, jitter, agreement, logic and slack rows have no figure.
 
 Rows that are not met, or whose benches are not built yet, stand in `signoff/pending` with their
 reasons.
@@ -101,7 +123,26 @@ the mean supply power of the core from the lock time to the end.
 
 ## Run time
 
-RUN_TIME
+A whole transistor run of the loop simulates about 560 kit transistors at 50 time steps a cycle
+of the oscillator. At tt it costs CPU_INT CPU seconds per simulated microsecond in the integer
+setting and CPU_FRAC in the fractional setting (`cpu_s_per_us` in the output of `loop` and
+`loop_frac`). A 3 µs run with its tuning point then takes about 45 minutes, over the 30 minutes a
+corner that the specification allows, so at the slow and fast corners the two-run form stands in
+for the loop rows. The typical rows stay on the whole transistor loop.
+
+The two-run form at a corner is made of:
+1. A settling run in which the oscillator, the ÷2 and the divider are the behavioural models of
+   `bench/behavioural`, fitted to that corner's tuning point (band centre, control slope, gain
+   and conductance of the pole node, replica current). Bias, detector, pump, damping DAC and C1
+   stay transistors. It costs about 300 CPU seconds per simulated microsecond.
+2. Two runs of ten reference cycles on transistors alone, started from the preset with the
+   reference 1 ns ahead and 1 ns behind. Every divider cycle must count right, and vctrl must
+   rise more with the reference ahead.
+
+`locked` at those corners needs all three, and the bench's output says which run made each figure.
+Sign-off dispatches its runs in the order of the rows, so the whole typical loop runs start after
+the mismatch samples of the pump and divider benches. A whole `.ci/run` took CI_TIME minutes on
+8 cores.
 
 ## Layout of the project
 
