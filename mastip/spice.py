@@ -55,6 +55,9 @@ class Setup:
         header = folder / "header.spice"
         header.write_text(f"* {corner}\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
                           f".option method=trap\n.temp {temp}\n.param vdd={vdd}\n")
+        # Run with the kit's own ngspice settings (HSPICE-compatible parsing), as sign-off does
+        spinit = PDK_ROOT / "sky130A/libs.tech/combined/spinit"
+        (folder / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
         netlist = folder / "cells.spice"
         missing = [cell for cell in CELLS if not (ROOT / f"build/xschem/{cell}.spice").exists()]
         if missing:

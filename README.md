@@ -32,13 +32,13 @@ the phase-domain model is not built yet.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Lock, integer N = 12 | locked in LOCK_INT_T µs | locks and holds | `loop`, whole transistor loop, tt | schematic |
+| Lock, integer N = 12 | locked, lock time 0.83 µs after a 2.00 ns phase step | locks and holds | `loop`, whole transistor loop, tt | schematic |
 | Lock, fractional N = 10.08 | locked in LOCK_FRAC_T µs | locks and holds | `loop_frac`, whole transistor loop, tt | schematic |
-| Static phase error, integer | SPE_TT ps | ≤ 150 ps | `loop`, whole transistor loop, tt | schematic |
-| Power at 600 MHz | POWER_TT mW | ≤ 11 mW | `loop`, whole transistor loop, tt, from lock to the end | schematic |
-| Initial frequency error of the preset | INIT_INT % (N = 12), INIT_FRAC % (N = 10.08) | none | `loop` and `loop_frac` tuning point, tt | schematic |
-| Lock at ss and ff | LOCK_CORNERS | locks and holds | `loop` and `loop_frac`, two-run form | schematic and fitted behavioural oscillator and dividers |
-| Static phase error at ss and ff | SPE_CORNERS | ≤ 150 ps | `loop`, two-run form (settling run) | transistor detector and pump, behavioural oscillator |
+| Static phase error, integer | 31.1 ps | ≤ 150 ps | `loop`, whole transistor loop, tt | schematic |
+| Power at 600 MHz | 3.50 mW | ≤ 11 mW | `loop`, whole transistor loop, tt, from lock to the end | schematic |
+| Initial frequency error of the preset | 0.00003 % (N = 12), INIT_FRAC % (N = 10.08) | none | `loop` and `loop_frac` tuning point, tt | schematic |
+| Lock at ss and ff | N = 12 locked at ss (0.58 µs) and ff (0.84 µs); N = 10.08 see below | locks and holds | `loop` and `loop_frac`, two-run form | schematic and fitted behavioural oscillator and dividers |
+| Static phase error at ss and ff | 26.7 ps (ss), 25.0 ps (ff) | ≤ 150 ps | `loop`, two-run form (settling run) | transistor detector and pump, behavioural oscillator |
 | Output range covered | 227.9 to 713.6 MHz (tt), 220.3 to 669.6 (ss), 249.6 to 788.4 (ff) | 300 to 600 MHz | `tuning`, each corner | schematic |
 | Overlap of adjacent bands, worst pair | 69.7 % (tt), 54.5 % (ss), 78.7 % (ff) | ≥ 10 % | `tuning`, each corner | schematic |
 | Largest step between band centres | 1.148 (tt), 1.164 (ss), 1.130 (ff) | ≤ 1.22 (own goal) | `tuning`, each corner | schematic |
