@@ -51,7 +51,10 @@ the phase-domain model is not built yet.
 | Output duty cycle, 20 mismatch samples | 49.31 to 50.79 % (tt), 50.73 to 52.83 % (ss), 48.45 to 49.52 % (ff) | 48 to 52 % | `divider`, 20 samples a corner | schematic, **not met** at ss |
 
 The bench runs named here are those of `signoff run signoff/mastip.toml` on this project, which
-`.ci/run` repeats. The phase-domain model, the control logic and the pump layout are not built
+`.ci/run` repeats. The plots are generated files: `doc/plots/tuning.png` is drawn by
+`bench/tuning.py` from its band table at tt (ngspice with the kit's settings), and
+`doc/plots/lock_integer.png` and `doc/plots/lock_fractional.png` are the `lock.png` that
+`bench/loop.py` writes in the sign-off run's `loop` and `loop_frac` folders at tt. The phase-domain model, the control logic and the pump layout are not built
 yet, so the bandwidth, peaking, settling, jitter, agreement, logic and slack rows have no figure.
 
 Rows that are not met, or whose benches are not built yet, stand in `signoff/pending` with their
@@ -124,8 +127,8 @@ the mean supply power of the core from the lock time to the end.
 ## Run time
 
 A whole transistor run of the loop simulates about 560 kit transistors at 50 time steps a cycle
-of the oscillator. At tt it costs CPU_INT CPU seconds per simulated microsecond in the integer
-setting and CPU_FRAC in the fractional setting (`cpu_s_per_us` in the output of `loop` and
+of the oscillator. At tt it cost 978 CPU seconds per simulated microsecond in the integer
+setting and CPU_FRAC in the fractional setting, measured during a whole sign-off run (`cpu_s_per_us` in the output of `loop` and
 `loop_frac`). A 3 µs run with its tuning point then takes about 45 minutes, over the 30 minutes a
 corner that the specification allows, so at the slow and fast corners the two-run form stands in
 for the loop rows. The typical rows stay on the whole transistor loop.

@@ -13,4 +13,5 @@ g_vi / I_node also sets the loop's zero.
 A fixed NMOS bleed of about 240 µA (24 units of 10 µA from the bias mirror) on the ring's supply
 node. The ring then sees a larger share of the tuned current, d ln f / d ln I_node comes to about
 1.05, and each band tunes 1.46 times with g_vi / I_node unchanged at 0.61 /V. It costs about
-0.43 mW. Figures from the vco cell's own bench at tt, schematic.
+0.43 mW. Figures from the vco cell's own bench at tt, schematic, in ngspice's default mode (see
+the note on the kit's ngspice settings).
