@@ -10,9 +10,9 @@ F_REF = 50e6
 
 MODES = {
     "integer": {"title": "integer N = 12", "n_int": 12, "frac": 0, "f_ref": F_REF,
-                "phase_limit_periods": 0, "stop": 3e-6},
+                "phase_limit_periods": 0, "stop": 2.0e-6},
     "fractional": {"title": "fractional N = 10.08", "n_int": 10, "frac": 5243, "f_ref": F_REF,
-                   "phase_limit_periods": 3, "stop": 3e-6},
+                   "phase_limit_periods": 3, "stop": 2.2e-6},
 }
 
 # Starting states of the cells' inner nodes, taken from their designs (cell: {node: level}),

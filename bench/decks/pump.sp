@@ -8,6 +8,9 @@ ven en 0 {vdd}
 vvsel vsel 0 0
 vhold hold 0 {vdd*khold}
 
+* mismatch flag of the run, read by the control block
+vmc_flag mc_flag 0 {MC_MM_SWITCH}
+
 * bench settings, changed between runs
 .param kref=0 kdiv=0 khold=0 kstair=0 vc=0.9
 
@@ -53,6 +56,12 @@ cdnb dnb 0 10f
 .option method=trap
 .control
 set num_threads=1
+
+* skip the lock and hold runs in mismatch samples, whose rows read only the mismatch
+op
+let mismatch_sample = v(mc_flag)
+
+if mismatch_sample < 0.5
 
 * net charge and overlap in lock at three control voltages
 alterparam vc=0.6
@@ -101,6 +110,8 @@ meas tran qstart find v(charge) at=100n
 meas tran qstop find v(charge) at=200n
 let qfc = (qstop - qstart) * 1e-12 / 5 * 1e15
 echo "net_charge_fc_1v2 = $&qfc"
+
+end
 
 * up forced on, then dn forced on, over the staircase
 alterparam vc=0.9
@@ -186,6 +197,8 @@ let mismatch = vecmax(mism)
 print iup idn mism
 echo "mismatch_pct = $&mismatch"
 
+if mismatch_sample < 0.5
+
 * hold asserted with both clocks running
 alterparam kref=0
 alterparam kdiv=0
@@ -201,5 +214,6 @@ echo "hold_up_max_v = $&hup"
 echo "hold_dn_max_v = $&hdn"
 
 rusage totaltime
+end
 .endc
 .end
