@@ -128,10 +128,11 @@ the mean supply power of the core from the lock time to the end.
 
 A whole transistor run of the loop simulates about 560 kit transistors at 50 time steps a cycle
 of the oscillator. At tt it cost 978 CPU seconds per simulated microsecond in the integer
-setting and CPU_FRAC in the fractional setting, measured during a whole sign-off run (`cpu_s_per_us` in the output of `loop` and
-`loop_frac`). A 3 µs run with its tuning point then takes about 45 minutes, over the 30 minutes a
-corner that the specification allows, so at the slow and fast corners the two-run form stands in
-for the loop rows. The typical rows stay on the whole transistor loop.
+setting, measured during a whole sign-off run (`cpu_s_per_us` in the output of `loop` and
+`loop_frac`). A run of 2.0 µs (integer) or 2.2 µs (fractional) with its tuning point then takes
+40 to 50 minutes, over the 30 minutes a corner that the specification allows, so at the slow and
+fast corners the two-run form stands in for the loop rows. The typical rows stay on the whole
+transistor loop.
 
 The two-run form at a corner is made of:
 1. A settling run in which the oscillator, the ÷2 and the divider are the behavioural models of
