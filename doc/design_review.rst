@@ -122,8 +122,9 @@ Cases of the second reading
      - false cal_fail
      - The search extrapolates each band to 0.6 and 1.2 V before it applies the margin, and
        adjacent bands step by at most 1.22×.
-     - The step limit on the transistor bands is the tuning bench's ``band_step_max``. The
-       extrapolation comes with the band search, with a target sweep in the logic bench.
+     - The tuning bench prints the largest step between band centres (``band_step_max``), which
+       no row gates yet. The extrapolation comes with the band search, with a target sweep in
+       the logic bench.
    * - R4
      - The settling row is judged on one MASH sequence, yet the ripple leaves only 2.7 sigma to
        the tolerance, so about one hop in eight settles late.

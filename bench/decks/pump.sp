@@ -197,6 +197,8 @@ let mismatch = vecmax(mism)
 print iup idn mism
 echo "mismatch_pct = $&mismatch"
 
+* read the flag again in the present plot, since vectors stay with their own plot
+let mismatch_sample = v(mc_flag)[0]
 if mismatch_sample < 0.5
 
 * hold asserted with both clocks running

@@ -32,16 +32,16 @@ the phase-domain model is not built yet.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Lock, integer N = 12 | locked, lock time 0.83 µs after a 2.00 ns phase step | locks and holds | `loop`, whole transistor loop, tt | schematic |
-| Lock, fractional N = 10.08 | locked in LOCK_FRAC_T µs | locks and holds | `loop_frac`, whole transistor loop, tt | schematic |
-| Static phase error, integer | 31.1 ps | ≤ 150 ps | `loop`, whole transistor loop, tt | schematic |
+| Lock, integer N = 12 | locked, lock time 0.83 µs after a 2.00 ns phase step, held to the end of a 2.0 µs run | locks and holds | `loop`, whole transistor loop, tt | schematic |
+| Lock, fractional N = 10.08 | locked, lock time 1.09 µs, held to the end of a 2.2 µs run; power 3.24 mW | locks and holds | `loop_frac`, whole transistor loop, tt | schematic |
+| Static phase error, integer | 49.8 ps (mean of the last 20 cycles of a 2.0 µs run; 31.1 ps at the end of a 3 µs run) | ≤ 150 ps | `loop`, whole transistor loop, tt | schematic |
 | Power at 600 MHz | 3.50 mW | ≤ 11 mW | `loop`, whole transistor loop, tt, from lock to the end | schematic |
-| Initial frequency error of the preset | 0.00003 % (N = 12), INIT_FRAC % (N = 10.08) | none | `loop` and `loop_frac` tuning point, tt | schematic |
-| Lock at ss and ff | N = 12 locked at ss (0.58 µs) and ff (0.84 µs); N = 10.08 see below | locks and holds | `loop` and `loop_frac`, two-run form | schematic and fitted behavioural oscillator and dividers |
-| Static phase error at ss and ff | 26.7 ps (ss), 25.0 ps (ff) | ≤ 150 ps | `loop`, two-run form (settling run) | transistor detector and pump, behavioural oscillator |
+| Initial frequency error of the preset | 0.00003 % (N = 12), −0.0005 % (N = 10.08) | none | `loop` and `loop_frac` tuning point, tt | schematic |
+| Lock at ss and ff | N = 12 locked at ss (0.58 µs) and ff (0.84 µs); N = 10.08 locked at ss (1.28 µs) and ff (1.26 µs); no miscount in the short runs, vctrl 4.3 to 4.8 mV higher with the reference ahead than behind | locks and holds | `loop` and `loop_frac`, two-run form | schematic and fitted behavioural oscillator and dividers |
+| Static phase error at ss and ff | 48.4 ps (ss), 21.7 ps (ff) | ≤ 150 ps | `loop`, two-run form (settling run) | transistor detector and pump, behavioural oscillator |
 | Output range covered | 227.9 to 713.6 MHz (tt), 220.3 to 669.6 (ss), 249.6 to 788.4 (ff) | 300 to 600 MHz | `tuning`, each corner | schematic |
 | Overlap of adjacent bands, worst pair | 69.7 % (tt), 54.5 % (ss), 78.7 % (ff) | ≥ 10 % | `tuning`, each corner | schematic |
-| Largest step between band centres | 1.148 (tt), 1.164 (ss), 1.130 (ff) | ≤ 1.22 (own goal) | `tuning`, each corner | schematic |
+| Largest step between band centres | 1.148 (tt), 1.164 (ss), 1.130 (ff) | ≤ 1.22 (plan, printed, not gated) | `tuning`, each corner | schematic |
 | Divider miscounts, ratios 4 and 15 and MASH N = 6.1 and 7.2 | 0 at every corner | 0 | `tuning`, band 7 at 1.2 V | schematic, modulator in d_cosim |
 | UP/DOWN mismatch, 0.6 to 1.2 V | 0.69 % (tt), 1.37 % (ss), 0.47 % (ff) | ≤ 4 % | `pump`, each corner | schematic |
 | UP/DOWN mismatch, 20 mismatch samples | worst 4.20 % (tt), 4.11 % (ss), 4.57 % (ff) | ≤ 4 % | `pump`, 20 samples a corner | schematic, **not met** |
@@ -127,8 +127,9 @@ the mean supply power of the core from the lock time to the end.
 ## Run time
 
 A whole transistor run of the loop simulates about 560 kit transistors at 50 time steps a cycle
-of the oscillator. At tt it cost 978 CPU seconds per simulated microsecond in the integer
-setting, measured during a whole sign-off run (`cpu_s_per_us` in the output of `loop` and
+of the oscillator. At tt it cost 693 CPU seconds per simulated microsecond in the integer
+setting and 870 in the fractional setting in a CI run (978 in the integer setting during an
+earlier sign-off run on a busier machine) (`cpu_s_per_us` in the output of `loop` and
 `loop_frac`). A run of 2.0 µs (integer) or 2.2 µs (fractional) with its tuning point then takes
 40 to 50 minutes, over the 30 minutes a corner that the specification allows, so at the slow and
 fast corners the two-run form stands in for the loop rows. The typical rows stay on the whole
@@ -145,7 +146,7 @@ The two-run form at a corner is made of:
 
 `locked` at those corners needs all three, and the bench's output says which run made each figure.
 Sign-off dispatches its runs in the order of the rows, so the whole typical loop runs start after
-the mismatch samples of the pump and divider benches. A whole `.ci/run` took CI_TIME minutes on
+the mismatch samples of the pump and divider benches. A whole `.ci/run` took about 55 minutes on
 8 cores.
 
 ## Layout of the project
