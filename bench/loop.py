@@ -18,16 +18,20 @@ SMALL_STEP = 1e-9
 SHORT_CYCLES = 10
 
 
-def reference_delay(setup, deck, lead):
-    """Delay of the reference pulse that puts its first edge `lead` ahead of the first div_out
-    rising edge, found with the reference quiet. The run up to that edge is the same in both."""
+def first_divider_edge(setup, deck):
+    """Time of the first div_out rising edge with the reference quiet. A run with the reference
+    is the same up to its first reference edge."""
     log = spice.run(setup, "first_edge", deck.text(reference_delay=None, stop=80e-9))
-    first_edge = spice.values(log, ["first_edge"])["first_edge"]
+    return spice.values(log, ["first_edge"])["first_edge"]
+
+
+def reference_delay(first_edge, lead):
+    """Delay of the reference pulse that puts its first edge `lead` ahead of the first div_out edge."""
     delay = first_edge - lead - LoopDeck.REFERENCE_EDGE_TO_MIDPOINT
     if delay < 0.5e-9:
         raise spice.SimulationError(f"the first div_out edge comes at {first_edge * 1e9:.2f} ns, too early "
                                     f"for a reference edge {lead * 1e9:.1f} ns ahead of it")
-    return first_edge, delay
+    return delay
 
 
 def edges(table, vdd):
@@ -64,7 +68,7 @@ def judge(mode, table, vdd, n_ratio):
 def whole_run(setup, mode, point, plot_path):
     """The whole transistor loop from the preset, with a 2 ns phase step."""
     deck = LoopDeck(setup, mode, point)
-    _, delay = reference_delay(setup, deck, PHASE_STEP)
+    delay = reference_delay(first_divider_edge(setup, deck), PHASE_STEP)
     stop = MODES[mode]["stop"]
     log = spice.run(setup, "loop", deck.text(delay, stop, record="loop.txt"))
     print(f"cpu_s_per_us = {spice.cpu_seconds(log) / (stop * 1e6):.1f}", flush=True)
@@ -79,7 +83,7 @@ def whole_run(setup, mode, point, plot_path):
 def settling_run(setup, mode, point):
     """The loop with the oscillator and dividers behavioural, fitted at this corner."""
     deck = LoopDeck(setup, mode, point, models=fitted_models(setup, point))
-    _, delay = reference_delay(setup, deck, PHASE_STEP)
+    delay = reference_delay(first_divider_edge(setup, deck), PHASE_STEP)
     spice.run(setup, "settling", deck.text(delay, MODES[mode]["stop"], record="settling.txt"))
     table = measure.read_table(setup.folder / "settling.txt", repeated_times="keep_last")
     figures, _ = judge(mode, table, setup.vdd, n_ratio_of(mode))
@@ -87,12 +91,12 @@ def settling_run(setup, mode, point):
     return figures
 
 
-def short_run(setup, mode, point, lead):
-    """Ten reference cycles on transistors from the preset, with the reference `lead` ahead:
-    (divider miscounts, vctrl change over the run)."""
+def short_run(setup, deck, first_edge, lead):
+    """Ten reference cycles of the transistor deck from the preset, with the reference `lead`
+    ahead: (divider miscounts, vctrl change over the run)."""
     name = f"short_{'lead' if lead > 0 else 'lag'}"
-    deck = LoopDeck(setup, mode, point)
-    first_edge, delay = reference_delay(setup, deck, lead)
+    mode = deck.mode
+    delay = reference_delay(first_edge, lead)
     stop = first_edge + (SHORT_CYCLES + 0.5) / MODES[mode]["f_ref"]
     spice.run(setup, name, deck.text(delay, stop, record=f"{name}.txt"))
 
@@ -118,8 +122,10 @@ def two_run(setup, mode, point):
     the difference between a run with the reference ahead and one with it behind, which takes out
     the modulator's own phase swing in the fractional setting."""
     figures = settling_run(setup, mode, point)
-    miscounts_lead, drift_lead = short_run(setup, mode, point, SMALL_STEP)
-    miscounts_lag, drift_lag = short_run(setup, mode, point, -SMALL_STEP)
+    deck = LoopDeck(setup, mode, point)
+    first_edge = first_divider_edge(setup, deck)
+    miscounts_lead, drift_lead = short_run(setup, deck, first_edge, SMALL_STEP)
+    miscounts_lag, drift_lag = short_run(setup, deck, first_edge, -SMALL_STEP)
     miscounts, correction = miscounts_lead + miscounts_lag, drift_lead - drift_lag
     figures["short_run_miscounts"] = miscounts
     figures["short_run_correction_mv"] = correction * 1e3
