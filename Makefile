@@ -1,20 +1,28 @@
 # Mastip build, tests and benches
 
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias pfd_cp damp lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim test loop tuning signoff clean
+.PHONY: all netlist cosim test loop tuning logic reset signoff clean
 
-all: netlist cosim
+all: $(VENV)/.installed netlist cosim
+
+# Install the Python packages in a virtual environment
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
 
 # Netlist the leaf cells
 netlist: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch | $(VENV)/.installed
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
@@ -43,6 +51,13 @@ loop: all
 # Run the tuning bench at typical, with its plot
 tuning: all
 	$(PYTHON) bench/tuning.py --out build/tuning --plot doc/plots/tuning.png
+
+# Run the logic bench and the reset test in Icarus
+logic:
+	$(PYTHON) bench/logic.py
+
+reset:
+	$(PYTHON) bench/reset.py
 
 # Run sign-off on every configuration
 signoff: all

@@ -6,12 +6,29 @@ module mastip_mash #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        load_toggle,
   input  logic [3:0]  n_int,
   input  logic [15:0] frac,
   input  logic        frac_en,
   input  logic        dither_en,
+  output logic        load_ack,
+  output logic        loaded,
   output logic [3:0]  ratio
 );
+
+  localparam logic [3:0] RATIO_MIN = 4'd4;
+  localparam logic [3:0] RATIO_MAX = 4'd15;
+
+  logic [1:0]  reset_sync;
+  logic        reset_n;
+  logic [1:0]  toggle_sync;
+  logic        toggle_seen;
+  logic        word_valid;
+
+  logic [3:0]  word_n_int;
+  logic [15:0] word_frac;
+  logic        word_frac_en;
+  logic        word_dither_en;
 
   logic [22:0] lfsr;
   logic [15:0] acc1;
@@ -23,35 +40,77 @@ module mastip_mash #(
   logic [16:0] sum2;
   logic        carry1;
   logic        carry2;
+  logic [5:0]  next_sum;
   logic [3:0]  next_ratio;
 
-  // Dither source, PRBS23 (x^23 + x^18 + 1)
+  // Synchronise the reset release
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      lfsr <= DITHER_SEED;
+      reset_sync <= 2'b00;
     else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // Take the setting word on each toggle
+  // The word is held by the sender from its toggle until this side's ack comes back, so it is
+  // sampled here only after the toggle itself has passed two flops.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      toggle_sync    <= 2'b00;
+      toggle_seen    <= 1'b0;
+      word_valid     <= 1'b0;
+      word_n_int     <= RESET_RATIO;
+      word_frac      <= '0;
+      word_frac_en   <= 1'b0;
+      word_dither_en <= 1'b0;
+    end else begin
+      toggle_sync <= {toggle_sync[0], load_toggle};
+      if (toggle_sync[1] != toggle_seen) begin
+        toggle_seen    <= toggle_sync[1];
+        word_valid     <= 1'b1;
+        word_n_int     <= n_int;
+        word_frac      <= frac;
+        word_frac_en   <= frac_en;
+        word_dither_en <= dither_en;
+      end
+    end
+  end
+
+  assign load_ack = toggle_seen;
+
+  // Dither source, PRBS23 (x^23 + x^18 + 1)
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      lfsr <= DITHER_SEED;
+    else if (word_frac_en)
       lfsr <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
   end
 
   // The dither bit averages half an LSB, which raises N by about 7.6e-6.
-  assign dither = dither_en & lfsr[22];
+  assign dither = word_dither_en & lfsr[22];
 
   // Cascade both accumulators in one cycle
-  assign sum1   = {1'b0, acc1} + {1'b0, frac} + {16'd0, dither};
+  assign sum1   = {1'b0, acc1} + {1'b0, word_frac} + {16'd0, dither};
   assign carry1 = sum1[16];
   assign sum2   = {1'b0, acc2} + {1'b0, sum1[15:0]};
   assign carry2 = sum2[16];
 
-  // Form n_int + c1 + c2 - c2[n-1], modulo 16
-  assign next_ratio = n_int + {3'd0, carry1} + {3'd0, carry2} - {3'd0, carry2_last};
+  // Form n_int + c1 + c2 - c2[n-1] and clamp it to the divider's range
+  assign next_sum = {2'b00, word_n_int} + {5'd0, carry1} + {5'd0, carry2} - {5'd0, carry2_last};
+
+  assign next_ratio = next_sum[5] || next_sum < {2'b00, RATIO_MIN} ? RATIO_MIN
+                    : next_sum > {2'b00, RATIO_MAX}              ? RATIO_MAX
+                    : next_sum[3:0];
 
   // Hold the accumulators cleared while the fraction is off
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       acc1        <= '0;
       acc2        <= '0;
       carry2_last <= 1'b0;
-    end else if (!frac_en) begin
+    end else if (!word_frac_en) begin
       acc1        <= '0;
       acc2        <= '0;
       carry2_last <= 1'b0;
@@ -62,14 +121,18 @@ module mastip_mash #(
     end
   end
 
-  // Ratio register
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      ratio <= RESET_RATIO;
-    else if (!frac_en)
-      ratio <= n_int;
-    else
-      ratio <= next_ratio;
+  // Ratio register, loaded one edge after its word
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      ratio  <= RESET_RATIO;
+      loaded <= 1'b0;
+    end else begin
+      loaded <= word_valid;
+      if (!word_frac_en)
+        ratio <= word_n_int < RATIO_MIN ? RATIO_MIN : word_n_int;
+      else
+        ratio <= next_ratio;
+    end
   end
 
 endmodule

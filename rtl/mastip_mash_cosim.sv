@@ -9,14 +9,30 @@ module mastip_mash_cosim (
   output logic [3:0]  dout
 );
 
+  logic       loaded;
+  logic [3:0] ratio;
+
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       load_ack;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  // The settings are static in a deck, so one toggle after reset loads them.
   mastip_mash modulator (
-    .clk       (din[23]),
-    .rst_n     (din[22]),
-    .frac_en   (din[21]),
-    .dither_en (din[20]),
-    .n_int     (din[19:16]),
-    .frac      (din[15:0]),
-    .ratio     (dout)
+    .clk         (din[23]),
+    .rst_n       (din[22]),
+    .load_toggle (1'b1),
+    .frac_en     (din[21]),
+    .dither_en   (din[20]),
+    .n_int       (din[19:16]),
+    .frac        (din[15:0]),
+    .load_ack    (load_ack),
+    .loaded      (loaded),
+    .ratio       (ratio)
   );
+
+  // Present N_INT until the word is loaded
+  // In the chip the sequencer keeps the loop in hold until then. A deck closes the loop from the
+  // first edge, so the pins show N_INT rather than the register's reset value.
+  assign dout = loaded ? ratio : (din[19:16] < 4'd4 ? 4'd4 : din[19:16]);
 
 endmodule

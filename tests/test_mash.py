@@ -96,6 +96,14 @@ def test_offset_range(simulation, n_int, frac, dither_en):
     assert max(offsets) <= 2
 
 
+@pytest.mark.parametrize("n_int, frac, low, high", [(14, 60000, 13, 15), (4, 32768, 4, 6)])
+def test_ratio_is_clamped_to_the_divider_range(simulation, n_int, frac, low, high):
+    ratios = simulation(n_int, frac, True, True)
+    assert ratios == mash_ratios(n_int, frac, True, True, CYCLES)
+    assert min(ratios) == low
+    assert max(ratios) == high
+
+
 def test_integer_mode(simulation):
     ratios = simulation(11, 5243, False, True)
     assert set(ratios) == {11}

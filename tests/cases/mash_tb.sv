@@ -10,6 +10,9 @@ module mash_tb;
   logic [15:0] frac;
   logic        frac_en;
   logic        dither_en;
+  logic        load_toggle = 1'b0;
+  logic        load_ack;
+  logic        loaded;
   logic [3:0]  ratio;
 
   integer cycles;
@@ -18,13 +21,16 @@ module mash_tb;
   string  out_path;
 
   mastip_mash dut (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .n_int     (n_int),
-    .frac      (frac),
-    .frac_en   (frac_en),
-    .dither_en (dither_en),
-    .ratio     (ratio)
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .load_toggle (load_toggle),
+    .n_int       (n_int),
+    .frac        (frac),
+    .frac_en     (frac_en),
+    .dither_en   (dither_en),
+    .load_ack    (load_ack),
+    .loaded      (loaded),
+    .ratio       (ratio)
   );
 
   always #10 clk = ~clk;
@@ -52,11 +58,19 @@ module mash_tb;
     $fdisplay(file, "# mash_tb n_int=%0d frac=%0d frac_en=%0d dither_en=%0d cycles=%0d",
               n_int, frac, frac_en, dither_en, cycles);
 
-    // Release reset between clock edges
+    // Release reset between clock edges and send the word
     #35 rst_n = 1'b1;
+    load_toggle = 1'b1;
 
-    // Record the ratio register after every rising edge
-    repeat (cycles) begin
+    // Wait for the ratio register to take the word
+    do begin
+      @(posedge clk);
+      #1;
+    end while (!loaded || load_ack !== load_toggle);
+    $fdisplay(file, "%0d", ratio);
+
+    // Record the ratio register after every further rising edge
+    repeat (cycles - 1) begin
       @(posedge clk);
       #1 $fdisplay(file, "%0d", ratio);
     end
