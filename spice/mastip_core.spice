@@ -1,7 +1,7 @@
 * Mastip synthesizer core
 
 .subckt mastip_core vdd vss en ref_in hold vsel band0 band1 band2
-+ damp0 damp1 damp2 damp3 ratio0 ratio1 ratio2 ratio3 clk_out div_out
++ damp0 damp1 damp2 damp3 cal clk_en ratio0 ratio1 ratio2 ratio3 clk_out div_out
 
 * Bias and hold voltages
 xbias vdd vss en ibias_cp ibias_vco vhold_lo vhold_hi bias
@@ -11,11 +11,11 @@ xpfd vdd vss ref_in div_out ibias_cp hold vsel vhold_lo vhold_hi vctrl up upb dn
 xlf vctrl vss lf
 
 * Damping current into the V-I mirror node
-xdamp vdd vss up upb dn dnb damp0 damp1 damp2 damp3 ireplica idamp damp
+xdamp vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp damp
 
 * Oscillator and dividers
 xvco vdd vss en ibias_vco vctrl idamp band0 band1 band2 ireplica vco_out vco
-xdiv2 vdd vss vco_out clk_out clk_fb div2
+xdiv2 vdd vss vco_out clk_en clk_out clk_fb div2
 xmmd vdd vss clk_fb ratio0 ratio1 ratio2 ratio3 div_out mmd
 
 * Route estimates between the cells, 0.1 fF/um
@@ -45,6 +45,8 @@ cw_damp0 damp0 vss 5f
 cw_damp1 damp1 vss 5f
 cw_damp2 damp2 vss 5f
 cw_damp3 damp3 vss 5f
+cw_cal cal vss 5f
+cw_clk_en clk_en vss 8f
 cw_ratio0 ratio0 vss 5f
 cw_ratio1 ratio1 vss 5f
 cw_ratio2 ratio2 vss 5f

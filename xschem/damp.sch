@@ -14,6 +14,7 @@ C {ipin.sym} -700 -280 0 0 {name=p7 lab=damp0}
 C {ipin.sym} -700 -260 0 0 {name=p8 lab=damp1}
 C {ipin.sym} -700 -240 0 0 {name=p9 lab=damp2}
 C {ipin.sym} -700 -220 0 0 {name=p10 lab=damp3}
+C {ipin.sym} -700 -140 0 0 {name=p13 lab=cal}
 C {iopin.sym} -700 -200 0 0 {name=p11 lab=ireplica}
 C {iopin.sym} -700 -180 0 0 {name=p12 lab=idamp}
 T {Replica mirror, unit W 2 L 6 lvt, long L for output resistance} -400 -560 0 0 0.2 0.2 {}
@@ -29,7 +30,6 @@ C {lab_pin.sym} 880 -440 0 0 {name=l65 lab=ireplica}
 C {lab_pin.sym} 920 -470 0 1 {name=l66 lab=vdd}
 C {lab_pin.sym} 920 -410 0 1 {name=l67 lab=nbias}
 C {lab_pin.sym} 920 -440 0 1 {name=l68 lab=vdd}
-T {4 units, I_rep/4} 990 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -320 0 0 {name=MNR0 L=8 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 -320 0 0 {name=l81 lab=nbias}
 C {lab_pin.sym} 920 -350 0 1 {name=l82 lab=nbias}
@@ -139,49 +139,6 @@ C {lab_pin.sym} 2120 -350 0 1 {name=l254 lab=psum}
 C {lab_pin.sym} 2120 -290 0 1 {name=l255 lab=dummy}
 C {lab_pin.sym} 2120 -320 0 1 {name=l256 lab=vdd}
 T {matches MPSA} 2190 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -160 0 0 {name=MNSA L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 -160 0 0 {name=l257 lab=up}
-C {lab_pin.sym} 2120 -190 0 1 {name=l258 lab=idamp}
-C {lab_pin.sym} 2120 -130 0 1 {name=l259 lab=nsum}
-C {lab_pin.sym} 2120 -160 0 1 {name=l260 lab=vss}
-T {lvt, on with idamp at 1.1 V, about 3 fF gate} 2190 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -40 0 0 {name=MNSD L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 -40 0 0 {name=l261 lab=upb}
-C {lab_pin.sym} 2120 -70 0 1 {name=l262 lab=dummy}
-C {lab_pin.sym} 2120 -10 0 1 {name=l263 lab=nsum}
-C {lab_pin.sym} 2120 -40 0 1 {name=l264 lab=vss}
-T {matches MNSA} 2190 -50 0 0 0.2 0.2 {}
-T {Dummy follower, tail I_rep/4, tracks idamp} 2100 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 180 0 0 {name=MPLA L=6 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 180 0 0 {name=l265 lab=mirror}
-C {lab_pin.sym} 2120 150 0 1 {name=l266 lab=vdd}
-C {lab_pin.sym} 2120 210 0 1 {name=l267 lab=mirror}
-C {lab_pin.sym} 2120 180 0 1 {name=l268 lab=vdd}
-T {mirror load, one unit} 2190 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2360 180 0 0 {name=MPLB L=6 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2340 180 0 0 {name=l269 lab=mirror}
-C {lab_pin.sym} 2380 150 0 1 {name=l270 lab=vdd}
-C {lab_pin.sym} 2380 210 0 1 {name=l271 lab=dummy}
-C {lab_pin.sym} 2380 180 0 1 {name=l272 lab=vdd}
-T {matches MPLA} 2450 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 300 0 0 {name=MNIA L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 300 0 0 {name=l273 lab=idamp}
-C {lab_pin.sym} 2120 270 0 1 {name=l274 lab=mirror}
-C {lab_pin.sym} 2120 330 0 1 {name=l275 lab=tail}
-C {lab_pin.sym} 2120 300 0 1 {name=l276 lab=vss}
-T {lvt, input down to 0.8 V} 2190 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 300 0 0 {name=MNIB L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2340 300 0 0 {name=l277 lab=dummy}
-C {lab_pin.sym} 2380 270 0 1 {name=l278 lab=dummy}
-C {lab_pin.sym} 2380 330 0 1 {name=l279 lab=tail}
-C {lab_pin.sym} 2380 300 0 1 {name=l280 lab=vss}
-T {matches MNIA} 2450 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 420 0 0 {name=MNT0 L=8 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2080 420 0 0 {name=l281 lab=nbias}
-C {lab_pin.sym} 2120 390 0 1 {name=l282 lab=tail}
-C {lab_pin.sym} 2120 450 0 1 {name=l283 lab=vss}
-C {lab_pin.sym} 2120 420 0 1 {name=l284 lab=vss}
-T {4 units, I_rep/4} 2190 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 240 0 0 {name=CD model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 210 0 0 {name=l297 lab=dummy}
 C {lab_pin.sym} 2700 270 0 0 {name=l298 lab=vss}
@@ -313,3 +270,108 @@ C {lab_pin.sym} -180 1130 0 0 {name=l384 lab=vss}
 C {capa.sym} -70 1100 0 0 {name=cw_nsnk3 m=1 value=1f}
 C {lab_pin.sym} -70 1070 0 0 {name=l385 lab=nsnk3}
 C {lab_pin.sym} -70 1130 0 0 {name=l386 lab=vss}
+T {Calibration steering} 3200 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -160 0 0 {name=MPCI L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 -160 0 0 {name=l5008 lab=cal}
+C {lab_pin.sym} 3220 -190 0 1 {name=l5009 lab=vdd}
+C {lab_pin.sym} 3220 -130 0 1 {name=l5010 lab=calb}
+C {lab_pin.sym} 3220 -160 0 1 {name=l5011 lab=vdd}
+T {static, minimum} 3290 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -40 0 0 {name=MNCI L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 -40 0 0 {name=l5012 lab=cal}
+C {lab_pin.sym} 3220 -70 0 1 {name=l5013 lab=calb}
+C {lab_pin.sym} 3220 -10 0 1 {name=l5014 lab=vss}
+C {lab_pin.sym} 3220 -40 0 1 {name=l5015 lab=vss}
+C {capa.sym} 3200 100 0 0 {name=cw_cal m=1 value=4f}
+C {lab_pin.sym} 3200 70 0 0 {name=l5016 lab=cal}
+C {lab_pin.sym} 3200 130 0 0 {name=l5017 lab=vss}
+C {capa.sym} 3310 100 0 0 {name=cw_calb m=1 value=3f}
+C {lab_pin.sym} 3310 70 0 0 {name=l5018 lab=calb}
+C {lab_pin.sym} 3310 130 0 0 {name=l5019 lab=vss}
+C {capa.sym} 3420 100 0 0 {name=cw_dsink m=1 value=1f}
+C {lab_pin.sym} 3420 70 0 0 {name=l5020 lab=dsink}
+C {lab_pin.sym} 3420 130 0 0 {name=l5021 lab=vss}
+
+T {UP steering, PMOS like the DN pair, on-switch gated by upb} 2100 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 100 0 0 {name=MPUA L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2080 100 0 0 {name=l5000 lab=upb}
+C {lab_pin.sym} 2120 70 0 1 {name=l5001 lab=idamp}
+C {lab_pin.sym} 2120 130 0 1 {name=l5002 lab=usw}
+C {lab_pin.sym} 2120 100 0 1 {name=l5003 lab=vdd}
+T {matches MPSA, upb from the pump's inverter} 2190 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 100 0 0 {name=MPUD L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2380 100 0 0 {name=l5004 lab=up}
+C {lab_pin.sym} 2420 70 0 1 {name=l5005 lab=dsink}
+C {lab_pin.sym} 2420 130 0 1 {name=l5006 lab=nsum}
+C {lab_pin.sym} 2420 100 0 1 {name=l5007 lab=vdd}
+T {matches MPUA} 2490 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 100 0 0 {name=MPUC L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2680 100 0 0 {name=l5008 lab=calb}
+C {lab_pin.sym} 2720 70 0 1 {name=l5009 lab=idamp}
+C {lab_pin.sym} 2720 130 0 1 {name=l5010 lab=usw}
+C {lab_pin.sym} 2720 100 0 1 {name=l5011 lab=vdd}
+T {cal holds the UP sink on idamp} 2790 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 100 0 0 {name=MPUX L=0.35 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2980 100 0 0 {name=l5012 lab=cal}
+C {lab_pin.sym} 3020 70 0 1 {name=l5013 lab=dummy}
+C {lab_pin.sym} 3020 130 0 1 {name=l5014 lab=dsink}
+C {lab_pin.sym} 3020 100 0 1 {name=l5015 lab=vdd}
+T {opens the dummy path during cal} 3090 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 100 0 0 {name=MPUY L=0.35 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3280 100 0 0 {name=l5016 lab=vss}
+C {lab_pin.sym} 3320 70 0 1 {name=l5017 lab=usw}
+C {lab_pin.sym} 3320 130 0 1 {name=l5018 lab=nsum}
+C {lab_pin.sym} 3320 100 0 1 {name=l5019 lab=vdd}
+T {always on, matches MPUX so nsum keeps its level when steered} 3390 90 0 0 0.2 0.2 {}
+C {capa.sym} 3600 100 0 0 {name=cw_usw m=1 value=1f}
+C {lab_pin.sym} 3600 70 0 0 {name=l5020 lab=usw}
+C {lab_pin.sym} 3600 130 0 0 {name=l5021 lab=vss}
+T {Dummy follower, self-cascoded load so the mirror pair sees equal Vds} 2100 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 420 0 0 {name=MPLA L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2080 420 0 0 {name=l5022 lab=mirror}
+C {lab_pin.sym} 2120 390 0 1 {name=l5023 lab=vdd}
+C {lab_pin.sym} 2120 450 0 1 {name=l5024 lab=xa}
+C {lab_pin.sym} 2120 420 0 1 {name=l5025 lab=vdd}
+T {mirror load} 2190 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 560 0 0 {name=MPCA L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2080 560 0 0 {name=l5026 lab=mirror}
+C {lab_pin.sym} 2120 530 0 1 {name=l5027 lab=xa}
+C {lab_pin.sym} 2120 590 0 1 {name=l5028 lab=mirror}
+C {lab_pin.sym} 2120 560 0 1 {name=l5029 lab=vdd}
+T {self cascode, lower Vsg than MPLA} 2190 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 420 0 0 {name=MPLB L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2380 420 0 0 {name=l5030 lab=mirror}
+C {lab_pin.sym} 2420 390 0 1 {name=l5031 lab=vdd}
+C {lab_pin.sym} 2420 450 0 1 {name=l5032 lab=xb}
+C {lab_pin.sym} 2420 420 0 1 {name=l5033 lab=vdd}
+T {matches MPLA} 2490 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 560 0 0 {name=MPCB L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2380 560 0 0 {name=l5034 lab=mirror}
+C {lab_pin.sym} 2420 530 0 1 {name=l5035 lab=xb}
+C {lab_pin.sym} 2420 590 0 1 {name=l5036 lab=dummy}
+C {lab_pin.sym} 2420 560 0 1 {name=l5037 lab=vdd}
+T {matches MPCA} 2490 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 840 0 0 {name=MNIA L=4 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2080 840 0 0 {name=l5038 lab=idamp}
+C {lab_pin.sym} 2120 810 0 1 {name=l5039 lab=mirror}
+C {lab_pin.sym} 2120 870 0 1 {name=l5040 lab=tail}
+C {lab_pin.sym} 2120 840 0 1 {name=l5041 lab=vss}
+T {lvt, long for an offset under 0.5 mV} 2190 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 840 0 0 {name=MNIB L=4 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2380 840 0 0 {name=l5042 lab=dummy}
+C {lab_pin.sym} 2420 810 0 1 {name=l5043 lab=dummy}
+C {lab_pin.sym} 2420 870 0 1 {name=l5044 lab=tail}
+C {lab_pin.sym} 2420 840 0 1 {name=l5045 lab=vss}
+T {matches MNIA} 2490 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 980 0 0 {name=MNT0 L=8 W=1 nf=1 mult=32 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 980 0 0 {name=l5046 lab=nbias}
+C {lab_pin.sym} 2120 950 0 1 {name=l5047 lab=tail}
+C {lab_pin.sym} 2120 1010 0 1 {name=l5048 lab=vss}
+C {lab_pin.sym} 2120 980 0 1 {name=l5049 lab=vss}
+T {32 units, above the 15-unit DAC current} 2190 970 0 0 0.2 0.2 {}
+C {capa.sym} 3300 560 0 0 {name=cw_xa m=1 value=1f}
+C {lab_pin.sym} 3300 530 0 0 {name=l5050 lab=xa}
+C {lab_pin.sym} 3300 590 0 0 {name=l5051 lab=vss}
+C {capa.sym} 3410 560 0 0 {name=cw_xb m=1 value=1f}
+C {lab_pin.sym} 3410 530 0 0 {name=l5052 lab=xb}
+C {lab_pin.sym} 3410 590 0 0 {name=l5053 lab=vss}

@@ -6,9 +6,9 @@ S {}
 E {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
-T {C1 60 pF: 17 pairs of m3_1 under m3_2, 29.5 x 29.5 um each} -400 -320 0 0 0.25 0.25 {}
+T {C1 106 pF: 30 pairs of m3_1 under m3_2, 29.5 x 29.5 um each} -400 -320 0 0 0.25 0.25 {}
 T {vctrl on capm and met4, the middle plates; vss on met3 and cap2m shields it} -400 -290 0 0 0.2 0.2 {}
-T {area about 0.018 mm2 (6 x 3 array of 32 um pitch, 195 x 98 um)} -400 -260 0 0 0.2 0.2 {}
+T {area about 0.032 mm2 (6 x 5 array of 32 um pitch, 195 x 163 um)} -400 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -100 0 0 {name=C0a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -200 -130 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} -200 -70 0 0 {name=l2 lab=vss}
@@ -111,7 +111,85 @@ C {lab_pin.sym} 640 150 0 0 {name=l66 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 640 220 0 0 {name=C16b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 190 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 640 250 0 0 {name=l68 lab=vctrl}
-T {array route and feed, about 300 um} -400 60 0 0 0.2 0.2 {}
-C {capa.sym} -300 140 0 0 {name=cw_vctrl m=1 value=30f}
+T {array route and feed, about 360 um} -400 60 0 0 0.2 0.2 {}
+C {capa.sym} -300 140 0 0 {name=cw_vctrl m=1 value=36f}
 C {lab_pin.sym} -300 110 0 0 {name=l69 lab=vctrl}
 C {lab_pin.sym} -300 170 0 0 {name=l70 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 700 0 0 {name=C17a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -200 670 0 0 {name=l9000 lab=vctrl}
+C {lab_pin.sym} -200 730 0 0 {name=l9001 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -200 800 0 0 {name=C17b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -200 770 0 0 {name=l9002 lab=vss}
+C {lab_pin.sym} -200 830 0 0 {name=l9003 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -80 700 0 0 {name=C18a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -80 670 0 0 {name=l9004 lab=vctrl}
+C {lab_pin.sym} -80 730 0 0 {name=l9005 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -80 800 0 0 {name=C18b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} -80 770 0 0 {name=l9006 lab=vss}
+C {lab_pin.sym} -80 830 0 0 {name=l9007 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 700 0 0 {name=C19a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 40 670 0 0 {name=l9008 lab=vctrl}
+C {lab_pin.sym} 40 730 0 0 {name=l9009 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 40 800 0 0 {name=C19b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 40 770 0 0 {name=l9010 lab=vss}
+C {lab_pin.sym} 40 830 0 0 {name=l9011 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 700 0 0 {name=C20a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 670 0 0 {name=l9012 lab=vctrl}
+C {lab_pin.sym} 160 730 0 0 {name=l9013 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 160 800 0 0 {name=C20b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 770 0 0 {name=l9014 lab=vss}
+C {lab_pin.sym} 160 830 0 0 {name=l9015 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 700 0 0 {name=C21a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 280 670 0 0 {name=l9016 lab=vctrl}
+C {lab_pin.sym} 280 730 0 0 {name=l9017 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 280 800 0 0 {name=C21b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 280 770 0 0 {name=l9018 lab=vss}
+C {lab_pin.sym} 280 830 0 0 {name=l9019 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 700 0 0 {name=C22a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 670 0 0 {name=l9020 lab=vctrl}
+C {lab_pin.sym} 400 730 0 0 {name=l9021 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 400 800 0 0 {name=C22b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 770 0 0 {name=l9022 lab=vss}
+C {lab_pin.sym} 400 830 0 0 {name=l9023 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 700 0 0 {name=C23a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 670 0 0 {name=l9024 lab=vctrl}
+C {lab_pin.sym} 520 730 0 0 {name=l9025 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 520 800 0 0 {name=C23b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 520 770 0 0 {name=l9026 lab=vss}
+C {lab_pin.sym} 520 830 0 0 {name=l9027 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 700 0 0 {name=C24a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 670 0 0 {name=l9028 lab=vctrl}
+C {lab_pin.sym} 640 730 0 0 {name=l9029 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 640 800 0 0 {name=C24b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 770 0 0 {name=l9030 lab=vss}
+C {lab_pin.sym} 640 830 0 0 {name=l9031 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 700 0 0 {name=C25a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 760 670 0 0 {name=l9032 lab=vctrl}
+C {lab_pin.sym} 760 730 0 0 {name=l9033 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 760 800 0 0 {name=C25b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 760 770 0 0 {name=l9034 lab=vss}
+C {lab_pin.sym} 760 830 0 0 {name=l9035 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 700 0 0 {name=C26a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 880 670 0 0 {name=l9036 lab=vctrl}
+C {lab_pin.sym} 880 730 0 0 {name=l9037 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 880 800 0 0 {name=C26b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 880 770 0 0 {name=l9038 lab=vss}
+C {lab_pin.sym} 880 830 0 0 {name=l9039 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=C27a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 670 0 0 {name=l9040 lab=vctrl}
+C {lab_pin.sym} 1000 730 0 0 {name=l9041 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1000 800 0 0 {name=C27b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 770 0 0 {name=l9042 lab=vss}
+C {lab_pin.sym} 1000 830 0 0 {name=l9043 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 700 0 0 {name=C28a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 670 0 0 {name=l9044 lab=vctrl}
+C {lab_pin.sym} 1120 730 0 0 {name=l9045 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1120 800 0 0 {name=C28b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 770 0 0 {name=l9046 lab=vss}
+C {lab_pin.sym} 1120 830 0 0 {name=l9047 lab=vctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 700 0 0 {name=C29a model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1240 670 0 0 {name=l9048 lab=vctrl}
+C {lab_pin.sym} 1240 730 0 0 {name=l9049 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1240 800 0 0 {name=C29b model=cap_mim_m3_2 W=29.5 L=29.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1240 770 0 0 {name=l9050 lab=vss}
+C {lab_pin.sym} 1240 830 0 0 {name=l9051 lab=vctrl}

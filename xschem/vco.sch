@@ -60,13 +60,13 @@ T {pulls nbias low when off} 460 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -380 0 0 {name=MNfix L=2 W=8 nf=4 mult=1 ad=1.16 pd=9.16 as=1.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -410 0 0 {name=l29 lab=idamp}
 C {lab_pin.sym} 620 -350 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 580 -380 0 0 {name=l31 lab=nbias}
+C {lab_pin.sym} 580 -380 0 0 {name=l31 lab=nbias_filtered}
 C {lab_pin.sym} 620 -380 0 0 {name=l32 lab=vss}
 T {I_fix, 4 units} 660 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -380 0 0 {name=MNfixrep L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -410 0 0 {name=l33 lab=ireplica}
 C {lab_pin.sym} 820 -350 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 780 -380 0 0 {name=l35 lab=nbias}
+C {lab_pin.sym} 780 -380 0 0 {name=l35 lab=nbias_filtered}
 C {lab_pin.sym} 820 -380 0 0 {name=l36 lab=vss}
 T {quarter copy to ireplica} 860 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNvi L=1 W=16 nf=4 mult=1 ad=2.32 pd=17.16 as=3.48 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -120,14 +120,14 @@ C {lab_pin.sym} 1420 -570 0 0 {name=l69 lab=idamp}
 C {lab_pin.sym} 1380 -600 0 0 {name=l70 lab=en}
 C {lab_pin.sym} 1420 -600 0 0 {name=l71 lab=vdd}
 T {holds head off when disabled} 1460 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -600 0 0 {name=Cpole1 model=cap_mim_m3_1 W=32 L=32 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -600 0 0 {name=Cpole1 model=cap_mim_m3_1 W=32 L=32 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1600 -630 0 0 {name=l72 lab=vdd}
 C {lab_pin.sym} 1600 -570 0 0 {name=l73 lab=idamp}
-T {C_p 8.2 pF, m3_1} 1660 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1800 -600 0 0 {name=Cpole2 model=cap_mim_m3_2 W=32 L=32 MF=4 spiceprefix=X}
+T {C_p 6.2 pF, m3_1} 1660 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1800 -600 0 0 {name=Cpole2 model=cap_mim_m3_2 W=32 L=32 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1800 -630 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 1800 -570 0 0 {name=l75 lab=idamp}
-T {C_p 8.2 pF, m3_2 stacked} 1860 -620 0 0 0.2 0.2 {}
+T {C_p 4.1 pF, m3_2 stacked over two} 1860 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MPhead L=1 W=192 nf=16 mult=1 ad=27.84 pd=196.6 as=31.32 ps=221.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 0 {name=l76 lab=vdd}
 C {lab_pin.sym} 1220 -370 0 0 {name=l77 lab=vring}
@@ -141,7 +141,7 @@ T {vring decoupling, 1.6 pF} 1460 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MNbleed L=2 W=48 nf=24 mult=1 ad=6.96 pd=54.96 as=7.54 ps=59.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -430 0 0 {name=l82 lab=vring}
 C {lab_pin.sym} 1620 -370 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 1580 -400 0 0 {name=l84 lab=nbias}
+C {lab_pin.sym} 1580 -400 0 0 {name=l84 lab=nbias_filtered}
 C {lab_pin.sym} 1620 -400 0 0 {name=l85 lab=vss}
 T {bleed 24x10 uA, d ln f/d ln I near 1} 1660 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPring1 L=0.15 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -483,3 +483,87 @@ C {lab_pin.sym} 3600 -90 0 0 {name=l325 lab=vss}
 C {capa.sym} 3700 -120 0 0 {name=cw_vring m=1 value=10f}
 C {lab_pin.sym} 3700 -150 0 0 {name=l326 lab=vring}
 C {lab_pin.sym} 3700 -90 0 0 {name=l327 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -900 0 0 {name=Rfilter1 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -930 0 0 {name=l328 lab=nbias}
+C {lab_pin.sym} 0 -870 0 0 {name=l329 lab=nbias_mid}
+C {lab_pin.sym} -20 -900 0 0 {name=l330 lab=vss}
+T {2 x 0.74 MOhm xhigh_po, 26 kHz with Cfilter} 60 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -900 0 0 {name=Rfilter2 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -930 0 0 {name=l331 lab=nbias_mid}
+C {lab_pin.sym} 200 -870 0 0 {name=l332 lab=nbias_filtered}
+C {lab_pin.sym} 180 -900 0 0 {name=l333 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -900 0 0 {name=Cfilter model=cap_mim_m3_1 W=32 L=32 MF=2 spiceprefix=X}
+C {lab_pin.sym} 400 -930 0 0 {name=l334 lab=nbias_filtered}
+C {lab_pin.sym} 400 -870 0 0 {name=l335 lab=vss}
+T {4.1 pF, corner far below the loop crossover} 460 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -900 0 0 {name=MNfilteroff L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -930 0 0 {name=l336 lab=nbias_filtered}
+C {lab_pin.sym} 620 -870 0 0 {name=l337 lab=vss}
+C {lab_pin.sym} 580 -900 0 0 {name=l338 lab=en_b}
+C {lab_pin.sym} 620 -900 0 0 {name=l339 lab=vss}
+T {pulls the filtered line low when off} 660 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -900 0 0 {name=MNbypass L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -930 0 0 {name=l340 lab=nbias}
+C {lab_pin.sym} 820 -870 0 0 {name=l341 lab=nbias_filtered}
+C {lab_pin.sym} 780 -900 0 0 {name=l342 lab=bypass}
+C {lab_pin.sym} 820 -900 0 0 {name=l343 lab=vss}
+T {bypass gate, shorts the filter until about 3 us after en} 860 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -800 0 0 {name=MPbypass L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -830 0 0 {name=l344 lab=nbias}
+C {lab_pin.sym} 820 -770 0 0 {name=l345 lab=nbias_filtered}
+C {lab_pin.sym} 780 -800 0 0 {name=l346 lab=bypass_b}
+C {lab_pin.sym} 820 -800 0 0 {name=l347 lab=vdd}
+T {same width as MNbypass so their gate kicks cancel} 860 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=MPstartup L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -930 0 0 {name=l348 lab=startup}
+C {lab_pin.sym} 1220 -870 0 0 {name=l349 lab=vdd}
+C {lab_pin.sym} 1180 -900 0 0 {name=l350 lab=en}
+C {lab_pin.sym} 1220 -900 0 0 {name=l351 lab=vdd}
+T {presets startup high while off} 1260 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -800 0 0 {name=MNstartup L=8 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -830 0 0 {name=l352 lab=startup}
+C {lab_pin.sym} 1220 -770 0 0 {name=l353 lab=vss}
+C {lab_pin.sym} 1180 -800 0 0 {name=l354 lab=nbias}
+C {lab_pin.sym} 1220 -800 0 0 {name=l355 lab=vss}
+T {1/19 of MNbias, ramps startup down at about 0.4 V/us} 1260 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -900 0 0 {name=Cstartup model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -930 0 0 {name=l356 lab=startup}
+C {lab_pin.sym} 1600 -870 0 0 {name=l357 lab=vss}
+T {1.2 pF sets the bypass time} 1660 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -900 0 0 {name=MPtrip L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -930 0 0 {name=l358 lab=bypass_b}
+C {lab_pin.sym} 2020 -870 0 0 {name=l359 lab=vdd}
+C {lab_pin.sym} 1980 -900 0 0 {name=l360 lab=startup}
+C {lab_pin.sym} 2020 -900 0 0 {name=l361 lab=vdd}
+T {L=1 limits the crowbar current on the slow ramp} 2060 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -800 0 0 {name=MNtrip L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -830 0 0 {name=l362 lab=bypass_b}
+C {lab_pin.sym} 2020 -770 0 0 {name=l363 lab=vss}
+C {lab_pin.sym} 1980 -800 0 0 {name=l364 lab=startup}
+C {lab_pin.sym} 2020 -800 0 0 {name=l365 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -900 0 0 {name=MPbypassdrive L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -930 0 0 {name=l366 lab=bypass}
+C {lab_pin.sym} 2420 -870 0 0 {name=l367 lab=vdd}
+C {lab_pin.sym} 2380 -900 0 0 {name=l368 lab=bypass_b}
+C {lab_pin.sym} 2420 -900 0 0 {name=l369 lab=vdd}
+T {min size} 2460 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -800 0 0 {name=MNbypassdrive L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -830 0 0 {name=l370 lab=bypass}
+C {lab_pin.sym} 2420 -770 0 0 {name=l371 lab=vss}
+C {lab_pin.sym} 2380 -800 0 0 {name=l372 lab=bypass_b}
+C {lab_pin.sym} 2420 -800 0 0 {name=l373 lab=vss}
+C {capa.sym} 3200 0 0 0 {name=cw_nbias_filtered m=1 value=5f}
+C {lab_pin.sym} 3200 -30 0 0 {name=l374 lab=nbias_filtered}
+C {lab_pin.sym} 3200 30 0 0 {name=l375 lab=vss}
+C {capa.sym} 3300 0 0 0 {name=cw_nbias_mid m=1 value=2f}
+C {lab_pin.sym} 3300 -30 0 0 {name=l376 lab=nbias_mid}
+C {lab_pin.sym} 3300 30 0 0 {name=l377 lab=vss}
+C {capa.sym} 3400 0 0 0 {name=cw_startup m=1 value=2f}
+C {lab_pin.sym} 3400 -30 0 0 {name=l378 lab=startup}
+C {lab_pin.sym} 3400 30 0 0 {name=l379 lab=vss}
+C {capa.sym} 3500 0 0 0 {name=cw_bypass m=1 value=2f}
+C {lab_pin.sym} 3500 -30 0 0 {name=l380 lab=bypass}
+C {lab_pin.sym} 3500 30 0 0 {name=l381 lab=vss}
+C {capa.sym} 3600 0 0 0 {name=cw_bypass_b m=1 value=2f}
+C {lab_pin.sym} 3600 -30 0 0 {name=l382 lab=bypass_b}
+C {lab_pin.sym} 3600 30 0 0 {name=l383 lab=vss}

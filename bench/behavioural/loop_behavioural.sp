@@ -20,13 +20,13 @@ vref ref_src vss pulse(0 {vsup} {tref_start} 50p 50p {0.5/fref-50p} {1/fref})
 rref ref_src ref 100
 
 * loop
-* Band 7, damping code 8 (1000b), ratio 12 (1100b), hold released.
+* Band 7, damping code 8 (1000b), ratio 12 (1100b), hold released, cal low, clk_en high.
 xbias vdd vss vdd ibias_cp ibias_vco vhold_lo vhold_hi bias
 xpfd vdd vss ref div ibias_cp vss vss vhold_lo vhold_hi vctrl up upb dn dnb pfd_cp
-xdamp vdd vss up upb dn dnb vss vss vss vdd ireplica idamp damp
+xdamp vdd vss up upb dn dnb vss vss vss vdd vss ireplica idamp damp
 xlf vctrl vss lf
 xvco vdd vss vdd ibias_vco vctrl idamp vdd vdd vdd ireplica vco_out vco
-xdiv2 vdd vss vco_out clk_out clk_fb div2
+xdiv2 vdd vss vco_out vdd clk_out clk_fb div2
 xmmd vdd vss clk_fb vss vss vdd vdd div mmd
 
 * next-stage loads
