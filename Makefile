@@ -22,11 +22,11 @@ $(VENV)/.installed: requirements.txt
 # Netlist the leaf cells
 netlist: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch | $(VENV)/.installed
+build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
-	@$(PYTHON) -m mastip.netcheck $@
+	@python3 -m mastip.netcheck $@
 
 # Build the modulator for ngspice d_cosim
 cosim: $(COSIM)

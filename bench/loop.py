@@ -9,20 +9,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from mastip import measure, spice
-from mastip.decks import MODES, LoopDeck, fitted_models, tuning_point
+from mastip import agreement, mash, measure, spice
+from mastip.decks import (MODES, LoopDeck, divider_delays, fitted_models, loop_capacitance,
+                           pump_current, tuning_point)
 
 TYPICAL = "tt_27C_1v80"
 PHASE_STEP = 2e-9
-SMALL_STEP = 1e-9
+PHASE_LIMIT = 0.5e-9
+FREQUENCY_LIMIT = 1e-3
+HOLD_CYCLES = 20
+SETTLED_CYCLES = 20
+SETTLED_DRIFT = 5e-12
+SHORT_OFFSET = 0.3e-9
 SHORT_CYCLES = 10
+SHORT_RELTOL = 1e-4
+QUIET_STOP = 80e-9
 
 
-def first_divider_edge(setup, deck):
-    """Time of the first div_out rising edge with the reference quiet. A run with the reference
-    is the same up to its first reference edge."""
-    log = spice.run(setup, "first_edge", deck.text(reference_delay=None, stop=80e-9))
-    return spice.values(log, ["first_edge"])["first_edge"]
+def quiet_run(setup, deck):
+    """(time of the first div_out rising edge, oscillator frequency from it to the end) with the
+    reference copying div_out. A run with the reference is the same up to the first edge that
+    reaches the detector, and the copy keeps the pump's net charge near zero after it."""
+    table = run_table(setup, "first_edge", deck.text(reference_delay=None, stop=QUIET_STOP, record="first_edge.txt"))
+    _, divider, _ = edges(table, setup.vdd)
+    if divider.size == 0:
+        raise measure.MeasureError(f"no div_out edge in the first {QUIET_STOP * 1e9:.0f} ns")
+    return divider[0], measure.frequency(table["time"], table["v(xcore.clk_fb)"], setup.vdd / 2, start=divider[0])
 
 
 def reference_delay(first_edge, lead):
@@ -34,115 +46,210 @@ def reference_delay(first_edge, lead):
     return delay
 
 
+def run_table(setup, name, deck):
+    """Run a recording deck and read what it wrote to <name>.txt."""
+    record = setup.folder / f"{name}.txt"
+    record.unlink(missing_ok=True)
+    log = spice.run(setup, name, deck)
+    table = measure.read_table(record, repeated_times="keep_last")
+    table.log = log
+    return table
+
+
 def edges(table, vdd):
     time = table["time"]
     return [measure.crossings(time, table[name], vdd / 2, "rise") for name in ("v(ref_in)", "v(div_out)", "v(clk_out)")]
 
 
-def judge(mode, table, vdd, n_ratio):
-    """Lock, phase error, power and timing figures of a settling run."""
-    time = table["time"]
-    reference, divider, output = edges(table, vdd)
-    f_target = n_ratio * MODES[mode]["f_ref"]
+def presented(table, divider, vdd):
+    """The ratio presented before each div_out edge but the last."""
+    bits = [table[f"v(ratio{bit})"] for bit in range(4)]
+    return measure.presented_ratios(table["time"], bits, divider[:-1], vdd / 2)
 
-    stamps, errors = measure.phase_errors(reference, divider, 1 / MODES[mode]["f_ref"])
+
+def modulator_phase(mode, ratios):
+    """The modulator's own phase at each div_out edge, from the ratios presented and the
+    modulator's sequence from reset; zero in the integer setting."""
+    settings = MODES[mode]
+    if settings["frac"] == 0:
+        return np.zeros(len(ratios) + 1)
+    expected = mash.mash_ratios(settings["n_int"], settings["frac"], frac_en=True, dither_en=True,
+                                cycles=len(ratios) + 4)
+    start = measure.sequence_start(ratios, expected, tail=8)
+    n_ratio = n_ratio_of(mode)
+    return measure.modulator_phase(ratios, n_ratio, 1 / (n_ratio * settings["f_ref"]), start)
+
+
+def judge(mode, reference, divider, output, ratios):
+    """Lock and static phase error from the edges of a run and the ratios presented to the
+    divider: (figures, notes, trace)."""
+    f_ref = MODES[mode]["f_ref"]
+    f_target = n_ratio_of(mode) * f_ref
+
+    # Subtract the modulator's phase at each divider edge
+    stamps, errors = measure.phase_errors(reference, divider, 1 / f_ref)
+    phase = modulator_phase(mode, ratios)
+    edge_index = np.clip(np.searchsorted(divider, stamps + errors - 1e-12), 0, divider.size - 1)
+    residual = errors - phase[edge_index]
     windows, frequencies = measure.windowed_frequency(output, reference, cycles=8)
     frequency_errors = frequencies / f_target - 1
 
     # Align per reference edge; a window is timed at its closing edge
-    phase_limit = MODES[mode]["phase_limit_periods"] / f_target + 0.5e-9
-    aligned_phase = measure.on_reference(reference, stamps, errors)
+    aligned_phase = measure.on_reference(reference, stamps, residual)
     aligned_frequency = measure.on_reference(reference, windows, frequency_errors)
-    index = measure.lock_index(aligned_phase, aligned_frequency, phase_limit, 1e-3, hold=20)
+    index = measure.lock_index(aligned_phase, aligned_frequency, PHASE_LIMIT, FREQUENCY_LIMIT, hold=HOLD_CYCLES)
 
-    figures = {"locked": 0 if index is None else 1,
-               "static_phase_error_ps": measure.static_phase_error(errors, count=20) * 1e12,
-               "first_phase_error_ps": errors[0] * 1e12}
+    # Judge settling on the cycles that have a divider edge at the end of the run
+    paired = np.flatnonzero(np.isfinite(aligned_phase))
+    tail = aligned_phase[:paired[-1] + 1]
+    static, reason = measure.settled_static_phase_error(tail, SETTLED_CYCLES, SETTLED_DRIFT)
+
+    figures = {"locked": 0 if index is None else 1, "first_phase_error_ps": errors[0] * 1e12}
+    notes = []
+    if static is None:
+        notes.append(f"no static_phase_error_ps: {reason}")
+    else:
+        figures["static_phase_error_ps"] = static * 1e12
     if index is not None:
-        lock_time = reference[index]
-        figures["lock_time_us"] = lock_time * 1e6
-        figures["power_mw"] = measure.mean_power(time, table["i(vdd)"], vdd, lock_time, time[-1]) * 1e3
-    return figures, (stamps, errors, windows, frequency_errors)
+        figures["lock_time_us"] = reference[index] * 1e6
+    return figures, notes, (stamps, residual, windows, frequency_errors)
+
+
+def judge_run(mode, table, vdd):
+    """Judge a recorded run."""
+    reference, divider, output = edges(table, vdd)
+    return judge(mode, reference, divider, output, presented(table, divider, vdd))
+
+
+def frequency_error(mode, frequency):
+    return frequency / (n_ratio_of(mode) * MODES[mode]["f_ref"]) - 1
+
+
+def step_agreement(setup, mode, point, trace, initial_error):
+    """The model's phase-step response against a run's, in % of the step, with the model built
+    from this corner's measured blocks."""
+    stamps, errors = trace[0], trace[1]
+    paired = np.isfinite(errors)
+    model_loop = agreement.measured_loop(setup, point, n_ratio_of(mode))
+    return agreement.step_error_pct(model_loop, stamps[paired], errors[paired], initial_error)
 
 
 def whole_run(setup, mode, point, plot_path):
     """The whole transistor loop from the preset, with a 2 ns phase step."""
     deck = LoopDeck(setup, mode, point)
-    delay = reference_delay(first_divider_edge(setup, deck), PHASE_STEP)
+    first_edge, frequency = quiet_run(setup, deck)
     stop = MODES[mode]["stop"]
-    log = spice.run(setup, "loop", deck.text(delay, stop, record="loop.txt"))
-    print(f"cpu_s_per_us = {spice.cpu_seconds(log) / (stop * 1e6):.1f}", flush=True)
+    table = run_table(setup, "loop", deck.text(reference_delay(first_edge, PHASE_STEP), stop, record="loop.txt"))
+    print(f"cpu_s_per_us = {spice.cpu_seconds(table.log) / (stop * 1e6):.1f}", flush=True)
 
-    table = measure.read_table(setup.folder / "loop.txt", repeated_times="keep_last")
-    figures, trace = judge(mode, table, setup.vdd, n_ratio_of(mode))
+    figures, notes, trace = judge_run(mode, table, setup.vdd)
+    initial_error = frequency_error(mode, frequency)
+    figures["initial_freq_error_pct"] = initial_error * 100
+    figures["step_error_pct"] = step_agreement(setup, mode, point, trace, initial_error)
+    if "lock_time_us" in figures:
+        figures["power_mw"] = measure.mean_power(table["time"], table["i(vdd)"], setup.vdd,
+                                                 figures["lock_time_us"] * 1e-6, table["time"][-1]) * 1e3
+    notes.append(f"every figure at {setup.corner} comes from the whole transistor loop run (loop.txt), but the "
+                 f"initial frequency error, which comes from the same deck run with the reference copying div_out")
     for path in filter(None, (setup.folder / "lock.png", plot_path)):
-        plot(path, mode, table, trace, f"transistor loop, {setup.corner}")
-    return figures
+        plot(path, mode, table, trace, f"transistor loop, {setup.corner}", figures.get("lock_time_us"))
+    return figures, notes
 
 
-def settling_run(setup, mode, point):
-    """The loop with the oscillator and dividers behavioural, fitted at this corner."""
-    deck = LoopDeck(setup, mode, point, models=fitted_models(setup, point))
-    delay = reference_delay(first_divider_edge(setup, deck), PHASE_STEP)
-    spice.run(setup, "settling", deck.text(delay, MODES[mode]["stop"], record="settling.txt"))
-    table = measure.read_table(setup.folder / "settling.txt", repeated_times="keep_last")
-    figures, _ = judge(mode, table, setup.vdd, n_ratio_of(mode))
-    figures.pop("power_mw", None)
-    return figures
+def settling_run(setup, mode, point, models):
+    """The loop with the oscillator and dividers behavioural, fitted at this corner: (figures,
+    notes, end state as a tuning point with vctrl and pole taken mid-cycle at the end)."""
+    deck = LoopDeck(setup, mode, point, models=models)
+    first_edge, frequency = quiet_run(setup, deck)
+    table = run_table(setup, "settling", deck.text(reference_delay(first_edge, PHASE_STEP),
+                                                   MODES[mode]["stop"], record="settling.txt"))
+    figures, notes, trace = judge_run(mode, table, setup.vdd)
+    figures["step_error_pct"] = step_agreement(setup, mode, point, trace, frequency_error(mode, frequency))
+    reference, _, _ = edges(table, setup.vdd)
+    middle = reference[-1] - 0.5 / MODES[mode]["f_ref"]
+    time = table["time"]
+    end = dict(point, vctrl=float(np.interp(middle, time, table["v(xcore.vctrl)"])),
+               pole=float(np.interp(middle, time, table["v(xcore.idamp)"])))
+    print(f"settling run ends with vctrl {end['vctrl']:.5f} V and pole node {end['pole']:.5f} V", flush=True)
+    plot(setup.folder / "settling.png", mode, table, trace, f"behavioural oscillator and dividers, {setup.corner}",
+         figures.get("lock_time_us"))
+    return figures, notes, end
 
 
-def short_run(setup, deck, first_edge, lead):
-    """Ten reference cycles of the transistor deck from the preset, with the reference `lead`
-    ahead: (divider miscounts, vctrl change over the run)."""
-    name = f"short_{'lead' if lead > 0 else 'lag'}"
-    mode = deck.mode
-    delay = reference_delay(first_edge, lead)
-    stop = first_edge + (SHORT_CYCLES + 0.5) / MODES[mode]["f_ref"]
-    spice.run(setup, name, deck.text(delay, stop, record=f"{name}.txt"))
-
-    table = measure.read_table(setup.folder / f"{name}.txt", repeated_times="keep_last")
-    time, level = table["time"], setup.vdd / 2
+def short_run(setup, deck, first_edge, offset):
+    """SHORT_CYCLES reference cycles on transistors with the reference `offset` ahead of the
+    first div_out edge: (miscounts, vctrl change over the run, phase errors)."""
+    name = f"short_{'lead' if offset > 0 else 'lag'}"
+    f_ref = MODES[deck.mode]["f_ref"]
+    stop = first_edge + (SHORT_CYCLES + 0.5) / f_ref
+    table = run_table(setup, name, deck.text(reference_delay(first_edge, offset), stop, record=f"{name}.txt"))
+    time = table["time"]
     reference, divider, output = edges(table, setup.vdd)
     counts = measure.divider_counts(output, divider)
     if len(counts) < SHORT_CYCLES - 1:
-        raise measure.MeasureError(f"the divider made {len(counts)} cycles in {SHORT_CYCLES} reference cycles")
+        raise measure.MeasureError(f"{name}: the divider made {len(counts)} cycles in {SHORT_CYCLES} reference cycles")
 
     # A ratio presented before div_out edge k sets the interval from edge k to k + 1
-    expected = measure.presented_ratios(time, [table[f"v(ratio{bit})"] for bit in range(4)], divider[:-1], level)
-    errors = measure.count_errors(counts[1:], expected[1:], latency_search=False)
+    expected = presented(table, divider, setup.vdd)
+    miscounts = measure.count_errors(counts[1:], expected[1:], latency_search=False)
+    _, errors = measure.phase_errors(reference, divider, 1 / f_ref)
+    before = min(reference[0], divider[0]) - 0.5e-9
+    after = max(reference[-1], divider[-1]) + 2e-9
+    if after >= time[-1]:
+        raise measure.MeasureError(f"{name}: the run ends {(time[-1] - max(reference[-1], divider[-1])) * 1e9:.2f} ns "
+                                   f"after its last edge, too soon to read vctrl")
     vctrl = table["v(xcore.vctrl)"]
-    drift = np.interp(time[-1] - 1e-9, time, vctrl) - np.interp(reference[0], time, vctrl)
-    print(f"{name}: counts {counts}, presented {expected}, vctrl moved {drift * 1e3:+.3f} mV", flush=True)
-    return errors, drift
+    drift = float(np.interp(after, time, vctrl) - np.interp(before, time, vctrl))
+    print(f"{name}: counts {counts}, presented {expected}, phase errors (ps) {np.round(errors * 1e12, 1).tolist()}, "
+          f"vctrl moved {drift * 1e3:+.4f} mV", flush=True)
+    return miscounts, drift, errors
+
+
+def correction_verdict(lead, lag, pump, c1):
+    """(figures, passed) of the two short runs: each (miscounts, vctrl change, phase errors).
+    The charge that the vctrl changes show must match what the measured pump current predicts
+    from the phase errors of the same runs."""
+    miscounts = lead[0] + lag[0]
+    measured = c1 * (lead[1] - lag[1])
+    predicted = (measure.pump_charge(lead[2], pump["up"], pump["down"])
+                 - measure.pump_charge(lag[2], pump["up"], pump["down"]))
+    matched = measure.correction_matches(measured, predicted)
+    figures = {"short_run_miscounts": miscounts, "short_run_charge_fc": measured * 1e15,
+               "short_run_predicted_fc": predicted * 1e15}
+    return figures, miscounts == 0 and matched
 
 
 def two_run(setup, mode, point):
-    """The two-run form: settling with the behavioural oscillator and dividers, and short runs on
-    transistors alone that must count right and correct in the right direction. The correction is
-    the difference between a run with the reference ahead and one with it behind, which takes out
-    the modulator's own phase swing in the fractional setting."""
-    figures = settling_run(setup, mode, point)
-    deck = LoopDeck(setup, mode, point)
-    first_edge = first_divider_edge(setup, deck)
-    miscounts_lead, drift_lead = short_run(setup, deck, first_edge, SMALL_STEP)
-    miscounts_lag, drift_lag = short_run(setup, deck, first_edge, -SMALL_STEP)
-    miscounts, correction = miscounts_lead + miscounts_lag, drift_lead - drift_lag
-    figures["short_run_miscounts"] = miscounts
-    figures["short_run_correction_mv"] = correction * 1e3
+    """The two-run form: settling with the behavioural oscillator and dividers fitted here, then
+    short runs on transistors from its end state with the reference ahead and behind."""
+    delays = divider_delays(setup, point["band"], point["vctrl"], MODES[mode]["n_int"])
+    figures, notes, end = settling_run(setup, mode, point, fitted_models(setup, point, delays))
+    pump, c1 = pump_current(setup), loop_capacitance(setup)
+
+    deck = LoopDeck(setup, mode, end, reltol=SHORT_RELTOL)
+    first_edge, frequency = quiet_run(setup, deck)
+    lead = short_run(setup, deck, first_edge, SHORT_OFFSET)
+    lag = short_run(setup, deck, first_edge, -SHORT_OFFSET)
+    short_figures, passed = correction_verdict(lead, lag, pump, c1)
+    figures.update(short_figures)
     settled = figures["locked"]
-    figures["locked"] = int(settled == 1 and miscounts == 0 and correction > 0)
-    print(f"note: figures at {setup.corner} come from the two-run form: settling on the behavioural "
-          f"oscillator and dividers fitted here (locked {settled}), and {SHORT_CYCLES} reference cycles "
-          f"on transistors with the reference 1 ns ahead and 1 ns behind ({miscounts} miscounts, "
-          f"vctrl {correction * 1e3:+.3f} mV more with it ahead)", flush=True)
-    return figures
+    figures["locked"] = int(settled == 1 and passed)
+    figures["initial_freq_error_pct"] = frequency_error(mode, frequency) * 100
+    notes.append(f"figures at {setup.corner} come from the two-run form: lock, lock time, static phase error and "
+                 f"the model's agreement from the settling run on the behavioural oscillator and dividers fitted "
+                 f"here (locked {settled}); "
+                 f"the short-run figures from {SHORT_CYCLES} reference cycles on transistors from its end state with "
+                 f"the reference {SHORT_OFFSET * 1e9:.1f} ns ahead and behind, against UP {pump['up'] * 1e6:.2f} uA, "
+                 f"DN {pump['down'] * 1e6:.2f} uA and C1 {c1 * 1e12:.2f} pF measured here; the initial frequency "
+                 f"error from the transistor run from that end state with the reference copying div_out")
+    return figures, notes
 
 
 def n_ratio_of(mode):
     return MODES[mode]["n_int"] + MODES[mode]["frac"] / 65536
 
 
-def plot(path, mode, table, trace, source):
+def plot(path, mode, table, trace, source, lock_time_us=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -152,10 +259,22 @@ def plot(path, mode, table, trace, source):
     axes[0].plot(table["time"] * 1e6, table["v(xcore.vctrl)"])
     axes[0].set_ylabel("vctrl (V)")
     axes[1].plot(stamps * 1e6, errors * 1e9, ".-", markersize=3)
-    axes[1].set_ylabel("phase error (ns)")
+    label = "phase error less modulator (ns)" if MODES[mode]["frac"] else "phase error (ns)"
+    axes[1].set_ylabel(label)
     axes[2].plot(windows * 1e6, frequency_errors * 100, ".-", markersize=3)
     axes[2].set_ylabel("8-cycle freq. error (%)")
     axes[2].set_xlabel("time (us)")
+
+    # Mark the lock window and the lock time
+    axes[1].axhspan(-PHASE_LIMIT * 1e9, PHASE_LIMIT * 1e9, color="green", alpha=0.12, label="lock window")
+    axes[2].axhspan(-FREQUENCY_LIMIT * 100, FREQUENCY_LIMIT * 100, color="green", alpha=0.12)
+    axes[2].set_ylim(-5 * FREQUENCY_LIMIT * 100, 5 * FREQUENCY_LIMIT * 100)
+    if lock_time_us is not None:
+        for axis in axes:
+            axis.axvline(lock_time_us, color="red", linestyle="--", linewidth=1)
+        axes[1].annotate(f"lock {lock_time_us:.2f} us", (lock_time_us, PHASE_LIMIT * 1e9), color="red",
+                         xytext=(4, 4), textcoords="offset points", fontsize=8)
+    axes[1].legend(fontsize=7, loc="lower right")
     axes[0].set_title(f"Mastip lock, {MODES[mode]['title']}, {source}")
     for axis in axes:
         axis.grid(True, alpha=0.3)
@@ -181,14 +300,16 @@ def main():
     print(f"band {point['band']}, vctrl {point['vctrl']:.4f} V, pole node {point['pole']:.4f} V, "
           f"node gain {point['node_gain_hz_per_a']:.4g} Hz/A", flush=True)
 
-    # A whole transistor run takes over 30 minutes, so only the typical corner gets one
+    # A whole transistor run takes 40 to 50 minutes, so only the typical corner gets one
     if setup.corner == TYPICAL or args.whole:
-        figures = whole_run(setup, args.mode, point, args.plot)
+        figures, notes = whole_run(setup, args.mode, point, args.plot)
     else:
-        figures = two_run(setup, args.mode, point)
-    figures["initial_freq_error_pct"] = point["initial_freq_error"] * 100
+        figures, notes = two_run(setup, args.mode, point)
     figures["band"] = point["band"]
     figures["vctrl_preset_v"] = point["vctrl"]
+    figures["preset_freq_error_pct"] = point["initial_freq_error"] * 100
+    for note in notes:
+        print(f"note: {note}", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

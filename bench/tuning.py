@@ -7,31 +7,37 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mastip import measure, spice, tuning
+from mastip import blocks, measure, spice, tuning
 from mastip.decks import count_deck, measure_points
 
 CONTROL_POINTS = (0.6, 1.2)
 PLOT_POINTS = (0.6, 0.75, 0.9, 1.05, 1.2)
 
-# Divider count: static ends of the range, then MASH sequences that cross the 7/8 boundary
-COUNT_CASES = (("static_4", 4, 0, 20), ("static_15", 15, 0, 12),
+# Divider count: static ends of the range at the top of the fastest band, ratio 15 also at the
+# slowest clk_fb, then MASH sequences that cross the 7/8 boundary
+COUNT_CASES = (("static_4", 4, 0, 20), ("static_15", 15, 0, 12), ("static_15_slow", 15, 0, 12, 0, 0.6),
                ("mash_6p1", 6, 6554, 30), ("mash_7p2", 7, 13107, 30))
 
 
 def band_table(setup, points):
     table = {}
     grid = [(band, vctrl) for band in range(8) for vctrl in points]
-    for (band, vctrl), point in zip(grid, measure_points(setup, "bands", grid)):
+    for (band, vctrl), point in zip(grid, measure_points(setup, "bands", grid, quick=True)):
         table.setdefault(band, {})[vctrl] = point["f"] / 2
         print(f"band {band} vctrl {vctrl:.2f} V: f_out {point['f'] / 2e6:.1f} MHz", flush=True)
     return table
 
 
-def count_case(setup, name, n_int, frac, cycles, band=7, vctrl=1.2):
-    """Miscounts of the multi-modulus divider against the ratio that the logic presented."""
+def count_case(setup, table, name, n_int, frac, cycles, band=7, vctrl=1.2):
+    """Miscounts of the multi-modulus divider against the ratio that the logic presented. The run's
+    length comes from the band table's clk_out frequency at that band and control voltage."""
     setup_case = spice.Setup(setup.folder / name, setup.header, setup.netlist, setup.corner, setup.vdd, setup.temp)
     setup_case.folder.mkdir(parents=True, exist_ok=True)
-    spice.run(setup_case, "count", count_deck(setup_case, band, vctrl, n_int, frac, cycles))
+    settings = setup.folder / ".spiceinit"
+    if settings.exists():
+        (setup_case.folder / ".spiceinit").write_text(settings.read_text())
+    f_clock = 0.95 * table[band][vctrl]
+    spice.run(setup_case, "count", count_deck(setup_case, band, vctrl, n_int, frac, cycles, f_clock=f_clock))
     table = measure.read_table(setup_case.folder / "count.txt", repeated_times="keep_last")
     time, level = table["time"], setup.vdd / 2
     clock = measure.crossings(time, table["v(clk_fb)"], level, "rise")
@@ -44,8 +50,29 @@ def count_case(setup, name, n_int, frac, cycles, band=7, vctrl=1.2):
     # two intervals are the dividers' start-up and are not judged
     expected = measure.presented_ratios(time, [table[f"v(ratio{bit})"] for bit in range(4)], divider[:-1], level)
     errors = measure.count_errors(counts[2:], expected[2:], latency_search=False)
-    print(f"{name}: {len(counts)} cycles, {errors} miscounts", flush=True)
+    print(f"{name}: band {band} at {vctrl} V, {len(counts)} cycles, {errors} miscounts", flush=True)
     return errors
+
+
+# The logic counts div_out over this many reference cycles at the ratio in force
+COUNT_WINDOW = 1024
+COUNT_RATIO = 8
+
+
+def record_bands(setup, folder):
+    """Measure the band table that the calibration reads, print it as the logic counts it, and write it."""
+    rows, _ = blocks.measure_band_runs(setup)
+    for row in rows:
+        counts = {key: round(row[key] * COUNT_WINDOW / (COUNT_RATIO * blocks.F_REF)) for key in blocks.BAND_KEYS[1:]}
+        steps = [counts[f"f_{end}_cal_hz"] / counts[f"f_{end}_hz"] - 1 for end in ("lo", "hi")]
+        print(f"band {row['band']}: f_out {row['f_lo_hz'] / 1e6:.2f} and {row['f_hi_hz'] / 1e6:.2f} MHz at 0.7 and 1.1 V, "
+              f"counts {counts['f_lo_hz']} and {counts['f_hi_hz']} (cal on {counts['f_lo_cal_hz']} and "
+              f"{counts['f_hi_cal_hz']}) at ratio {COUNT_RATIO} over {COUNT_WINDOW} reference cycles, "
+              f"relative step with cal on {steps[0] * 100:.2f} and {steps[1] * 100:.2f} %", flush=True)
+    path = Path(folder) / f"bands_{setup.corner}.csv"
+    blocks.write_band_table(path, setup.corner, rows)
+    print(f"band table written to {path}", flush=True)
+    return 0
 
 
 def plot(path, table, corner):
@@ -73,8 +100,12 @@ def main():
     parser.add_argument("--out", default="build/tuning", help="run folder outside sign-off")
     parser.add_argument("--corner", default="tt_27C_1v80")
     parser.add_argument("--plot", default=None)
+    parser.add_argument("--record", nargs="?", const="tests/cases", default=None,
+                        help="measure and write only the band table that the calibration reads")
     args = parser.parse_args()
     setup = spice.Setup.from_environment(args.out, args.corner)
+    if args.record:
+        return record_bands(setup, args.record)
 
     # Measure every band at the control range ends
     table = band_table(setup, PLOT_POINTS if args.plot else CONTROL_POINTS)
@@ -84,8 +115,8 @@ def main():
                "overlap_pct": min(tuning.overlaps(spans)) * 100,
                "band_step_max": max(tuning.steps(spans))}
 
-    # Count the divider at the top of the fastest band
-    figures["count_error"] = sum(count_case(setup, *case) for case in COUNT_CASES)
+    # Count the divider
+    figures["count_error"] = sum(count_case(setup, table, *case) for case in COUNT_CASES)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -3,16 +3,19 @@
 import math
 import re
 
-from mastip import spice
+import numpy as np
+
+from mastip import measure, spice
 
 DAMP_CODE = 8
 F_REF = 50e6
 
+# Run lengths. A loop with f_c near 1 MHz and f_z near f_c/5 settles to 5 ps between 20-cycle
+# means 3.2 to 3.6 us after the 2 ns step (phase-domain model), so the integer run goes to 4 us.
+# The fractional rows judge lock alone, which that loop reaches within 0.3 us.
 MODES = {
-    "integer": {"title": "integer N = 12", "n_int": 12, "frac": 0, "f_ref": F_REF,
-                "phase_limit_periods": 0, "stop": 2.0e-6},
-    "fractional": {"title": "fractional N = 10.08", "n_int": 10, "frac": 5243, "f_ref": F_REF,
-                   "phase_limit_periods": 3, "stop": 2.2e-6},
+    "integer": {"title": "integer N = 12", "n_int": 12, "frac": 0, "f_ref": F_REF, "stop": 4.0e-6},
+    "fractional": {"title": "fractional N = 10.08", "n_int": 10, "frac": 5243, "f_ref": F_REF, "stop": 2.2e-6},
 }
 
 # Starting states of the cells' inner nodes, taken from their designs (cell: {node: level}),
@@ -62,12 +65,14 @@ vidle_up up 0 0
 vidle_upb upb 0 {vdd}
 vidle_dn dn 0 0
 vidle_dnb dnb 0 {vdd}
+vcal cal 0 0
+vclk_en clk_en 0 {vdd}
 xbias vdd 0 en ibias_cp ibias_vco vhold_lo vhold_hi bias
-xdamp vdd 0 up upb dn dnb damp0 damp1 damp2 damp3 ireplica idamp damp
+xdamp vdd 0 up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp damp
 vreplica ireplica ireplica_vco 0
 iprobe idamp 0 0
 xvco vdd 0 en ibias_vco vctrl idamp band0 band1 band2 ireplica_vco vco_out vco
-xdiv2 vdd 0 vco_out clk_out clk_fb div2
+xdiv2 vdd 0 vco_out clk_en clk_out clk_fb div2
 ctile clk_out 0 200f
 """
 DIVIDER_LOAD = "cfeedback clk_fb 0 8f\n"
@@ -75,37 +80,77 @@ DIVIDER = "xmmd vdd 0 clk_fb ratio0 ratio1 ratio2 ratio3 div_out mmd\nclogic div
 PROBE_CURRENT = 4e-6
 
 
-def tuning_deck(setup, points, stop=60e-9, first=4, last=20):
+# Late window of each tuning run. The pole node starts from the DC operating point, about
+# 0.2 mV off its value in oscillation, and settles with a time constant near 60 ns. The frequency
+# starts 0.1 % off, so only the cycles after 130 ns are measured.
+SETTLE_TIME = 130e-9
+WINDOW = 50e-9
+SETTLED_TOLERANCE = 1e-4
+
+# Short window for the band search and the slope, which need 0.1 %, not the preset's 0.01 %
+QUICK_SETTLE_TIME = 30e-9
+QUICK_WINDOW = 30e-9
+QUICK_TOLERANCE = 1e-3
+POLE_AC_FREQUENCY = 10e6
+TUNING_RECORDED = "v(vco_out) v(idamp) i(vreplica)"
+
+
+def tuning_deck(setup, points, name="point", stop=SETTLE_TIME + WINDOW):
     """Oscillator with its real neighbours, vctrl forced, and a current drawn from the pole node;
-    one transient for each (band, vctrl, probe current)."""
-    deck = setup.preamble("mastip tuning point", core=False) + OSCILLATOR_CHAIN + DIVIDER_LOAD
+    one transient for each (band, vctrl, probe current), each written to <name><index>.txt, and
+    the pole node's capacitance from a small-signal run at each point."""
+    deck = setup.preamble("mastip tuning point", core=False)
+    deck += OSCILLATOR_CHAIN.replace("iprobe idamp 0 0", "iprobe idamp 0 dc 0 ac 1") + DIVIDER_LOAD
     deck += setting_sources(points[0][0], DAMP_CODE, None)
     deck += start_conditions("", setup.vdd, cells=("vco", "div2"))
-    steps = []
+    deck += f".save {TUNING_RECORDED}\n"
+    steps = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
     for index, (band, vctrl, probe) in enumerate(points):
         steps += [f"alter vband{bit} dc={setup.vdd * level}" for bit, level in enumerate(spice.bits(band, 3))]
         steps += [f"alter vctl dc={vctrl}",
                   f"alter iprobe dc={probe}",
                   f"tran {1 / (60 * 1.4e9):.4g} {stop:.4g}",
-                  f"meas tran ta when v(vco_out)={setup.vdd / 2} rise={first}",
-                  f"meas tran tb when v(vco_out)={setup.vdd / 2} rise={last}",
-                  f"meas tran vpole avg v(idamp) from={stop / 2:.4g} to={stop:.4g}",
-                  f"meas tran ireplica avg i(vreplica) from={stop / 2:.4g} to={stop:.4g}",
-                  f"let point{index}_f = {last - first}/(tb-ta)",
-                  f"let point{index}_pole = vpole",
-                  f"let point{index}_irep = ireplica",
-                  f"print point{index}_f point{index}_pole point{index}_irep"]
+                  f"wrdata {name}{index}.txt {TUNING_RECORDED}",
+                  f"ac lin 1 {POLE_AC_FREQUENCY:.4g} {POLE_AC_FREQUENCY:.4g}",
+                  # The probe draws its AC current out of the node, so the node's admittance is -1/v
+                  f"let point{index}_cpole = imag(-1 / v(idamp)) / (2 * pi * {POLE_AC_FREQUENCY:.4g})",
+                  f"print point{index}_cpole"]
     return deck + spice.control(*steps, "rusage")
 
 
-def measure_points(setup, name, points):
-    """[{f, pole, irep}] for each (band, vctrl) or (band, vctrl, probe current)."""
+def read_point(path, level, start=SETTLE_TIME, stop=SETTLE_TIME + WINDOW, tolerance=SETTLED_TOLERANCE):
+    """{f, pole, irep} of one tuning run, all over the same late window. The frequency is that of
+    vco_out, and a change of more than SETTLED_TOLERANCE between the window's halves fails."""
+    table = measure.read_table(path)
+    time = table["time"]
+    try:
+        frequency = measure.settled_frequency(time, table["v(vco_out)"], level, start, stop, tolerance)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+    return {"f": frequency,
+            "pole": measure.mean(time, table["v(idamp)"], start, stop),
+            "irep": measure.mean(time, table["i(vreplica)"], start, stop)}
+
+
+def measure_points(setup, name, points, quick=False):
+    """[{f, pole, irep, cpole}] for each (band, vctrl) or (band, vctrl, probe current), with f that
+    of vco_out and cpole the pole node's capacitance. quick measures over the short window."""
     points = [(*point, 0.0)[:3] for point in points]
-    log = spice.run(setup, name, tuning_deck(setup, points))
-    found = spice.values(log, [f"point{index}_{kind}" for index in range(len(points))
-                               for kind in ("f", "pole", "irep")])
-    return [{kind: found[f"point{index}_{kind}"] for kind in ("f", "pole", "irep")}
-            for index in range(len(points))]
+    settle, window, tolerance = ((QUICK_SETTLE_TIME, QUICK_WINDOW, QUICK_TOLERANCE) if quick
+                                 else (SETTLE_TIME, WINDOW, SETTLED_TOLERANCE))
+    for index in range(len(points)):
+        (setup.folder / f"{name}{index}.txt").unlink(missing_ok=True)
+    log = spice.run(setup, name, tuning_deck(setup, points, name, settle + window))
+    capacitances = spice.values(log, [f"point{index}_cpole" for index in range(len(points))])
+    found = []
+    for index in range(len(points)):
+        point = read_point(setup.folder / f"{name}{index}.txt", setup.vdd / 2, settle, settle + window, tolerance)
+        point["cpole"] = capacitances[f"point{index}_cpole"]
+        if not 1e-12 < point["cpole"] < 100e-12:
+            raise spice.SimulationError(f"{name} point {index}: pole capacitance {point['cpole']:.3g} F "
+                                        f"is not a plausible value")
+        found.append(point)
+    return found
 
 
 def tuning_point(setup, f_vco, bands=range(8)):
@@ -115,7 +160,7 @@ def tuning_point(setup, f_vco, bands=range(8)):
 
     def centre(band):
         if band not in centres:
-            centres[band] = measure_points(setup, f"band{band}", [(band, 0.9)])[0]["f"]
+            centres[band] = measure_points(setup, f"band{band}", [(band, 0.9)], quick=True)[0]["f"]
             print(f"band {band} at 0.9 V: {centres[band] / 1e6:.1f} MHz", flush=True)
         return centres[band]
 
@@ -128,7 +173,7 @@ def tuning_point(setup, f_vco, bands=range(8)):
     band = min(candidates, key=lambda one: abs(math.log(centre(one) / f_vco)))
 
     # Interpolate between two points around the centre, then correct once
-    first, second = measure_points(setup, "slope", [(band, 0.75), (band, 1.05)])
+    first, second = measure_points(setup, "slope", [(band, 0.75), (band, 1.05)], quick=True)
     slope = (second["f"] - first["f"]) / 0.3
     if slope <= 0:
         raise spice.SimulationError(f"band {band} does not tune upwards ({slope:.3g} Hz/V)")
@@ -144,7 +189,85 @@ def tuning_point(setup, f_vco, bands=range(8)):
             "f_preset": preset["f"], "initial_freq_error": preset["f"] / f_vco - 1,
             "replica_a": preset["irep"],
             "node_gain_hz_per_a": (probed["f"] - preset["f"]) / PROBE_CURRENT,
-            "pole_conductance_s": PROBE_CURRENT / (preset["pole"] - probed["pole"])}
+            "pole_conductance_s": PROBE_CURRENT / (preset["pole"] - probed["pole"]),
+            "pole_capacitance_f": preset["cpole"]}
+
+
+def pole_capacitance(setup, band=0, vctrl=0.9):
+    """The pole node's capacitance (F) at this corner, from a small-signal run of the oscillator chain."""
+    return measure_points(setup, "pole_capacitance", [(band, vctrl)])[0]["cpole"]
+
+
+def loop_capacitance(setup, vctrl=0.9):
+    """The lf cell's capacitance (F) at this corner and control voltage, wire load included."""
+    deck = setup.preamble("mastip loop capacitance", core=False)
+    deck += f"vctl vctrl 0 dc {vctrl} ac 1\nxlf vctrl 0 lf\n"
+    deck += spice.control(f"ac lin 1 {POLE_AC_FREQUENCY:.4g} {POLE_AC_FREQUENCY:.4g}",
+                          # A source delivering current into the capacitor reads negative
+                          f"let loop_c = imag(-i(vctl)) / (2 * pi * {POLE_AC_FREQUENCY:.4g})",
+                          "print loop_c")
+    capacitance = spice.values(spice.run(setup, "loop_capacitance", deck), ["loop_c"])["loop_c"]
+    if not 1e-12 < capacitance < 1e-9:
+        raise spice.SimulationError(f"the lf cell measures {capacitance:.3g} F, not a plausible value")
+    print(f"loop capacitance at {vctrl} V: {capacitance * 1e12:.3f} pF", flush=True)
+    return capacitance
+
+
+PUMP_WINDOW = (30e-9, 50e-9)
+
+
+def pump_deck(setup, vctrl, forced):
+    """pfd_cp with bias at a fixed vctrl, UP or DN held on by a reference or divider clock that
+    rises once while the other stays low."""
+    if forced not in ("up", "down"):
+        raise ValueError(f"forced must be 'up' or 'down', not {forced!r}")
+    rising, quiet = ("srcref", "srcdiv") if forced == "up" else ("srcdiv", "srcref")
+    deck = setup.preamble(f"mastip pump current, {forced} forced on", core=False, standard_cells=True)
+    deck += f"""
+vvdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vvsel vsel 0 0
+vhold hold 0 0
+v{rising} {rising} 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0)
+v{quiet} {quiet} 0 {{vdd}}
+xdrvref srcref 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
+xdrvdiv srcdiv 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
+cref ref 0 20f
+cdiv div 0 20f
+vvctrl vctrl 0 {vctrl}
+xbias vdd 0 en ibias_cp ibias_vco vhold_lo vhold_hi bias
+xpump vdd 0 ref div ibias_cp hold vsel vhold_lo vhold_hi vctrl up upb dn dnb pfd_cp
+xmvco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+cup up 0 10f
+cupb upb 0 10f
+cdn dn 0 10f
+cdnb dnb 0 10f
+* charge meter on the control source, 1 V per pC
+fmeter 0 charge vvctrl 1
+cmeter charge 0 1p
+rmeter charge 0 1e12
+"""
+    deck += start_conditions("", setup.vdd, cells=("pfd_cp",)).replace("xpfd.", "xpump.")
+    start, stop = PUMP_WINDOW
+    return deck + spice.control(f"tran 0.05n {stop:.4g}",
+                                f"meas tran qstart find v(charge) at={start:.4g}",
+                                f"meas tran qstop find v(charge) at={stop:.4g}",
+                                f"let pump_a = (qstop - qstart) * 1e-12 / {stop - start:.4g}",
+                                "print pump_a")
+
+
+def pump_current(setup, vctrl=0.9):
+    """{"up", "down"}: the pump's UP and DN currents (A, both positive) at vctrl, each from a run
+    with it held on."""
+    found = {}
+    for forced, sign in (("up", 1), ("down", -1)):
+        log = spice.run(setup, f"pump_{forced}", pump_deck(setup, vctrl, forced))
+        found[forced] = sign * spice.values(log, ["pump_a"])["pump_a"]
+        if not 1e-7 < found[forced] < 1e-3:
+            raise spice.SimulationError(f"the pump's {forced} current reads {found[forced]:.3g} A with it "
+                                        f"held on at {vctrl} V")
+    print(f"pump at {vctrl} V: UP {found['up'] * 1e6:.3f} uA, DN {found['down'] * 1e6:.3f} uA", flush=True)
+    return found
 
 
 class LoopDeck:
@@ -153,14 +276,16 @@ class LoopDeck:
 
     # The reference pulse rises in 100 ps, so it crosses vdd/2 50 ps after its delay
     REFERENCE_EDGE_TO_MIDPOINT = 50e-12
-    RECORDED = "v(ref_in) v(div_out) v(clk_out) i(vdd) v(xcore.vctrl) v(ratio0) v(ratio1) v(ratio2) v(ratio3)"
+    RECORDED = ("v(ref_in) v(div_out) v(clk_out) v(xcore.clk_fb) i(vdd) v(xcore.vctrl) v(xcore.idamp) "
+                "v(ratio0) v(ratio1) v(ratio2) v(ratio3)")
 
-    def __init__(self, setup, mode, point, models=()):
+    def __init__(self, setup, mode, point, models=(), reltol=None):
         self.setup = setup
         self.mode = mode
         self.settings = MODES[mode]
         self.point = point
         self.models = models
+        self.reltol = reltol
 
     def ratio_logic(self):
         settings = self.settings
@@ -168,38 +293,41 @@ class LoopDeck:
             return setting_sources(None, None, settings["n_int"])
         return cosim_lines(settings["n_int"], settings["frac"])
 
-    def text(self, reference_delay, stop, record=None):
-        """The deck; with record, the run writes the recorded vectors to that file."""
+    def text(self, reference_delay, stop, record):
+        """The deck, whose run writes the recorded vectors to the file `record`. With no
+        reference delay, the reference copies div_out, so the detector sees no phase error."""
         setup, point = self.setup, self.point
         period = 1 / self.settings["f_ref"]
+        if reference_delay is None:
+            reference = "eref ref_source 0 div_out 0 1"
+        else:
+            reference = (f"vref ref_source 0 pulse(0 {{vdd}} {reference_delay:.6g} 100p 100p "
+                         f"{period / 2 - 100e-12:.6g} {period:.6g})")
         deck = setup.preamble(f"mastip closed loop, {self.settings['title']}", core=True,
                               standard_cells=True, models=self.models)
-        # A reference that never rises keeps the detector idle
-        delay = 1.0 if reference_delay is None else reference_delay
         deck += f"""
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vhold hold 0 0
 vvsel vsel 0 0
-vref ref_source 0 pulse(0 {{vdd}} {delay:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})
+vcal cal 0 0
+vclk_en clk_en 0 {{vdd}}
+{reference}
 rref ref_source ref_in 50
-xcore vdd 0 en ref_in hold vsel band0 band1 band2 damp0 damp1 damp2 damp3
+xcore vdd 0 en ref_in hold vsel band0 band1 band2 damp0 damp1 damp2 damp3 cal clk_en
 + ratio0 ratio1 ratio2 ratio3 clk_out div_out mastip_core
 ctile clk_out 0 200f
 clogic div_out 0 10f
 """
         deck += setting_sources(point["band"], DAMP_CODE, None)
         deck += self.ratio_logic()
+        if self.reltol is not None:
+            deck += f".option reltol={self.reltol:.3g}\n"
         cells = ("pfd_cp",) if self.models else tuple(INNER_START)
         deck += start_conditions("xcore.", setup.vdd, {"vctrl": point["vctrl"], "idamp": point["pole"]}, cells)
         # 50 steps a cycle of the oscillator on transistors. The behavioural one places its edges
         # as breakpoints, so its step is left to the simulator.
         step = 2e-10 if self.models else 1 / (50 * 2 * 12 * self.settings["f_ref"])
-        if record is None:
-            return deck + spice.control(
-                f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                f"meas tran first_edge when v(div_out)={setup.vdd / 2} rise=1",
-                "print first_edge", "rusage")
         return deck + f".save {self.RECORDED}\n" + spice.control(
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
             "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
@@ -207,35 +335,83 @@ clogic div_out 0 10f
             "rusage")
 
 
-# The pole capacitance of the vco cell: 16.4 pF of MIM, which the kit does not vary over its
-# corners, and about 1.3 pF of gate load
-POLE_CAPACITANCE = 17.7e-12
+# Fixed parts of the behavioural dividers' delays: input bridge, output bridge's 1 ps, half the
+# output ramp, and the output resistance into its load (clk_fb about 7 fF, div_out about 27 fF)
+DIV2_FIXED_DELAY = 10e-12 + 1e-12 + 15e-12 + 100 * 7e-15
+MMD_FIXED_DELAY = 5e-12 + 1e-12 + 15e-12 + 200 * 27e-15
+DELAY_RECORDED = "v(vco_out) v(clk_fb) v(div_out)"
 
 
-def fitted_models(setup, point):
-    """Behavioural oscillator and dividers with the parameters measured at this corner's tuning point."""
-    band, vdd = point["band"], setup.vdd
+def divider_delays(setup, band, vctrl, ratio, cycles=6):
+    """{"div2", "mmd"}: mean delays (s) from a vco_out rise to the clk_fb edge it makes, and from
+    the clk_fb rise that ends a count to the div_out rise, on transistors at this corner."""
+    deck = count_deck(setup, band, vctrl, ratio, 0, cycles, record="delays.txt", vectors=DELAY_RECORDED)
+    (setup.folder / "delays.txt").unlink(missing_ok=True)
+    spice.run(setup, "delays", deck)
+    table = measure.read_table(setup.folder / "delays.txt")
+    time, level = table["time"], setup.vdd / 2
+    oscillator = measure.crossings(time, table["v(vco_out)"], level, "rise")
+    feedback = np.sort(np.concatenate([measure.crossings(time, table["v(clk_fb)"], level, edge)
+                                       for edge in ("rise", "fall")]))
+    feedback_rises = measure.crossings(time, table["v(clk_fb)"], level, "rise")
+    divider = measure.crossings(time, table["v(div_out)"], level, "rise")
+    period = float(np.median(np.diff(oscillator)))
+    delays = {"div2": measure.edge_delay(oscillator, feedback, 0.9 * period),
+              "mmd": measure.edge_delay(feedback_rises, divider, 1.8 * period)}
+    print(f"divider delays: div2 {delays['div2'] * 1e12:.1f} ps, mmd {delays['mmd'] * 1e12:.1f} ps", flush=True)
+    return delays
+
+
+def fitted_values(point, delays, vdd):
+    """Parameters of the behavioural oscillator and dividers from a tuning point and the divider
+    delays measured at the same corner."""
+    for name in ("f_preset", "slope_hz_per_v", "node_gain_hz_per_a", "pole_conductance_s",
+                 "pole_capacitance_f", "replica_a"):
+        value = point.get(name)
+        if not (isinstance(value, float) and math.isfinite(value) and value > 0):
+            raise spice.SimulationError(f"tuning point {name} must be a positive number, not {value}")
+    band = point["band"]
     f_centre = point["f_preset"] + point["slope_hz_per_v"] * (0.9 - point["vctrl"])
     gain, conductance = point["node_gain_hz_per_a"], point["pole_conductance_s"]
     node_current = point["f_preset"] / gain
     threshold = vdd - point["pole"] - node_current / conductance
-    values = {"vco_vdd": vdd, f"vco_f0_b{band}": f_centre, "vco_kv": point["slope_hz_per_v"] / f_centre,
-              "vco_vctrl0": 0.9, "vco_kn": gain, "vco_gp": conductance, "vco_cp": POLE_CAPACITANCE,
-              "vco_vth": threshold, "vco_vsg": threshold + 0.2,
-              "vco_rep": point["replica_a"] / node_current,
-              "div2_vdd": vdd, "mmd_vdd": vdd, "mmd_tsample": 3e-9}
-    if gain <= 0 or conductance <= 0:
-        raise spice.SimulationError(f"the oscillator's node gain ({gain:.3g}) or pole conductance "
-                                    f"({conductance:.3g}) has the wrong sign")
+    div2_clock_to_output = delays["div2"] - DIV2_FIXED_DELAY
+    mmd_clock_to_output = delays["mmd"] - MMD_FIXED_DELAY
+    if not (div2_clock_to_output > 1e-12 and mmd_clock_to_output > 1e-12):
+        raise spice.SimulationError(f"measured divider delays ({delays['div2'] * 1e12:.1f} and "
+                                    f"{delays['mmd'] * 1e12:.1f} ps) are shorter than the models' fixed parts")
+    return {"vco_vdd": vdd, f"vco_f0_b{band}": f_centre, "vco_kv": point["slope_hz_per_v"] / f_centre,
+            "vco_vctrl0": 0.9, "vco_kn": gain, "vco_gp": conductance, "vco_cp": point["pole_capacitance_f"],
+            "vco_vth": threshold, "vco_vsg": threshold + 0.2,
+            "vco_rep": point["replica_a"] / node_current,
+            "div2_vdd": vdd, "div2_tclk2q": div2_clock_to_output,
+            "mmd_vdd": vdd, "mmd_tclk2q": mmd_clock_to_output, "mmd_tsample": 3e-9}
+
+
+def apply_values(texts, values):
+    """The model texts ({cell: text}) with each name=value parameter replaced. Every name must
+    appear exactly once over all the texts, or SimulationError is raised."""
+    texts = dict(texts)
+    for name, value in values.items():
+        total = 0
+        for cell, text in texts.items():
+            texts[cell], count = re.subn(rf"\b{re.escape(name)}=[^\s)]+", f"{name}={value:.6g}", text)
+            total += count
+        if total != 1:
+            raise spice.SimulationError(f"the fitted parameter {name} appears {total} times in the "
+                                        f"behavioural models, once expected")
+    return texts
+
+
+def fitted_models(setup, point, delays):
+    """Behavioural oscillator and dividers with the parameters measured at this corner."""
+    values = fitted_values(point, delays, setup.vdd)
+    cells = ("vco", "div2", "mmd")
+    texts = apply_values({cell: (spice.ROOT / f"bench/behavioural/{cell}.sp").read_text() for cell in cells}, values)
     paths = []
-    for cell in ("vco", "div2", "mmd"):
-        text = (spice.ROOT / f"bench/behavioural/{cell}.sp").read_text()
-        for name, value in values.items():
-            text, count = re.subn(rf"\b{name}=\S+", f"{name}={value:.6g}", text)
-            if count > 1:
-                raise spice.SimulationError(f"{cell}.sp sets {name} more than once")
+    for cell in cells:
         path = setup.folder / f"{cell}_fitted.sp"
-        path.write_text(text)
+        path.write_text(texts[cell])
         paths.append(path)
     print("fitted " + ", ".join(f"{name} = {value:.4g}" for name, value in values.items()), flush=True)
     return paths
@@ -268,8 +444,12 @@ abridge_out [d_ratio3 d_ratio2 d_ratio1 d_ratio0] [ratio_a3 ratio_a2 ratio_a1 ra
 """
 
 
-def count_deck(setup, band, vctrl, n_int, frac, cycles):
-    """The dividers at one band and control voltage, counting under a static ratio or the MASH."""
+COUNT_RECORDED = "v(clk_fb) v(div_out) v(ratio0) v(ratio1) v(ratio2) v(ratio3)"
+
+
+def count_deck(setup, band, vctrl, n_int, frac, cycles, record="count.txt", vectors=COUNT_RECORDED, f_clock=700e6):
+    """The dividers at one band and control voltage, counting under a static ratio or the MASH;
+    f_clock is a lower bound of clk_fb's frequency there, which sets the run's length."""
     deck = setup.preamble(f"mastip divider count, N = {n_int} + {frac}/65536", core=False,
                           standard_cells=frac != 0) + OSCILLATOR_CHAIN.replace("vctl vctrl 0 0.9", f"vctl vctrl 0 {vctrl}")
     deck += DIVIDER
@@ -277,11 +457,11 @@ def count_deck(setup, band, vctrl, n_int, frac, cycles):
     if frac:
         deck += cosim_lines(n_int, frac)
     deck += start_conditions("", setup.vdd, cells=("vco", "div2", "mmd"))
-    stop = (cycles * (n_int + 2) + 20) / 700e6
+    stop = (cycles * (n_int + 2) + 20) / f_clock
     step = 1 / (50 * 1.4e9)
-    deck += ".save v(clk_fb) v(div_out) v(ratio0) v(ratio1) v(ratio2) v(ratio3)\n"
+    deck += f".save {vectors}\n"
     return deck + spice.control(
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-        "wrdata count.txt v(clk_fb) v(div_out) v(ratio0) v(ratio1) v(ratio2) v(ratio3)",
+        f"wrdata {record} {vectors}",
         "rusage")

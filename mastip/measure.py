@@ -372,3 +372,133 @@ def presented_ratios(t, bits, edges, level):
     if np.any(indices < 0):
         raise MeasureError("an edge comes before the first sample")
     return [sum(int(wave[index] > level) << bit for bit, wave in enumerate(waves)) for index in indices]
+
+
+def mean(t, y, start, stop):
+    """Return the time average of y between start and stop."""
+    t, y = _series(t, y)
+    _window(t, start, stop)
+    return _integral(t, y, start, stop) / (stop - start)
+
+
+def settled_frequency(t, v, level, start, stop, tolerance=1e-4):
+    """Return the mean frequency (Hz) of the rising crossings between start and stop.
+
+    The window's two halves are also measured on their own, and a difference between them of
+    more than tolerance (relative) raises MeasureError, since the oscillator is still moving.
+    """
+    t, v = _series(t, v)
+    _window(t, start, stop)
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance must be positive, not {tolerance}")
+    middle = (start + stop) / 2
+    first = frequency(t, v, level, start, middle)
+    second = frequency(t, v, level, middle, stop)
+    if abs(second / first - 1) > tolerance:
+        raise MeasureError(f"frequency moved by {(second / first - 1) * 100:+.4f} % between the halves of "
+                           f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns, limit {tolerance * 100:.4f} %")
+    return frequency(t, v, level, start, stop)
+
+
+def edge_delay(cause_edges, effect_edges, limit):
+    """Return the mean delay (s) from each cause edge to the first effect edge after it.
+
+    Cause edges with no effect edge within limit are skipped; none paired raises MeasureError.
+    """
+    cause_edges = _edges(cause_edges, "cause_edges")
+    effect_edges = _edges(effect_edges, "effect_edges")
+    if not limit > 0:
+        raise MeasureError(f"limit must be positive, not {limit}")
+    index = np.searchsorted(effect_edges, cause_edges, side="right")
+    inside = index < effect_edges.size
+    delays = effect_edges[index[inside]] - cause_edges[inside]
+    delays = delays[delays <= limit]
+    if delays.size == 0:
+        raise MeasureError(f"no effect edge within {limit * 1e12:.0f} ps of a cause edge")
+    return float(np.mean(delays))
+
+
+def settled_static_phase_error(errors, count=20, tolerance=5e-12):
+    """Return (static phase error in s, None) once settled, else (None, reason).
+
+    The run has settled when the mean of the last count phase errors differs from the mean of
+    the count before them by less than tolerance. The figure is abs(mean) of the last count.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if int(count) != count or count < 1:
+        raise MeasureError(f"count must be a positive integer, not {count}")
+    count = int(count)
+    if errors.ndim != 1:
+        raise MeasureError("phase errors must be a 1-D array")
+    if errors.size < 2 * count:
+        return None, f"{errors.size} phase errors, {2 * count} needed to judge settling"
+    last, before = errors[-count:], errors[-2 * count:-count]
+    if not (np.all(np.isfinite(last)) and np.all(np.isfinite(before))):
+        return None, f"a reference edge of the last {2 * count} cycles has no divider edge"
+    drift = float(np.mean(last) - np.mean(before))
+    if not abs(drift) < tolerance:
+        return None, (f"the mean phase error still moved {drift * 1e12:+.1f} ps between the last two "
+                      f"{count}-cycle spans, limit {tolerance * 1e12:.0f} ps")
+    return float(abs(np.mean(last))), None
+
+
+def sequence_start(presented, expected, tail=3):
+    """Return the index of presented from which it follows expected from its start.
+
+    presented must match expected from that index to its end. Edges before the start (a reset
+    value, say) are allowed up to tail entries; no match raises MeasureError.
+    """
+    presented, expected = np.asarray(presented), np.asarray(expected)
+    if presented.ndim != 1 or expected.ndim != 1 or presented.size <= tail:
+        raise MeasureError(f"{presented.size} presented ratios, need more than {tail}")
+    for start in range(tail + 1):
+        length = presented.size - start
+        if expected.size >= length and np.array_equal(presented[start:], expected[:length]):
+            return start
+    raise MeasureError(f"the presented ratios {list(presented[:12])} ... do not follow the modulator's "
+                       f"sequence {list(expected[:12])} ... from any of the first {tail + 1} edges")
+
+
+def modulator_phase(presented, n_ratio, period, start):
+    """Return the modulator's own phase at each divider edge (s), NaN before start.
+
+    presented[k] sets the interval from divider edge k to k + 1, so the phase at edge k is the
+    sum of (presented - n_ratio) over the edges from start to k - 1, times the output period.
+    """
+    presented = np.asarray(presented, dtype=float)
+    if presented.ndim != 1 or presented.size == 0:
+        raise MeasureError("no presented ratios")
+    if not (n_ratio > 0 and period > 0):
+        raise MeasureError(f"ratio ({n_ratio}) and period ({period}) must be positive")
+    if int(start) != start or not 0 <= start < presented.size:
+        raise MeasureError(f"start {start} is not an edge of {presented.size}")
+    start = int(start)
+    phase = np.full(presented.size + 1, np.nan)
+    phase[start] = 0.0
+    phase[start + 1:] = np.cumsum(presented[start:] - n_ratio) * period
+    return phase
+
+
+def pump_charge(errors, up_current, down_current):
+    """Return the net charge (C) that an ideal pump puts into C1 for the given phase errors.
+
+    A positive error (the divider lags) turns UP on for that time, a negative one DOWN.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasureError("phase errors must be a non-empty, finite 1-D array")
+    if not (up_current > 0 and down_current > 0):
+        raise MeasureError(f"pump currents must be positive (UP {up_current}, DOWN {down_current})")
+    return float(up_current * np.sum(errors[errors > 0]) + down_current * np.sum(errors[errors < 0]))
+
+
+def correction_matches(measured, predicted, relative=0.2, floor=5e-15):
+    """Return True when the measured charge is within relative of the predicted one, plus floor.
+
+    The prediction must be positive (the reference ahead corrects upwards), so a swapped sign fails.
+    """
+    if not (np.isfinite(measured) and np.isfinite(predicted)):
+        raise MeasureError(f"charges must be finite (measured {measured}, predicted {predicted})")
+    if not predicted > 0:
+        raise MeasureError(f"the predicted correction {predicted * 1e15:.2f} fC is not positive")
+    return bool(abs(measured - predicted) <= relative * predicted + floor)

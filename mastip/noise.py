@@ -12,10 +12,11 @@ from mastip import decks, spice
 
 FIT_BAND = (1e3, 100e6)
 
-# The pump's cascode nodes roll its noise off above about 10 MHz, and the bias chain rolls the
-# pole node's off above about 1 MHz. Each is fitted below its roll-off, which overstates it above.
+# The pump's cascode nodes roll its noise off above about 10 MHz, so it is fitted below that, which
+# overstates it above. The vco's bias filter holds the pole spectrum low below about 100 kHz, so
+# that fit covers the offsets that the jitter integral sees.
 PUMP_FIT_BAND = (1e3, 10e6)
-POLE_FIT_BAND = (1e3, 1e6)
+POLE_FIT_BAND = (200e3, 10e6)
 SWEEP = "dec 10 1k 100meg"
 RING_SWEEP = "dec 5 1k 100meg"
 STAGES = 3

@@ -14,9 +14,9 @@ COSIM_LIBRARY = ROOT / "build/cosim/mastip_mash_cosim.so"
 
 # Corners of the specification, for runs outside sign-off
 CORNERS = {
-    "tt_27C_1v80": ("tt", 27, 1.80),
-    "ss_125C_1v71": ("ss", 125, 1.71),
-    "ff_m40C_1v89": ("ff", -40, 1.89),
+    "tt_27C_1v80": ("tt", 27, 1.80, "nom", "typical"),
+    "ss_125C_1v71": ("ss", 125, 1.71, "high", "high"),
+    "ff_m40C_1v89": ("ff", -40, 1.89, "low", "low"),
 }
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|singular matrix|timestep too small",
@@ -50,11 +50,11 @@ class Setup:
     def local(cls, folder, corner):
         if corner not in CORNERS:
             raise SimulationError(f"unknown corner {corner}")
-        process, temp, vdd = CORNERS[corner]
+        process, temp, vdd, parameters, passives = CORNERS[corner]
+        folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(f"* {corner}\n.lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
-                          f".option method=trap\n.temp {temp}\n.param vdd={vdd}\n")
+        header.write_text(corner_header(corner, process, temp, vdd, parameters, passives))
         # Run with the kit's own ngspice settings (HSPICE-compatible parsing), as sign-off does
         spinit = PDK_ROOT / "sky130A/libs.tech/combined/spinit"
         (folder / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
@@ -82,6 +82,22 @@ class Setup:
         if standard_cells:
             lines.append(f".include {STANDARD_CELLS}")
         return "\n".join(lines) + "\n"
+
+
+def corner_header(corner, process, temp, vdd, parameters, passives):
+    """Models of one corner with its resistor and capacitor spread, laid out as sign-off lays them."""
+    combined = PDK_ROOT / "sky130A/libs.tech/combined"
+    includes = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{parameters}.spice",
+                f"continuous/parameters_cap_{parameters}.spice",
+                *(f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
+                                                                 "capacitors")),
+                f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+                f"rescap/res_{passives}__cap_{passives}.spice", f"rescap/res_{passives}__cap_{passives}__lin.spice"]
+    switches = "".join(f".param {name}={value}\n" for name, value in
+                       (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+                        ("process_mc_factor", 1), ("mismatch_factor", 1)))
+    return (f"* {corner}\n{switches}" + "".join(f".include {combined / path}\n" for path in includes)
+            + f".option seed=1 method=trap\n.temp {temp}\n.param vdd={vdd}\n")
 
 
 def netlist_without_cells(text, cells):

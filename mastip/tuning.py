@@ -21,7 +21,13 @@ def band_spans(table):
 
 
 def coverage(spans):
-    """(lowest, highest) frequency the bands reach."""
+    """(lowest, highest) frequency the bands reach. Each band must start and end above the band
+    below it, since the calibration searches the bands in that order."""
+    for band in range(1, len(spans)):
+        (low_below, high_below), (low, high) = spans[band - 1], spans[band]
+        if not (low > low_below and high > high_below):
+            raise TuningError(f"band {band} ({low:.4g} to {high:.4g}) is not above band {band - 1} "
+                              f"({low_below:.4g} to {high_below:.4g})")
     return min(low for low, _ in spans.values()), max(high for _, high in spans.values())
 
 

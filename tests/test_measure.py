@@ -525,3 +525,156 @@ def test_time_going_back_fails_even_when_repeats_are_allowed(tmp_path):
 def test_unknown_repeat_rule_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_table(tmp_path / "run.txt", repeated_times="merge")
+
+
+# settled frequency and window means
+
+def chirp(f_start, f_end, stop, step=2e-12):
+    """Sine whose frequency moves linearly from f_start to f_end over the run."""
+    t = np.arange(0.0, stop + 1e-9, step)
+    phase = 2 * math.pi * (f_start * t + (f_end - f_start) * t ** 2 / (2 * stop))
+    return t, 0.9 + 0.9 * np.sin(phase)
+
+
+def test_settled_frequency_steady():
+    t, v = sine(700e6, 0.2, 201e-9)
+    assert measure.settled_frequency(t, v, 0.9, 100e-9, 200e-9) == near(700e6, rel=2e-6)
+
+
+@pytest.mark.parametrize("f_end", [700.6e6, 699.4e6], ids=["rising", "falling"])
+def test_settled_frequency_moving_fails(f_end):
+    # 0.09 % over the run is 0.02 % between the halves of the late window
+    t, v = chirp(700e6, f_end, 200e-9)
+    with pytest.raises(MeasureError, match="moved"):
+        measure.settled_frequency(t, v, 0.9, 100e-9, 200e-9)
+
+
+def test_settled_frequency_slow_drift_passes():
+    t, v = chirp(700e6, 700.02e6, 200e-9)
+    assert measure.settled_frequency(t, v, 0.9, 100e-9, 200e-9) == near(700.015e6, rel=2e-5)
+
+
+@pytest.mark.parametrize("start, stop, tolerance", [(100e-9, 300e-9, 1e-4), (150e-9, 100e-9, 1e-4),
+                                                    (100e-9, 200e-9, 0.0)])
+def test_settled_frequency_bad_input(start, stop, tolerance):
+    t, v = sine(700e6, 0.2, 201e-9)
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(t, v, 0.9, start, stop, tolerance)
+
+
+def test_mean_of_a_ramp_window():
+    t = np.linspace(0, 10e-9, 101)
+    assert measure.mean(t, 2 * t / 10e-9, 5e-9, 10e-9) == near(1.5)
+    with pytest.raises(MeasureError):
+        measure.mean(t, t, 5e-9, 11e-9)
+
+
+# edge delays
+
+def test_edge_delay_pairs_each_cause_with_the_next_effect():
+    causes = np.arange(10) * 1e-9
+    effects = causes + 120e-12
+    assert measure.edge_delay(causes, effects, 500e-12) == near(120e-12, abs=1e-18)
+    assert measure.edge_delay(causes[::2], effects, 500e-12) == near(120e-12, abs=1e-18)
+
+
+def test_edge_delay_skips_causes_without_a_near_effect():
+    causes = np.arange(12) * 1e-9
+    effects = np.array([3e-9 + 300e-12, 9e-9 + 310e-12])
+    assert measure.edge_delay(causes, effects, 0.5e-9) == near(305e-12, abs=1e-18)
+    with pytest.raises(MeasureError):
+        measure.edge_delay(causes, effects, 0.2e-9)
+
+
+# static phase error once settled
+
+def test_settled_static_phase_error_reads_the_tail():
+    errors = np.concatenate([np.linspace(2e-9, 0, 60), np.full(40, -30e-12)])
+    value, reason = measure.settled_static_phase_error(errors)
+    assert reason is None
+    assert value == near(30e-12)
+
+
+@pytest.mark.parametrize("slope", [0.3e-12, -0.3e-12])
+def test_settled_static_phase_error_drifting_gives_no_figure(slope):
+    # 0.3 ps a cycle moves the mean 6 ps between the two 20-cycle spans
+    errors = 40e-12 + slope * np.arange(100)
+    value, reason = measure.settled_static_phase_error(errors)
+    assert value is None
+    assert "moved" in reason
+
+
+def test_settled_static_phase_error_just_inside_the_limit():
+    errors = 40e-12 + 0.2e-12 * np.arange(100)
+    value, _ = measure.settled_static_phase_error(errors)
+    assert value == near(40e-12 + 0.2e-12 * 89.5, rel=1e-6)
+
+
+def test_settled_static_phase_error_short_or_unpaired():
+    assert measure.settled_static_phase_error(np.zeros(39))[0] is None
+    errors = np.zeros(60)
+    errors[45] = np.nan
+    assert measure.settled_static_phase_error(errors)[0] is None
+    with pytest.raises(MeasureError):
+        measure.settled_static_phase_error(np.zeros(60), count=0)
+
+
+# modulator phase
+
+def test_sequence_start_skips_the_reset_value():
+    expected = [10, 11, 9, 10, 10, 11, 9, 10]
+    assert measure.sequence_start([8, 10, 11, 9, 10, 10], expected) == 1
+    assert measure.sequence_start([10, 11, 9, 10, 10], expected) == 0
+
+
+def test_sequence_start_garbled_fails():
+    with pytest.raises(MeasureError, match="do not follow"):
+        measure.sequence_start([8, 10, 11, 10, 10, 10], [10, 11, 9, 10, 10, 11, 9])
+    with pytest.raises(MeasureError):
+        measure.sequence_start([8, 10], [10, 11])
+
+
+def test_modulator_phase_is_the_accumulated_ratio_error():
+    phase = measure.modulator_phase([8, 10, 11, 9, 10], 10.25, 2e-9, 1)
+    assert np.isnan(phase[0]) and phase[1] == 0
+    assert phase[2:] == near(np.cumsum([-0.25, 0.75, -1.25, -0.25]) * 2e-9)
+
+
+@pytest.mark.parametrize("ratios, n_ratio, period, start", [([], 10, 2e-9, 0), ([10, 10], 0, 2e-9, 0),
+                                                             ([10, 10], 10, 2e-9, 2), ([10, 10], 10, 2e-9, 0.5)])
+def test_modulator_phase_bad_input(ratios, n_ratio, period, start):
+    with pytest.raises(MeasureError):
+        measure.modulator_phase(ratios, n_ratio, period, start)
+
+
+# pump charge and the correction check
+
+def test_pump_charge_uses_up_for_lag_and_down_for_lead():
+    errors = np.array([0.3e-9, 0.2e-9, -0.1e-9])
+    assert measure.pump_charge(errors, 20e-6, 10e-6) == near(20e-6 * 0.5e-9 - 10e-6 * 0.1e-9)
+    assert measure.pump_charge(-errors, 20e-6, 10e-6) == near(20e-6 * 0.1e-9 - 10e-6 * 0.5e-9)
+
+
+def test_pump_charge_bad_input():
+    with pytest.raises(MeasureError):
+        measure.pump_charge([], 20e-6, 20e-6)
+    with pytest.raises(MeasureError):
+        measure.pump_charge([1e-9, np.nan], 20e-6, 20e-6)
+    with pytest.raises(MeasureError):
+        measure.pump_charge([1e-9], 0.0, 20e-6)
+
+
+@pytest.mark.parametrize("measured, passed", [(37e-15, True), (49e-15, True), (25e-15, True),
+                                              (50e-15, False), (24e-15, False), (18.5e-15, False),
+                                              (-37e-15, False)],
+                         ids=["equal", "high edge", "low edge", "high", "low", "half current", "swapped sign"])
+def test_correction_matches_band(measured, passed):
+    # 37 fC predicted: 20 % is 7.4 fC, plus 5 fC
+    assert measure.correction_matches(measured, 37e-15) is passed
+
+
+def test_correction_matches_needs_a_positive_prediction():
+    with pytest.raises(MeasureError):
+        measure.correction_matches(-37e-15, -37e-15)
+    with pytest.raises(MeasureError):
+        measure.correction_matches(np.nan, 37e-15)

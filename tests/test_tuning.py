@@ -53,3 +53,11 @@ def test_missing_band_fails():
 def test_single_point_band_fails():
     with pytest.raises(tuning.TuningError, match="fewer than two"):
         tuning.band_spans({0: {0.9: 700}})
+
+
+@pytest.mark.parametrize("spans", [((500, 700), (450, 650), (750, 1000)), ((500, 700), (750, 1000), (600, 850)),
+                                   ((500, 900), (600, 850), (750, 1000))],
+                         ids=["lower start", "swapped pair", "lower end"])
+def test_bands_out_of_order_fail_coverage(spans):
+    with pytest.raises(tuning.TuningError, match="not above"):
+        tuning.coverage(tuning.band_spans(table(*spans)))
