@@ -4,8 +4,8 @@ Design review
 The plan of Mastip was reviewed before any circuit was drawn, by reading and arithmetic, and the
 plan was changed where a finding held. A second reading of the plan added the cases R1 to R5. Each
 row gives the failing case, how bad it is, the fix, and the test or run that covers it now. Where
-nothing covers a finding yet, the row says which later part will, and the item stands in
-``signoff/pending``.
+nothing covers a finding yet, the row says so, and the item stands in ``signoff/pending``. The
+review of the first transistor loop added B1 to B10, and a review of the revised plan D1 to D5.
 
 Findings of the first review
 ----------------------------
@@ -24,37 +24,42 @@ Findings of the first review
        lies near 1.6 times the crossover, so a 1.8 MHz crossover gives about 2.9 MHz.
      - breaks the bandwidth row
      - Crossover set to 1.05 MHz (0.95 to 1.2 MHz), and the bandwidth row read from |H|.
-     - Nothing yet. The model bench (next part) prints the −3 dB bandwidth of H.
+     - Model bench ``bw_mhz`` at every scaling point and corner; unit test of the −3 dB point
+       of a second-order loop (2.058 · ω_n at ζ = 0.707) in ``tests/test_model.py``.
    * - F2
      - MASH noise integrated with the pole inside the loop came to about 71 to 78 ps at 504 MHz.
      - breaks the jitter row
      - Low crossover, zero at a fifth of it, pole at 2.5 to 3 MHz on a scaled mirror node.
-     - Nothing yet. The model bench's jitter figure (next part).
+     - Model bench ``jitter_ps`` and ``jitter_worst_ps``; unit tests of the jitter integral and
+       of the bit-exact MASH spectrum against its closed form.
    * - F3
      - The eight-cycle frequency ripple with the MASH running never stayed inside 0.1 % after
        the 480 to 504 MHz hop, and fixed damping codes can't hold the crossover window.
      - breaks the settling row
      - Retargeted loop; the damping code of the chosen band set from a gain measured in the
        band search (see R2 for the measurement itself).
-     - Nothing yet. Model settling figure and the logic bench (next part).
+     - Model bench ``settle_us`` over 100 seeds; logic bench damping cases. The settling row is
+       not met (see D1).
    * - F4
      - During band search the detector kept driving the damping path, which pulled the count.
      - breaks lock
      - Hold forces the detector into reset, so neither pump nor damping acts; hold voltages are
        buffered in ``bias``.
-     - Pump deck figures ``hold_up_max_v`` and ``hold_dn_max_v``. The transistor band-search
-       run comes with the logic.
+     - Pump deck figures ``hold_up_max_v`` and ``hold_dn_max_v``. No transistor band-search run
+       with the control block in d_cosim has been made; the logic bench covers the sequence.
    * - F5
      - div_out counted on the reference clock aliases near 50 MHz and sits on the reference's
        edges in lock, so the count is random.
      - breaks band search and lock detection
      - Count on div_out, read in Gray code through a synchronizer.
-     - Nothing yet. Logic bench and reset test (next part).
+     - Logic bench case with div_out from 0.5 to 1.5 · f_ref and aligned to ref within
+       ±100 ps; reset test with div_out stopped and running.
    * - F6
      - One held voltage per band can't tell whether a hop fits in the chosen band.
      - breaks lock after a hop
      - Each band counted at 0.7 and 1.1 V and its range stored.
-     - Nothing yet. Logic bench (next part).
+     - Logic bench cases at band edges, the 480 to 504 MHz hop, out-of-band hops and an
+       unreachable target, with the tt, ss and ff band tables.
    * - F7
      - Pump mirrors at L = 0.30 µm mismatch by about 5 to 6 % per device whatever the width.
      - breaks the pump mismatch row
@@ -76,12 +81,12 @@ Findings of the first review
      - serious risk to fractional lock
      - The divider takes its ratio into a local register on a fixed phase of its own cycle.
      - Tuning bench ``count_error`` over static ratios 4 and 15 and MASH sequences for
-       N = 6.1 and 7.2 at the top of the fastest band. Its planted fault comes with the logic.
+       N = 6.1 and 7.2 at the top of the fastest band, and ratio 15 at the slowest clk_fb.
    * - F11
      - A loop run preset to vctrl = 0.9 V started up to 11 % off frequency.
      - serious risk to model agreement and run time
      - The loop bench measures the tuning point at the corner and starts from it.
-     - Loop bench ``initial_freq_error_pct``.
+     - Loop bench ``initial_freq_error_pct``, taken from the run's own deck (see B2).
    * - F12
      - The whole transistor loop may take more than 30 minutes a corner.
      - serious risk to CI and the lock rows' form
@@ -106,8 +111,8 @@ Cases of the second reading
      - corrupts the tile's state
      - A glitch-free gate on clk_out, closed by the sequencer from before hold until lock.
        clk_fb keeps running.
-     - Not built. It comes with the sequencer, and the logic bench checks clk_out during an
-       out-of-band hop.
+     - Logic bench: clk_en low through every search and during an out-of-band hop, and the
+       tile's clock never above its target. Divider bench runs with the gate in the path.
    * - R2
      - The band search measures df/dV, which holds g_vi as well as K_cco. Two legal dies with
        equal crossover but 1.35× and 1.5× tuning get codes 1.35× apart, and the second misses
@@ -115,23 +120,23 @@ Cases of the second reading
      - breaks bandwidth and peaking
      - damp gets a calibration input that turns its current on steadily during hold. The code
        comes from the count difference with it on and off.
-     - Not built. It comes with the band search, and the model rows run with the codes it finds.
+     - Logic bench damping calibration over a ±35 % spread of K_cco and g_vi (crossover within
+       0.95 to 1.2 MHz); the model bench runs with the codes that ``mastip/calibration.py`` finds.
    * - R3
      - With 1.35× bands and uneven binary steps, targets such as 560 MHz lie in no band with a
        5 % margin on both sides at 0.7 and 1.1 V, so cal_fail is set for a legal frequency.
      - false cal_fail
      - The search extrapolates each band to 0.6 and 1.2 V before it applies the margin, and
        adjacent bands step by at most 1.22×.
-     - The tuning bench prints the largest step between band centres (``band_step_max``), which
-       no row gates yet. The extrapolation comes with the band search, with a target sweep in
-       the logic bench.
+     - Logic bench target sweep from 300 to 600 MHz with the tt, ss and ff band tables; the
+       tuning bench prints the largest step between band centres (``band_step_max``).
    * - R4
      - The settling row is judged on one MASH sequence, yet the ripple leaves only 2.7 sigma to
        the tolerance, so about one hop in eight settles late.
      - breaks the settling row in use
      - Run the hop from at least 100 fixed accumulator states and dither seeds at each corner
        and report the longest settling.
-     - Not built. It comes with the model bench.
+     - Model bench ``settle_us``, the longest over 100 accumulator states and dither seeds.
    * - R5
      - div_out runs at up to 132 MHz during a search at 300 MHz, but a flow constrained at
        50 MHz may leave 15 ns paths and still show positive slack.
@@ -139,3 +144,129 @@ Cases of the second reading
      - Constrain div_out at its shortest period over every search and hop, taken from the
        tuning bench at the fast corner, including the ratio path to the divider's register.
      - Not built. It comes with the flow script.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - 21.5 µA into 59.9 pF put the zero at f_c/3.6, and 16.6 pF on the pole node put the pole at
+       2.1 MHz at ss with the MIM's spread. The loop equation gave up to 2.9 dB of peaking.
+     - breaks the peaking row
+     - C1 is 30 stacked pairs (106 pF) and the pole MIM 10.3 pF, so f_z ≤ f_c/5 and f_p ≥ 2.5 MHz
+       at the bottom of band 7 at tt and ss, and above 0.9 V at ff. The larger C1 lets more MASH
+       ripple through (see D1).
+     - Model bench ``peaking_db`` and ``bw_mhz`` at every scaling point and corner; the planted
+       ``pole_capacitor`` fault, which the peaking row catches.
+   * - B2
+     - The tuning point's frequency was taken during start-up while its voltages came from a
+       later window, so the preset ran 0.16 to 0.21 % fast.
+     - corrupts the preset and the fitted models
+     - Frequency, pole voltage and replica current from one late window; a point fails when the
+       window's halves differ by more than 0.01 %. The band search and slope use a short window.
+     - ``tests/test_measure.py`` (settled frequency); loop bench ``initial_freq_error_pct`` from
+       the run's own deck.
+   * - B3
+     - The short transistor runs started beyond the lock window and passed any positive
+       correction, so a pump at half current passed; the fitted pole capacitor was fixed.
+     - lock rows at ss and ff could pass a broken pump
+     - Short runs from the settling run's end state at ±0.3 ns, reltol 1e-4; the charge must
+       match the measured pump current within ±20 % plus 5 fC; pole capacitance and divider
+       delays fitted per corner; an unmatched fitted name fails.
+     - ``tests/test_loop.py`` (half current, swapped sign, unmatched name); loop bench at ss and ff.
+   * - B4
+     - The fractional phase window of ±6.45 ns let a steady 4 ns offset pass as lock.
+     - fractional lock meant frequency lock only
+     - The modulator's phase, summed from the presented ratios, is subtracted and the rest judged
+       at ±0.5 ns.
+     - ``tests/test_loop.py`` (4 ns offset fails); loop_frac at every corner.
+   * - B5
+     - The static phase error was read while still drifting, and a figure came from no bench.
+     - misreported a row
+     - Read only once the last two 20-cycle means differ by under 5 ps; the integer run lasts
+       4 µs. README figures name their runs.
+     - ``tests/test_measure.py`` (settled and drifting cases); loop bench.
+   * - B6
+     - The damping DAC's DN side delivered 5.8 % less charge than UP on 300 ps pulses.
+     - asymmetric proportional path
+     - Self-cascoded follower, longer input pair, tail at twice the replica current, PMOS UP
+       steering. The follower's offset fell below 0.5 mV, but the charges still differ by +2.6 %
+       (tt), −9.3 % (ss) and +13 % (ff) on the pump-like drive.
+     - Model bench ``damp_mismatch_pct``. Not met; stands in ``signoff/pending``.
+   * - B7
+     - The ÷2's slave was clocked by ckb one inverter ahead of ck, so the duty moved with the
+       corner (52.83 % with mismatch at ss).
+     - breaks the duty rows
+     - ck and ckb both one stage after one node, an even number of stages to clk_out.
+     - Divider bench ``duty_pct``, nominal and 20 mismatch samples at every corner.
+   * - B8
+     - The pump's worst mismatch sample is 4.2 to 4.6 %, its overlap 510 ps at ss.
+     - breaks the pump mismatch row
+     - Left for the pump's layout, which resizes the stacks and the reset delay.
+     - ``pump_mismatch_mc``, which stands in ``signoff/pending``.
+   * - B9
+     - The code that decides the loop rows had no tests.
+     - a wrong verdict would go unseen
+     - Known-answer tests with synthetic edges, half current, a swapped sign and bands out of
+       order.
+     - ``tests/test_loop.py``, ``tests/test_measure.py``, ``tests/test_tuning.py``.
+   * - B10
+     - The ratio wrapped modulo 16, a hop could apply a half-updated setting, the ratio register
+       reset to 8, and the div_out domain's reset released asynchronously.
+     - wrong frequency or a phase kick
+     - Clamp to 4 to 15 and flag bad settings, a shadow word crossing by toggle handshake,
+       N_INT loaded before release, a reset synchronizer in each domain.
+     - Logic bench cases for bad values and a write during a hop; reset test; ``tests/test_mash.py``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With 0.031 % rms of eight-cycle ripple, ±0.1 % is under 3σ, so the longest settling over
+       100 seeds reads 5 to 6 µs for a loop whose transient settles in 2 µs.
+     - breaks the settling row
+     - The model prints the ripple's peak and the transient's own settling beside the row's
+       figure. The loop as sized does not hold the ripple's peak under 0.1 %.
+     - Model bench ``ripple_peak_pct`` and ``transient_settle_us``. Not met; stands in
+       ``signoff/pending`` with its attempts.
+   * - D2
+     - Calibrating at a hold voltage applies f_hold in place of f_target.
+     - breaks bandwidth and peaking
+     - The code comes from the relative cal step at both hold voltages, interpolated to the
+       target, over windows of 1024 reference cycles.
+     - Logic bench cases with the target at each margin of a band.
+   * - D3
+     - MASH jitter grows as 1/f_out, so settings below about 400 MHz miss 60 ps.
+     - breaks jitter at settings the product offers
+     - The crossover target falls to 1.0 MHz below 400 MHz in the fractional setting.
+     - Model bench ``jitter_worst_ps`` (a stretch row).
+   * - D4
+     - A hop after cal_fail, between the cal counts or during the search corrupts the code or
+       the counts.
+     - breaks bandwidth, peaking and jitter in use
+     - Hops only in lock or lock wait with calibration done, otherwise latched; after cal_fail a
+       full search; the ratio frozen while a window is open.
+     - Logic bench cases: hop during the search, during the calibration and after cal_fail.
+   * - D5
+     - Started in lock, the short runs saw 0.16 mV of vctrl change, below the simulator's
+       tolerance.
+     - the every-corner lock check had no signal
+     - ±0.3 ns offsets at reltol 1e-4, with the charge held to the prediction.
+     - Loop bench at ss and ff; ``tests/test_loop.py``.

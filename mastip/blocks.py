@@ -147,50 +147,12 @@ def pulse_per_code(dac, code=CAL_CODE):
 SHORT = (15e-9, 20e-9)
 LONG = (130e-9, 50e-9)
 BAND_TOLERANCE = 1e-3
-STEPS_PER_CYCLE = 50
-RECORDED = "v(vco_out) v(idamp) i(vreplica)"
 
 
 def ceiling(band):
     """An f_vco above any that the band reaches at 1.1 V with cal on, at any corner. The runs
     check it, since the time step of each run comes from it."""
     return 1.75e9 / 1.08 ** (7 - band)
-
-
-def band_deck(setup, points, name, timing=SHORT):
-    """The oscillator chain with vctrl and cal forced, one transient of settle plus window
-    (timing) for each (band, vctrl, cal, f_max), stepped at STEPS_PER_CYCLE a cycle of f_max, and
-    the pole node's capacitance from a small-signal run at each point."""
-    stop = sum(timing)
-    deck = setup.preamble("mastip band table", core=False)
-    deck += decks.OSCILLATOR_CHAIN.replace("iprobe idamp 0 0", "iprobe idamp 0 dc 0 ac 1") + decks.DIVIDER_LOAD
-    deck += decks.setting_sources(points[0][0], CAL_CODE, None)
-    deck += decks.start_conditions("", setup.vdd, cells=("vco", "div2"))
-    deck += f".save {RECORDED}\n"
-    steps = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
-    for index, (band, vctrl, cal, f_max) in enumerate(points):
-        steps += [f"alter vband{bit} dc={setup.vdd * level}" for bit, level in enumerate(spice.bits(band, 3))]
-        steps += [f"alter vctl dc={vctrl}",
-                  f"alter vcal dc={setup.vdd if cal else 0}",
-                  f"tran {1 / (STEPS_PER_CYCLE * f_max):.4g} {stop:.4g}",
-                  f"wrdata {name}{index}.txt {RECORDED}",
-                  f"ac lin 1 {decks.POLE_AC_FREQUENCY:.4g} {decks.POLE_AC_FREQUENCY:.4g}",
-                  f"let point{index}_cpole = imag(-1 / v(idamp)) / (2 * pi * {decks.POLE_AC_FREQUENCY:.4g})",
-                  f"print point{index}_cpole"]
-    return deck + spice.control(*steps, "rusage")
-
-
-def read_band_point(path, level, timing=SHORT):
-    """{f, pole, irep} over the window of a run; a frequency that still moves fails."""
-    table = measure.read_table(path)
-    time = table["time"]
-    start, stop = timing[0], sum(timing)
-    try:
-        frequency = measure.settled_frequency(time, table["v(vco_out)"], level, start, stop, BAND_TOLERANCE)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"{path}: {error}") from error
-    return {"f": frequency, "pole": measure.mean(time, table["v(idamp)"], start, stop),
-            "irep": measure.mean(time, table["i(vreplica)"], start, stop)}
 
 
 def measure_band_points(setup, name, points):
@@ -216,22 +178,12 @@ def measure_band_points(setup, name, points):
 
 def _band_points(setup, name, points, timing):
     """Results of one deck, with None for a run whose frequency still moves or cannot be read."""
-    for index in range(len(points)):
-        (setup.folder / f"{name}{index}.txt").unlink(missing_ok=True)
-    log = spice.run(setup, name, band_deck(setup, points, name, timing))
-    capacitances = spice.values(log, [f"point{index}_cpole" for index in range(len(points))])
-    found = []
-    for index in range(len(points)):
-        try:
-            point = read_band_point(setup.folder / f"{name}{index}.txt", setup.vdd / 2, timing)
-        except measure.MeasureError as error:
-            print(f"{name} point {index}: {error}", flush=True)
-            found.append(None)
-            continue
-        point["cpole"] = capacitances[f"point{index}_cpole"]
-        if not 1e-12 < point["cpole"] < 100e-12:
-            raise BlockError(f"{name} point {index}: pole capacitance {point['cpole']:.3g} F is not plausible")
-        found.append(point)
+    runs = [(band, vctrl, 0.0, cal, f_max) for band, vctrl, cal, f_max in points]
+    found = decks.run_points(setup, name, runs, timing[0], timing[1], BAND_TOLERANCE)
+    for index, point in enumerate(found):
+        if isinstance(point, measure.MeasureError):
+            print(f"{name} point {index}: {point}", flush=True)
+            found[index] = None
     return found
 
 

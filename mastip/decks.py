@@ -93,23 +93,27 @@ QUICK_WINDOW = 30e-9
 QUICK_TOLERANCE = 1e-3
 POLE_AC_FREQUENCY = 10e6
 TUNING_RECORDED = "v(vco_out) v(idamp) i(vreplica)"
+STEPS_PER_CYCLE = 50
+F_MAX = 1.68e9
 
 
 def tuning_deck(setup, points, name="point", stop=SETTLE_TIME + WINDOW):
-    """Oscillator with its real neighbours, vctrl forced, and a current drawn from the pole node;
-    one transient for each (band, vctrl, probe current), each written to <name><index>.txt, and
-    the pole node's capacitance from a small-signal run at each point."""
+    """Oscillator with its real neighbours, vctrl and cal forced, and a current drawn from the
+    pole node; one transient for each (band, vctrl, probe current, cal, f_max), stepped at
+    STEPS_PER_CYCLE a cycle of f_max and written to <name><index>.txt, and the pole node's
+    capacitance from a small-signal run at each point."""
     deck = setup.preamble("mastip tuning point", core=False)
     deck += OSCILLATOR_CHAIN.replace("iprobe idamp 0 0", "iprobe idamp 0 dc 0 ac 1") + DIVIDER_LOAD
     deck += setting_sources(points[0][0], DAMP_CODE, None)
     deck += start_conditions("", setup.vdd, cells=("vco", "div2"))
     deck += f".save {TUNING_RECORDED}\n"
     steps = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
-    for index, (band, vctrl, probe) in enumerate(points):
+    for index, (band, vctrl, probe, cal, f_max) in enumerate(points):
         steps += [f"alter vband{bit} dc={setup.vdd * level}" for bit, level in enumerate(spice.bits(band, 3))]
         steps += [f"alter vctl dc={vctrl}",
                   f"alter iprobe dc={probe}",
-                  f"tran {1 / (60 * 1.4e9):.4g} {stop:.4g}",
+                  f"alter vcal dc={setup.vdd if cal else 0}",
+                  f"tran {1 / (STEPS_PER_CYCLE * f_max):.4g} {stop:.4g}",
                   f"wrdata {name}{index}.txt {TUNING_RECORDED}",
                   f"ac lin 1 {POLE_AC_FREQUENCY:.4g} {POLE_AC_FREQUENCY:.4g}",
                   # The probe draws its AC current out of the node, so the node's admittance is -1/v
@@ -120,7 +124,7 @@ def tuning_deck(setup, points, name="point", stop=SETTLE_TIME + WINDOW):
 
 def read_point(path, level, start=SETTLE_TIME, stop=SETTLE_TIME + WINDOW, tolerance=SETTLED_TOLERANCE):
     """{f, pole, irep} of one tuning run, all over the same late window. The frequency is that of
-    vco_out, and a change of more than SETTLED_TOLERANCE between the window's halves fails."""
+    vco_out, and a change of more than tolerance between the window's halves fails."""
     table = measure.read_table(path)
     time = table["time"]
     try:
@@ -132,24 +136,38 @@ def read_point(path, level, start=SETTLE_TIME, stop=SETTLE_TIME + WINDOW, tolera
             "irep": measure.mean(time, table["i(vreplica)"], start, stop)}
 
 
-def measure_points(setup, name, points, quick=False):
-    """[{f, pole, irep, cpole}] for each (band, vctrl) or (band, vctrl, probe current), with f that
-    of vco_out and cpole the pole node's capacitance. quick measures over the short window."""
-    points = [(*point, 0.0)[:3] for point in points]
-    settle, window, tolerance = ((QUICK_SETTLE_TIME, QUICK_WINDOW, QUICK_TOLERANCE) if quick
-                                 else (SETTLE_TIME, WINDOW, SETTLED_TOLERANCE))
+def run_points(setup, name, points, settle, window, tolerance):
+    """One tuning deck over (band, vctrl, probe current, cal, f_max) points: for each, either
+    {f, pole, irep, cpole} or the MeasureError of a run whose frequency cannot be read or still moves."""
     for index in range(len(points)):
         (setup.folder / f"{name}{index}.txt").unlink(missing_ok=True)
     log = spice.run(setup, name, tuning_deck(setup, points, name, settle + window))
     capacitances = spice.values(log, [f"point{index}_cpole" for index in range(len(points))])
     found = []
     for index in range(len(points)):
-        point = read_point(setup.folder / f"{name}{index}.txt", setup.vdd / 2, settle, settle + window, tolerance)
+        try:
+            point = read_point(setup.folder / f"{name}{index}.txt", setup.vdd / 2, settle, settle + window, tolerance)
+        except measure.MeasureError as error:
+            found.append(error)
+            continue
         point["cpole"] = capacitances[f"point{index}_cpole"]
         if not 1e-12 < point["cpole"] < 100e-12:
             raise spice.SimulationError(f"{name} point {index}: pole capacitance {point['cpole']:.3g} F "
                                         f"is not a plausible value")
         found.append(point)
+    return found
+
+
+def measure_points(setup, name, points, quick=False):
+    """[{f, pole, irep, cpole}] for each (band, vctrl) or (band, vctrl, probe current), with f that
+    of vco_out and cpole the pole node's capacitance. quick measures over the short window."""
+    points = [(*point, 0.0)[:3] + (0, F_MAX) for point in points]
+    settle, window, tolerance = ((QUICK_SETTLE_TIME, QUICK_WINDOW, QUICK_TOLERANCE) if quick
+                                 else (SETTLE_TIME, WINDOW, SETTLED_TOLERANCE))
+    found = run_points(setup, name, points, settle, window, tolerance)
+    for point in found:
+        if isinstance(point, measure.MeasureError):
+            raise point
     return found
 
 

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from mastip import blocks, calibration, measure, spice
+from mastip import blocks, calibration, decks, measure, spice
 from mastip.blocks import BlockError
 
 
@@ -94,7 +94,7 @@ def test_run_that_still_moves_in_the_long_window_fails(monkeypatch):
 
 def test_band_deck_alters_cal_and_steps_each_run(tmp_path):
     setup = spice.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt_27C_1v80", 1.8, 27)
-    deck = blocks.band_deck(setup, [(2, 0.7, 0, 1.0e9), (2, 1.1, 1, 1.25e9)], "bands_on")
+    deck = decks.tuning_deck(setup, [(2, 0.7, 0.0, 0, 1.0e9), (2, 1.1, 0.0, 1, 1.25e9)], "bands_on", sum(blocks.SHORT))
     assert "alter vcal dc=0\n" in deck and "alter vcal dc=1.8\n" in deck
     assert "tran 2e-11 3.5e-08" in deck and "tran 1.6e-11 3.5e-08" in deck
     assert deck.count("wrdata bands_on") == 2
@@ -107,7 +107,7 @@ def test_short_run_that_still_moves_fails(tmp_path):
     path.write_text(" time v(vco_out) v(idamp) i(vreplica)\n" + "".join(
         f" {t:.6e} {v:.4f} 0.95 1.2e-05\n" for t, v in zip(time, chirp)))
     with pytest.raises(measure.MeasureError, match="moved"):
-        blocks.read_band_point(path, 0.9)
+        decks.read_point(path, 0.9, blocks.SHORT[0], sum(blocks.SHORT), blocks.BAND_TOLERANCE)
 
 
 def test_short_run_known_frequency(tmp_path):
@@ -116,7 +116,7 @@ def test_short_run_known_frequency(tmp_path):
     wave = [0.9 + 0.9 * math.sin(2 * math.pi * 700e6 * t) for t in time]
     path.write_text(" time v(vco_out) v(idamp) i(vreplica)\n" + "".join(
         f" {t:.6e} {v:.6f} 0.95 1.2e-05\n" for t, v in zip(time, wave)))
-    found = blocks.read_band_point(path, 0.9)
+    found = decks.read_point(path, 0.9, blocks.SHORT[0], sum(blocks.SHORT), blocks.BAND_TOLERANCE)
     assert found["f"] == pytest.approx(700e6, rel=1e-5)
     assert found["pole"] == pytest.approx(0.95) and found["irep"] == pytest.approx(12e-6)
 

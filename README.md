@@ -5,77 +5,58 @@ multiplies a 50 MHz reference to a tile clock of 300 to 600 MHz and hops between
 voltage and frequency scaling. Its loop filter has no resistor. A MIM capacitor integrates the
 charge-pump current, and a damping DAC injects a current proportional to each UP and DOWN pulse
 straight into the oscillator's V-I mirror node, which takes the place of the series resistor.
+A control block calibrates the loop by itself: it searches the oscillator's bands, sets the
+damping code from a measured gain step, detects lock and gates the tile's clock until lock.
 
 ```
- ref_in 50 MHz ─────────────┐
-                            ▼
- div_out ──────────────►┌────────┐ up,upb,dn,dnb ┌──────┐ idamp (pulses)
-    ▲                   │ pfd_cp │──────────────►│ damp │─────────────┐
-    │                   └───┬────┘               └──▲───┘             ▼
-    │                       │ 20 µA          ireplica│       ┌───────────────────────┐ vco_out ┌──────┐ clk_out
-    │                       ▼                        └───────│ vco: V-I, pole node,  │────────►│ div2 │──────► tile
-    │                     vctrl ─────────────────────────────►│ 3-stage ring, bands,  │600-1200 └──┬───┘ 300-600 MHz
-    │                   ┌───┴───┐                             │ level shifter         │           │ clk_fb
-    │                   │ lf    │ 60 pF MIM                   └───────────────────────┘           ▼
-    │                   └───────┘                                                           ┌─────┐
-    └───────────────────────────────────────────────────────────────────────────────────────│ mmd │ ratio 4..15
-                                                                                            └─────┘
+ ref_in 50 MHz ──┬──────────────────────────────────────────────► mastip_ctrl (rtl/)
+                 ▼                                                 registers, sequencer, band search,
+           ┌──────────┐ up,dn ┌──────┐ idamp (pulses, or steady     damping calibration, lock detect,
+ div_out ─►│  pfd_cp  │──────►│ damp │ with cal)                    MASH 1-1 in the div_out domain
+    ▲      └────┬─────┘       └──────┘────────┐                        │ en hold vsel band[2:0] damp[3:0]
+    │           │ 20 µA    vctrl  ┌───────────▼───────────────┐        │ cal clk_en ratio[3:0]
+    │           └──────────┬─────►│ vco: V-I, pole node,      │ vco_out┌──────┐ clk_out 300-600 MHz
+    │                   ┌──┴──┐   │ 3-stage ring, 3-bit bands,│───────►│ div2 │──────────► tile (200 fF)
+    │                   │ lf  │   │ bias filter, level shifter│600-1200│+gate │ clk_en gates clk_out only
+    │                   └─────┘   └───────────────────────────┘        └──┬───┘
+    │                   106 pF MIM                                        │ clk_fb, never gated
+    └──────────────────────────────── mmd (TSPC 2/3 chain, 4 to 15) ◄─────┘
  bias: beta multiplier with start-up, 10 µA to pfd_cp and vco, buffered hold voltages 0.70 and 1.10 V
- MASH 1-1 (rtl/mastip_mash.sv), clocked by div_out, drives ratio[3:0] through kit buffers
 ```
 
-## Results
+## Set-up
 
-Each figure names the run that made it. All come from schematics (xschem netlists with junction
-areas and estimated wire loads) simulated in ngspice; nothing here is extracted from a layout, and
-the phase-domain model is not built yet.
+The project builds and tests on a Debian machine of the `chip` kind, which carries the tools below.
+Two commands do all the set-up on a fresh machine: `make loop` runs the main job and `make test`
+runs the unit tests, and each first creates `.venv` and installs `requirements.txt` into it.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Lock, integer N = 12 | locked, lock time 0.83 µs after a 2.00 ns phase step, held to the end of a 2.0 µs run | locks and holds | `loop`, whole transistor loop, tt | schematic |
-| Lock, fractional N = 10.08 | locked, lock time 1.09 µs, held to the end of a 2.2 µs run; power 3.24 mW | locks and holds | `loop_frac`, whole transistor loop, tt | schematic |
-| Static phase error, integer | 49.8 ps (mean of the last 20 cycles of a 2.0 µs run; 31.1 ps at the end of a 3 µs run) | ≤ 150 ps | `loop`, whole transistor loop, tt | schematic |
-| Power at 600 MHz | 3.50 mW | ≤ 11 mW | `loop`, whole transistor loop, tt, from lock to the end | schematic |
-| Initial frequency error of the preset | 0.00003 % (N = 12), −0.0005 % (N = 10.08) | none | `loop` and `loop_frac` tuning point, tt | schematic |
-| Lock at ss and ff | N = 12 locked at ss (0.58 µs) and ff (0.84 µs); N = 10.08 locked at ss (1.28 µs) and ff (1.26 µs); no miscount in the short runs, vctrl 4.3 to 4.8 mV higher with the reference ahead than behind | locks and holds | `loop` and `loop_frac`, two-run form | schematic and fitted behavioural oscillator and dividers |
-| Static phase error at ss and ff | 48.4 ps (ss), 21.7 ps (ff) | ≤ 150 ps | `loop`, two-run form (settling run) | transistor detector and pump, behavioural oscillator |
-| Output range covered | 227.9 to 713.6 MHz (tt), 220.3 to 669.6 (ss), 249.6 to 788.4 (ff) | 300 to 600 MHz | `tuning`, each corner | schematic |
-| Overlap of adjacent bands, worst pair | 69.7 % (tt), 54.5 % (ss), 78.7 % (ff) | ≥ 10 % | `tuning`, each corner | schematic |
-| Largest step between band centres | 1.148 (tt), 1.164 (ss), 1.130 (ff) | ≤ 1.22 (plan, printed, not gated) | `tuning`, each corner | schematic |
-| Divider miscounts, ratios 4 and 15 and MASH N = 6.1 and 7.2 | 0 at every corner | 0 | `tuning`, band 7 at 1.2 V | schematic, modulator in d_cosim |
-| UP/DOWN mismatch, 0.6 to 1.2 V | 0.69 % (tt), 1.37 % (ss), 0.47 % (ff) | ≤ 4 % | `pump`, each corner | schematic |
-| UP/DOWN mismatch, 20 mismatch samples | worst 4.20 % (tt), 4.11 % (ss), 4.57 % (ff) | ≤ 4 % | `pump`, 20 samples a corner | schematic, **not met** |
-| Net charge per cycle, equal pulses, at 0.6 / 0.9 / 1.2 V | 0.07 / −0.18 / −0.02 fC (tt), 0.19 / 1.07 / −1.26 fC (ss), −0.09 / −0.62 / 0.60 fC (ff) | 0.5 fC (plan budget) | `pump`, each corner | schematic |
-| UP/DOWN overlap | 362 ps (tt), 510 ps (ss), 278 ps (ff) | 150 to 400 ps (plan) | `pump`, each corner | schematic |
-| Output duty cycle at 600 MHz | 50.22 % (tt), 51.98 % (ss), 49.11 % (ff) | 48 to 52 % | `divider`, each corner | schematic |
-| Output duty cycle, 20 mismatch samples | 49.31 to 50.79 % (tt), 50.73 to 52.83 % (ss), 48.45 to 49.52 % (ff) | 48 to 52 % | `divider`, 20 samples a corner | schematic, **not met** at ss |
+| What | Where it comes from |
+|---|---|
+| ngspice 45 with XSPICE and `vlnggen`, Verilator, xschem, Yosys, Magic, netgen | the machine's image (`/usr/local/bin`) |
+| SKY130A kit | `PDK_ROOT`, `/opt/pdk` by default (`make PDK_ROOT=...` to change it) |
+| make, g++, rsync, python3-venv, iverilog (Icarus Verilog) | Debian packages: `apt-get install make g++ rsync python3-venv iverilog` |
+| NumPy, SciPy, matplotlib, pytest, cocotb 2.1 | PyPI, pinned in `requirements.txt`, installed into `.venv` by make |
+| `signoff` | the machine's sign-off command (`/opt/signoff`, on the PATH); see below |
 
-The bench runs named here are those of `signoff run signoff/mastip.toml` on this project, which
-`.ci/run` repeats. The plots are generated files: `doc/plots/tuning.png` is drawn by
-`bench/tuning.py` from its band table at tt (ngspice with the kit's settings), and
-`doc/plots/lock_integer.png` and `doc/plots/lock_fractional.png` are the `lock.png` that
-`bench/loop.py` writes in the sign-off run's `loop` and `loop_frac` folders at tt. The phase-domain model, the control logic and the pump layout are not built
-yet, so the bandwidth, peaking, settling, jitter, agreement, logic and slack rows have no figure.
-
-Rows that are not met, or whose benches are not built yet, stand in `signoff/pending` with their
-reasons.
+`signoff` is the project's sign-off, and the project needs it to sign off a release. It runs every
+bench of `signoff/*.toml` at the typical, slow and fast corners and holds each figure to the
+specification's locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failure stands on the pending list, `signoff/pending`.
 
 ## Use
 
-You need the tools of this machine (ngspice 45, xschem, Verilator with ngspice's `vlnggen`,
-Python 3.11) and the sign-off command `signoff`, which judges every figure against the
-specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failure stands on the pending list.
-
-| command | what it does |
+| Command | What it does |
 |---|---|
 | `make loop` | builds everything and runs the closed loop on transistors at the typical corner, integer (N = 12) and fractional (N = 10.08), writing `doc/plots/lock_integer.png` and `doc/plots/lock_fractional.png` |
 | `make test` | builds everything and runs the unit tests (`python3 -m pytest -q tests`) |
 | `make tuning` | runs the tuning bench at typical and writes `doc/plots/tuning.png` |
+| `make logic`, `make reset` | run the logic bench and the reset test in Icarus |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-A whole transistor loop run takes long (see Run time), so start `make loop` in the background.
-`.ci/run` installs the Python packages of `requirements.txt` in `.venv`, builds, tests and signs off.
+A whole transistor loop run takes about an hour (see Run time), so start `make loop` in the
+background. `python3 bench/model.py --plot doc/plots/phase_noise.png` runs the model bench at
+typical and draws the phase noise by source. `.ci/run` installs the packages, builds, tests and
+signs off.
 
 ## Ports
 
@@ -89,6 +70,8 @@ A whole transistor loop run takes long (see Run time), so start `make loop` in t
 | hold, vsel | in | hold forces the detector into reset and ties vctrl to 1.10 V (vsel = 1) or 0.70 V (vsel = 0) |
 | band0..band2 | in | oscillator band, 7 the fastest |
 | damp0..damp3 | in | damping code, I_d = I_rep · code / 16 |
+| cal | in | steers the damping DAC's UP current steadily into the pole node, for the gain count |
+| clk_en | in | low holds clk_out low, glitch-free; synchronized in the output domain inside div2 |
 | ratio0..ratio3 | in | divider ratio 4 to 15, from the modulator in the div_out domain |
 | clk_out | out | tile clock, f_vco / 2, into 200 fF |
 | div_out | out | divided clock, rising edge compared at the detector |
@@ -97,57 +80,143 @@ A whole transistor loop run takes long (see Run time), so start `make loop` in t
 |---|---|---|
 | bias | vdd vss en ibias_cp ibias_vco vhold_lo vhold_hi | beta multiplier with start-up, two 10 µA sinks, resistor divider and two followers |
 | pfd_cp | vdd vss ref div ibias_cp hold vsel vhold_lo vhold_hi vctrl up upb dn dnb | NOR tri-state PFD with reset delay, steering pump with stacked mirrors, vctrl-following dummy node, hold switches |
-| damp | vdd vss up upb dn dnb damp0 damp1 damp2 damp3 ireplica idamp | 4-bit steering current DAC from the V-I replica |
-| lf | vctrl vss | 60 pF stacked MIM |
-| vco | vdd vss en ibias_vco vctrl idamp band0 band1 band2 ireplica vco_out | V-I converter, 1:16 pole node with 16 pF, 3-stage starved ring, MIM bands, level shifter |
-| div2 | vdd vss vco_out clk_out clk_fb | master-slave ÷2, buffers to the tile and to mmd |
+| damp | vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp | 4-bit steering current DAC from the V-I replica, off branch held at idamp by a follower, cal steering |
+| lf | vctrl vss | 106 pF of stacked MIM (30 pairs) |
+| vco | vdd vss en ibias_vco vctrl idamp band0 band1 band2 ireplica vco_out | V-I converter, 1:16 pole node with 10.3 pF of MIM, bias filter at 26 kHz with a start-up bypass, 3-stage starved ring, MIM bands, level shifter |
+| div2 | vdd vss vco_out clk_en clk_out clk_fb | master-slave ÷2 clocked from one edge, two-flop clk_en synchronizer and gate latch, buffers to the tile and to mmd |
 | mmd | vdd vss clk_fb ratio0 ratio1 ratio2 ratio3 div_out | three TSPC 2/3 cells with range extension, ratio register loaded once a cycle |
 
 A ratio that arrives after div_out rising edge k sets the interval from edge k + 1 to edge k + 2.
 
+## Control logic
+
+`rtl/mastip_ctrl.sv` holds the register block, the sequencer, the band search, the damping
+calibration and the lock detector, and it instantiates the modulator `rtl/mastip_mash.sv`. The
+registers, sequencer and lock detector run on ref_in. The div_out cycle counter, the modulator and
+its ratio register run on div_out. Each domain has its own reset synchronizer, so rst_n asserts
+asynchronously and releases on two edges of that domain's clock. The counter is read in Gray code
+through two flops, and its window opens and closes through a synchronized enable. The setting
+crosses to the div_out domain as one word by a toggle handshake.
+
+The host port is synchronous to ref_in. A write takes effect on the rising edge where
+write_strobe is high. read_data shows the register at `address` one rising edge later.
+
+| Address | Register | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CTRL | 0 start, 1 frac_en, 2 dither_en, 3 auto_band, 4 auto_damp, 5 hop | 0x0018 | Clearing start powers the core down. Writing hop = 1 copies N_INT, FRAC, frac_en and dither_en into the shadow word and requests a hop. Bit 5 reads 1 while a hop is pending. |
+| 0x01 | N_INT | 3:0 | 8 | Integer ratio, 6 to 12, or 6 to 11 with frac_en. Other values are clamped and set bad_setting. |
+| 0x02 | FRAC | 15:0 | 0 | Fraction in 1/65536. It is ignored when frac_en is clear. |
+| 0x03 | BAND | 2:0 band, 3 found (read) | 0 | Writes set the manual band, used when auto_band is clear. Reads give the band in use and whether a search has chosen it. |
+| 0x04 | DAMP | 3:0 | 8 | Writes set the manual code, 1 to 15, used when auto_damp is clear. Reads give the code in use. |
+| 0x05 | LOCKCFG | 3:0 window, 7:4 tolerance, 11:8 lock windows, 15:12 loss windows | 0x4218 | Lock windows last 2^window reference cycles (4 to 12). A window matches when its div_out count is within the tolerance of its length. Lock is declared after `lock windows` matches in a row, and a new search starts after `loss windows` misses in a row. |
+| 0x06 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lol, 4 bad_setting, 5 hop pending, 11:8 state | 0 | Read only, except that writing 1 to bit 3 or 4 clears lol or bad_setting. |
+| 0x08, 0x09 | CAL | 15:12 ratio, 11:0 count | 0 | Counts of the chosen band with cal on, at 0.7 V and 1.1 V. |
+| 0x10 to 0x1F | RANGE | 15:12 ratio, 11:0 count | 0 | Count of band b at 0.7 V (0x10 + 2b) and 1.1 V (0x11 + 2b), with the ratio it was taken at. |
+
+Every search and calibration count lasts 1024 reference cycles, after 64 cycles for the oscillator
+and hold voltage to settle. The ratio is N_INT with the fraction off during a search, and it is
+never changed while a window is open. A band holds a target f when
+1.05 · f(0.6 V) ≤ f ≤ f(1.2 V) / 1.05, with f(0.6 V) and f(1.2 V) extrapolated from the two counts.
+Of the bands that hold f, the one whose centre is nearest f is chosen. The damping code is
+round(8 · 2π · f_c / (f_ref · r)), clamped to 1 to 15, where r is the relative cal step
+interpolated in frequency to f. The target f_c is 1.05 MHz, or 1.0 MHz for a fractional target
+below 400 MHz. `mastip/calibration.py` is the reference of both rules.
+
+| State | Code | Outputs | Leaves when |
+|---|---|---|---|
+| IDLE | 0 | en low, hold high, clk_en low | start is set |
+| BIAS | 1 | en high, hold high | 128 reference cycles have passed |
+| OSC_ON | 2 | oscillator running in hold | 128 reference cycles have passed |
+| LOAD | 3 | N_INT sent to the ratio register | the handshake returns, or after 4096 cycles with cal_fail |
+| SEARCH | 4 | damp 8, each band counted at vsel 0 and 1 | all bands are counted |
+| CHOOSE | 5 | none | the eight bands are compared |
+| DAMP_CAL | 6 | cal high in the chosen band, at vsel 0 and 1 | both counts are done, or no band holds the target (cal_fail) |
+| DAMP_CODE | 7 | none | the code is computed |
+| CLOSE | 8 | the whole setting sent, then hold released | the handshake returns |
+| LOCK_WAIT | 9 | loop closed, clk_en low after a search | enough lock windows match, or 32 windows pass without lock |
+| LOCKED | 10 | clk_en high, locked high | a hop is taken, or lol lasts `loss windows` |
+| GATE_OFF | 11 | clk_en low, hold still low | 8 cycles later, hold rises and a search starts |
+| FAIL | 12 | hold high, clk_en low, nearest band parked | a hop is requested |
+
+A hop is taken only in LOCK_WAIT or LOCKED with the calibration done, and only between lock
+windows. If the shadow target lies within the chosen band's extrapolated range with its margin,
+the damping code is recomputed from the stored counts and the new word is loaded with the loop
+closed and clk_en unchanged. Any other target goes through GATE_OFF and a full search. A hop
+requested in another state stays pending and restarts the search when the present step ends.
+After cal_fail every hop starts a full search. A miss in LOCKED sets lol and clears locked but
+keeps clk_en high.
+
+## Results
+
+@@RESULTS@@
+
 ## Closed-loop benches
 
-The `loop` and `loop_frac` benches (`bench/loop.py`) first measure, at the corner, the
-oscillator chain (bias, vco, the idle damping DAC and div2) at a control voltage of 0.9 V, bisecting
-for the band whose centre is nearest the target, then at 0.75 and 1.05 V and twice more to put
-the oscillator on its target. The loop then starts from that band, with vctrl and the pole node
-preset to the measured voltages, damping code 8, and the first reference edge 2 ns ahead of the
-first div_out edge. The reference comes from a pulse with 100 ps edges through 50 Ω, clk_out
-drives 200 fF, and in the fractional setting the modulator runs in d_cosim with its outputs through
-kit buffers.
+The `loop` and `loop_frac` benches (`bench/loop.py`) first find the tuning point at the corner:
+the band whose centre is nearest the target (bisection over short runs of the oscillator chain at
+0.9 V), then the control voltage that puts the oscillator on its target, measured over a late
+window (130 to 180 ns) in which the frequency, the pole-node voltage and the replica current are
+all taken, and which fails when its two halves differ by more than 0.01 %. The loop then starts
+from that band with vctrl and the pole node preset, damping code 8, and the first reference edge
+2 ns ahead of the first div_out edge. The reference comes from a pulse with 100 ps edges through
+50 Ω, clk_out drives 200 fF, and in the fractional setting the modulator runs in d_cosim with its
+outputs through kit buffers.
 
 The loop is `locked` when, from some reference cycle to the end of the run and for at least the
 last 20 reference cycles, every phase error at the detector inputs (div_out edge minus ref_in
 edge) is within ±0.5 ns and every eight-cycle average output frequency is within 0.1 % of
-N · 50 MHz. In the fractional setting the phase window widens by three output periods, which
-covers the modulator's swing. The lock time is the time of that first cycle. The static phase
-error is the magnitude of the mean phase error over the last 20 reference cycles, and power is
-the mean supply power of the core from the lock time to the end.
+N · 50 MHz. In the fractional setting the modulator's own phase, summed from the ratios presented
+to the divider from its known start, is subtracted first, and the rest is judged at the same
+±0.5 ns. The lock time is the time of that first cycle. The static phase error is read only once
+the run has settled: the mean phase error of the last 20 cycles must differ from that of the 20
+before by under 5 ps, or the bench prints no figure and says why. Power is the mean supply power
+of the core from the lock time to the end.
+
+The same bench then builds the phase-domain model from that corner's measured blocks (pump
+current, C1, the damping DAC's pulse current, the oscillator's gain and the pole node at the
+tuning point) and starts it from the same state. `step_error_pct` is the largest difference
+between the model's and the run's phase-error trajectories after the 2 ns step, as a share of
+the step.
+
+At ss and ff a whole transistor run would take over the 30 minutes a corner that the
+specification allows, so the two-run form stands in for the loop rows there:
+1. A settling run in which the oscillator, the ÷2 and the divider are the behavioural models of
+   `bench/behavioural`, fitted at that corner (band centre, control slope, gain, conductance and
+   capacitance of the pole node, replica current, and the delays of the ÷2 and the divider).
+   Bias, detector, pump, damping DAC and C1 stay transistors. A fitted name that matches nothing
+   in a model fails the bench.
+2. Two runs of ten reference cycles on transistors alone, started from the settling run's end
+   state (band, vctrl and pole node) with the reference 0.3 ns ahead and 0.3 ns behind, at
+   reltol 1e-4. Both must count every divider cycle right, and the difference of their vctrl
+   changes, times C1 at the corner, must match the charge predicted from the pump current
+   measured at that corner and the phase errors of the two runs, within ±20 % plus 5 fC.
+
+`locked` at those corners needs all three, and the bench's output says which run made each figure.
+
+## Model bench
+
+The `model` bench (`bench/model.py`, the model in `mastip/model.py`) measures the blocks at its
+corner, chooses the band and damping code that the logic would choose at each scaling point
+(`mastip/calibration.py`, the reference of the logic's arithmetic), and runs the phase-domain
+model. It measures the band table at 0.7 and 1.1 V with cal off and on, the oscillator's gain
+into the pole node and the V-I gain at each chosen point, the pole node's conductance and
+capacitance, the pump current, C1, the damping DAC's steady and pulsed current per code and its
+UP and DN charge per 300 ps pulse, and the noise sources (`mastip/noise.py`): the pump's `.noise`
+with UP and DN on, the current noise into the pole node from the bias and the V-I converter, and
+the ring's phase noise from 20 charge kicks in one transient (the impulse sensitivity function)
+combined with `.noise` at the same instants. Jitter and phase noise are estimates from simulated
+sensitivities and device noise, with the reference taken as clean. The MASH term comes from its
+bit-exact sequence.
+
+It prints `bw_mhz` and `peaking_db` at each of the eight scaling points, `settle_us` (the last
+exit of the eight-cycle average frequency from ±0.1 % within 6 µs of a 480 to 504 MHz hop in one
+band, the longest over 100 accumulator states and dither seeds) beside the ripple's peak and the
+transient's own settling, `jitter_ps` at 504 MHz, `jitter_worst_ps` over every fractional setting
+from 300 to 600 MHz, and `spur_dbc` with the dither off.
 
 ## Run time
 
-A whole transistor run of the loop simulates about 560 kit transistors at 50 time steps a cycle
-of the oscillator. At tt it cost 693 CPU seconds per simulated microsecond in the integer
-setting and 870 in the fractional setting in a CI run (978 in the integer setting during an
-earlier sign-off run on a busier machine) (`cpu_s_per_us` in the output of `loop` and
-`loop_frac`). A run of 2.0 µs (integer) or 2.2 µs (fractional) with its tuning point then takes
-40 to 50 minutes, over the 30 minutes a corner that the specification allows, so at the slow and
-fast corners the two-run form stands in for the loop rows. The typical rows stay on the whole
-transistor loop.
-
-The two-run form at a corner is made of:
-1. A settling run in which the oscillator, the ÷2 and the divider are the behavioural models of
-   `bench/behavioural`, fitted to that corner's tuning point (band centre, control slope, gain
-   and conductance of the pole node, replica current). Bias, detector, pump, damping DAC and C1
-   stay transistors. It costs about 300 CPU seconds per simulated microsecond.
-2. Two runs of ten reference cycles on transistors alone, started from the preset with the
-   reference 1 ns ahead and 1 ns behind. Every divider cycle must count right, and vctrl must
-   rise more with the reference ahead.
-
-`locked` at those corners needs all three, and the bench's output says which run made each figure.
-Sign-off dispatches its runs in the order of the rows, so the whole typical loop runs start after
-the mismatch samples of the pump and divider benches. A whole `.ci/run` took about 55 minutes on
-8 cores.
+@@RUNTIME@@
 
 ## Layout of the project
 
@@ -155,10 +224,10 @@ the mismatch samples of the pump and divider benches. A whole `.ci/run` took abo
 |---|---|
 | xschem/ | the analog leaf cells |
 | spice/ | the hand-written core above them |
-| rtl/ | the MASH 1-1 modulator and its d_cosim wrapper |
-| bench/ | bench scripts and decks, and behavioural models of every cell for bench use only |
-| mastip/ | measurement code, deck builders and the netlist check |
-| tests/ | unit tests, with inputs in tests/cases |
+| rtl/ | the control block, the MASH 1-1 modulator and its d_cosim wrapper |
+| bench/ | bench scripts and decks, the logic bench (bench/logic/), and behavioural models of every cell for bench use only |
+| mastip/ | measurement code, deck builders, the calibration reference, the phase-domain model and the netlist check |
+| tests/ | unit tests, with inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review, design notes and plots |
 

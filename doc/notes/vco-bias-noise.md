@@ -50,6 +50,7 @@ with pump, ring and MASH noise included. The loop uses K_cco 2.34e13 Hz/A, g_vi 
 | Jitter from the pole node, measured spectrum (ps) | 123.6 | 30.9 |
 | Total model jitter, fitted (ps) | 144.1 | 47.6 |
 | f_vco (MHz) | 1202.11 | 1203.25 |
+| f_vco with the bypass released 0.5 µs into the run (MHz) | not run | 1201.71 |
 | Node gain (Hz/A) | 2.1924e13 | 2.1934e13 |
 | Pole conductance (mS) | 0.30698 | 0.30683 |
 | Tuning slope (MHz/V) | 799.7 | 800.0 |
@@ -57,20 +58,22 @@ with pump, ring and MASH noise included. The loop uses K_cco 2.34e13 Hz/A, g_vi 
 
 The fitted figures come from `noise.noise_sources`. The second row of jitter instead weights the
 measured pole spectrum point by point with the model's transfer to the output, which needs no fit.
-On the filtered cell `noise_sources` as written stops with "the spectrum has no white floor". The
-form white + flicker / f can't follow a spectrum that falls as 1/f³ between the filter corner and
-the point where MNfix's own flicker takes over, so its 1 kHz to 1 MHz fit band does not fit. The
-figures after the fix therefore come from the same function with `POLE_FIT_BAND` set to 200 kHz
-to 10 MHz inside the run script. The fit there agrees with the measured spectrum to within 0.3 ps
-of jitter. The module's own band still has to move before the model bench can run on this cell.
+With its former fit band of 1 kHz to 1 MHz, `noise_sources` stopped on the filtered cell with "the
+spectrum has no white floor". The form white + flicker / f can't follow a spectrum that falls as
+1/f³ between the filter corner and the point where MNfix's own flicker takes over. The figures
+after the fix come from the same function with the pole fitted over 200 kHz to 10 MHz, set in the
+run script at the time and now the module's own `POLE_FIT_BAND`. The fit there agrees with the
+measured spectrum to within 0.3 ps of jitter.
 
 The tuning point is `decks.measure_points` (130 ns settle, 50 ns window), with the slope taken
-between 0.862 and 0.962 V. Every figure moved by less than 0.1 %. The operating point with the
-ring held is the same to 1 µV on idamp, nbias and vring. The small rise of f_vco comes from the
+between 0.862 and 0.962 V. Every figure moved by less than 0.1 %. At tt the operating point
+with the ring held is the same to 1 µV on idamp, nbias and vring. The small rise of f_vco comes from the
 start of the run. The ring's supply steps when it starts to oscillate, MNbleed's gate capacitance
 carries the step onto nbias_filtered, and the filter holds it for its 6 µs time constant, well
-past the window. In the product the ring starts while the bypass is still closed. Short benches
-that start from the operating point will see this offset.
+past the window. In the product the ring starts while the bypass is still closed. A third run
+held the bypass closed for the first 0.5 µs and measured from 630 to 680 ns. It put f_vco 0.033 %
+below the unfiltered cell, against 0.095 % above it when the bypass is open from the start. Short
+benches that start from the operating point will see an offset of this size.
 
 The start-up figures come from an enable step through 500 Ω with the ring held still, which
 leaves idamp and the bleed current to follow the bias alone. The ring's own start-up with the
@@ -111,7 +114,7 @@ the fix.
 | Jitter from the pole node, measured spectrum (ps) | 96.8 | 26.6 | 128.3 | 32.8 |
 | Total model jitter, fitted (ps) | 113.7 | 43.1 | 150.1 | 50.3 |
 
-At both corners `noise_sources` as written failed on the filtered spectrum in the same way as at
-tt, and the figures after the fix use the 200 kHz to 10 MHz fit band. Ring phase noise at 1 MHz
+At both corners the former fit band failed on the filtered spectrum in the same way as at tt, and
+the figures after the fix use the 200 kHz to 10 MHz band. Ring phase noise at 1 MHz
 was −97.7 dBc/Hz at ss (f_vco 1281 MHz) and −97.7 dBc/Hz at ff (1121 MHz). The MASH noise, 34 to
 38 ps, is now the largest single term at every corner.
