@@ -191,8 +191,10 @@ Review of the first transistor loop
    * - B5
      - The static phase error was read while still drifting, and a figure came from no bench.
      - misreported a row
-     - Read only once the last two 20-cycle means differ by under 5 ps; the integer run lasts
-       4 µs. README figures name their runs.
+     - Read only once the last two 20-cycle means differ by under 5 ps, otherwise no figure.
+       README figures name their runs. With f_z near f_c/8 the step settles only after about
+       4 µs, longer than a transistor run can take in CI, so the row stands in
+       ``signoff/pending``.
      - ``tests/test_measure.py`` (settled and drifting cases); loop bench.
    * - B6
      - The damping DAC's DN side delivered 5.8 % less charge than UP on 300 ps pulses.

@@ -10,11 +10,12 @@ from mastip import measure, spice
 DAMP_CODE = 8
 F_REF = 50e6
 
-# Run lengths. A loop with f_c near 1 MHz and f_z near f_c/5 settles to 5 ps between 20-cycle
-# means 3.2 to 3.6 us after the 2 ns step (phase-domain model), so the integer run goes to 4 us.
-# The fractional rows judge lock alone, which that loop reaches within 0.3 us.
+# Run lengths. With f_z near f_c/8 the loop's slow tail after the 2 ns step drifts by under 5 ps
+# between 20-cycle means only after about 4 us (phase-domain model), and a 4 us transistor run
+# took over 100 minutes on a loaded machine. The runs therefore stop at 2.5 and 2.2 us, well
+# after lock, and the static phase error is printed only where the run has settled.
 MODES = {
-    "integer": {"title": "integer N = 12", "n_int": 12, "frac": 0, "f_ref": F_REF, "stop": 4.0e-6},
+    "integer": {"title": "integer N = 12", "n_int": 12, "frac": 0, "f_ref": F_REF, "stop": 2.5e-6},
     "fractional": {"title": "fractional N = 10.08", "n_int": 10, "frac": 5243, "f_ref": F_REF, "stop": 2.2e-6},
 }
 
@@ -81,9 +82,10 @@ PROBE_CURRENT = 4e-6
 
 
 # Late window of each tuning run. The pole node starts from the DC operating point, about
-# 0.2 mV off its value in oscillation, and settles with a time constant near 60 ns. The frequency
-# starts 0.1 % off, so only the cycles after 130 ns are measured.
-SETTLE_TIME = 130e-9
+# 0.2 mV off its value in oscillation, and settles with a time constant near 60 ns. The ring's
+# start also kicks the vco's filtered bias gate, so the frequency starts 0.1 to 0.2 % off, and
+# only the cycles after 250 ns are measured.
+SETTLE_TIME = 250e-9
 WINDOW = 50e-9
 SETTLED_TOLERANCE = 1e-4
 

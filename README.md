@@ -148,7 +148,51 @@ keeps clk_en high.
 
 ## Results
 
-@@RESULTS@@
+Each figure names the run that made it and its source: the schematic (xschem netlists with
+junction areas and estimated wire loads, simulated in ngspice), the schematic with the fitted
+behavioural oscillator of the two-run form, or the phase-domain model fed with block
+measurements of the schematic. Nothing here is extracted from a layout. "This revision" means the
+cells as committed with this README; the CI run of this revision repeats every bench at every
+corner, and its sign-off report is the reference.
+
+| Row | Figure | Limit | Run | Source |
+|---|---|---|---|---|
+| Output range covered | 227.8 to 714.8 MHz (tt) | 300 to 600 MHz | `tuning`, tt, this revision | schematic |
+| Overlap of adjacent bands, worst pair | 69.7 % (tt) | ≥ 10 % | `tuning`, tt, this revision | schematic |
+| Divider miscounts | 0 at tt, ss and ff for ratio 4, ratio 15 at the top band and at band 0 and 0.6 V, and MASH N = 6.1 | 0 | `tuning` at each corner, this revision (N = 7.2 was still running when this was written) | schematic, modulator in d_cosim |
+| Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, this revision, clk_en gate in the path | schematic |
+| Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, this revision | schematic |
+| UP/DOWN mismatch, 0.6 to 1.2 V | 0.69 % (tt), 1.37 % (ss), 0.47 % (ff) | ≤ 4 % | `pump`, each corner, previous CI run (pfd_cp and bias unchanged) | schematic |
+| UP/DOWN mismatch, 20 mismatch samples | worst 4.20 % (tt), 4.11 % (ss), 4.57 % (ff) | ≤ 4 % | `pump`, previous CI run | schematic, **not met** |
+| Closed-loop bandwidth, eight scaling points | 1.73 to 1.85 MHz (tt), 1.87 to 2.07 MHz (ss), 1.51 to 1.79 MHz (ff) | 1.5 to 3 MHz | `model`, tt this revision; ss and ff before the vco's bias filter, which moves the loop's parameters by under 0.1 % | model |
+| Peaking, eight scaling points | 0.88 to 0.91 dB (tt), 0.63 to 0.66 dB (ss), 1.12 to 1.43 dB (ff) | ≤ 2.5 dB | as above | model |
+| Settling, 480 to 504 MHz in one band | 5.87 µs (tt), not within 6 µs (ss, ff); ripple peak 0.158 / 0.175 / 0.144 %, transient alone 2.34 / 2.42 / 1.95 µs | ≤ 3 µs | as above | model, **not met** |
+| Integrated jitter, 504 MHz fractional | 47.8 ps (tt): MASH 40.9, pole node 24.5, ring 3.5, pump 0.2 | ≤ 60 ps | `model`, tt, this revision | model estimate |
+| Integrated jitter at ss and ff | 43.1 ps (ss), 50.3 ps (ff) | ≤ 60 ps | the vco's noise measured after the bias filter at band 7 and 0.912 V, through `model.noise_by_source` with that band's loop parameters, not the model bench | model estimate |
+| Jitter, worst fractional setting (stretch) | 72.4 ps at N = 6.1 (tt) | ≤ 60 ps | `model`, tt, this revision | model estimate, not met |
+| Worst fractional spur, dither off (stretch) | −21.1 dBc (tt) | ≤ −35 dBc | `model`, tt, this revision | model, not met |
+| Damping DAC, UP and DN charge per 300 ps pulse | +2.2 % (tt), −4.8 % (ss), +8.6 % (ff) | 2 % (plan budget) | `model` block measurement, tt this revision, ss and ff before the bias filter | schematic, **plan budget missed** |
+| Logic bench | 0 failures in 206 cases | 0 | `logic`, this revision | RTL in Icarus around a Python plant |
+| Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
+| Lock, static phase error, power and model agreement | see the CI run of this revision | | `loop`, `loop_frac` | schematic; the two-run form at ss and ff |
+
+The loop was resized in this revision (C1 106 pF, pole MIM 10.3 pF, bias filter in the vco), and
+no whole transistor loop run of these cells finished before this README was written: the 4 µs
+integer run at tt was stopped by its 100-minute limit on a loaded machine. The lock, static phase
+error, power and agreement rows are therefore taken from the CI run. The first CI run, on the
+first cut, locked at tt in both settings (lock 0.83 µs integer, 1.09 µs fractional) with 3.50 mW
+at 600 MHz.
+
+The plots are generated files, each drawn by a bench's own plot function. `doc/plots/tuning.png`
+comes from `bench/tuning.py` at tt (first cut; this revision's bands moved by under 0.1 %),
+`doc/plots/phase_noise.png` from `bench/model.py --plot` at tt in this revision (model estimate,
+reference taken as clean), and `doc/plots/lock_integer.png` from `bench/loop.py`'s plot of the
+integer settling run of the two-run form at ff in this revision (schematic with the fitted
+behavioural oscillator; it locked at 0.50 µs and settled at 38.5 ps over 4 µs).
+`doc/plots/lock_fractional.png` is still the first cut's whole transistor run at tt. The lock
+plots of this revision mark the ±0.5 ns and ±0.1 % lock windows and the lock time.
+
+Rows that are not met, and parts not built yet, stand in `signoff/pending` with their reasons.
 
 ## Closed-loop benches
 
@@ -216,7 +260,15 @@ from 300 to 600 MHz, and `spur_dbc` with the dither off.
 
 ## Run time
 
-@@RUNTIME@@
+A whole transistor run of the loop simulates about 600 kit transistors at 50 time steps a cycle
+of the oscillator. It cost 693 CPU seconds per simulated microsecond in the integer setting and
+870 in the fractional setting in the first CI run, and 1,100 to 1,400 on a machine running nine
+simulations on eight cores. The integer run lasts 2.5 µs and the fractional one 2.2 µs, so each
+takes 45 to 70 minutes with its tuning point and model comparison, over the 30 minutes a corner
+that the specification allows. At ss and ff the two-run form stands in for the loop rows. The
+model bench takes 12 to 17 CPU minutes a corner, the tuning bench 20 to 35, the logic bench about
+3 and the reset test a few seconds. Sign-off dispatches its runs in the order of the rows, so the
+whole typical loop runs start first. `.ci/run` prints its own duration at the end.
 
 ## Layout of the project
 

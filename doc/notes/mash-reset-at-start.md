@@ -10,5 +10,6 @@ event, so the asynchronous reset never fires.
 
 ## Fix
 The benches drive the reset as a pulse that falls 10 ps into the run and rises at 1 ns. The
-falling edge fires the reset, and the ratio register holds its reset value until the first
-div_out edge.
+falling edge fires the reset. At first the ratio register then held its reset value until the
+first div_out edge. The modulator's interface has since been mended so that the pins present
+N_INT until the first word is loaded (see the note on the modulator's reset ratio).

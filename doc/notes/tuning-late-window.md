@@ -17,3 +17,8 @@ Measured 25 ns at a time, band 3 ran at 733.98, 733.86, 733.65, 733.50, 733.40, 
 Frequency, pole voltage and replica current are now all taken over the same window from 130 to
 180 ns, and a run whose frequency differs by more than 0.01 % between the two halves of that
 window fails. Each point costs about three times the old run time.
+
+With the vco's bias filter in place the ring's start also kicks the filtered bias gate, and at ss
+a preset read from 130 to 180 ns moved by 0.0104 % between the halves of its window
+(`signoff sim signoff/mastip.toml loop --corner ss_125C_1v71`, schematic). The window now runs
+from 250 to 300 ns.
