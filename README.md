@@ -262,9 +262,9 @@ from 300 to 600 MHz, and `spur_dbc` with the dither off.
 
 A whole transistor run of the loop simulates about 600 kit transistors at 50 time steps a cycle
 of the oscillator. It cost 693 CPU seconds per simulated microsecond in the integer setting and
-870 in the fractional setting in the first CI run, and 1,100 to 1,400 on a machine running nine
-simulations on eight cores. The integer run lasts 2.5 µs and the fractional one 2.2 µs, so each
-takes 45 to 70 minutes with its tuning point and model comparison, over the 30 minutes a corner
+870 in the fractional setting in the first CI run, and 1,100 to 1,800 on a machine running nine
+to eleven simulations on eight cores. The integer run lasts 2.0 µs and the fractional one 2.2 µs,
+so each takes 45 to 80 minutes with its tuning point and model comparison, over the 30 minutes a corner
 that the specification allows. At ss and ff the two-run form stands in for the loop rows. The
 model bench takes 12 to 17 CPU minutes a corner, the tuning bench 20 to 35, the logic bench about
 3 and the reset test a few seconds. Sign-off dispatches its runs in the order of the rows, so the
