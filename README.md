@@ -174,14 +174,17 @@ corner, and its sign-off report is the reference.
 | Damping DAC, UP and DN charge per 300 ps pulse | +2.2 % (tt), −4.8 % (ss), +8.6 % (ff) | 2 % (plan budget) | `model` block measurement, tt this revision, ss and ff before the bias filter | schematic, **plan budget missed** |
 | Logic bench | 0 failures in 206 cases | 0 | `logic`, this revision | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
-| Lock, static phase error, power and model agreement | see the CI run of this revision | | `loop`, `loop_frac` | schematic; the two-run form at ss and ff |
+| Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.15 ns, but the eight-cycle average frequency reaches −0.107 % in the last 20 cycles through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop, this revision's sizes before the vco's bias filter (2,021 CPU s per µs) | schematic, **not met** |
+| Lock, fractional, two-run settling runs | locked at ss (1.34 µs); not locked at ff (eight-cycle frequency −0.13 %) | locks and holds | `loop_frac` settling runs at ss and ff, this revision | schematic with fitted behavioural oscillator |
+| Lock, integer, settling run at ff | locked at 0.50 µs; static phase error 38.5 ps, settled at 3 µs of a 4 µs run; model agreement 3.2 % | locks and holds; ≤ 150 ps; ≤ 20 % | `loop` settling run at ff, this revision, judged and compared by the bench's own functions | schematic with fitted behavioural oscillator |
+| Lock at tt and ss (integer), power, static phase error, model agreement at tt | see the CI run of this revision | | `loop` | schematic; the two-run form at ss |
 
-The loop was resized in this revision (C1 106 pF, pole MIM 10.3 pF, bias filter in the vco), and
-no whole transistor loop run of these cells finished before this README was written: the 4 µs
-integer run at tt was stopped by its 100-minute limit on a loaded machine. The lock, static phase
-error, power and agreement rows are therefore taken from the CI run. The first CI run, on the
-first cut, locked at tt in both settings (lock 0.83 µs integer, 1.09 µs fractional) with 3.50 mW
-at 600 MHz.
+The loop was resized in this revision (C1 106 pF, pole MIM 10.3 pF, bias filter in the vco). The
+4 µs integer run at tt was stopped by its 100-minute limit on a loaded machine, so the integer
+rows at tt are taken from the CI run. The first CI run, on the first cut (C1 60 pF), locked at tt
+in both settings (lock 0.83 µs integer, 1.09 µs fractional) with 3.50 mW at 600 MHz. The larger
+C1 lowered the zero to about f_c/8 and raised the MASH ripple of the eight-cycle average
+frequency above 0.1 %, which now fails the fractional lock rows as well as the settling row.
 
 The plots are generated files, each drawn by a bench's own plot function. `doc/plots/tuning.png`
 comes from `bench/tuning.py` at tt (first cut; this revision's bands moved by under 0.1 %),
@@ -189,8 +192,9 @@ comes from `bench/tuning.py` at tt (first cut; this revision's bands moved by un
 reference taken as clean), and `doc/plots/lock_integer.png` from `bench/loop.py`'s plot of the
 integer settling run of the two-run form at ff in this revision (schematic with the fitted
 behavioural oscillator; it locked at 0.50 µs and settled at 38.5 ps over 4 µs).
-`doc/plots/lock_fractional.png` is still the first cut's whole transistor run at tt. The lock
-plots of this revision mark the ±0.5 ns and ±0.1 % lock windows and the lock time.
+`doc/plots/lock_fractional.png` from the same function on the whole transistor fractional run at tt
+in this revision (before the vco's bias filter), which did not lock by the frequency window. The
+lock plots mark the ±0.5 ns and ±0.1 % lock windows and, where there is one, the lock time.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending` with their reasons.
 
