@@ -40,6 +40,11 @@ SOLVER = ".options sparse\n"
 # operating point succeeds, so a failed Newton start goes straight to the transient one
 OPERATING_POINT = "optran 1 0 0 100n 10u 0"
 
+# At ff and -40 C the transient operating point of the pole deck can still end in NaN under the
+# kit's compatibility mode, and one with a 1 us supply ramp converges there. It is tried second,
+# since the ramp is not needed elsewhere.
+RAMPED_OPERATING_POINT = "optran 1 0 0 100n 10u 1u"
+
 # The vco's bias diode, which loads the bias cell's second sink in the pump decks
 VCO_BIAS_LOAD = ("xmvco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 "
                  "pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1")
@@ -186,6 +191,18 @@ def fresh_run(setup, name, deck, outputs):
     for output in outputs:
         (setup.folder / output).unlink(missing_ok=True)
     return spice.run(setup, name, deck)
+
+
+def operating_point_run(setup, name, deck, outputs):
+    """fresh_run of a deck that starts from OPERATING_POINT, run again from the ramped operating
+    point when the first one fails."""
+    try:
+        return fresh_run(setup, name, deck, outputs)
+    except spice.SimulationError as error:
+        print(f"{name}: {error}; running it again from a ramped operating point", flush=True)
+        if OPERATING_POINT not in deck:
+            raise
+        return fresh_run(setup, f"{name}_ramped", deck.replace(OPERATING_POINT, RAMPED_OPERATING_POINT), outputs)
 
 
 def read_spectrum(path):
@@ -411,7 +428,7 @@ def pump_sources(setup, vctrl):
 
 
 def pole_sources(setup, band, vctrl, vring):
-    log = fresh_run(setup, "pole_noise", pole_deck(setup, band, vctrl, vring),
+    log = operating_point_run(setup, "pole_noise", pole_deck(setup, band, vctrl, vring),
                     ["pole_noise.txt", "pole_node_noise.txt"])
     white, flicker, deviation = fit_file(setup.folder / "pole_noise.txt", POLE_FIT_BAND)
     node_white, node_flicker, _ = fit_file(setup.folder / "pole_node_noise.txt", POLE_FIT_BAND)
@@ -514,7 +531,7 @@ def ring_sources(setup, band, vctrl, period, pool):
 
 def ring_noise(setup, band, vctrl, found):
     """Noise of the ring devices into r1 at the kick instants, weighted by the ISF."""
-    log = fresh_run(setup, "ring_noise", ring_noise_deck(setup, band, vctrl, found["states"]),
+    log = operating_point_run(setup, "ring_noise", ring_noise_deck(setup, band, vctrl, found["states"]),
                     [f"ring_noise_{index}.raw" for index in range(KICKS)])
     fits = [fit_devices(setup.folder / f"ring_noise_{index}.raw") for index in range(KICKS)]
     white = np.array([fit[0] for fit in fits])

@@ -274,3 +274,28 @@ def test_truncated_device_noise_fails(tmp_path):
     path.write_text(text.replace("No. Variables: 5", "No. Variables: 6"))
     with pytest.raises(spice.SimulationError):
         noise.fit_devices(path)
+
+
+def test_failed_operating_point_runs_again_ramped(monkeypatch):
+    decks_run = []
+
+    def fake_run(setup, name, deck, outputs):
+        decks_run.append((name, deck))
+        if len(decks_run) == 1:
+            raise spice.SimulationError("ngspice exited 1 on pole_noise")
+        return "log"
+
+    monkeypatch.setattr(noise, "fresh_run", fake_run)
+    deck = f"title\n.control\n{noise.OPERATING_POINT}\nnoise v(meter) iprobe dec 10 1k 100meg\n.endc\n"
+    assert noise.operating_point_run(None, "pole_noise", deck, []) == "log"
+    assert decks_run[1][0] == "pole_noise_ramped"
+    assert noise.RAMPED_OPERATING_POINT in decks_run[1][1] and noise.OPERATING_POINT not in decks_run[1][1]
+
+
+def test_second_failure_of_operating_point_raises(monkeypatch):
+    def fake_run(setup, name, deck, outputs):
+        raise spice.SimulationError("ngspice exited 1")
+
+    monkeypatch.setattr(noise, "fresh_run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        noise.operating_point_run(None, "pole_noise", f"{noise.OPERATING_POINT}\n", [])

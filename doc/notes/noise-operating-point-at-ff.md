@@ -1,0 +1,18 @@
+# Pole-node noise deck without an operating point at ff
+
+## Failure
+In a whole `.ci/run` the model bench at ff_m40C_1v89 stopped on `pole_noise`: its transient
+operating point ended in NaN on every bias node under the kit's compatibility mode, so ngspice
+exited 1 and the bandwidth, peaking and jitter rows at ff had no figure.
+
+## Cause
+At −40 °C with the ring's nodes held mid-swing, gmin and source stepping fail and the deck relies
+on the transient operating point (`optran`). With the vco's new bias filter and start-up bypass,
+that 10 µs pseudo-transient from a step supply ended in NaN at band 5 and 0.903 V. The same deck
+converged without the kit's compatibility mode, and converged in that mode with a 1 µs supply
+ramp (standalone runs of the failed deck, each of the three optran variants tried).
+
+## Fix
+`mastip/noise.py` runs the pole and ring noise decks again from the ramped operating point when
+the first run fails, and says so in its output. The ramped point gives 3.5e-12 A/√Hz at 1 MHz
+on that deck, next to 3.8e-12 from the unfiltered-mode run with the same ramp.
