@@ -8,9 +8,10 @@ exited 1 and the bandwidth, peaking and jitter rows at ff had no figure.
 ## Cause
 At −40 °C with the ring's nodes held mid-swing, gmin and source stepping fail and the deck relies
 on the transient operating point (`optran`). With the vco's new bias filter and start-up bypass,
-that 10 µs pseudo-transient from a step supply ended in NaN at band 5 and 0.903 V. The same deck
-converged without the kit's compatibility mode, and converged in that mode with a 1 µs supply
-ramp (standalone runs of the failed deck, each of the three optran variants tried).
+that 10 µs pseudo-transient from a step supply ended in NaN at band 5 and 0.903 V. Standalone
+runs of the failed deck showed that it converges without the kit's compatibility mode. In that
+mode, 10 and 20 ns steps and a 20 µs pseudo-transient also ended in NaN, and a 1 µs supply ramp
+converged.
 
 ## Fix
 `mastip/noise.py` runs the pole and ring noise decks again from the ramped operating point when
