@@ -12,11 +12,12 @@ F_REF = 50e6
 
 # Run lengths. With f_z near f_c/8 the loop's slow tail after the 2 ns step drifts by under 5 ps
 # between 20-cycle means only after about 4 us (phase-domain model), and a 4 us transistor run
-# took over 100 minutes on a loaded machine. The runs therefore stop at 2.0 and 2.2 us, well
-# after lock, and the static phase error is printed only where the run has settled.
+# took over 100 minutes on a loaded machine, where a run costs about 2,000 CPU s per us. The runs
+# therefore stop at 1.6 us, about 1 us after lock, and the static phase error is printed only
+# where the run has settled.
 MODES = {
-    "integer": {"title": "integer N = 12", "n_int": 12, "frac": 0, "f_ref": F_REF, "stop": 2.0e-6},
-    "fractional": {"title": "fractional N = 10.08", "n_int": 10, "frac": 5243, "f_ref": F_REF, "stop": 2.2e-6},
+    "integer": {"title": "integer N = 12", "n_int": 12, "frac": 0, "f_ref": F_REF, "stop": 1.6e-6},
+    "fractional": {"title": "fractional N = 10.08", "n_int": 10, "frac": 5243, "f_ref": F_REF, "stop": 1.6e-6},
 }
 
 # Starting states of the cells' inner nodes, taken from their designs (cell: {node: level}),

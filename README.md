@@ -174,9 +174,9 @@ corner, and its sign-off report is the reference.
 | Damping DAC, UP and DN charge per 300 ps pulse | +2.2 % (tt), −4.8 % (ss), +8.6 % (ff) | 2 % (plan budget) | `model` block measurement, tt this revision, ss and ff before the bias filter | schematic, **plan budget missed** |
 | Logic bench | 0 failures in 206 cases | 0 | `logic`, this revision | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
-| Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.15 ns, but the eight-cycle average frequency reaches −0.107 % in the last 20 cycles through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop, this revision's sizes before the vco's bias filter (2,021 CPU s per µs) | schematic, **not met** |
-| Lock, fractional, two-run settling runs | locked at ss (1.34 µs); not locked at ff (eight-cycle frequency −0.13 %) | locks and holds | `loop_frac` settling runs at ss and ff, this revision | schematic with fitted behavioural oscillator |
-| Lock, integer, settling run at ff | locked at 0.50 µs; static phase error 38.5 ps, settled at 3 µs of a 4 µs run; model agreement 3.2 % | locks and holds; ≤ 150 ps; ≤ 20 % | `loop` settling run at ff, this revision, judged and compared by the bench's own functions | schematic with fitted behavioural oscillator |
+| Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.2 ns, but the eight-cycle average frequency reaches −0.109 % in the last 20 cycles up to 1.6 µs (−0.107 % up to 2.2 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 2.2 µs, this revision's sizes before the vco's bias filter (2,021 CPU s per µs), judged by the bench's own functions | schematic, **not met** |
+| Lock, fractional, two-run settling runs | not locked at ff (eight-cycle frequency −0.150 % up to 1.6 µs); at ss the settling run stopped on a time step too small in one CI run and locked at 1.34 µs of 2.2 µs in another | locks and holds | `loop_frac` settling runs at ss and ff, this revision | schematic with fitted behavioural oscillator, **not met** |
+| Lock, integer, settling runs at ss and ff | locked at 0.52 µs (ss) and 0.50 µs (ff); at ff the static phase error settled at 3 µs of a 4 µs run at 38.5 ps, and the model agreement there is 3.2 % | locks and holds; ≤ 150 ps; ≤ 20 % | `loop` settling runs at ss and ff, this revision, judged and compared by the bench's own functions | schematic with fitted behavioural oscillator |
 | Lock at tt and ss (integer), power, static phase error, model agreement at tt | see the CI run of this revision | | `loop` | schematic; the two-run form at ss |
 
 The loop was resized in this revision (C1 106 pF, pole MIM 10.3 pF, bias filter in the vco). The
@@ -267,8 +267,8 @@ from 300 to 600 MHz, and `spur_dbc` with the dither off.
 A whole transistor run of the loop simulates about 600 kit transistors at 50 time steps a cycle
 of the oscillator. It cost 693 CPU seconds per simulated microsecond in the integer setting and
 870 in the fractional setting in the first CI run, and 1,100 to 1,800 on a machine running nine
-to eleven simulations on eight cores. The integer run lasts 2.0 µs and the fractional one 2.2 µs,
-so each takes 45 to 80 minutes with its tuning point and model comparison, over the 30 minutes a corner
+to eleven simulations on eight cores. The integer and fractional runs last 1.6 µs, about 1 µs
+after lock, so each takes 45 to 75 minutes with its tuning point and model comparison, over the 30 minutes a corner
 that the specification allows. At ss and ff the two-run form stands in for the loop rows. The
 model bench takes 12 to 17 CPU minutes a corner, the tuning bench 20 to 35, the logic bench about
 3 and the reset test a few seconds. Sign-off dispatches its runs in the order of the rows, so the

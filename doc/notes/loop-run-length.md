@@ -13,6 +13,7 @@ slow tail after the 2 ns step: the phase-domain model with the bench's measured 
 the drift between 20-cycle means under 5 ps only at 3.8 to 4.2 µs.
 
 ## Fix
-The integer run stops at 2.0 µs and the fractional one at 2.2 µs, long after lock. The static
+The integer and fractional runs stop at 1.6 µs, about 1 µs after lock, which keeps a whole CI
+run within its two hours at about 2,000 CPU seconds per simulated microsecond. The static
 phase error is printed only where the run has settled, so its row stands in `signoff/pending`
 until the run can last about 4 µs or the loop's zero moves up towards f_c/5.
