@@ -164,14 +164,13 @@ corner, and its sign-off report is the reference.
 | Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, this revision | schematic |
 | UP/DOWN mismatch, 0.6 to 1.2 V | 0.69 % (tt), 1.37 % (ss), 0.47 % (ff) | ≤ 4 % | `pump`, each corner, previous CI run (pfd_cp and bias unchanged) | schematic |
 | UP/DOWN mismatch, 20 mismatch samples | worst 4.20 % (tt), 4.11 % (ss), 4.57 % (ff) | ≤ 4 % | `pump`, previous CI run | schematic, **not met** |
-| Closed-loop bandwidth, eight scaling points | 1.73 to 1.85 MHz (tt), 1.87 to 2.07 MHz (ss), 1.51 to 1.79 MHz (ff) | 1.5 to 3 MHz | `model`, tt this revision; ss and ff before the vco's bias filter, which moves the loop's parameters by under 0.1 % | model |
-| Peaking, eight scaling points | 0.88 to 0.91 dB (tt), 0.63 to 0.66 dB (ss), 1.12 to 1.43 dB (ff) | ≤ 2.5 dB | as above | model |
-| Settling, 480 to 504 MHz in one band | 5.87 µs (tt), not within 6 µs (ss, ff); ripple peak 0.158 / 0.175 / 0.144 %, transient alone 2.34 / 2.42 / 1.95 µs | ≤ 3 µs | as above | model, **not met** |
-| Integrated jitter, 504 MHz fractional | 47.8 ps (tt): MASH 40.9, pole node 24.5, ring 3.5, pump 0.2 | ≤ 60 ps | `model`, tt, this revision | model estimate |
-| Integrated jitter at ss and ff | 43.1 ps (ss), 50.3 ps (ff) | ≤ 60 ps | the vco's noise measured after the bias filter at band 7 and 0.912 V, through `model.noise_by_source` with that band's loop parameters, not the model bench | model estimate |
-| Jitter, worst fractional setting (stretch) | 72.4 ps at N = 6.1 (tt) | ≤ 60 ps | `model`, tt, this revision | model estimate, not met |
-| Worst fractional spur, dither off (stretch) | −21.1 dBc (tt) | ≤ −35 dBc | `model`, tt, this revision | model, not met |
-| Damping DAC, UP and DN charge per 300 ps pulse | +2.2 % (tt), −4.8 % (ss), +8.6 % (ff) | 2 % (plan budget) | `model` block measurement, tt this revision, ss and ff before the bias filter | schematic, **plan budget missed** |
+| Closed-loop bandwidth, eight scaling points | 1.74 to 1.85 MHz (tt), 1.87 to 2.07 MHz (ss), 1.507 to 1.785 MHz (ff) | 1.5 to 3 MHz | `model` at each corner, this revision (tt and ss in a whole `.ci/run`, ff in `signoff sim`) | model |
+| Peaking, eight scaling points | 0.88 to 0.91 dB (tt), 0.63 to 0.65 dB (ss), 1.12 to 1.43 dB (ff) | ≤ 2.5 dB | as above | model |
+| Settling, 480 to 504 MHz in one band | 5.87 µs (tt), not within 6 µs (ss, ff); ripple peak 0.158 / 0.175 / 0.144 %, transient alone 2.34 / 2.41 / 1.95 µs | ≤ 3 µs | as above | model, **not met** |
+| Integrated jitter, 504 MHz fractional | 47.8 ps (tt), 44.5 ps (ss), 46.5 ps (ff); at tt MASH 40.9, pole node 24.5, ring 3.5, pump 0.2 | ≤ 60 ps | `model` at each corner, this revision | model estimate; the ff pole-node noise comes from a ramped operating point (see its note) |
+| Jitter, worst fractional setting (stretch) | 72.4 ps (tt), 64.1 ps (ss), 67.8 ps (ff) | ≤ 60 ps | `model`, this revision | model estimate, not met |
+| Worst fractional spur, dither off (stretch) | −21.1 dBc (tt), −22.0 dBc (ss), −19.8 dBc (ff) | ≤ −35 dBc | `model`, this revision | model, not met |
+| Damping DAC, UP and DN charge per 300 ps pulse | +2.2 % (tt), −4.9 % (ss), +8.4 % (ff) | 2 % (plan budget) | `model` block measurement, this revision | schematic, **plan budget missed** |
 | Logic bench | 0 failures in 206 cases | 0 | `logic`, this revision | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
 | Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.2 ns, but the eight-cycle average frequency reaches −0.109 % in the last 20 cycles up to 1.6 µs (−0.107 % up to 2.2 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 2.2 µs, this revision's sizes before the vco's bias filter (2,021 CPU s per µs), judged by the bench's own functions | schematic, **not met** |
