@@ -37,7 +37,10 @@ def count_case(setup, table, name, n_int, frac, cycles, band=7, vctrl=1.2):
     if settings.exists():
         (setup_case.folder / ".spiceinit").write_text(settings.read_text())
     f_clock = 0.95 * table[band][vctrl]
-    spice.run(setup_case, "count", count_deck(setup_case, band, vctrl, n_int, frac, cycles, f_clock=f_clock))
+    # Step at 50 a cycle of the oscillator at this band, which the slowest band runs three times longer
+    f_vco = 2 * table[band][vctrl]
+    spice.run(setup_case, "count", count_deck(setup_case, band, vctrl, n_int, frac, cycles, f_clock=f_clock,
+                                              f_vco=f_vco))
     table = measure.read_table(setup_case.folder / "count.txt", repeated_times="keep_last")
     time, level = table["time"], setup.vdd / 2
     clock = measure.crossings(time, table["v(clk_fb)"], level, "rise")

@@ -468,9 +468,11 @@ abridge_out [d_ratio3 d_ratio2 d_ratio1 d_ratio0] [ratio_a3 ratio_a2 ratio_a1 ra
 COUNT_RECORDED = "v(clk_fb) v(div_out) v(ratio0) v(ratio1) v(ratio2) v(ratio3)"
 
 
-def count_deck(setup, band, vctrl, n_int, frac, cycles, record="count.txt", vectors=COUNT_RECORDED, f_clock=700e6):
+def count_deck(setup, band, vctrl, n_int, frac, cycles, record="count.txt", vectors=COUNT_RECORDED, f_clock=700e6,
+               f_vco=1.4e9):
     """The dividers at one band and control voltage, counting under a static ratio or the MASH;
-    f_clock is a lower bound of clk_fb's frequency there, which sets the run's length."""
+    f_clock is a lower bound of clk_fb's frequency there, which sets the run's length, and f_vco the
+    oscillator's frequency there, which sets the time step."""
     deck = setup.preamble(f"mastip divider count, N = {n_int} + {frac}/65536", core=False,
                           standard_cells=frac != 0) + OSCILLATOR_CHAIN.replace("vctl vctrl 0 0.9", f"vctl vctrl 0 {vctrl}")
     deck += DIVIDER
@@ -479,7 +481,7 @@ def count_deck(setup, band, vctrl, n_int, frac, cycles, record="count.txt", vect
         deck += cosim_lines(n_int, frac)
     deck += start_conditions("", setup.vdd, cells=("vco", "div2", "mmd"))
     stop = (cycles * (n_int + 2) + 20) / f_clock
-    step = 1 / (50 * 1.4e9)
+    step = 1 / (50 * f_vco)
     deck += f".save {vectors}\n"
     return deck + spice.control(
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
