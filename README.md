@@ -269,8 +269,10 @@ of the oscillator. It cost 693 CPU seconds per simulated microsecond in the inte
 to eleven simulations on eight cores. The integer and fractional runs last 1.6 µs, about 1 µs
 after lock, so each takes 45 to 75 minutes with its tuning point and model comparison, over the 30 minutes a corner
 that the specification allows. At ss and ff the two-run form stands in for the loop rows. The
-model bench takes 12 to 17 CPU minutes a corner, the tuning bench 20 to 35, the logic bench about
-3 and the reset test a few seconds. Sign-off dispatches its runs in the order of the rows, so the
+model bench takes 12 to 17 CPU minutes a corner, the logic bench about 3 and the reset test a few
+seconds. The tuning bench took 47 to 60 minutes a corner in a whole `.ci/run`, most of it in its
+five divider counts, so its limit is 90 minutes; its counts now step at 50 a cycle of their own
+band, which shortens the count in band 0 about threefold. Sign-off dispatches its runs in the order of the rows, so the
 whole typical loop runs start first. `.ci/run` prints its own duration at the end.
 
 ## Layout of the project
