@@ -176,11 +176,12 @@ corner, and its sign-off report is the reference.
 | Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.2 ns, but the eight-cycle average frequency reaches −0.109 % in the last 20 cycles up to 1.6 µs (−0.107 % up to 2.2 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 2.2 µs, this revision's sizes before the vco's bias filter (2,021 CPU s per µs), judged by the bench's own functions | schematic, **not met** |
 | Lock, fractional, two-run settling runs | not locked at ff (eight-cycle frequency −0.150 % up to 1.6 µs); at ss the settling run stopped on a time step too small in one CI run and locked at 1.34 µs of 2.2 µs in another | locks and holds | `loop_frac` settling runs at ss and ff, this revision | schematic with fitted behavioural oscillator, **not met** |
 | Lock, integer, settling runs at ss and ff | locked at 0.52 µs (ss) and 0.50 µs (ff); at ff the static phase error settled at 3 µs of a 4 µs run at 38.5 ps, and the model agreement there is 3.2 % | locks and holds; ≤ 150 ps; ≤ 20 % | `loop` settling runs at ss and ff, this revision, judged and compared by the bench's own functions | schematic with fitted behavioural oscillator |
-| Lock at tt and ss (integer), power, static phase error, model agreement at tt | see the CI run of this revision | | `loop` | schematic; the two-run form at ss |
+| Lock, integer N = 12, tt | locked at 0.50 µs after the 2 ns step; phase error −0.09 ns at 2.0 µs, still drifting (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 2.0 µs in the whole `.ci/run` of commit cedbaa2 (same cells as this revision), 1,682 CPU s per µs | schematic |
+| Power at 600 MHz | 3.61 mW from lock to the end of that run | ≤ 11 mW | as above | schematic |
 
-The loop was resized in this revision (C1 106 pF, pole MIM 10.3 pF, bias filter in the vco). The
-4 µs integer run at tt was stopped by its 100-minute limit on a loaded machine, so the integer
-rows at tt are taken from the CI run. The first CI run, on the first cut (C1 60 pF), locked at tt
+The loop was resized in this revision (C1 106 pF, pole MIM 10.3 pF, bias filter in the vco). A
+4 µs integer run at tt was stopped by its 100-minute limit on a loaded machine; the 2.0 µs run of
+the whole `.ci/run` gives the integer figures at tt above. The first CI run, on the first cut (C1 60 pF), locked at tt
 in both settings (lock 0.83 µs integer, 1.09 µs fractional) with 3.50 mW at 600 MHz. The larger
 C1 lowered the zero to about f_c/8 and raised the MASH ripple of the eight-cycle average
 frequency above 0.1 %, which now fails the fractional lock rows as well as the settling row.
@@ -189,8 +190,7 @@ The plots are generated files, each drawn by a bench's own plot function. `doc/p
 comes from `bench/tuning.py` at tt (first cut; this revision's bands moved by under 0.1 %),
 `doc/plots/phase_noise.png` from `bench/model.py --plot` at tt in this revision (model estimate,
 reference taken as clean), and `doc/plots/lock_integer.png` from `bench/loop.py`'s plot of the
-integer settling run of the two-run form at ff in this revision (schematic with the fitted
-behavioural oscillator; it locked at 0.50 µs and settled at 38.5 ps over 4 µs).
+integer whole transistor run at tt in the whole `.ci/run` of commit cedbaa2.
 `doc/plots/lock_fractional.png` from the same function on the whole transistor fractional run at tt
 in this revision (before the vco's bias filter), which did not lock by the frequency window. The
 lock plots mark the ±0.5 ns and ±0.1 % lock windows and, where there is one, the lock time.
