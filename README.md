@@ -178,6 +178,7 @@ corner, and its sign-off report is the reference.
 | Lock, integer, settling runs at ss and ff | locked at 0.52 µs (ss) and 0.50 µs (ff); at ff the static phase error settled at 3 µs of a 4 µs run at 38.5 ps, and the model agreement there is 3.2 % | locks and holds; ≤ 150 ps; ≤ 20 % | `loop` settling runs at ss and ff, this revision, judged and compared by the bench's own functions | schematic with fitted behavioural oscillator |
 | Lock, integer N = 12, tt | locked at 0.50 µs after the 2 ns step; phase error −0.09 ns at 2.0 µs, still drifting (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 2.0 µs in the whole `.ci/run` of commit cedbaa2 (same cells as this revision), 1,682 CPU s per µs | schematic |
 | Power at 600 MHz | 3.61 mW from lock to the end of that run | ≤ 11 mW | as above | schematic |
+| Model against transistors, 2 ns phase step | 6.6 % (tt, whole transistor loop), 6.7 % (ss, settling run), 3.2 % (ff, settling run) | ≤ 20 % | `loop`: tt and ss in the whole `.ci/run` of commit cedbaa2; ff from that run's settling data through the bench's functions | model against schematic |
 
 The loop was resized in this revision (C1 106 pF, pole MIM 10.3 pF, bias filter in the vco). A
 4 µs integer run at tt was stopped by its 100-minute limit on a loaded machine; the 2.0 µs run of
