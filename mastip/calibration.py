@@ -13,6 +13,8 @@ MARGIN = 1.05
 CAL_CODE = 8
 CROSSOVER = 1.05e6
 CROSSOVER_LOW = 1.0e6
+# The plan's 0.95 MHz edge with the counts' 2 %: a code rounded towards 1.0 MHz would cross it
+CROSSOVER_FLOOR = 0.97e6
 LOW_TARGET_LIMIT = 400e6
 CODE_MIN = 1
 CODE_MAX = 15
@@ -122,9 +124,17 @@ def damping_value(row, f_target, fractional, f_ref=F_REF):
     return CAL_CODE * 2 * math.pi * crossover_target(f_target, fractional) / (f_ref * step)
 
 
-def damping_code(row, f_target, fractional, f_ref=F_REF):
-    """Damping code for the band row at the target, rounded half up and clamped to 1..15."""
-    value = damping_value(row, f_target, fractional, f_ref)
+def round_code(value, f_target, fractional):
+    """A damping value rounded half up and clamped to 1..15, then one code up where the rounded
+    code sets a crossover under the floor (code / value of the target)."""
     if math.isinf(value):
         return CODE_MAX
-    return min(max(math.floor(value + 0.5), CODE_MIN), CODE_MAX)
+    code = min(max(math.floor(value + 0.5), CODE_MIN), CODE_MAX)
+    if code < CODE_MAX and code * crossover_target(f_target, fractional) < CROSSOVER_FLOOR * value:
+        code += 1
+    return code
+
+
+def damping_code(row, f_target, fractional, f_ref=F_REF):
+    """Damping code for the band row at the target (round_code of its damping value)."""
+    return round_code(damping_value(row, f_target, fractional, f_ref), f_target, fractional)

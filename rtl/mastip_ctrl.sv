@@ -62,6 +62,9 @@ module mastip_ctrl #(
   localparam logic [3:0]  CAL_CODE      = 4'd8;
   localparam logic [17:0] DAMP_K        = 18'd69179;
   localparam logic [17:0] DAMP_K_LOW    = 18'd65884;
+  // Floor of 0.97 MHz: the plan's 0.95 MHz edge with the counts' 2 %, which a code rounded
+  // towards the 1.0 MHz target would cross by up to half a code
+  localparam logic [17:0] DAMP_K_FLOOR  = 18'd63907;
   localparam logic [19:0] LOW_TARGET    = 20'd8 << 16;
 
   // Reference-domain reset
@@ -552,6 +555,11 @@ module mastip_ctrl #(
   assign damp_k       = work_frac_en && target < LOW_TARGET ? DAMP_K_LOW : DAMP_K;
   assign code_product = {5'd0, step_target} * {18'd0, code_trial, 1'b0} - {5'd0, step_target};
 
+  // Crossover of the rounded code against the floor
+  logic [21:0] floor_product;
+
+  assign floor_product = {4'd0, step_target} * {18'd0, damp_cal};
+
   always_ff @(posedge ref_in or negedge ref_reset_n) begin
     if (!ref_reset_n) begin
       state          <= S_IDLE;
@@ -844,11 +852,17 @@ module mastip_ctrl #(
                   code_best <= code_trial;
                 if (code_trial == 4'd15) begin
                   damp_cal <= step_target == '0 || code_product <= {4'd0, damp_k, 1'b0} ? 4'd15 : code_best;
-                  cal_done <= 1'b1;
-                  step     <= '0;
-                  state    <= S_CLOSE;
+                  step     <= 4'd6;
                 end else
                   code_trial <= code_trial + 4'd1;
+              end
+              // One code up where the rounded code falls under the floor
+              4'd6: begin
+                if (damp_cal != 4'd15 && floor_product < {4'd0, DAMP_K_FLOOR})
+                  damp_cal <= damp_cal + 4'd1;
+                cal_done <= 1'b1;
+                step     <= '0;
+                state    <= S_CLOSE;
               end
               default:
                 step <= '0;

@@ -130,3 +130,17 @@ def test_garbled_table_raises(tmp_path, damage):
         rows[5]["f_lo_hz"] = -1.0
     with pytest.raises(CalibrationError):
         calibration.read_table(write_table(tmp_path / "bands.csv", rows, first, header))
+
+
+def test_rounded_code_never_sets_a_crossover_under_the_floor():
+    # value 7.4 at the 1.0 MHz target rounds to 7, a crossover of 0.946 MHz: one code up
+    assert calibration.round_code(7.4, 380e6, True) == 8
+    # value 7.2 rounds to 7 at 0.972 MHz, above the floor: kept
+    assert calibration.round_code(7.2, 380e6, True) == 7
+    # at the 1.05 MHz target 7.4 rounds to 7 at 0.993 MHz: kept
+    assert calibration.round_code(7.4, 500e6, False) == 7
+    assert calibration.round_code(15.4, 380e6, True) == 15
+    for value in [x / 10 for x in range(10, 150)]:
+        for target, fractional in ((380e6, True), (500e6, False)):
+            code = calibration.round_code(value, target, fractional)
+            assert code * calibration.crossover_target(target, fractional) / value >= calibration.CROSSOVER_FLOOR

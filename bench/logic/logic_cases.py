@@ -96,8 +96,8 @@ def acceptable_codes(row, f_target, fractional, n_int):
         for key, sign in zip(keys, signs):
             moved[key] = row[key] * (1 + sign * quantum(row[key], n_int))
         values.append(calibration.damping_value(moved, f_target, fractional))
-    low = min(max(math.floor(min(values) + 0.5), calibration.CODE_MIN), calibration.CODE_MAX)
-    high = min(max(math.floor(max(values) + 0.5), calibration.CODE_MIN), calibration.CODE_MAX)
+    low = calibration.round_code(min(values), f_target, fractional)
+    high = calibration.round_code(max(values), f_target, fractional)
     return set(range(low, high + 1))
 
 
@@ -576,6 +576,9 @@ async def bad_settings(dut):
         if status is None or not status["locked"]:
             report(name, False, "no lock before the hop")
             return
+        # The plan keeps the band when it holds the new target (an in-band hop)
+        band = (await bench.read(BAND)) & 7
+        in_band = calibration.holds(bench.oscillator.table()[band], 480e6)
         bench.plant.clear_watch()
         await bench.hop(480e6)
         await bench.write(N_INT, 11)
@@ -585,7 +588,8 @@ async def bad_settings(dut):
         extra = []
         if await bench.read(N_INT) != 11:
             extra.append("the later write was lost")
-        await bench.check(name, 480e6, status, bound=504e6, extra=extra)
+        await bench.check(name, 480e6, status, bound=504e6, extra=extra,
+                          kept_band=band if in_band else None)
     await run_case(bench, name, during_hop)
 
 
