@@ -161,9 +161,10 @@ Review of the first transistor loop
      - 21.5 µA into 59.9 pF put the zero at f_c/3.6, and 16.6 pF on the pole node put the pole at
        2.1 MHz at ss with the MIM's spread. The loop equation gave up to 2.9 dB of peaking.
      - breaks the peaking row
-     - C1 is 30 stacked pairs (106 pF) and the pole MIM 10.3 pF, so f_z ≤ f_c/5 and f_p ≥ 2.5 MHz
-       at the bottom of band 7 at tt and ss, and above 0.9 V at ff. The larger C1 lets more MASH
-       ripple through (see D1).
+     - C1 is 30 stacked pairs (106 pF) and the pole MIM six units (12.3 pF), so f_p is 2.63 MHz
+       or more at every corner and scaling point. f_z ≤ f_c/5 holds at tt and ss and at ff except
+       band 0 at 300 MHz (f_c/4.6, 1.47 dB of peaking). The larger C1 lets more MASH ripple
+       through (see D1).
      - Model bench ``peaking_db`` and ``bw_mhz`` at every scaling point and corner; the planted
        ``pole_capacitor`` fault, which the peaking row catches.
    * - B2
@@ -257,8 +258,12 @@ Review of the revised plan
    * - D3
      - MASH jitter grows as 1/f_out, so settings below about 400 MHz miss 60 ps.
      - breaks jitter at settings the product offers
-     - The crossover target falls to 1.0 MHz below 400 MHz in the fractional setting.
-     - Model bench ``jitter_worst_ps`` (a stretch row).
+     - The crossover target falls to 1.0 MHz below 400 MHz in the fractional setting. The
+       rounded code is raised by one where it would set a crossover under 0.97 MHz, which keeps
+       the window's 0.95 MHz edge with the counts' ±2 %, so the lower target gains at most about
+       half a code.
+     - Model bench ``jitter_worst_ps`` (a stretch row); logic bench sweep below 400 MHz at
+       every corner (crossover within 0.95 to 1.2 MHz); ``tests/test_calibration.py``.
    * - D4
      - A hop after cal_fail, between the cal counts or during the search corrupts the code or
        the counts.

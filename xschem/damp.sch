@@ -127,14 +127,14 @@ C {lab_pin.sym} 740 310 0 1 {name=l218 lab=nsnk3}
 C {lab_pin.sym} 740 370 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 740 340 0 1 {name=l220 lab=vss}
 T {Steering pairs} 2100 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=MPSA L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 -440 0 0 {name=l249 lab=dnb}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -440 0 0 {name=MPSA L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2080 -440 0 0 {name=l249 lab=gsa}
 C {lab_pin.sym} 2120 -470 0 1 {name=l250 lab=psum}
 C {lab_pin.sym} 2120 -410 0 1 {name=l251 lab=idamp}
 C {lab_pin.sym} 2120 -440 0 1 {name=l252 lab=vdd}
-T {W 4 lvt, sharp steering} 2190 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -320 0 0 {name=MPSD L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 -320 0 0 {name=l253 lab=dn}
+T {W 2: about 40 mV drop at code 8, half the channel charge of W 4} 2190 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -320 0 0 {name=MPSD L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2080 -320 0 0 {name=l253 lab=gsd}
 C {lab_pin.sym} 2120 -350 0 1 {name=l254 lab=psum}
 C {lab_pin.sym} 2120 -290 0 1 {name=l255 lab=dummy}
 C {lab_pin.sym} 2120 -320 0 1 {name=l256 lab=vdd}
@@ -292,37 +292,38 @@ C {capa.sym} 3420 100 0 0 {name=cw_dsink m=1 value=1f}
 C {lab_pin.sym} 3420 70 0 0 {name=l5020 lab=dsink}
 C {lab_pin.sym} 3420 130 0 0 {name=l5021 lab=vss}
 
-T {UP steering, PMOS like the DN pair, on-switch gated by upb} 2100 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 100 0 0 {name=MPUA L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 100 0 0 {name=l5000 lab=upb}
-C {lab_pin.sym} 2120 70 0 1 {name=l5001 lab=idamp}
-C {lab_pin.sym} 2120 130 0 1 {name=l5002 lab=usw}
+T {UP steering, PMOS like the DN pair, switches next to nsum} 2100 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 100 0 0 {name=MPUA L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2080 100 0 0 {name=l5000 lab=gua}
+C {lab_pin.sym} 2120 70 0 1 {name=l5001 lab=usw}
+C {lab_pin.sym} 2120 130 0 1 {name=l5002 lab=nsum}
 C {lab_pin.sym} 2120 100 0 1 {name=l5003 lab=vdd}
-T {matches MPSA, upb from the pump's inverter} 2190 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 100 0 0 {name=MPUD L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2380 100 0 0 {name=l5004 lab=up}
+T {matches MPSA} 2190 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 100 0 0 {name=MPUD L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2380 100 0 0 {name=l5004 lab=gud}
 C {lab_pin.sym} 2420 70 0 1 {name=l5005 lab=dsink}
 C {lab_pin.sym} 2420 130 0 1 {name=l5006 lab=nsum}
 C {lab_pin.sym} 2420 100 0 1 {name=l5007 lab=vdd}
 T {matches MPUA} 2490 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 100 0 0 {name=MPUC L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 100 0 0 {name=MPUC L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2680 100 0 0 {name=l5008 lab=calb}
-C {lab_pin.sym} 2720 70 0 1 {name=l5009 lab=idamp}
-C {lab_pin.sym} 2720 130 0 1 {name=l5010 lab=usw}
+C {lab_pin.sym} 2720 70 0 1 {name=l5009 lab=usw}
+C {lab_pin.sym} 2720 130 0 1 {name=l5010 lab=nsum}
 C {lab_pin.sym} 2720 100 0 1 {name=l5011 lab=vdd}
-T {cal holds the UP sink on idamp} 2790 90 0 0 0.2 0.2 {}
+T {cal holds the UP sink on idamp, matches MPUA} 2790 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 100 0 0 {name=MPUX L=0.35 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2980 100 0 0 {name=l5012 lab=cal}
 C {lab_pin.sym} 3020 70 0 1 {name=l5013 lab=dummy}
 C {lab_pin.sym} 3020 130 0 1 {name=l5014 lab=dsink}
 C {lab_pin.sym} 3020 100 0 1 {name=l5015 lab=vdd}
-T {opens the dummy path during cal} 3090 90 0 0 0.2 0.2 {}
+T {opens the dummy path during cal; W 8 keeps its drop near 10 mV} 3090 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 100 0 0 {name=MPUY L=0.35 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3280 100 0 0 {name=l5016 lab=vss}
-C {lab_pin.sym} 3320 70 0 1 {name=l5017 lab=usw}
-C {lab_pin.sym} 3320 130 0 1 {name=l5018 lab=nsum}
+C {lab_pin.sym} 3320 70 0 1 {name=l5017 lab=idamp}
+C {lab_pin.sym} 3320 130 0 1 {name=l5018 lab=usw}
 C {lab_pin.sym} 3320 100 0 1 {name=l5019 lab=vdd}
 T {always on, matches MPUX so nsum keeps its level when steered} 3390 90 0 0 0.2 0.2 {}
+T {Above the switch, usw rests at idamp and idamp refills what it gives up in a pulse} 3390 120 0 0 0.2 0.2 {}
 C {capa.sym} 3600 100 0 0 {name=cw_usw m=1 value=1f}
 C {lab_pin.sym} 3600 70 0 0 {name=l5020 lab=usw}
 C {lab_pin.sym} 3600 130 0 0 {name=l5021 lab=vss}
@@ -351,13 +352,13 @@ C {lab_pin.sym} 2420 530 0 1 {name=l5035 lab=xb}
 C {lab_pin.sym} 2420 590 0 1 {name=l5036 lab=dummy}
 C {lab_pin.sym} 2420 560 0 1 {name=l5037 lab=vdd}
 T {matches MPCA} 2490 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 840 0 0 {name=MNIA L=4 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 840 0 0 {name=MNIA L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2080 840 0 0 {name=l5038 lab=idamp}
 C {lab_pin.sym} 2120 810 0 1 {name=l5039 lab=mirror}
 C {lab_pin.sym} 2120 870 0 1 {name=l5040 lab=tail}
 C {lab_pin.sym} 2120 840 0 1 {name=l5041 lab=vss}
-T {lvt, long for an offset under 0.5 mV} 2190 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 840 0 0 {name=MNIB L=4 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {W 16 L 0.5: a sixteenth of the old gate area, so the dummy's swing in a pulse couples little into idamp} 2190 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 840 0 0 {name=MNIB L=0.5 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 840 0 0 {name=l5042 lab=dummy}
 C {lab_pin.sym} 2420 810 0 1 {name=l5043 lab=dummy}
 C {lab_pin.sym} 2420 870 0 1 {name=l5044 lab=tail}
@@ -375,3 +376,66 @@ C {lab_pin.sym} 3300 590 0 0 {name=l5051 lab=vss}
 C {capa.sym} 3410 560 0 0 {name=cw_xb m=1 value=1f}
 C {lab_pin.sym} 3410 530 0 0 {name=l5052 lab=xb}
 C {lab_pin.sym} 3410 590 0 0 {name=l5053 lab=vss}
+T {Switch drivers} 4000 -560 0 0 0.2 0.2 {}
+T {Each is skewed: a quick fall turns a switch on first, a slow rise turns it off last,} 4000 -530 0 0 0.2 0.2 {}
+T {so each pair makes before it breaks and the sum nodes never float} 4000 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -400 0 0 {name=MPGSA L=0.16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 -400 0 0 {name=l6000 lab=dn}
+C {lab_pin.sym} 4020 -430 0 1 {name=l6001 lab=vdd}
+C {lab_pin.sym} 4020 -370 0 1 {name=l6002 lab=gsa}
+C {lab_pin.sym} 4020 -400 0 1 {name=l6003 lab=vdd}
+T {DN on-switch; weak W 0.42 L 0.16 pull-up, its length sets the UP and DN balance} 4090 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -280 0 0 {name=MNGSA L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 -280 0 0 {name=l6004 lab=dn}
+C {lab_pin.sym} 4020 -310 0 1 {name=l6005 lab=gsa}
+C {lab_pin.sym} 4020 -250 0 1 {name=l6006 lab=vss}
+C {lab_pin.sym} 4020 -280 0 1 {name=l6007 lab=vss}
+T {W 1 pull-down: a 30 to 60 ps fall against a 130 ps rise at tt} 4090 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -400 0 0 {name=MPGSD L=0.16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4480 -400 0 0 {name=l6010 lab=dnb}
+C {lab_pin.sym} 4520 -430 0 1 {name=l6011 lab=vdd}
+C {lab_pin.sym} 4520 -370 0 1 {name=l6012 lab=gsd}
+C {lab_pin.sym} 4520 -400 0 1 {name=l6013 lab=vdd}
+T {DN off-switch; weak W 0.42 L 0.16 pull-up, its length sets the UP and DN balance} 4590 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -280 0 0 {name=MNGSD L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4480 -280 0 0 {name=l6014 lab=dnb}
+C {lab_pin.sym} 4520 -310 0 1 {name=l6015 lab=gsd}
+C {lab_pin.sym} 4520 -250 0 1 {name=l6016 lab=vss}
+C {lab_pin.sym} 4520 -280 0 1 {name=l6017 lab=vss}
+T {W 1 pull-down: a 30 to 60 ps fall against a 130 ps rise at tt} 4590 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 -400 0 0 {name=MPGUA L=0.16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 -400 0 0 {name=l6020 lab=up}
+C {lab_pin.sym} 5020 -430 0 1 {name=l6021 lab=vdd}
+C {lab_pin.sym} 5020 -370 0 1 {name=l6022 lab=gua}
+C {lab_pin.sym} 5020 -400 0 1 {name=l6023 lab=vdd}
+T {UP on-switch; weak W 0.42 L 0.16 pull-up, its length sets the UP and DN balance} 5090 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -280 0 0 {name=MNGUA L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4980 -280 0 0 {name=l6024 lab=up}
+C {lab_pin.sym} 5020 -310 0 1 {name=l6025 lab=gua}
+C {lab_pin.sym} 5020 -250 0 1 {name=l6026 lab=vss}
+C {lab_pin.sym} 5020 -280 0 1 {name=l6027 lab=vss}
+T {W 1 pull-down: a 30 to 60 ps fall against a 130 ps rise at tt} 5090 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 -400 0 0 {name=MPGUD L=0.16 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5480 -400 0 0 {name=l6030 lab=upb}
+C {lab_pin.sym} 5520 -430 0 1 {name=l6031 lab=vdd}
+C {lab_pin.sym} 5520 -370 0 1 {name=l6032 lab=gud}
+C {lab_pin.sym} 5520 -400 0 1 {name=l6033 lab=vdd}
+T {UP off-switch; weak W 0.42 L 0.16 pull-up, its length sets the UP and DN balance} 5590 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 -280 0 0 {name=MNGUD L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5480 -280 0 0 {name=l6034 lab=upb}
+C {lab_pin.sym} 5520 -310 0 1 {name=l6035 lab=gud}
+C {lab_pin.sym} 5520 -250 0 1 {name=l6036 lab=vss}
+C {lab_pin.sym} 5520 -280 0 1 {name=l6037 lab=vss}
+T {W 1 pull-down: a 30 to 60 ps fall against a 130 ps rise at tt} 5590 -290 0 0 0.2 0.2 {}
+C {capa.sym} 4000 -100 0 0 {name=cw_gsa m=1 value=2f}
+C {lab_pin.sym} 4000 -130 0 0 {name=l6008 lab=gsa}
+C {lab_pin.sym} 4000 -70 0 0 {name=l6009 lab=vss}
+C {capa.sym} 4110 -100 0 0 {name=cw_gsd m=1 value=2f}
+C {lab_pin.sym} 4110 -130 0 0 {name=l6018 lab=gsd}
+C {lab_pin.sym} 4110 -70 0 0 {name=l6019 lab=vss}
+C {capa.sym} 4220 -100 0 0 {name=cw_gua m=1 value=2f}
+C {lab_pin.sym} 4220 -130 0 0 {name=l6028 lab=gua}
+C {lab_pin.sym} 4220 -70 0 0 {name=l6029 lab=vss}
+C {capa.sym} 4330 -100 0 0 {name=cw_gud m=1 value=2f}
+C {lab_pin.sym} 4330 -130 0 0 {name=l6038 lab=gud}
+C {lab_pin.sym} 4330 -70 0 0 {name=l6039 lab=vss}

@@ -124,10 +124,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -600 0 0 {name=Cpole1 model=cap_mim_m3_1 
 C {lab_pin.sym} 1600 -630 0 0 {name=l72 lab=vdd}
 C {lab_pin.sym} 1600 -570 0 0 {name=l73 lab=idamp}
 T {C_p 6.2 pF, m3_1} 1660 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1800 -600 0 0 {name=Cpole2 model=cap_mim_m3_2 W=32 L=32 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1800 -600 0 0 {name=Cpole2 model=cap_mim_m3_2 W=32 L=32 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1800 -630 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 1800 -570 0 0 {name=l75 lab=idamp}
-T {C_p 4.1 pF, m3_2 stacked over two} 1860 -620 0 0 0.2 0.2 {}
+T {C_p 6.2 pF, m3_2 stacked over three} 1860 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MPhead L=1 W=192 nf=16 mult=1 ad=27.84 pd=196.6 as=31.32 ps=221.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 0 {name=l76 lab=vdd}
 C {lab_pin.sym} 1220 -370 0 0 {name=l77 lab=vring}

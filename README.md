@@ -80,9 +80,9 @@ signs off.
 |---|---|---|
 | bias | vdd vss en ibias_cp ibias_vco vhold_lo vhold_hi | beta multiplier with start-up, two 10 µA sinks, resistor divider and two followers |
 | pfd_cp | vdd vss ref div ibias_cp hold vsel vhold_lo vhold_hi vctrl up upb dn dnb | NOR tri-state PFD with reset delay, steering pump with stacked mirrors, vctrl-following dummy node, hold switches |
-| damp | vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp | 4-bit steering current DAC from the V-I replica, off branch held at idamp by a follower, cal steering |
+| damp | vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp | 4-bit steering current DAC from the V-I replica, make-before-break switch drivers, off branch held at idamp by a follower, cal steering |
 | lf | vctrl vss | 106 pF of stacked MIM (30 pairs) |
-| vco | vdd vss en ibias_vco vctrl idamp band0 band1 band2 ireplica vco_out | V-I converter, 1:16 pole node with 10.3 pF of MIM, bias filter at 26 kHz with a start-up bypass, 3-stage starved ring, MIM bands, level shifter |
+| vco | vdd vss en ibias_vco vctrl idamp band0 band1 band2 ireplica vco_out | V-I converter, 1:16 pole node with 12.3 pF of MIM, bias filter at 26 kHz with a start-up bypass, 3-stage starved ring, MIM bands, level shifter |
 | div2 | vdd vss vco_out clk_en clk_out clk_fb | master-slave ÷2 clocked from one edge, two-flop clk_en synchronizer and gate latch, buffers to the tile and to mmd |
 | mmd | vdd vss clk_fb ratio0 ratio1 ratio2 ratio3 div_out | three TSPC 2/3 cells with range extension, ratio register loaded once a cycle |
 

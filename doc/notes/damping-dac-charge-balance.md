@@ -36,3 +36,33 @@ corner runs. The 2 % goal is not met at ss and ff, and ff is worse than the firs
 Each pulse's edges still move 0.05 to 0.3 fC through the switches' channel charge and the sum
 nodes' swing, which is 2 to 15 % of a 300 ps pulse, and its balance shifts with the corner. The
 next step is a switch arrangement whose UP and DN edges carry the same charge by construction.
+
+## Second cut
+The steering pairs on each side were PMOS driven by complementary rail-to-rail edges. The sum
+nodes sit near 0.95 V, so a PMOS switch there conducts only with its gate below about 0.5 V, and
+each pair broke before it made. In the gap psum rose by up to 100 mV, and the sources' drain
+nodes then discharged into idamp with a time constant near the pulse width, which lifted the
+pulsed charge per code above the steady current. On the UP side usw rested at the nsum level
+and jumped towards idamp in each pulse, taking extra charge from idamp. The follower's W 32 L 4
+input device coupled the dummy node's swing into idamp through its gate capacitance, and that
+charge returned over more than 10 ns.
+
+Each switch gate now has its own small inverter (W 0.42 L 0.16 over W 1 L 0.15) with a quick
+fall and a slow rise, so each pair makes before it breaks and the sum nodes stay within a few
+millivolts. The UP path puts the always-on device above the switch, so usw rests at idamp. The
+switches are W 2, and the follower's input pair W 16 L 0.5, which cuts the tail after a pulse
+from 0.25 to 0.54 fC to 0.03 to 0.05 fC.
+
+| Corner | UP charge (fC) | DN charge (fC) | Mismatch | steady per code | pulse per code |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 2.005 | 2.008 | −0.15 % | 0.0625 | 0.0633 |
+| ss_125C_1v71 | 2.009 | 2.029 | −0.95 % | 0.0623 | 0.0638 |
+| ff_m40C_1v89 | 2.084 | 2.104 | −0.98 % | 0.0628 | 0.0629 |
+
+Figures from `mastip.damp.measure_damp(setup, 8)`, schematic, one local run a corner. The pulsed
+current per code is now within 0.2 to 2.4 % of the steady current that the calibration counts,
+against 4 to 19 % before. Codes other than 8 and device mismatch were not simulated. The
+balance moves by about 1.9 points per mV of offset between the dummy node and idamp, and the
+smaller input pair has about four times the random offset of the old one, so the mismatch budget
+rests on the follower's matching. It also depends on the drivers' pull-up length (L 0.15, 0.16
+and 0.20 gave −0.8, +0.2 and +4.3 % at tt in runs of the cell alone).

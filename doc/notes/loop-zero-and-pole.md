@@ -44,3 +44,24 @@ cut to 0.12 to 0.16 %, and its settling time from 1.2 to 2.3 µs to 3.5 to 5.9 �
 and a higher f_p both let more modulator ripple through. The first cut's sizes meet that figure
 but break the 2.5 dB peaking row at ff, so the crossover target and the settling row have to be
 weighed with the model bench's own figures.
+
+## Second resize of the pole node
+The five-unit pole MIM left f_p at 4.0 MHz (tt) and 5.1 to 5.5 MHz (ff), well above the plan's
+2.5 to 3 MHz, and the MASH ripple of the eight-cycle average frequency was too large for the
+fractional lock window (see the note on fractional lock and the ripple). The pole MIM is now six
+32 µm units, three m3_2 over three m3_1, 12.3 pF nominal. The model bench with the measured blocks
+(`signoff sim signoff/mastip.toml model --corner NAME`, schematic, one run a corner) gives:
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
+|---|---|---|---|
+| f_p at the scaling points (MHz), five units | 4.03 to 4.22 | 3.09 to 3.30 | 5.07 to 5.50 |
+| f_p at the scaling points (MHz), six units | 3.44 to 3.59 | 2.63 to 2.81 | 4.29 to 4.69 |
+| f_z / f_c, worst scaling point | 1/7.9 | 1/12.6 | 1/4.6 (300 MHz, band 0) |
+| bandwidth (MHz) | 1.77 to 1.88 | 1.87 to 2.04 | 1.54 to 1.82 |
+| peaking (dB) | 0.92 to 0.95 | 0.68 to 0.79 | 1.16 to 1.47 |
+| eight-cycle ripple peak, 3 to 6 µs (%) | 0.150 (0.158 before) | 0.167 (0.175) | 0.137 (0.144) |
+| jitter at 504 MHz (ps, estimate) | 45.7 (47.8) | 42.2 (44.5) | 48.8 |
+
+The ss corner, with the MIM's spread in its corner models, keeps f_p above 2.5 MHz with 5 %
+margin, so a seventh unit (about 2.3 MHz at ss) is out. At ff the zero stays above f_c/5 in band 0
+at 300 MHz, where the peaking is 1.47 dB.
