@@ -200,10 +200,14 @@ Review of the first transistor loop
    * - B6
      - The damping DAC's DN side delivered 5.8 % less charge than UP on 300 ps pulses.
      - asymmetric proportional path
-     - Self-cascoded follower, longer input pair, tail at twice the replica current, PMOS UP
-       steering. The follower's offset fell below 0.5 mV, but the charges still differ by +2.6 %
-       (tt), −9.3 % (ss) and +13 % (ff) on the pump-like drive.
-     - Model bench ``damp_mismatch_pct``. Not met; stands in ``signoff/pending``.
+     - Self-cascoded follower and PMOS UP steering, then a small skewed inverter on each switch
+       gate so that each steering pair makes before it breaks, the UP path's always-on device
+       above its switch, W 2 switches and a W 16 L 0.5 follower pair. UP and DN charge now agree
+       within −0.13 % (tt), −0.96 % (ss) and −0.93 % (ff), and the pulsed current per code is
+       within 2.4 % of the steady current that the calibration counts. Codes other than 8 and
+       device mismatch are not simulated.
+     - Model bench ``damp_mismatch_pct`` at every corner (printed; the 2 % is a plan budget
+       with no row).
    * - B7
      - The ÷2's slave was clocked by ckb one inverter ahead of ck, so the duty moved with the
        corner (52.83 % with mismatch at ss).
@@ -246,7 +250,10 @@ Review of the revised plan
        100 seeds reads 5 to 6 µs for a loop whose transient settles in 2 µs.
      - breaks the settling row
      - The model prints the ripple's peak and the transient's own settling beside the row's
-       figure. The loop as sized does not hold the ripple's peak under 0.1 %.
+       figure. The loop as sized does not hold the ripple's peak under 0.1 % (0.131 to 0.153 %
+       with the six-unit pole MIM and the mended DAC), and the model puts it near 0.09 to 0.1 %
+       even at the best loop that the zero and peaking rules allow. The same ripple holds the
+       transistor fractional run outside the bench's ±0.1 % frequency window.
      - Model bench ``ripple_peak_pct`` and ``transient_settle_us``. Not met; stands in
        ``signoff/pending`` with its attempts.
    * - D2

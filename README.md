@@ -157,44 +157,45 @@ corner, and its sign-off report is the reference.
 
 | Row | Figure | Limit | Run | Source |
 |---|---|---|---|---|
-| Output range covered | 227.8 to 714.8 MHz (tt) | 300 to 600 MHz | `tuning`, tt, this revision | schematic |
-| Overlap of adjacent bands, worst pair | 69.7 % (tt) | ≥ 10 % | `tuning`, tt, this revision | schematic |
-| Divider miscounts | 0 at tt, ss and ff for ratio 4, ratio 15 at the top band and at band 0 and 0.6 V, and MASH N = 6.1 | 0 | `tuning` at each corner, this revision (N = 7.2 was still running when this was written) | schematic, modulator in d_cosim |
-| Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, this revision, clk_en gate in the path | schematic |
-| Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, this revision | schematic |
+| Output range covered | 227.8 to 714.8 MHz (tt) | 300 to 600 MHz | `tuning`, tt, this revision (`signoff sim`) | schematic |
+| Overlap of adjacent bands, worst pair | 69.7 % (tt) | ≥ 10 % | `tuning`, tt, this revision (`signoff sim`) | schematic |
+| Divider miscounts | 0 at tt for ratio 4, ratio 15 at the top band and at band 0 and 0.6 V, and MASH N = 6.1 and 7.2; 0 at ss and ff in the CI run of commit a971e09 (same div2 and mmd, pole MIM of the vco changed since) | 0 | `tuning`, tt, this revision (`signoff sim`) | schematic, modulator in d_cosim |
+| Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, previous revision (div2 and mmd unchanged), clk_en gate in the path | schematic |
+| Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, previous revision | schematic |
 | UP/DOWN mismatch, 0.6 to 1.2 V | 0.69 % (tt), 1.37 % (ss), 0.47 % (ff) | ≤ 4 % | `pump`, each corner, previous CI run (pfd_cp and bias unchanged) | schematic |
 | UP/DOWN mismatch, 20 mismatch samples | worst 4.20 % (tt), 4.11 % (ss), 4.57 % (ff) | ≤ 4 % | `pump`, previous CI run | schematic, **not met** |
-| Closed-loop bandwidth, eight scaling points | 1.74 to 1.85 MHz (tt), 1.87 to 2.07 MHz (ss), 1.507 to 1.785 MHz (ff) | 1.5 to 3 MHz | `model` at each corner, this revision (tt and ss in a whole `.ci/run`, ff in `signoff sim`) | model |
-| Peaking, eight scaling points | 0.88 to 0.91 dB (tt), 0.63 to 0.65 dB (ss), 1.12 to 1.43 dB (ff) | ≤ 2.5 dB | as above | model |
-| Settling, 480 to 504 MHz in one band | 5.87 µs (tt), not within 6 µs (ss, ff); ripple peak 0.158 / 0.175 / 0.144 %, transient alone 2.34 / 2.41 / 1.95 µs | ≤ 3 µs | as above | model, **not met** |
-| Integrated jitter, 504 MHz fractional | 47.8 ps (tt), 44.5 ps (ss), 46.5 ps (ff); at tt MASH 40.9, pole node 24.5, ring 3.5, pump 0.2 | ≤ 60 ps | `model` at each corner, this revision | model estimate; the ff pole-node noise comes from a ramped operating point (see its note) |
-| Jitter, worst fractional setting (stretch) | 72.4 ps (tt), 64.1 ps (ss), 67.8 ps (ff) | ≤ 60 ps | `model`, this revision | model estimate, not met |
-| Worst fractional spur, dither off (stretch) | −21.1 dBc (tt), −22.0 dBc (ss), −19.8 dBc (ff) | ≤ −35 dBc | `model`, this revision | model, not met |
-| Damping DAC, UP and DN charge per 300 ps pulse | +2.2 % (tt), −4.9 % (ss), +8.4 % (ff) | 2 % (plan budget) | `model` block measurement, this revision | schematic, **plan budget missed** |
-| Logic bench | 0 failures in 206 cases | 0 | `logic`, this revision | RTL in Icarus around a Python plant |
+| Closed-loop bandwidth, eight scaling points | 1.59 to 1.70 MHz (tt), 1.61 to 1.78 MHz (ss), 1.60 to 1.75 MHz (ff) | 1.5 to 3 MHz | `model` at each corner, this revision (`signoff sim`, one run a corner) | model |
+| Peaking, eight scaling points | 1.06 to 1.09 dB (tt), 0.82 to 0.85 dB (ss), 1.22 to 1.56 dB (ff) | ≤ 2.5 dB | as above | model |
+| Settling, 480 to 504 MHz in one band | 5.08 µs (tt), 5.36 µs (ss), 5.97 µs (ff); ripple peak 0.135 / 0.153 / 0.131 %, transient alone 2.34 / 2.53 / 1.93 µs | ≤ 3 µs | as above | model, **not met** |
+| Integrated jitter, 504 MHz fractional | 43.7 ps (tt), 38.9 ps (ss), 48.0 ps (ff); at tt MASH 35.2, pole node 25.6, ring 3.7, pump 0.3 | ≤ 60 ps | as above | model estimate |
+| Jitter, worst fractional setting (stretch) | 64.1 ps (tt), 59.9 ps (ss), 71.4 ps (ff) | ≤ 60 ps | as above | model estimate, not met at tt and ff |
+| Worst fractional spur, dither off (stretch) | −22.9 dBc (tt), −24.3 dBc (ss), −20.9 dBc (ff) | ≤ −35 dBc | as above | model, not met |
+| Damping DAC, UP and DN charge per 300 ps pulse | −0.13 % (tt), −0.96 % (ss), −0.93 % (ff); pulsed current per code within 2.4 % of the steady one | 2 % (plan budget) | `model` block measurement at each corner, this revision | schematic |
+| Logic bench | 0 failures in 207 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
-| Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.2 ns, but the eight-cycle average frequency reaches −0.109 % in the last 20 cycles up to 1.6 µs (−0.107 % up to 2.2 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 2.2 µs, this revision's sizes before the vco's bias filter (2,021 CPU s per µs), judged by the bench's own functions | schematic, **not met** |
-| Lock, fractional, two-run settling runs | not locked at ff (eight-cycle frequency −0.150 % up to 1.6 µs); at ss the settling run stopped on a time step too small in one CI run and locked at 1.34 µs of 2.2 µs in another | locks and holds | `loop_frac` settling runs at ss and ff, this revision | schematic with fitted behavioural oscillator, **not met** |
-| Lock, integer, settling runs at ss and ff | locked at 0.52 µs (ss) and 0.50 µs (ff); at ff the static phase error settled at 3 µs of a 4 µs run at 38.5 ps, and the model agreement there is 3.2 % | locks and holds; ≤ 150 ps; ≤ 20 % | `loop` settling runs at ss and ff, this revision, judged and compared by the bench's own functions | schematic with fitted behavioural oscillator |
-| Lock, integer N = 12, tt | locked at 0.50 µs after the 2 ns step; phase error −0.09 ns at 2.0 µs, still drifting (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 2.0 µs in the whole `.ci/run` of commit cedbaa2 (same cells as this revision), 1,682 CPU s per µs | schematic |
-| Power at 600 MHz | 3.61 mW from lock to the end of that run | ≤ 11 mW | as above | schematic |
-| Model against transistors, 2 ns phase step | 6.6 % (tt, whole transistor loop), 6.7 % (ss, settling run), 3.2 % (ff, settling run) | ≤ 20 % | `loop`: tt and ss in the whole `.ci/run` of commit cedbaa2; ff from that run's settling data through the bench's functions | model against schematic |
+| Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.18 ns after 1 µs, but the eight-cycle average frequency reaches −0.103 % in the last 20 cycles (0.042 % rms after 1 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.6 µs, this revision (`signoff sim`), 2,338 CPU s per µs, judged by the bench's own functions | schematic, **not met** |
+| Lock, fractional, two-run settling runs | not locked at ff in the previous revision (eight-cycle frequency −0.150 % up to 1.6 µs); at ss the settling run stopped once on a time step too small and locked at 1.34 µs of 2.2 µs in another run | locks and holds | `loop_frac` settling runs at ss and ff, previous revision (not run on this revision's cells outside CI) | schematic with fitted behavioural oscillator, **not met** |
+| Lock, integer, settling runs at ss and ff | locked at 0.52 µs (ss) and 0.50 µs (ff); at ff the static phase error settled at 3 µs of a 4 µs run at 38.5 ps, and the model agreement there is 3.2 % | locks and holds; ≤ 150 ps; ≤ 20 % | `loop` settling runs at ss and ff of the previous revision (before the pole MIM and DAC changes), judged and compared by the bench's own functions; the lead short runs of this revision at ss and ff counted every cycle right (the lag runs were still running when this was written) | schematic with fitted behavioural oscillator |
+| Lock, integer N = 12, tt | locked at 0.50 µs after the 2 ns step; phase error −0.1 ns at 1.6 µs, still drifting (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 1.6 µs, this revision (`signoff sim`), 1,790 CPU s per µs | schematic |
+| Power at 600 MHz | 3.62 mW from lock to the end of that run | ≤ 11 mW | as above | schematic |
+| Model against transistors, 2 ns phase step | 6.2 % (tt, whole transistor loop) in this revision; 6.7 % (ss) and 3.2 % (ff) from the settling runs of the previous revision | ≤ 20 % | `loop` at tt, this revision (`signoff sim`); ss and ff from the whole `.ci/run` of commit cedbaa2 | model against schematic |
 
-The loop was resized in this revision (C1 106 pF, pole MIM 10.3 pF, bias filter in the vco). A
-4 µs integer run at tt was stopped by its 100-minute limit on a loaded machine; the 2.0 µs run of
-the whole `.ci/run` gives the integer figures at tt above. The first CI run, on the first cut (C1 60 pF), locked at tt
-in both settings (lock 0.83 µs integer, 1.09 µs fractional) with 3.50 mW at 600 MHz. The larger
-C1 lowered the zero to about f_c/8 and raised the MASH ripple of the eight-cycle average
-frequency above 0.1 %, which now fails the fractional lock rows as well as the settling row.
+The first CI run, on the first cut (C1 60 pF, pole MIM 16.4 pF), locked at tt in both settings
+(lock 0.83 µs integer, 1.09 µs fractional) with 3.50 mW at 600 MHz, but that loop peaked at up to
+3.4 dB at ff. The loop was then resized (C1 106 pF), and in this revision the pole MIM grew to
+12.3 pF and the damping DAC was mended, so its pulsed current now matches the steady current that
+the calibration counts and the crossover lands on the calibration's target. The zero sits at
+f_c/7 (tt) to f_c/12 (ss), and the MASH ripple of the eight-cycle average frequency still reaches
+0.1 %, which fails the fractional lock rows as well as the settling row (see the notes on
+fractional lock and on settling).
 
 The plots are generated files, each drawn by a bench's own plot function. `doc/plots/tuning.png`
-comes from `bench/tuning.py` at tt (first cut; this revision's bands moved by under 0.1 %),
+comes from `bench/tuning.py` at tt (first cut; the bands of this revision moved by under 0.1 %),
 `doc/plots/phase_noise.png` from `bench/model.py --plot` at tt in this revision (model estimate,
-reference taken as clean), and `doc/plots/lock_integer.png` from `bench/loop.py`'s plot of the
-integer whole transistor run at tt in the whole `.ci/run` of commit cedbaa2.
-`doc/plots/lock_fractional.png` from the same function on the whole transistor fractional run at tt
-in this revision (before the vco's bias filter), which did not lock by the frequency window. The
-lock plots mark the ±0.5 ns and ±0.1 % lock windows and, where there is one, the lock time.
+reference taken as clean), and `doc/plots/lock_integer.png` and `doc/plots/lock_fractional.png`
+from `bench/loop.py`'s plot of the whole transistor runs at tt of this revision (`signoff sim`).
+The fractional run did not lock by the frequency window. The lock plots mark the ±0.5 ns and
+±0.1 % lock windows and, where there is one, the lock time.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending` with their reasons.
 
@@ -266,15 +267,21 @@ from 300 to 600 MHz, and `spur_dbc` with the dither off.
 
 A whole transistor run of the loop simulates about 600 kit transistors at 50 time steps a cycle
 of the oscillator. It cost 693 CPU seconds per simulated microsecond in the integer setting and
-870 in the fractional setting in the first CI run, and 1,100 to 1,800 on a machine running nine
-to eleven simulations on eight cores. The integer and fractional runs last 1.6 µs, about 1 µs
-after lock, so each takes 45 to 75 minutes with its tuning point and model comparison, over the 30 minutes a corner
-that the specification allows. At ss and ff the two-run form stands in for the loop rows. The
-model bench takes 12 to 17 CPU minutes a corner, the logic bench about 3 and the reset test a few
-seconds. The tuning bench took 47 to 60 minutes a corner in a whole `.ci/run`, most of it in its
-five divider counts, so its limit is 90 minutes; its counts now step at 50 a cycle of their own
-band, which shortens the count in band 0 about threefold. Sign-off dispatches its runs in the order of the rows, so the
-whole typical loop runs start first. `.ci/run` prints its own duration at the end.
+870 in the fractional setting in the first CI run, and 1,700 to 2,000 on a machine running eight
+or more simulations on eight cores. The integer and fractional runs last 1.6 µs, about 1 µs
+after lock, so each takes 50 to 60 minutes with its tuning point, over the 30 minutes a corner
+that the specification allows. At ss and ff the two-run form stands in for the loop rows.
+
+Sign-off dispatches its runs in the order of the rows, so the whole typical loop runs start
+first and set the length of a CI run. Where a bench has independent decks, it runs two of them
+at a time, each a single-threaded ngspice in its own files: the loop bench builds its model
+loop (pump, C1 and damping DAC decks) beside the loop run, the model bench measures the DAC and
+the pump beside the band table, and the tuning bench counts the divider two cases at a time.
+With these, the model bench took 12 to 19 minutes a corner and the tuning bench 37 at tt
+on a machine running eight to ten simulations. The whole `.ci/run` of commit a971e09, before
+these changes, took 6,214 s after the package install (4,788 s of it in the spec rows, the rest
+in the build, the tests and the two faults, of which the circuit fault reruns the model bench at
+three corners). `.ci/run` prints its own duration at the end.
 
 ## Layout of the project
 

@@ -9,12 +9,14 @@ reads 0.
 ## Attempts
 Each is a whole transistor run of `signoff sim signoff/mastip.toml loop_frac --corner
 tt_27C_1v80`, schematic, 1.6 µs unless said otherwise, judged by the bench's own functions.
+Attempt 4 is the cells of this revision.
 
 | Attempt | Loop | Largest eight-cycle frequency error after 1.0 µs | rms after 1.0 µs | Phase less the modulator after 1.0 µs | Locked |
 |---|---|---|---|---|---|
 | 1 | first cut, C1 60 pF, pole MIM 16.4 pF | within 0.1 % (first CI run) | | | yes, at 1.09 µs; the cut broke the peaking row at ff (3.4 dB) |
 | 2 | C1 106 pF, pole MIM 10.3 pF, before the vco's bias filter, 2.2 µs | −0.109 % | | within 0.2 ns | no |
 | 3 | pole MIM 12.3 pF (six units), first damping DAC | −0.107 % | 0.044 % | within 0.18 ns | no |
+| 4 | pole MIM 12.3 pF, damping DAC with make-before-break drivers (crossover 1.05 MHz at the tuning point) | −0.103 % | 0.042 % | within 0.18 ns | no |
 
 ## Cause
 The eight-cycle average of the output frequency carries the MASH 1-1 ripple that the loop passes
