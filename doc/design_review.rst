@@ -161,9 +161,9 @@ Review of the first transistor loop
      - 21.5 µA into 59.9 pF put the zero at f_c/3.6, and 16.6 pF on the pole node put the pole at
        2.1 MHz at ss with the MIM's spread. The loop equation gave up to 2.9 dB of peaking.
      - breaks the peaking row
-     - C1 is 30 stacked pairs (106 pF) and the pole MIM six units (12.3 pF), so f_p is 2.63 MHz
+     - C1 is 30 stacked pairs (106 pF) and the pole MIM six units (12.3 pF), so f_p is 2.76 MHz
        or more at every corner and scaling point. f_z ≤ f_c/5 holds at tt and ss and at ff except
-       band 0 at 300 MHz (f_c/4.6, 1.47 dB of peaking). The larger C1 lets more MASH ripple
+       band 0 at 300 MHz (f_c/4.2, 1.56 dB of peaking). The larger C1 lets more MASH ripple
        through (see D1).
      - Model bench ``peaking_db`` and ``bw_mhz`` at every scaling point and corner; the planted
        ``pole_capacitor`` fault, which the peaking row catches.

@@ -175,17 +175,17 @@ corner, and its sign-off report is the reference.
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
 | Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.18 ns after 1 µs, but the eight-cycle average frequency reaches −0.103 % in the last 20 cycles (0.042 % rms after 1 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.6 µs, this revision (`signoff sim`), 2,338 CPU s per µs, judged by the bench's own functions | schematic, **not met** |
 | Lock, fractional, two-run settling runs | not locked at ff in the previous revision (eight-cycle frequency −0.150 % up to 1.6 µs); at ss the settling run stopped once on a time step too small and locked at 1.34 µs of 2.2 µs in another run | locks and holds | `loop_frac` settling runs at ss and ff, previous revision (not run on this revision's cells outside CI) | schematic with fitted behavioural oscillator, **not met** |
-| Lock, integer, settling runs at ss and ff | locked at 0.52 µs (ss) and 0.50 µs (ff); at ff the static phase error settled at 3 µs of a 4 µs run at 38.5 ps, and the model agreement there is 3.2 % | locks and holds; ≤ 150 ps; ≤ 20 % | `loop` settling runs at ss and ff of the previous revision (before the pole MIM and DAC changes), judged and compared by the bench's own functions; the lead short runs of this revision at ss and ff counted every cycle right (the lag runs were still running when this was written) | schematic with fitted behavioural oscillator |
+| Lock, integer, two-run form at ss and ff | ss, this revision: locked at 0.54 µs, short runs 0 miscounts, charge 98.6 fC against 92.3 fC predicted, model agreement 2.8 %. ff, previous revision (before the pole MIM and DAC changes): locked at 0.50 µs, static phase error settled at 3 µs of a 4 µs run at 38.5 ps, model agreement 3.2 % | locks and holds; ≤ 150 ps; ≤ 20 % | `loop` at ss (`signoff sim`, this revision) and at ff (whole `.ci/run` of commit cedbaa2), judged by the bench's own functions | schematic with fitted behavioural oscillator, then transistors |
 | Lock, integer N = 12, tt | locked at 0.50 µs after the 2 ns step; phase error −0.1 ns at 1.6 µs, still drifting (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 1.6 µs, this revision (`signoff sim`), 1,790 CPU s per µs | schematic |
 | Power at 600 MHz | 3.62 mW from lock to the end of that run | ≤ 11 mW | as above | schematic |
-| Model against transistors, 2 ns phase step | 6.2 % (tt, whole transistor loop) in this revision; 6.7 % (ss) and 3.2 % (ff) from the settling runs of the previous revision | ≤ 20 % | `loop` at tt, this revision (`signoff sim`); ss and ff from the whole `.ci/run` of commit cedbaa2 | model against schematic |
+| Model against transistors, 2 ns phase step | 6.2 % (tt, whole transistor loop) and 2.8 % (ss, settling run) in this revision; 3.2 % (ff, settling run) in the previous revision | ≤ 20 % | `loop` at tt and ss, this revision (`signoff sim`); ff from the whole `.ci/run` of commit cedbaa2 | model against schematic |
 
 The first CI run, on the first cut (C1 60 pF, pole MIM 16.4 pF), locked at tt in both settings
 (lock 0.83 µs integer, 1.09 µs fractional) with 3.50 mW at 600 MHz, but that loop peaked at up to
 3.4 dB at ff. The loop was then resized (C1 106 pF), and in this revision the pole MIM grew to
 12.3 pF and the damping DAC was mended, so its pulsed current now matches the steady current that
 the calibration counts and the crossover lands on the calibration's target. The zero sits at
-f_c/7 (tt) to f_c/12 (ss), and the MASH ripple of the eight-cycle average frequency still reaches
+f_c/6.6 (tt) to f_c/10 (ss), and the MASH ripple of the eight-cycle average frequency still reaches
 0.1 %, which fails the fractional lock rows as well as the settling row (see the notes on
 fractional lock and on settling).
 
@@ -204,7 +204,7 @@ Rows that are not met, and parts not built yet, stand in `signoff/pending` with 
 The `loop` and `loop_frac` benches (`bench/loop.py`) first find the tuning point at the corner:
 the band whose centre is nearest the target (bisection over short runs of the oscillator chain at
 0.9 V), then the control voltage that puts the oscillator on its target, measured over a late
-window (130 to 180 ns) in which the frequency, the pole-node voltage and the replica current are
+window (250 to 300 ns) in which the frequency, the pole-node voltage and the replica current are
 all taken, and which fails when its two halves differ by more than 0.01 %. The loop then starts
 from that band with vctrl and the pole node preset, damping code 8, and the first reference edge
 2 ns ahead of the first div_out edge. The reference comes from a pulse with 100 ps edges through

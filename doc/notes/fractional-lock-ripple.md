@@ -26,7 +26,7 @@ peaking and zero rules allow, its ripple peak over 100 accumulator states and di
 at or above about 0.09 % (a sweep of f_c from 0.95 to 1.15 MHz, f_z from f_c/8 to f_c/4 and f_p
 from 2.5 to 4 MHz with the tt gains of band 6, `mastip.model.settling`), and only f_z near f_c/4
 with f_p at 2.5 MHz gets there, which the zero rule (f_z ≤ f_c/5) and the peaking at ff exclude.
-The present cells put f_z at f_c/7 to f_c/12 at tt and ss because the oscillator's relative
+The present cells put f_z at f_c/6.6 to f_c/10 at tt and ss because the oscillator's relative
 tuning slope changes about twofold over the corners, so a C1 that keeps f_z ≤ f_c/5 at ff leaves
 the zero low elsewhere.
 

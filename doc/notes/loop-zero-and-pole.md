@@ -50,7 +50,8 @@ The five-unit pole MIM left f_p at 4.0 MHz (tt) and 5.1 to 5.5 MHz (ff), well ab
 2.5 to 3 MHz, and the MASH ripple of the eight-cycle average frequency was too large for the
 fractional lock window (see the note on fractional lock and the ripple). The pole MIM is now six
 32 µm units, three m3_2 over three m3_1, 12.3 pF nominal. The model bench with the measured blocks
-(`signoff sim signoff/mastip.toml model --corner NAME`, schematic, one run a corner) gives:
+(`signoff sim signoff/mastip.toml model --corner NAME`, schematic, one run a corner, with the
+first damping DAC, before its second cut) gives:
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_m40C_1v89 |
 |---|---|---|---|
@@ -64,4 +65,7 @@ fractional lock window (see the note on fractional lock and the ripple). The pol
 
 The ss corner, with the MIM's spread in its corner models, keeps f_p above 2.5 MHz with 5 %
 margin, so a seventh unit (about 2.3 MHz at ss) is out. At ff the zero stays above f_c/5 in band 0
-at 300 MHz, where the peaking is 1.47 dB.
+at 300 MHz, where the peaking is 1.47 dB. With the damping DAC's second cut the crossover falls to
+the calibration's target, and the same bench gives f_p of 3.5 to 3.6 MHz (tt), 2.76 to 2.90 MHz
+(ss) and 4.42 to 4.78 MHz (ff), f_z / f_c of 1/6.6 to 1/6.8 (tt), 1/9.6 to 1/10.0 (ss) and 1/4.2 (ff, band 0 at
+300 MHz, 1.56 dB of peaking), and the figures in the README's results.
