@@ -3,7 +3,6 @@
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -126,18 +125,12 @@ def frequency_error(mode, frequency):
     return frequency / (n_ratio_of(mode) * MODES[mode]["f_ref"]) - 1
 
 
-def model_loop_beside(setup, mode, point):
-    """(pool, future) of the model loop built from this corner's measured blocks (pump, C1 and
-    the damping DAC), run on a second core while the loop run goes on: each is a
-    single-threaded ngspice run in its own files."""
-    pool = ThreadPoolExecutor(max_workers=1)
-    return pool, pool.submit(agreement.measured_loop, setup, point, n_ratio_of(mode))
-
-
-def step_agreement(model_loop, mode, trace, initial_error):
-    """The model's phase-step response against a run's, in % of the step."""
+def step_agreement(setup, mode, point, trace, initial_error):
+    """The model's phase-step response against a run's, in % of the step, with the model built
+    from this corner's measured blocks."""
     stamps, errors = trace[0], trace[1]
     paired = np.isfinite(errors)
+    model_loop = agreement.measured_loop(setup, point, n_ratio_of(mode))
     return agreement.step_error_pct(model_loop, stamps[paired], errors[paired], initial_error)
 
 
@@ -146,16 +139,13 @@ def whole_run(setup, mode, point, plot_path):
     deck = LoopDeck(setup, mode, point)
     first_edge, frequency = quiet_run(setup, deck)
     stop = MODES[mode]["stop"]
-    pool, model_run = model_loop_beside(setup, mode, point)
-    with pool:
-        table = run_table(setup, "loop", deck.text(reference_delay(first_edge, PHASE_STEP), stop, record="loop.txt"))
-        model_loop = model_run.result()
+    table = run_table(setup, "loop", deck.text(reference_delay(first_edge, PHASE_STEP), stop, record="loop.txt"))
     print(f"cpu_s_per_us = {spice.cpu_seconds(table.log) / (stop * 1e6):.1f}", flush=True)
 
     figures, notes, trace = judge_run(mode, table, setup.vdd)
     initial_error = frequency_error(mode, frequency)
     figures["initial_freq_error_pct"] = initial_error * 100
-    figures["step_error_pct"] = step_agreement(model_loop, mode, trace, initial_error)
+    figures["step_error_pct"] = step_agreement(setup, mode, point, trace, initial_error)
     if "lock_time_us" in figures:
         figures["power_mw"] = measure.mean_power(table["time"], table["i(vdd)"], setup.vdd,
                                                  figures["lock_time_us"] * 1e-6, table["time"][-1]) * 1e3
@@ -171,13 +161,10 @@ def settling_run(setup, mode, point, models):
     notes, end state as a tuning point with vctrl and pole taken mid-cycle at the end)."""
     deck = LoopDeck(setup, mode, point, models=models)
     first_edge, frequency = quiet_run(setup, deck)
-    pool, model_run = model_loop_beside(setup, mode, point)
-    with pool:
-        table = run_table(setup, "settling", deck.text(reference_delay(first_edge, PHASE_STEP),
-                                                       MODES[mode]["stop"], record="settling.txt"))
-        model_loop = model_run.result()
+    table = run_table(setup, "settling", deck.text(reference_delay(first_edge, PHASE_STEP),
+                                                   MODES[mode]["stop"], record="settling.txt"))
     figures, notes, trace = judge_run(mode, table, setup.vdd)
-    figures["step_error_pct"] = step_agreement(model_loop, mode, trace, frequency_error(mode, frequency))
+    figures["step_error_pct"] = step_agreement(setup, mode, point, trace, frequency_error(mode, frequency))
     reference, _, _ = edges(table, setup.vdd)
     middle = reference[-1] - 0.5 / MODES[mode]["f_ref"]
     time = table["time"]

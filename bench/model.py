@@ -5,7 +5,6 @@ import argparse
 import math
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -82,16 +81,8 @@ def measure_blocks(setup, record):
     """Every block figure that the model takes, at this corner."""
     print(f"model bench at {setup.corner}: measuring the blocks (schematic)", flush=True)
 
-    # The damping DAC and the pump run on a second core beside the band table, which is the
-    # longest part of the bench; each is a single-threaded ngspice run in its own files
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        dac_run = pool.submit(damp.measure_damp, setup, code=blocks.CAL_CODE)
-        pump_run = pool.submit(decks.pump_current, setup)
-        c1_run = pool.submit(decks.loop_capacitance, setup)
-        table, runs = blocks.measure_band_runs(setup)
-        dac, pump, c1 = dac_run.result(), pump_run.result(), c1_run.result()
-
     # Damping DAC, whose steady cal current probes the oscillator in the band table
+    dac = damp.measure_damp(setup, code=blocks.CAL_CODE)
     per_code = blocks.pulse_per_code(dac)
     print(f"up_charge_fc = {dac['up_charge_c'] * 1e15:.4g}")
     print(f"dn_charge_fc = {dac['dn_charge_c'] * 1e15:.4g}")
@@ -100,6 +91,7 @@ def measure_blocks(setup, record):
     print(f"damp_pulse_per_code = {per_code:.4g}", flush=True)
 
     # Band table at both hold voltages, cal off and on, kept in the run folder
+    table, runs = blocks.measure_band_runs(setup)
     holds = blocks.hold_gains(runs, dac["unit_ratio"])
     for row in table:
         low, high = calibration.usable_range(row)
@@ -115,6 +107,8 @@ def measure_blocks(setup, record):
     print(f"band table written to {path}", flush=True)
 
     # Pump and C1
+    pump = decks.pump_current(setup)
+    c1 = decks.loop_capacitance(setup)
     print(f"pump_up_ua = {pump['up'] * 1e6:.4g}")
     print(f"pump_dn_ua = {pump['down'] * 1e6:.4g}")
     print(f"c1_pf = {c1 * 1e12:.4g}", flush=True)

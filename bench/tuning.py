@@ -3,7 +3,6 @@
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -119,10 +118,8 @@ def main():
                "overlap_pct": min(tuning.overlaps(spans)) * 100,
                "band_step_max": max(tuning.steps(spans))}
 
-    # Count the divider, two cases at a time, each a single-threaded ngspice run in its own folder
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        errors = list(pool.map(lambda case: count_case(setup, table, *case), COUNT_CASES))
-    figures["count_error"] = sum(errors)
+    # Count the divider
+    figures["count_error"] = sum(count_case(setup, table, *case) for case in COUNT_CASES)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

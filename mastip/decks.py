@@ -11,13 +11,14 @@ DAMP_CODE = 8
 F_REF = 50e6
 
 # Run lengths. With f_z near f_c/8 the loop's slow tail after the 2 ns step drifts by under 5 ps
-# between 20-cycle means only after about 4 us (phase-domain model), and a 4 us transistor run
-# took over 100 minutes on a loaded machine, where a run costs about 2,000 CPU s per us. The runs
-# therefore stop at 1.6 us, about 1 us after lock, and the static phase error is printed only
-# where the run has settled.
+# between 20-cycle means only after about 4 us (phase-domain model), and a transistor run costs
+# 700 to 900 CPU s per simulated us on an idle core and 1,800 to 2,400 on a machine running eight
+# simulations. The runs therefore stop at 1.2 us: the integer loop locked at 0.50 to 0.54 us at
+# every corner, and the lock criterion's 20 held cycles end by 0.95 us. The static phase error is
+# printed only where the run has settled.
 MODES = {
-    "integer": {"title": "integer N = 12", "n_int": 12, "frac": 0, "f_ref": F_REF, "stop": 1.6e-6},
-    "fractional": {"title": "fractional N = 10.08", "n_int": 10, "frac": 5243, "f_ref": F_REF, "stop": 1.6e-6},
+    "integer": {"title": "integer N = 12", "n_int": 12, "frac": 0, "f_ref": F_REF, "stop": 1.2e-6},
+    "fractional": {"title": "fractional N = 10.08", "n_int": 10, "frac": 5243, "f_ref": F_REF, "stop": 1.2e-6},
 }
 
 # Starting states of the cells' inner nodes, taken from their designs (cell: {node: level}),
