@@ -53,10 +53,10 @@ OPEN means that every failure stands on the pending list, `signoff/pending`.
 | `make logic`, `make reset` | run the logic bench and the reset test in Icarus |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-A whole transistor loop run takes about an hour (see Run time), so start `make loop` in the
-background. `python3 bench/model.py --plot doc/plots/phase_noise.png` runs the model bench at
-typical and draws the phase noise by source. `.ci/run` installs the packages, builds, tests and
-signs off.
+`make loop` runs the two whole transistor loop runs one after the other, about 50 minutes on an
+idle machine (see Run time), so start it in the background. `python3 bench/model.py --plot
+doc/plots/phase_noise.png` runs the model bench at typical and draws the phase noise by source.
+`.ci/run` installs the packages, builds, tests and signs off.
 
 ## Ports
 
@@ -266,22 +266,17 @@ from 300 to 600 MHz, and `spur_dbc` with the dither off.
 ## Run time
 
 A whole transistor run of the loop simulates about 600 kit transistors at 50 time steps a cycle
-of the oscillator. It cost 693 CPU seconds per simulated microsecond in the integer setting and
-870 in the fractional setting in the first CI run, and 1,700 to 2,000 on a machine running eight
-or more simulations on eight cores. The integer and fractional runs last 1.6 µs, about 1 µs
-after lock, so each takes 50 to 60 minutes with its tuning point, over the 30 minutes a corner
-that the specification allows. At ss and ff the two-run form stands in for the loop rows.
+of the oscillator. It costs 700 to 900 CPU seconds per simulated microsecond on an idle core and
+1,800 to 2,400 on a machine running eight or more simulations on eight cores, since the runs share
+the machine's caches and memory. The integer and fractional runs last 1.2 µs, about 0.7 µs after
+lock. With its tuning point, each typical run takes longer than the 30 minutes a corner that the
+specification allows, so at ss and ff the two-run form stands in for the loop rows.
 
-Sign-off dispatches its runs in the order of the rows, so the whole typical loop runs start
-first and set the length of a CI run. Where a bench has independent decks, it runs two of them
-at a time, each a single-threaded ngspice in its own files: the loop bench builds its model
-loop (pump, C1 and damping DAC decks) beside the loop run, the model bench measures the DAC and
-the pump beside the band table, and the tuning bench counts the divider two cases at a time.
-With these, the model bench took 12 to 19 minutes a corner and the tuning bench 37 at tt
-on a machine running eight to ten simulations. The whole `.ci/run` of commit a971e09, before
-these changes, took 6,214 s after the package install (4,788 s of it in the spec rows, the rest
-in the build, the tests and the two faults, of which the circuit fault reruns the model bench at
-three corners). `.ci/run` prints its own duration at the end.
+Sign-off dispatches its runs in the order of the rows, so the whole typical loop runs start first
+and set the length of a CI run. Each bench runs one single-threaded ngspice at a time. In commit
+25a98f7 the loop, model and tuning benches each ran a second one beside it, which put up to 11
+simulations on the eight cores and made that CI run overrun its two hours. `.ci/run` prints its
+own duration at the end.
 
 ## Layout of the project
 
