@@ -9,9 +9,9 @@ CELLS := bias pfd_cp damp lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim test loop tuning logic reset signoff clean
+.PHONY: all netlist cosim layout test loop tuning logic reset signoff clean
 
-all: $(VENV)/.installed netlist cosim
+all: $(VENV)/.installed netlist cosim layout
 
 # Install the Python packages in a virtual environment
 $(VENV)/.installed: requirements.txt
@@ -38,6 +38,16 @@ $(COSIM): rtl/mastip_mash.sv rtl/mastip_mash_cosim.sv
 	cd build/cosim && ngspice vlnggen -- --top-module mastip_mash_cosim -Wall \
 	  ../../rtl/mastip_mash.sv mastip_mash_cosim.v > vlnggen.log 2>&1
 	@test -f $@ || { echo "vlnggen built no $@; see build/cosim/vlnggen.log"; exit 1; }
+
+# Draw the detector and pump layout into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/pfd_cp.gds
+
+build/layout/pfd_cp.gds: layout/pfd_cp.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pfd_cp.tcl > build/layout/magic.log 2>&1
+	@grep '^pfd_cp:' build/layout/magic.log
+	@test -f $@ || { echo "magic wrote no $@; see build/layout/magic.log"; exit 1; }
 
 # Run the unit tests
 test: all

@@ -52,6 +52,7 @@ OPEN means that every failure stands on the pending list, `signoff/pending`.
 | `make tuning` | runs the tuning bench at typical and writes `doc/plots/tuning.png` |
 | `make logic`, `make reset` | run the logic bench and the reset test in Icarus |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make layout` | draws `pfd_cp` with Magic from `layout/pfd_cp.tcl` into `build/layout/` (`.mag` files and `pfd_cp.gds`); `make all` includes it |
 
 A whole transistor loop run takes about an hour (see Run time), so start `make loop` in the
 background. `python3 bench/model.py --plot doc/plots/phase_noise.png` runs the model bench at
@@ -263,6 +264,34 @@ band, the longest over 100 accumulator states and dither seeds) beside the rippl
 transient's own settling, `jitter_ps` at 504 MHz, `jitter_worst_ps` over every fractional setting
 from 300 to 600 MHz, and `spur_dbc` with the dither off.
 
+## Drawn detector and pump
+
+`pfd_cp` is the one drawn block. `layout/pfd_cp.tcl` places the kit's Magic generators in six
+rows, from the bottom: the NMOS mirror array, the PMOS mirror array, the pump's NMOS and PMOS
+devices (cascodes, switches, follower and hold switches, the two high-poly resistors), and the
+detector's NMOS and PMOS. The MIM capacitor sits to the right. Each mirror array deals the units
+of its stacks in blocks of A B C .. C B A, so every stack's centroid is the array's centre, and
+ends with two dummies tied to the rail on each side. Each pin rises on metal1 to a metal2 track
+in the channel above its row, and nets that span rows join on a metal3 spine at the median of
+their pins. Every net is labelled with its schematic name, and the ports are labelled on metal.
+
+Sizes and connections come from the table at the top of the script, keyed by schematic instance
+name. When a device is resized, change its row there. A stack of other length only needs its
+instances in the table, since the arrays collect `PREFIX0`, `PREFIX1` and so on.
+
+| Check | Result |
+|---|---|
+| Magic, full rules | no error |
+| Kit's KLayout deck (`signoff run --only drc`) | no violation |
+| LVS against `build/xschem/pfd_cp.spice` | fails, because the schematic still holds its `cw_*` wire loads |
+| LVS against the same netlist without `cw_*` | 212 devices and 14 ports match |
+| Area | 115.4 × 109.4 µm (12,633 µm²) |
+| Extracted wiring | 1,739 fF |
+
+On the extracted block at tt the pump's nominal mismatch is 0.86 %, but the overlap is 849 ps and
+the net charge −9.5 to −12 fC a cycle, as the design note "Overlap and net charge of the extracted
+detector" explains.
+
 ## Run time
 
 A whole transistor run of the loop simulates about 600 kit transistors at 50 time steps a cycle
@@ -289,6 +318,7 @@ three corners). `.ci/run` prints its own duration at the end.
 |---|---|
 | xschem/ | the analog leaf cells |
 | spice/ | the hand-written core above them |
+| layout/ | the Magic script that draws pfd_cp |
 | rtl/ | the control block, the MASH 1-1 modulator and its d_cosim wrapper |
 | bench/ | bench scripts and decks, the logic bench (bench/logic/), and behavioural models of every cell for bench use only |
 | mastip/ | measurement code, deck builders, the calibration reference, the phase-domain model and the netlist check |
