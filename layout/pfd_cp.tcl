@@ -227,14 +227,16 @@ set pmirror_stacks {MPREF MPUPA MPUPB MPCOPY}
 set nmirror_stacks {MNREF MNDNA MNDNB MNTAILA MNTAILB}
 set dummies_per_end 2
 
-# Rows from bottom to top; the logic rows take every transistor not listed elsewhere
+# Rows from bottom to top
+# The switch drivers lead the logic rows, under the pump's switches, and "rest" takes every
+# transistor of the row's type not placed elsewhere.
 set rows {
   nmirror  n  {cc nmirror_stacks}
   pmirror  p  {cc pmirror_stacks}
-  npump    n  {RPCAS MNREFC MNDNCa MNDNCb RNCAS MTSUPn MTSUPDn MTSDNn MTSDNDn MAIN MAOUT MTHIn MTLOn}
-  ppump    p  {MPUPCa MPREFC MPCOPYC MPUPCb MTSUPp MTSUPDp MTSDNp MTSDNDp MALD MALO MTHIp MTLOp}
-  nlogic   n  {rest nfet}
-  plogic   p  {rest pfet}
+  npump    n  {MTSUPn MTSUPDn MTSDNDn MTSDNn MNDNCa MNDNCb MAOUT MAIN MTHIn MTLOn MNREFC RPCAS RNCAS}
+  ppump    p  {MTSUPp MTSUPDp MTSDNDp MTSDNp MPUPCa MPUPCb MALO MALD MTHIp MTLOp MPREFC MPCOPYC}
+  nlogic   n  {MTUPn MIN22 MIN21 MIN20 MTDNn MIN25 MIN24 MIN23 rest}
+  plogic   p  {MTUPp MIP22 MIP21 MIP20 MTDNp MIP25 MIP24 MIP23 rest}
 }
 
 set ports {vdd vss ref div ibias_cp hold vsel vhold_lo vhold_hi vctrl up upb dn dnb}
@@ -374,6 +376,10 @@ proc pack_row {units x0} {
 
 # Collect the rows' units
 set listed {}
+set later {}
+foreach {row_name type members} $rows {
+  foreach name $members { dict set later $name 1 }
+}
 foreach {row_name type members} $rows {
   if {[lindex $members 0] eq "cc"} {
     set rail [expr {$type eq "n" ? "vss" : "vdd"}]
@@ -382,19 +388,19 @@ foreach {row_name type members} $rows {
     set drawn {}
     foreach u $units { lappend drawn [regsub {_[0-9]+$} [dict get $u name] {}] }
     lappend listed {*}[lsort -unique $drawn]
-  } elseif {[lindex $members 0] eq "rest"} {
+  } else {
     set units {}
-    foreach name $instances {
-      if {$name in $listed} continue
-      if {[kind [dict get $dev $name model]] ne $type} continue
+    foreach name [lsearch -all -inline -not -exact $members rest] {
       lappend units {*}[units_of $name]
       lappend listed $name
     }
-  } else {
-    set units {}
-    foreach name $members {
-      lappend units {*}[units_of $name]
-      lappend listed $name
+    if {"rest" in $members} {
+      foreach name $instances {
+        if {$name in $listed || [dict exists $later $name]} continue
+        if {[kind [dict get $dev $name model]] ne $type} continue
+        lappend units {*}[units_of $name]
+        lappend listed $name
+      }
     }
   }
   dict set row_units $row_name $units

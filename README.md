@@ -268,8 +268,8 @@ from 300 to 600 MHz, and `spur_dbc` with the dither off.
 
 `pfd_cp` is the one drawn block. `layout/pfd_cp.tcl` places the kit's Magic generators in six
 rows, from the bottom: the NMOS mirror array, the PMOS mirror array, the pump's NMOS and PMOS
-devices (cascodes, switches, follower and hold switches, the two high-poly resistors), and the
-detector's NMOS and PMOS. The MIM capacitor sits to the right. Each mirror array deals the units
+devices (switches, cascodes, follower, hold switches and the two high-poly resistors), and the
+detector's NMOS and PMOS, whose UP and DOWN drivers sit under the pump's switches. The MIM capacitor sits to the right. Each mirror array deals the units
 of its stacks in blocks of A B C .. C B A, so every stack's centroid is the array's centre, and
 ends with two dummies tied to the rail on each side. Each pin rises on metal1 to a metal2 track
 in the channel above its row, and nets that span rows join on a metal3 spine at the median of
@@ -285,11 +285,12 @@ instances in the table, since the arrays collect `PREFIX0`, `PREFIX1` and so on.
 | Kit's KLayout deck (`signoff run --only drc`) | no violation |
 | LVS against `build/xschem/pfd_cp.spice` | fails, because the schematic still holds its `cw_*` wire loads |
 | LVS against the same netlist without `cw_*` | 212 devices and 14 ports match |
-| Area | 115.4 × 109.4 µm (12,633 µm²) |
-| Extracted wiring | 1,739 fF |
+| Area | 115.4 × 105.0 µm (12,130 µm²) |
+| Extracted wiring | 1,662 fF |
 
-On the extracted block at tt the pump's nominal mismatch is 0.86 %, but the overlap is 849 ps and
-the net charge −9.5 to −12 fC a cycle, as the design note "Overlap and net charge of the extracted
+On the extracted block at tt (`signoff sim`, bias as schematic) the pump's nominal mismatch is
+0.85 % and its net charge −1.58, −0.18 and −0.26 fC a cycle at 0.6, 0.9 and 1.2 V, but the overlap
+is 759 ps against 150 to 400 ps, as the design note "Overlap and net charge of the extracted
 detector" explains.
 
 ## Run time
