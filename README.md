@@ -174,12 +174,12 @@ corner, and its sign-off report is the reference.
 | Damping DAC, UP and DN charge per 300 ps pulse | −0.13 % (tt), −0.96 % (ss), −0.93 % (ff); pulsed current per code within 2.4 % of the steady one | 2 % (plan budget) | `model` block measurement at each corner, this revision | schematic |
 | Logic bench | 0 failures in 207 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
-| Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.18 ns after 1 µs, but the eight-cycle average frequency reaches −0.103 % in the last 20 cycles (0.042 % rms after 1 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.6 µs, this revision (`signoff sim`), 2,338 CPU s per µs, judged by the bench's own functions | schematic, **not met** |
-| Lock, fractional, two-run settling runs | not locked at ff in the previous revision (eight-cycle frequency −0.150 % up to 1.6 µs); at ss the settling run stopped once on a time step too small and locked at 1.34 µs of 2.2 µs in another run | locks and holds | `loop_frac` settling runs at ss and ff, previous revision (not run on this revision's cells outside CI) | schematic with fitted behavioural oscillator, **not met** |
-| Lock, integer, two-run form at ss and ff | ss, this revision: locked at 0.54 µs, short runs 0 miscounts, charge 98.6 fC against 92.3 fC predicted, model agreement 2.8 %. ff, previous revision (before the pole MIM and DAC changes): locked at 0.50 µs, static phase error settled at 3 µs of a 4 µs run at 38.5 ps, model agreement 3.2 % | locks and holds; ≤ 150 ps; ≤ 20 % | `loop` at ss (`signoff sim`, this revision) and at ff (whole `.ci/run` of commit cedbaa2), judged by the bench's own functions | schematic with fitted behavioural oscillator, then transistors |
-| Lock, integer N = 12, tt | locked at 0.50 µs after the 2 ns step; phase error −0.1 ns at 1.6 µs, still drifting (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 1.6 µs, this revision (`signoff sim`), 1,790 CPU s per µs | schematic |
+| Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.24 ns after 0.6 µs, but the eight-cycle average frequency reaches −0.108 % (0.049 % rms after 0.8 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.2 µs, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores), 1,040 CPU s per µs, judged by the bench's own functions | schematic, **not met** |
+| Lock, fractional, two-run form at ss and ff | not locked: the settling runs leave 0.1 % at −0.127 % (ss) and −0.176 % (ff) after 0.8 µs; the short transistor runs count right and correct by 93.4 fC against 91.7 fC predicted (ss) and 72.9 against 72.0 fC (ff) | locks and holds | `loop_frac` at ss and ff, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores) | schematic with fitted behavioural oscillator, then transistors, **not met** |
+| Lock, integer, two-run form at ss and ff | ss: locked at 0.54 µs, short runs 0 miscounts, charge 98.6 fC against 92.2 fC predicted. ff: locked at 0.50 µs, short runs 0 miscounts, charge 80.3 fC against 72.2 fC | locks and holds | `loop` at ss and ff, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores), judged by the bench's own functions | schematic with fitted behavioural oscillator, then transistors |
+| Lock, integer N = 12, tt | locked at 0.50 µs after the 2 ns step; the mean phase error still moved 63 ps between the last two 20-cycle spans (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 1.2 µs, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores), 801 CPU s per µs | schematic |
 | Power at 600 MHz | 3.62 mW from lock to the end of that run | ≤ 11 mW | as above | schematic |
-| Model against transistors, 2 ns phase step | 6.2 % (tt, whole transistor loop) and 2.8 % (ss, settling run) in this revision; 3.2 % (ff, settling run) in the previous revision | ≤ 20 % | `loop` at tt and ss, this revision (`signoff sim`); ff from the whole `.ci/run` of commit cedbaa2 | model against schematic |
+| Model against transistors, 2 ns phase step | 6.2 % (tt, whole transistor loop), 2.8 % (ss, settling run), 2.5 % (ff, settling run) | ≤ 20 % | `loop` at each corner, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores) | model against schematic |
 
 The first CI run, on the first cut (C1 60 pF, pole MIM 16.4 pF), locked at tt in both settings
 (lock 0.83 µs integer, 1.09 µs fractional) with 3.50 mW at 600 MHz, but that loop peaked at up to
@@ -194,7 +194,8 @@ The plots are generated files, each drawn by a bench's own plot function. `doc/p
 comes from `bench/tuning.py` at tt (first cut; the bands of this revision moved by under 0.1 %),
 `doc/plots/phase_noise.png` from `bench/model.py --plot` at tt in this revision (model estimate,
 reference taken as clean), and `doc/plots/lock_integer.png` and `doc/plots/lock_fractional.png`
-from `bench/loop.py`'s plot of the whole transistor runs at tt of this revision (`signoff sim`).
+from `bench/loop.py`'s plot of the whole transistor runs of 1.2 µs at tt of commit 78522c5
+(`signoff sim`).
 The fractional run did not lock by the frequency window. The lock plots mark the ±0.5 ns and
 ±0.1 % lock windows and, where there is one, the lock time.
 
