@@ -152,9 +152,10 @@ keeps clk_en high.
 Each figure names the run that made it and its source: the schematic (xschem netlists with
 junction areas and estimated wire loads, simulated in ngspice), the schematic with the fitted
 behavioural oscillator of the two-run form, or the phase-domain model fed with block
-measurements of the schematic. Nothing here is extracted from a layout. "This revision" means the
-cells as committed with this README; the CI run of this revision repeats every bench at every
-corner, and its sign-off report is the reference.
+measurements of the schematic. Only the section on the drawn detector and pump gives figures
+extracted from a layout. "This revision" means the cells as committed with this README. The CI
+run of this revision repeats every bench at every corner, and its sign-off report is the
+reference.
 
 | Row | Figure | Limit | Run | Source |
 |---|---|---|---|---|
