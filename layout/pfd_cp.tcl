@@ -228,15 +228,29 @@ set nmirror_stacks {MNREF MNDNA MNDNB MNTAILA MNTAILB}
 set dummies_per_end 2
 
 # Rows from bottom to top
-# The switch drivers lead the logic rows, under the pump's switches, and "rest" takes every
-# transistor of the row's type not placed elsewhere.
+# The switch drivers lead the logic rows, under the pump's switches. The two latches' output
+# stages follow them, then the reset chain, then the arm and set stages of both latches,
+# interleaved so that uset and dset are wired alike. "rest" takes every transistor of the row's
+# type not placed elsewhere.
 set rows {
   nmirror  n  {cc nmirror_stacks}
   pmirror  p  {cc pmirror_stacks}
   npump    n  {MTSUPn MTSUPDn MTSDNDn MTSDNn MNDNCa MNDNCb MAOUT MAIN MTHIn MTLOn MNREFC RPCAS RNCAS}
   ppump    p  {MTSUPp MTSUPDp MTSDNDp MTSDNp MPUPCa MPUPCb MALO MALD MTHIp MTLOp MPREFC MPCOPYC}
-  nlogic   n  {MTUPn MIN22 MIN21 MIN20 MTDNn MIN25 MIN24 MIN23 rest}
-  plogic   p  {MTUPp MIP22 MIP21 MIP20 MTDNp MIP25 MIP24 MIP23 rest}
+  nlogic   n  {
+    MTUPn MIN22 MIN21 MIN20 MTDNn MIN25 MIN24 MIN23
+    MRN7b MRN6b MRN6a MRN11a MRN11b MRN12b MRN7a MRN12a
+    MRN13a MRN13b MIN14 MIN15 MIN16 MIN17 MRN18a MRN18b MIN19
+    MRN3a MRN8a MRN3b MRN8b MRN4b MRN9b MRN5b MRN10b MRN4a MRN9a MRN5a MRN10a MIN1 MIN2
+    rest
+  }
+  plogic   p  {
+    MTUPp MIP22 MIP21 MIP20 MTDNp MIP25 MIP24 MIP23
+    MRP7b MRP7a MRP6b MRP6a MRP11a MRP11b MRP12a MRP12b
+    MRP13a MRP13b MRP13c MRP13d MIP14 MIP15 MIP16 MIP17 MRP18a MRP18b MIP19
+    MRP3a MRP3b MRP8a MRP8b MRP4a MRP4b MRP9a MRP9b MRP5b MRP5a MRP10b MRP10a MIP1 MIP2
+    rest
+  }
 }
 
 set ports {vdd vss ref div ibias_cp hold vsel vhold_lo vhold_hi vctrl up upb dn dnb}
