@@ -230,8 +230,9 @@ set dummies_per_end 2
 # Rows from bottom to top
 # The switch drivers lead the logic rows, under the pump's switches. The two latches' output
 # stages follow them, then the reset chain, then the arm and set stages of both latches,
-# interleaved so that uset and dset are wired alike. "rest" takes every transistor of the row's
-# type not placed elsewhere.
+# interleaved so that uset and dset are wired alike. The NMOS reset devices of the arm stages
+# sit before the chain, so that each chain net has its NMOS and PMOS pins one above the other.
+# "rest" takes every transistor of the row's type not placed elsewhere.
 set rows {
   nmirror  n  {cc nmirror_stacks}
   pmirror  p  {cc pmirror_stacks}
@@ -239,9 +240,9 @@ set rows {
   ppump    p  {MTSUPp MTSUPDp MTSDNDp MTSDNp MPUPCa MPUPCb MALO MALD MTHIp MTLOp MPREFC MPCOPYC}
   nlogic   n  {
     MTUPn MIN22 MIN21 MIN20 MTDNn MIN25 MIN24 MIN23
-    MRN7b MRN6b MRN6a MRN11a MRN11b MRN12b MRN7a MRN12a
+    MRN7b MRN6b MRN6a MRN11a MRN11b MRN12b MRN7a MRN12a MRN3a MRN8a
     MRN13a MRN13b MIN14 MIN15 MIN16 MIN17 MRN18a MRN18b MIN19
-    MRN3a MRN8a MRN3b MRN8b MRN4b MRN9b MRN5b MRN10b MRN4a MRN9a MRN5a MRN10a MIN1 MIN2
+    MRN3b MRN8b MRN4b MRN9b MRN5b MRN10b MRN4a MRN9a MRN5a MRN10a MIN1 MIN2
     rest
   }
   plogic   p  {
