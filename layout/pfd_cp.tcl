@@ -515,6 +515,10 @@ foreach item [lsort -real -index 1 $wanted] {
 dict set spine_x vss [expr {max($next, $x_end + 1.0)}]
 
 # Assign tracks in each row's channel, left edge first
+# In the logic rows the shortest spans go first and take the tracks nearest the row. A stage's
+# gate and drain stubs then run side by side for the least length, which keeps the Miller
+# coupling of the reset delay small. Elsewhere left edge first keeps the channels narrow.
+set short_first_rows {nlogic plogic}
 foreach {row_name type members} $rows {
   set spans {}
   foreach p [dict get $row_pins $row_name] {
@@ -533,26 +537,34 @@ foreach {row_name type members} $rows {
       dict set spans $net [list [expr {min($lo, $xs)}] [expr {max($hi, $xs)}]]
     }
   }
-  set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
-  set ends {}
+  set order [lsort -real -index 1 [lmap net [dict keys $spans] {
+    lassign [dict get $spans $net] lo hi
+    list $net $lo [expr {$hi - $lo}]
+  }]]
+  if {$row_name in $short_first_rows} { set order [lsort -real -index 2 $order] }
+  set used {}
   set tracks {}
   foreach item $order {
     set net [lindex $item 0]
     lassign [dict get $spans $net] lo hi
     set chosen -1
-    for {set t 0} {$t < [llength $ends]} {incr t} {
-      if {[lindex $ends $t] + 0.8 < $lo} { set chosen $t; break }
+    for {set t 0} {$t < [llength $used]} {incr t} {
+      set free 1
+      foreach {a b} [lindex $used $t] {
+        if {!($b + 0.8 < $lo || $hi + 0.8 < $a)} { set free 0; break }
+      }
+      if {$free} { set chosen $t; break }
     }
     if {$chosen < 0} {
-      set chosen [llength $ends]
-      lappend ends $hi
+      set chosen [llength $used]
+      lappend used [list $lo $hi]
     } else {
-      lset ends $chosen $hi
+      lset used $chosen [concat [lindex $used $chosen] [list $lo $hi]]
     }
     dict set tracks $net [list $chosen $lo $hi]
   }
   dict set row_tracks $row_name $tracks
-  dict set row_track_count $row_name [llength $ends]
+  dict set row_track_count $row_name [llength $used]
 }
 
 # Open a fresh cell

@@ -270,15 +270,24 @@ from 300 to 600 MHz, and `spur_dbc` with the dither off.
 `pfd_cp` is the one drawn block. `layout/pfd_cp.tcl` places the kit's Magic generators in six
 rows, from the bottom: the NMOS mirror array, the PMOS mirror array, the pump's NMOS and PMOS
 devices (switches, cascodes, follower, hold switches and the two high-poly resistors), and the
-detector's NMOS and PMOS, whose UP and DOWN drivers sit under the pump's switches. The MIM capacitor sits to the right. Each mirror array deals the units
+detector's NMOS and PMOS. The MIM capacitor sits to the right. Each mirror array deals the units
 of its stacks in blocks of A B C .. C B A, so every stack's centroid is the array's centre, and
-ends with two dummies tied to the rail on each side. Each pin rises on metal1 to a metal2 track
-in the channel above its row, and nets that span rows join on a metal3 spine at the median of
-their pins. Every net is labelled with its schematic name, and the ports are labelled on metal.
+ends with two dummies tied to the rail on each side. The detector's rows start with the UP and
+DOWN drivers under the pump's switches, followed by the output stages of both latches, the reset
+chain and last the arm and set stages. Each pin rises on metal1 to a metal2 track in the channel
+above its row, and nets that span rows join on a metal3 spine at the median of their pins. In
+the detector's two channels the shortest nets take the tracks nearest the row. Every net is
+labelled with its schematic name, and the ports are labelled on metal.
 
 Sizes and connections come from the table at the top of the script, keyed by schematic instance
 name. When a device is resized, change its row there. A stack of other length only needs its
-instances in the table, since the arrays collect `PREFIX0`, `PREFIX1` and so on.
+instances in the table, since the arrays collect `PREFIX0`, `PREFIX1` and so on. The detector's
+rows name their instances in order, so a new or renamed detector device must be added there
+too, or it lands at the end of its row.
+
+The figures below come from `signoff run signoff/pfd_cp.toml --only drc,lvs,pex` on the present
+layout. The `lvs` item fails on the capacitors alone. Its netgen comparison, which leaves them
+out, is in `build/signoff/pfd_cp/cells/pfd_cp/netgen.out`.
 
 | Check | Result |
 |---|---|
@@ -286,13 +295,21 @@ instances in the table, since the arrays collect `PREFIX0`, `PREFIX1` and so on.
 | Kit's KLayout deck (`signoff run --only drc`) | no violation |
 | LVS against `build/xschem/pfd_cp.spice` | fails, because the schematic still holds its `cw_*` wire loads |
 | LVS against the same netlist without `cw_*` | 212 devices and 14 ports match |
-| Area | 115.4 × 105.0 µm (12,130 µm²) |
-| Extracted wiring | 1,662 fF |
+| Area (`lvs`) | 115.4 × 106.0 µm (12,245 µm²) |
+| Extracted wiring (`pex`) | 1,673 fF |
 
-On the extracted block at tt (`signoff sim`, bias as schematic) the pump's nominal mismatch is
-0.85 % and its net charge −1.58, −0.18 and −0.26 fC a cycle at 0.6, 0.9 and 1.2 V, but the overlap
-is 759 ps against 150 to 400 ps, as the design note "Overlap and net charge of the extracted
-detector" explains.
+The pump bench on the extracted block (`signoff sim signoff/pfd_cp.toml pump --corner CORNER`,
+bias as schematic) gives these figures against an overlap of 150 to 400 ps and a net charge of
+at most 0.5 fC a cycle.
+
+| Corner | Overlap | Net charge at 0.6, 0.9, 1.2 V | Mismatch, nominal |
+|---|---|---|---|
+| tt_27C_1v80 | 757 ps | −1.26, 0.27, 0.31 fC | 0.84 % |
+| ss_125C_1v71 | 1,011 ps | −0.19, 1.73, −2.34 fC | 1.40 % |
+| ff_m40C_1v89 | 591 ps | −1.71, −0.54, 1.21 fC | 0.65 % |
+
+The overlap and the net charge miss their targets at every corner. The design note "Overlap and
+net charge of the extracted detector" explains why and records the placements tried.
 
 ## Run time
 
