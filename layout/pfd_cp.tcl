@@ -228,15 +228,30 @@ set nmirror_stacks {MNREF MNDNA MNDNB MNTAILA MNTAILB}
 set dummies_per_end 2
 
 # Rows from bottom to top
-# The switch drivers lead the logic rows, under the pump's switches, and "rest" takes every
-# transistor of the row's type not placed elsewhere.
+# The switch drivers lead the logic rows, under the pump's switches. The two latches' output
+# stages follow them, then the reset chain, then the arm and set stages of both latches,
+# interleaved so that uset and dset are wired alike. The NMOS reset devices of the arm stages
+# sit before the chain, so that each chain net has its NMOS and PMOS pins one above the other.
+# "rest" takes every transistor of the row's type not placed elsewhere.
 set rows {
   nmirror  n  {cc nmirror_stacks}
   pmirror  p  {cc pmirror_stacks}
   npump    n  {MTSUPn MTSUPDn MTSDNDn MTSDNn MNDNCa MNDNCb MAOUT MAIN MTHIn MTLOn MNREFC RPCAS RNCAS}
   ppump    p  {MTSUPp MTSUPDp MTSDNDp MTSDNp MPUPCa MPUPCb MALO MALD MTHIp MTLOp MPREFC MPCOPYC}
-  nlogic   n  {MTUPn MIN22 MIN21 MIN20 MTDNn MIN25 MIN24 MIN23 rest}
-  plogic   p  {MTUPp MIP22 MIP21 MIP20 MTDNp MIP25 MIP24 MIP23 rest}
+  nlogic   n  {
+    MTUPn MIN22 MIN21 MIN20 MTDNn MIN25 MIN24 MIN23
+    MRN7b MRN6b MRN6a MRN11a MRN11b MRN12b MRN7a MRN12a MRN3a MRN8a
+    MRN13a MRN13b MIN14 MIN15 MIN16 MIN17 MRN18a MRN18b MIN19
+    MRN3b MRN8b MRN4b MRN9b MRN5b MRN10b MRN4a MRN9a MRN5a MRN10a MIN1 MIN2
+    rest
+  }
+  plogic   p  {
+    MTUPp MIP22 MIP21 MIP20 MTDNp MIP25 MIP24 MIP23
+    MRP7b MRP7a MRP6b MRP6a MRP11a MRP11b MRP12a MRP12b
+    MRP13a MRP13b MRP13c MRP13d MIP14 MIP15 MIP16 MIP17 MRP18a MRP18b MIP19
+    MRP3a MRP3b MRP8a MRP8b MRP4a MRP4b MRP9a MRP9b MRP5b MRP5a MRP10b MRP10a MIP1 MIP2
+    rest
+  }
 }
 
 set ports {vdd vss ref div ibias_cp hold vsel vhold_lo vhold_hi vctrl up upb dn dnb}
@@ -500,6 +515,10 @@ foreach item [lsort -real -index 1 $wanted] {
 dict set spine_x vss [expr {max($next, $x_end + 1.0)}]
 
 # Assign tracks in each row's channel, left edge first
+# In the logic rows the shortest spans go first and take the tracks nearest the row. A stage's
+# gate and drain stubs then run side by side for the least length, which keeps the Miller
+# coupling of the reset delay small. Elsewhere left edge first keeps the channels narrow.
+set short_first_rows {nlogic plogic}
 foreach {row_name type members} $rows {
   set spans {}
   foreach p [dict get $row_pins $row_name] {
@@ -518,26 +537,34 @@ foreach {row_name type members} $rows {
       dict set spans $net [list [expr {min($lo, $xs)}] [expr {max($hi, $xs)}]]
     }
   }
-  set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
-  set ends {}
+  set order [lsort -real -index 1 [lmap net [dict keys $spans] {
+    lassign [dict get $spans $net] lo hi
+    list $net $lo [expr {$hi - $lo}]
+  }]]
+  if {$row_name in $short_first_rows} { set order [lsort -real -index 2 $order] }
+  set used {}
   set tracks {}
   foreach item $order {
     set net [lindex $item 0]
     lassign [dict get $spans $net] lo hi
     set chosen -1
-    for {set t 0} {$t < [llength $ends]} {incr t} {
-      if {[lindex $ends $t] + 0.8 < $lo} { set chosen $t; break }
+    for {set t 0} {$t < [llength $used]} {incr t} {
+      set free 1
+      foreach {a b} [lindex $used $t] {
+        if {!($b + 0.8 < $lo || $hi + 0.8 < $a)} { set free 0; break }
+      }
+      if {$free} { set chosen $t; break }
     }
     if {$chosen < 0} {
-      set chosen [llength $ends]
-      lappend ends $hi
+      set chosen [llength $used]
+      lappend used [list $lo $hi]
     } else {
-      lset ends $chosen $hi
+      lset used $chosen [concat [lindex $used $chosen] [list $lo $hi]]
     }
     dict set tracks $net [list $chosen $lo $hi]
   }
   dict set row_tracks $row_name $tracks
-  dict set row_track_count $row_name [llength $ends]
+  dict set row_track_count $row_name [llength $used]
 }
 
 # Open a fresh cell
