@@ -57,16 +57,12 @@ set device_table {
   MRN13a     nfet       0.5 0.15  1  1  both        qupb       vss
   MRN13b     nfet       0.5 0.15  1  1  both        qdnb       vss
   MIP14      pfet         1 0.15  1  1  delay1      both       vdd
-  MIN14      nfet         1 0.15  1  1  delay1      both       vss
-  MIP15      pfet         1 0.15  1  1  delay2      delay1     vdd
+  MIN14      nfet         2 0.15  1  1  delay1      both       vss
+  MIP15      pfet         4 0.15  1  1  delay2      delay1     vdd
   MIN15      nfet         1 0.15  1  1  delay2      delay1     vss
-  MIP16      pfet         1 0.15  1  1  delay3      delay2     vdd
-  MIN16      nfet         1 0.15  1  1  delay3      delay2     vss
-  MIP17      pfet         1 0.15  1  1  delay4      delay3     vdd
-  MIN17      nfet         1 0.15  1  1  delay4      delay3     vss
-  MRP18a     pfet         2 0.15  1  1  rstb_pmid   delay4     vdd
+  MRP18a     pfet         2 0.15  1  1  rstb_pmid   delay2     vdd
   MRP18b     pfet         2 0.15  1  1  rstb        hold       rstb_pmid
-  MRN18a     nfet       0.5 0.15  1  1  rstb        delay4     vss
+  MRN18a     nfet       0.5 0.15  1  1  rstb        delay2     vss
   MRN18b     nfet       0.5 0.15  1  1  rstb        hold       vss
   MIP19      pfet         2 0.15  1  1  rst         rstb       vdd
   MIN19      nfet         1 0.15  1  1  rst         rstb       vss
@@ -106,85 +102,15 @@ set device_table {
   MTHIp      pfet         8 0.15  1  1  vctrl       hold_hib   vhold_hi
   MTLOn      nfet         4 0.15  1  1  vctrl       hold_lo    vhold_lo
   MTLOp      pfet         8 0.15  1  1  vctrl       hold_lob   vhold_lo
-  MPREF0     pfet        24  0.3  1  1  pref_1      pgate      vdd
-  MPREF1     pfet        24  0.3  1  1  pref_2      pgate      pref_1
-  MPREF2     pfet        24  0.3  1  1  pref_3      pgate      pref_2
-  MPREF3     pfet        24  0.3  1  1  pref_4      pgate      pref_3
-  MPREF4     pfet        24  0.3  1  1  pref_5      pgate      pref_4
-  MPREF5     pfet        24  0.3  1  1  pref_6      pgate      pref_5
-  MPREF6     pfet        24  0.3  1  1  pref_7      pgate      pref_6
-  MPREF7     pfet        24  0.3  1  1  pref_8      pgate      pref_7
-  MPREF8     pfet        24  0.3  1  1  pref_9      pgate      pref_8
-  MPREF9     pfet        24  0.3  1  1  pref_mid    pgate      pref_9
   MPREFC     pfet         8  0.5  1  1  pgate       ibias_cp   pref_mid
   RPCAS      res_high_0p35 0.35   25  1  1  ibias_cp    -          pgate
-  MPUPA0     pfet        24  0.3  1  1  pupa_1      pgate      vdd
-  MPUPA1     pfet        24  0.3  1  1  pupa_2      pgate      pupa_1
-  MPUPA2     pfet        24  0.3  1  1  pupa_3      pgate      pupa_2
-  MPUPA3     pfet        24  0.3  1  1  pupa_4      pgate      pupa_3
-  MPUPA4     pfet        24  0.3  1  1  pupa_5      pgate      pupa_4
-  MPUPA5     pfet        24  0.3  1  1  pupa_6      pgate      pupa_5
-  MPUPA6     pfet        24  0.3  1  1  pupa_7      pgate      pupa_6
-  MPUPA7     pfet        24  0.3  1  1  pupa_8      pgate      pupa_7
-  MPUPA8     pfet        24  0.3  1  1  pupa_9      pgate      pupa_8
-  MPUPA9     pfet        24  0.3  1  1  pupa_mid    pgate      pupa_9
   MPUPCa     pfet         8  0.5  1  1  nup         ibias_cp   pupa_mid
-  MPUPB0     pfet        24  0.3  1  1  pupb_1      pgate      vdd
-  MPUPB1     pfet        24  0.3  1  1  pupb_2      pgate      pupb_1
-  MPUPB2     pfet        24  0.3  1  1  pupb_3      pgate      pupb_2
-  MPUPB3     pfet        24  0.3  1  1  pupb_4      pgate      pupb_3
-  MPUPB4     pfet        24  0.3  1  1  pupb_5      pgate      pupb_4
-  MPUPB5     pfet        24  0.3  1  1  pupb_6      pgate      pupb_5
-  MPUPB6     pfet        24  0.3  1  1  pupb_7      pgate      pupb_6
-  MPUPB7     pfet        24  0.3  1  1  pupb_8      pgate      pupb_7
-  MPUPB8     pfet        24  0.3  1  1  pupb_9      pgate      pupb_8
-  MPUPB9     pfet        24  0.3  1  1  pupb_mid    pgate      pupb_9
   MPUPCb     pfet         8  0.5  1  1  nup         ibias_cp   pupb_mid
-  MPCOPY0    pfet        24  0.3  1  1  pcopy_1     pgate      vdd
-  MPCOPY1    pfet        24  0.3  1  1  pcopy_2     pgate      pcopy_1
-  MPCOPY2    pfet        24  0.3  1  1  pcopy_3     pgate      pcopy_2
-  MPCOPY3    pfet        24  0.3  1  1  pcopy_4     pgate      pcopy_3
-  MPCOPY4    pfet        24  0.3  1  1  pcopy_5     pgate      pcopy_4
-  MPCOPY5    pfet        24  0.3  1  1  pcopy_6     pgate      pcopy_5
-  MPCOPY6    pfet        24  0.3  1  1  pcopy_7     pgate      pcopy_6
-  MPCOPY7    pfet        24  0.3  1  1  pcopy_8     pgate      pcopy_7
-  MPCOPY8    pfet        24  0.3  1  1  pcopy_9     pgate      pcopy_8
-  MPCOPY9    pfet        24  0.3  1  1  pcopy_mid   pgate      pcopy_9
-  MPCOPYC    pfet         8  0.5  1  1  ncasc       ibias_cp   pcopy_mid
-  RNCAS      res_high_0p35 0.35   25  1  1  ngate       -          ncasc
-  MNREFC     nfet         3  0.5  1  1  ngate       ncasc      nref_mid
-  MNREF0     nfet         6  0.3  1  1  nref_mid    ngate      nref_1
-  MNREF1     nfet         6  0.3  1  1  nref_1      ngate      nref_2
-  MNREF2     nfet         6  0.3  1  1  nref_2      ngate      nref_3
-  MNREF3     nfet         6  0.3  1  1  nref_3      ngate      nref_4
-  MNREF4     nfet         6  0.3  1  1  nref_4      ngate      nref_5
-  MNREF5     nfet         6  0.3  1  1  nref_5      ngate      nref_6
-  MNREF6     nfet         6  0.3  1  1  nref_6      ngate      nref_7
-  MNREF7     nfet         6  0.3  1  1  nref_7      ngate      nref_8
-  MNREF8     nfet         6  0.3  1  1  nref_8      ngate      nref_9
-  MNREF9     nfet         6  0.3  1  1  nref_9      ngate      vss
+  MPCOPYC    pfet         8  0.5  1  2  ncasc       ibias_cp   pcopy_mid
+  RNCAS      res_high_0p35 0.35 12.5 1  1  ngate       -          ncasc
+  MNREFC     nfet         3  0.5  1  2  ngate       ncasc      nref_mid
   MNDNCa     nfet         3  0.5  1  1  ndn         ncasc      ndna_mid
-  MNDNA0     nfet         6  0.3  1  1  ndna_mid    ngate      ndna_1
-  MNDNA1     nfet         6  0.3  1  1  ndna_1      ngate      ndna_2
-  MNDNA2     nfet         6  0.3  1  1  ndna_2      ngate      ndna_3
-  MNDNA3     nfet         6  0.3  1  1  ndna_3      ngate      ndna_4
-  MNDNA4     nfet         6  0.3  1  1  ndna_4      ngate      ndna_5
-  MNDNA5     nfet         6  0.3  1  1  ndna_5      ngate      ndna_6
-  MNDNA6     nfet         6  0.3  1  1  ndna_6      ngate      ndna_7
-  MNDNA7     nfet         6  0.3  1  1  ndna_7      ngate      ndna_8
-  MNDNA8     nfet         6  0.3  1  1  ndna_8      ngate      ndna_9
-  MNDNA9     nfet         6  0.3  1  1  ndna_9      ngate      vss
   MNDNCb     nfet         3  0.5  1  1  ndn         ncasc      ndnb_mid
-  MNDNB0     nfet         6  0.3  1  1  ndnb_mid    ngate      ndnb_1
-  MNDNB1     nfet         6  0.3  1  1  ndnb_1      ngate      ndnb_2
-  MNDNB2     nfet         6  0.3  1  1  ndnb_2      ngate      ndnb_3
-  MNDNB3     nfet         6  0.3  1  1  ndnb_3      ngate      ndnb_4
-  MNDNB4     nfet         6  0.3  1  1  ndnb_4      ngate      ndnb_5
-  MNDNB5     nfet         6  0.3  1  1  ndnb_5      ngate      ndnb_6
-  MNDNB6     nfet         6  0.3  1  1  ndnb_6      ngate      ndnb_7
-  MNDNB7     nfet         6  0.3  1  1  ndnb_7      ngate      ndnb_8
-  MNDNB8     nfet         6  0.3  1  1  ndnb_8      ngate      ndnb_9
-  MNDNB9     nfet         6  0.3  1  1  ndnb_9      ngate      vss
   MTSUPn     nfet_lvt   0.5 0.15  1  1  vctrl       up         nup
   MTSUPp     pfet         1 0.15  1  1  vctrl       upb        nup
   MTSUPDn    nfet_lvt   0.5 0.15  1  1  vdummy      upb        nup
@@ -193,26 +119,6 @@ set device_table {
   MTSDNp     pfet         1 0.15  1  1  vctrl       dnb        ndn
   MTSDNDn    nfet_lvt   0.5 0.15  1  1  vdummy      dnb        ndn
   MTSDNDp    pfet         1 0.15  1  1  vdummy      dn         ndn
-  MNTAILA0   nfet         6  0.3  1  1  tail        ngate      ntaila_1
-  MNTAILA1   nfet         6  0.3  1  1  ntaila_1    ngate      ntaila_2
-  MNTAILA2   nfet         6  0.3  1  1  ntaila_2    ngate      ntaila_3
-  MNTAILA3   nfet         6  0.3  1  1  ntaila_3    ngate      ntaila_4
-  MNTAILA4   nfet         6  0.3  1  1  ntaila_4    ngate      ntaila_5
-  MNTAILA5   nfet         6  0.3  1  1  ntaila_5    ngate      ntaila_6
-  MNTAILA6   nfet         6  0.3  1  1  ntaila_6    ngate      ntaila_7
-  MNTAILA7   nfet         6  0.3  1  1  ntaila_7    ngate      ntaila_8
-  MNTAILA8   nfet         6  0.3  1  1  ntaila_8    ngate      ntaila_9
-  MNTAILA9   nfet         6  0.3  1  1  ntaila_9    ngate      vss
-  MNTAILB0   nfet         6  0.3  1  1  tail        ngate      ntailb_1
-  MNTAILB1   nfet         6  0.3  1  1  ntailb_1    ngate      ntailb_2
-  MNTAILB2   nfet         6  0.3  1  1  ntailb_2    ngate      ntailb_3
-  MNTAILB3   nfet         6  0.3  1  1  ntailb_3    ngate      ntailb_4
-  MNTAILB4   nfet         6  0.3  1  1  ntailb_4    ngate      ntailb_5
-  MNTAILB5   nfet         6  0.3  1  1  ntailb_5    ngate      ntailb_6
-  MNTAILB6   nfet         6  0.3  1  1  ntailb_6    ngate      ntailb_7
-  MNTAILB7   nfet         6  0.3  1  1  ntailb_7    ngate      ntailb_8
-  MNTAILB8   nfet         6  0.3  1  1  ntailb_8    ngate      ntailb_9
-  MNTAILB9   nfet         6  0.3  1  1  ntailb_9    ngate      vss
   MAIN       nfet_lvt     8    2  1  1  amp_mirror  vctrl      tail
   MAOUT      nfet_lvt     8    2  1  1  vdummy      vdummy     tail
   MALD       pfet_lvt     8    2  1  1  amp_mirror  amp_mirror vdd
@@ -220,9 +126,26 @@ set device_table {
   CDUMMY     mim         22   22  1  1  vdummy      -          vss
 }
 
+# Mirror stacks, one entry each
+# A stack is a chain of devices named PREFIX0, PREFIX1, ... from its first net to its last, joined
+# by INNER_1, INNER_2, ... PMOS stacks are numbered up from vdd and NMOS stacks down to vss, as in
+# the schematic. The W 48 PMOS units are drawn as two gates of 24 to keep the row 24 um high.
+#  prefix    model   W    L  nf  m  count  gate   first     last       inner
+set stack_table {
+  MPREF      pfet   48  0.3   2  1  10     pgate  vdd       pref_mid   pref
+  MPUPA      pfet   48  0.3   2  1  10     pgate  vdd       pupa_mid   pupa
+  MPUPB      pfet   48  0.3   2  1  10     pgate  vdd       pupb_mid   pupb
+  MPCOPY     pfet   48  0.3   2  2  10     pgate  vdd       pcopy_mid  pcopy
+  MNREF      nfet   12  0.6   1  2  10     ngate  nref_mid  vss        nref
+  MNDNA      nfet   12  0.6   1  1  10     ngate  ndna_mid  vss        ndna
+  MNDNB      nfet   12  0.6   1  1  10     ngate  ndnb_mid  vss        ndnb
+  MNTAILA    nfet    6  0.3   1  1  10     ngate  tail      vss        ntaila
+  MNTAILB    nfet    6  0.3   1  1  10     ngate  tail      vss        ntailb
+}
+
 # Mirror arrays, placed common-centroid
-# Each stack is the instances PREFIX0, PREFIX1, ... in chain order. Units are dealt in blocks of
-# A B C .. C B A, so that every stack has the centroid of the array, with dummies at both ends.
+# Units are dealt in blocks of A B C .. C B A, so that every stack has the centroid of the array,
+# with dummies at both ends.
 set pmirror_stacks {MPREF MPUPA MPUPB MPCOPY}
 set nmirror_stacks {MNREF MNDNA MNDNB MNTAILA MNTAILB}
 set dummies_per_end 2
@@ -241,14 +164,14 @@ set rows {
   nlogic   n  {
     MTUPn MIN22 MIN21 MIN20 MTDNn MIN25 MIN24 MIN23
     MRN7b MRN6b MRN6a MRN11a MRN11b MRN12b MRN7a MRN12a MRN3a MRN8a
-    MRN13a MRN13b MIN14 MIN15 MIN16 MIN17 MRN18a MRN18b MIN19
+    MRN13a MRN13b MIN14 MIN15 MRN18a MRN18b MIN19
     MRN3b MRN8b MRN4b MRN9b MRN5b MRN10b MRN4a MRN9a MRN5a MRN10a MIN1 MIN2
     rest
   }
   plogic   p  {
     MTUPp MIP22 MIP21 MIP20 MTDNp MIP25 MIP24 MIP23
     MRP7b MRP7a MRP6b MRP6a MRP11a MRP11b MRP12a MRP12b
-    MRP13a MRP13b MRP13c MRP13d MIP14 MIP15 MIP16 MIP17 MRP18a MRP18b MIP19
+    MRP13a MRP13b MRP13c MRP13d MIP14 MIP15 MRP18a MRP18b MIP19
     MRP3a MRP3b MRP8a MRP8b MRP4a MRP4b MRP9a MRP9b MRP5b MRP5a MRP10b MRP10a MIP1 MIP2
     rest
   }
@@ -275,11 +198,31 @@ proc rect {layer x0 y0 x1 y1} {
 
 proc ceil_grid {v step} { return [expr {ceil($v / $step - 1e-9) * $step}] }
 
-# Read the table
+# Read the tables
 set instances {}
 foreach {name model w l nf m drain gate source} $device_table {
   dict set dev $name [dict create model $model w $w l $l nf $nf m $m d $drain g $gate s $source]
   lappend instances $name
+}
+
+# Expand each stack into its devices
+foreach {prefix model w l nf m count gate first last inner} $stack_table {
+  set nets [list $first]
+  for {set i 1} {$i < $count} {incr i} { lappend nets ${inner}_$i }
+  lappend nets $last
+  for {set i 0} {$i < $count} {incr i} {
+    set near [lindex $nets $i]
+    set far [lindex $nets [expr {$i + 1}]]
+    if {[string match p* $model]} {
+      set drain $far
+      set source $near
+    } else {
+      set drain $near
+      set source $far
+    }
+    dict set dev $prefix$i [dict create model $model w $w l $l nf $nf m $m d $drain g $gate s $source]
+    lappend instances $prefix$i
+  }
 }
 
 proc kind {model} {
@@ -318,7 +261,8 @@ proc units_of {name} {
 proc dummy_unit {name like net} {
   global dev
   set d [dict get $dev $like]
-  return [dict merge $d [dict create name $name nf 1 m 1 d $net g $net s $net]]
+  set w [expr {[dict get $d w] / double([dict get $d nf])}]
+  return [dict merge $d [dict create name $name w $w nf 1 m 1 d $net g $net s $net]]
 }
 
 # Deal the stacks' units in mirrored blocks
