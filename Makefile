@@ -9,7 +9,7 @@ CELLS := bias pfd_cp damp lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim layout test loop tuning logic reset signoff clean
+.PHONY: all netlist cosim layout layout-plot test loop tuning logic reset signoff clean
 
 all: $(VENV)/.installed netlist cosim layout
 
@@ -48,6 +48,11 @@ build/layout/pfd_cp.gds: layout/pfd_cp.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pfd_cp.tcl > build/layout/magic.log 2>&1
 	@grep '^pfd_cp:' build/layout/magic.log
 	@test -f $@ || { echo "magic wrote no $@; see build/layout/magic.log"; exit 1; }
+
+# Plot the detector and pump layout
+PYTHON_EXE ?= python3
+layout-plot: build/layout/pfd_cp.gds
+	$(PYTHON_EXE) layout/plot_layout.py --gds $< --out doc/plots/pfd_cp_layout.png
 
 # Run the unit tests
 test: all

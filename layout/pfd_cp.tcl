@@ -4,6 +4,8 @@
 # W and L are in um. W is the total width, drawn as nf gates of W/nf side by side, and m repeats the
 # whole device. For a resistor W and L are the body's, and for the MIM capacitor they are its sides,
 # with the top plate as its first net.
+# The reset chain and the UP/DOWN drivers are sized on the extracted wiring. The UP driver rises
+# quickly and falls slowly, which offsets the later set of the UP latch.
 #  name      model         W    L  nf  m  drain       gate       source
 set device_table {
   MIP1       pfet         1 0.15  1  1  refb        ref        vdd
@@ -50,10 +52,10 @@ set device_table {
   MRP12b     pfet         2 0.15  1  1  qdnb        qdn        qdnb_pmid
   MRN12a     nfet       0.5 0.15  1  1  qdnb        dset       vss
   MRN12b     nfet       0.5 0.15  1  1  qdnb        qdn        vss
-  MRP13a     pfet         1 0.15  1  1  both_pmid1  qupb       vdd
-  MRP13b     pfet         1 0.15  1  1  both        qdnb       both_pmid1
-  MRP13c     pfet         1 0.15  1  1  both_pmid2  qdnb       vdd
-  MRP13d     pfet         1 0.15  1  1  both        qupb       both_pmid2
+  MRP13a     pfet      2.75 0.15  1  1  both_pmid1  qupb       vdd
+  MRP13b     pfet      2.75 0.15  1  1  both        qdnb       both_pmid1
+  MRP13c     pfet      2.75 0.15  1  1  both_pmid2  qdnb       vdd
+  MRP13d     pfet      2.75 0.15  1  1  both        qupb       both_pmid2
   MRN13a     nfet       0.5 0.15  1  1  both        qupb       vss
   MRN13b     nfet       0.5 0.15  1  1  both        qdnb       vss
   MIP14      pfet         1 0.15  1  1  delay1      both       vdd
@@ -62,26 +64,26 @@ set device_table {
   MIN15      nfet         1 0.15  1  1  delay2      delay1     vss
   MRP18a     pfet         2 0.15  1  1  rstb_pmid   delay2     vdd
   MRP18b     pfet         2 0.15  1  1  rstb        hold       rstb_pmid
-  MRN18a     nfet       0.5 0.15  1  1  rstb        delay2     vss
+  MRN18a     nfet         1 0.15  1  1  rstb        delay2     vss
   MRN18b     nfet       0.5 0.15  1  1  rstb        hold       vss
-  MIP19      pfet         2 0.15  1  1  rst         rstb       vdd
-  MIN19      nfet         1 0.15  1  1  rst         rstb       vss
-  MIP20      pfet         2 0.15  1  1  upbuf_b     qup        vdd
-  MIN20      nfet         1 0.15  1  1  upbuf_b     qup        vss
-  MIP21      pfet         3 0.15  1  1  upbuf       upbuf_b    vdd
-  MIN21      nfet       1.5 0.15  1  1  upbuf       upbuf_b    vss
-  MIP22      pfet         3 0.15  1  1  upb         upbuf      vdd
-  MIN22      nfet       1.5 0.15  1  1  upb         upbuf      vss
-  MTUPn      nfet         1 0.15  1  1  up          vdd        upbuf
-  MTUPp      pfet         2 0.15  1  1  up          vss        upbuf
-  MIP23      pfet         2 0.15  1  1  dnbuf_b     qdn        vdd
-  MIN23      nfet         1 0.15  1  1  dnbuf_b     qdn        vss
-  MIP24      pfet         3 0.15  1  1  dnbuf       dnbuf_b    vdd
-  MIN24      nfet       1.5 0.15  1  1  dnbuf       dnbuf_b    vss
-  MIP25      pfet         3 0.15  1  1  dnb         dnbuf      vdd
-  MIN25      nfet       1.5 0.15  1  1  dnb         dnbuf      vss
-  MTDNn      nfet         1 0.15  1  1  dn          vdd        dnbuf
-  MTDNp      pfet         2 0.15  1  1  dn          vss        dnbuf
+  MIP19      pfet         6 0.15  1  1  rst         rstb       vdd
+  MIN19      nfet         3 0.15  1  1  rst         rstb       vss
+  MIP20      pfet         3 0.15  1  1  upbuf_b     qup        vdd
+  MIN20      nfet         3 0.15  1  1  upbuf_b     qup        vss
+  MIP21      pfet         8 0.15  1  1  upbuf       upbuf_b    vdd
+  MIN21      nfet         2 0.15  1  1  upbuf       upbuf_b    vss
+  MIP22      pfet         6 0.15  1  1  upb         upbuf      vdd
+  MIN22      nfet         3 0.15  1  1  upb         upbuf      vss
+  MTUPn      nfet         2 0.15  1  1  up          vdd        upbuf
+  MTUPp      pfet         4 0.15  1  1  up          vss        upbuf
+  MIP23      pfet         4 0.15  1  1  dnbuf_b     qdn        vdd
+  MIN23      nfet         2 0.15  1  1  dnbuf_b     qdn        vss
+  MIP24      pfet         6 0.15  1  1  dnbuf       dnbuf_b    vdd
+  MIN24      nfet         3 0.15  1  1  dnbuf       dnbuf_b    vss
+  MIP25      pfet         6 0.15  1  1  dnb         dnbuf      vdd
+  MIN25      nfet         3 0.15  1  1  dnb         dnbuf      vss
+  MTDNn      nfet         2 0.15  1  1  dn          vdd        dnbuf
+  MTDNp      pfet         4 0.15  1  1  dn          vss        dnbuf
   MIP26      pfet         1 0.15  1  1  holdb       hold       vdd
   MIN26      nfet       0.5 0.15  1  1  holdb       hold       vss
   MIP27      pfet         1 0.15  1  1  vselb       vsel       vdd
