@@ -121,8 +121,11 @@ lock run.
 | 2 | tt_27C_1v80 | 263 ps | −1.73, −0.24, 0.80 fC | 4.26 % |
 | 2 | ss_125C_1v71 | 373 ps | −1.25, 1.91, −0.56 fC | 3.11 % |
 | 2 | ff_m40C_1v89 | 181 ps | −1.43, −1.25, 1.59 fC | 5.53 % |
+| 3 | tt_27C_1v80 | 228 ps | −1.90, 0.65, 0.52 fC | 4.33 % |
+| 3 | ss_125C_1v71 | 348 ps | −1.54, 2.67, −1.20 fC | 3.16 % |
+| 3 | ff_m40C_1v89 | 142 ps | −2.00, −0.21, 0.71 fC | 5.60 % |
 
-The attempts differ only in the sizes of the reset chain and the drivers (W in µm, L 0.15 µm):
+Attempts 0 to 2 differ only in the sizes of the reset chain and the drivers (W in µm, L 0.15 µm):
 
 | Devices | Attempt 0 | Attempt 1 | Attempt 2 |
 |---|---|---|---|
@@ -136,11 +139,11 @@ The attempts differ only in the sizes of the reset chain and the drivers (W in �
 | switch inverters MIP22, MIN22, MIP25, MIN25 | 3, 1.5 | 6, 3 | 6, 3 |
 | pass gates MTUPn, MTUPp, MTDNn, MTDNp | 1, 2 | 2, 4 | 2, 4 |
 
-Attempt 2 is the one drawn now. Three earlier tries gave no UP pulse at all in the 0.9 V lock
-run at tt (the bench's `tupr` measure found no edge). One removed both delay inverters and fed
-`both` straight to the NOR, and two kept them with a faster chain but the old drivers. The
-latch's output pulse shrank to 90 and 180 ps in the two that were traced, shorter than the old
-drivers' 250 to 285 ps delay.
+Attempt 2 is the one drawn now, and attempt 3 is described under Net charge. Three earlier tries
+gave no UP pulse at all in the 0.9 V lock run at tt (the bench's `tupr` measure found no edge).
+One removed both delay inverters and fed `both` straight to the NOR, and two kept them with a
+faster chain but the old drivers. The latch's output pulse shrank to 90 and 180 ps in the two that
+were traced, shorter than the old drivers' 250 to 285 ps delay.
 
 ### Overlap
 
@@ -167,10 +170,15 @@ within 0.3 ns of the pulses' end and is set during the switch edges. At every ed
 and the dummy switch of a side are partly off, because the same gate signal turns the dummy switch
 off early in its swing and the main switch on late in it, so `nup` and `ndn` move by 50 to 200 mV.
 The idle drop across the dummy switches (`nup` 246 mV above `vctrl` at ss, `ndn` 203 mV below)
-adds to it. Make-before-break drivers need separate gate signals for the dummy switches, that is
-new devices and nets. A copy of the extracted netlist with two skewed inverters on each side for
-the dummy gates (not kept) cut the ss net charge at 0.9 V from 1.91 to 1.45 fC, which is not
-enough on its own.
+adds to it. Make-before-break drivers need separate gate signals for the dummy switches, that is new devices
+and nets. A copy of the extracted netlist with two skewed inverters on each side for the dummy
+gates (not kept) cut the ss net charge at 0.9 V from 1.91 to 1.45 fC. Attempt 3 drew the same
+change on top of attempt 2: `upd` (MIP32 W 1, MIN32 W 2, from `upbuf_b`) and `updb` (MIP33 W 4,
+MIN33 W 0.5, from `upbuf`) drive the gates of MTSUPDp and MTSUPDn, and `dnd` and `dndb` (MIP34,
+MIN34, MIP35 and MIN35, the same sizes, from `dnbuf_b` and `dnbuf`) those of MTSDNDp and MTSDNDn.
+It was clean and matched (216 devices), but the net charge got worse at ss and the overlap fell
+below 150 ps at ff, as `up` and `dn` no longer drive the dummy switches' gates. It is not kept,
+and the skews of the dummy drivers still have to be sized against those of the main ones.
 
 ### Mismatch
 
