@@ -9,9 +9,9 @@ CELLS := bias pfd_cp damp lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim layout layout-plot test loop tuning logic reset signoff clean
+.PHONY: all netlist cosim layout layout-plot extract test loop tuning logic reset signoff clean
 
-all: $(VENV)/.installed netlist cosim layout
+all: $(VENV)/.installed netlist cosim layout extract
 
 # Install the Python packages in a virtual environment
 $(VENV)/.installed: requirements.txt
@@ -48,6 +48,12 @@ build/layout/pfd_cp.gds: layout/pfd_cp.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pfd_cp.tcl > build/layout/magic.log 2>&1
 	@grep '^pfd_cp:' build/layout/magic.log
 	@test -f $@ || { echo "magic wrote no $@; see build/layout/magic.log"; exit 1; }
+
+# Extract the drawn pfd_cp for local bench runs, as sign-off does
+extract: build/extracted/pfd_cp.spice
+
+build/extracted/pfd_cp.spice: build/layout/pfd_cp.gds build/xschem/pfd_cp.spice
+	signoff extract signoff/pfd_cp.toml pfd_cp > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 
 # Plot the detector and pump layout
 PYTHON_EXE ?= python3

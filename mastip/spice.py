@@ -9,6 +9,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = ["bias", "pfd_cp", "damp", "lf", "vco", "div2", "mmd"]
+
+# Cells with a layout, simulated from their extracted netlists as sign-off does
+DRAWN = ["pfd_cp"]
+
+
+def cell_netlist(cell):
+    if cell in DRAWN:
+        return ROOT / f"build/extracted/{cell}.spice"
+    return ROOT / f"build/xschem/{cell}.spice"
 STANDARD_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM_LIBRARY = ROOT / "build/cosim/mastip_mash_cosim.so"
 
@@ -59,10 +68,10 @@ class Setup:
         spinit = PDK_ROOT / "sky130A/libs.tech/combined/spinit"
         (folder / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
         netlist = folder / "cells.spice"
-        missing = [cell for cell in CELLS if not (ROOT / f"build/xschem/{cell}.spice").exists()]
+        missing = [cell for cell in CELLS if not cell_netlist(cell).exists()]
         if missing:
-            raise SimulationError(f"no netlist for {', '.join(missing)}: run make netlist")
-        netlist.write_text("".join(f".include {ROOT}/build/xschem/{cell}.spice\n" for cell in CELLS))
+            raise SimulationError(f"no netlist for {', '.join(missing)}: run make all")
+        netlist.write_text("".join(f".include {cell_netlist(cell)}\n" for cell in CELLS))
         return cls(folder, header, netlist, corner, vdd, temp)
 
     def netlist_without(self, cells):

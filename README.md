@@ -53,6 +53,8 @@ OPEN means that every failure stands on the pending list, `signoff/pending`.
 | `make logic`, `make reset` | run the logic bench and the reset test in Icarus |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make layout` | draws `pfd_cp` with Magic from `layout/pfd_cp.tcl` into `build/layout/` (`.mag` files and `pfd_cp.gds`); `make all` includes it |
+| `make extract` | extracts the drawn `pfd_cp` into `build/extracted/pfd_cp.spice` with `signoff extract`, which local bench runs use; `make all` includes it |
+| `make layout-plot` | redraws `doc/plots/pfd_cp_layout.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
 
 `make loop` runs the two whole transistor loop runs one after the other, about 50 minutes on an
 idle machine (see Run time), so start it in the background. `python3 bench/model.py --plot
@@ -152,8 +154,8 @@ keeps clk_en high.
 Each figure names the run that made it and its source: the schematic (xschem netlists with
 junction areas and estimated wire loads, simulated in ngspice), the schematic with the fitted
 behavioural oscillator of the two-run form, or the phase-domain model fed with block
-measurements of the schematic. Only the section on the drawn detector and pump gives figures
-extracted from a layout. "This revision" means the cells as committed with this README. The CI
+measurements of the schematic. From commit 55e2227 on, every bench that holds `pfd_cp` simulates
+its extracted layout with the other cells' schematics, and such rows say "extracted pfd_cp". "This revision" means the cells as committed with this README. The CI
 run of this revision repeats every bench at every corner, and its sign-off report is the
 reference.
 
@@ -164,8 +166,8 @@ reference.
 | Divider miscounts | 0 at tt for ratio 4, ratio 15 at the top band and at band 0 and 0.6 V, and MASH N = 6.1 and 7.2; 0 at ss and ff in the CI run of commit a971e09 (same div2 and mmd, pole MIM of the vco changed since) | 0 | `tuning`, tt, this revision (`signoff sim`) | schematic, modulator in d_cosim |
 | Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, previous revision (div2 and mmd unchanged), clk_en gate in the path | schematic |
 | Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, previous revision | schematic |
-| UP/DOWN mismatch, 0.6 to 1.2 V | 0.69 % (tt), 1.37 % (ss), 0.47 % (ff) | ≤ 4 % | `pump`, each corner, previous CI run (pfd_cp and bias unchanged) | schematic |
-| UP/DOWN mismatch, 20 mismatch samples | worst 4.20 % (tt), 4.11 % (ss), 4.57 % (ff) | ≤ 4 % | `pump`, previous CI run | schematic, **not met** |
+| UP/DOWN mismatch, 0.6 to 1.2 V | 0.56 % (tt), 0.98 % (ss), 0.60 % (ff) | ≤ 4 % | `pump`, each corner, commit 55e2227 (`signoff run signoff/pfd_cp.toml`) | extracted pfd_cp, schematic bias |
+| UP/DOWN mismatch, 20 mismatch samples | worst 1.60 % (tt), 1.86 % (ss), 1.86 % (ff) | ≤ 4 % | `pump`, commit 55e2227 (`signoff sim`) | extracted pfd_cp, schematic bias |
 | Closed-loop bandwidth, eight scaling points | 1.59 to 1.70 MHz (tt), 1.61 to 1.78 MHz (ss), 1.60 to 1.75 MHz (ff) | 1.5 to 3 MHz | `model` at each corner, this revision (`signoff sim`, one run a corner) | model |
 | Peaking, eight scaling points | 1.06 to 1.09 dB (tt), 0.82 to 0.85 dB (ss), 1.22 to 1.56 dB (ff) | ≤ 2.5 dB | as above | model |
 | Settling, 480 to 504 MHz in one band | 5.08 µs (tt), 5.36 µs (ss), 5.97 µs (ff); ripple peak 0.135 / 0.153 / 0.131 %, transient alone 2.34 / 2.53 / 1.93 µs | ≤ 3 µs | as above | model, **not met** |
@@ -268,56 +270,75 @@ from 300 to 600 MHz, and `spur_dbc` with the dither off.
 
 ## Drawn detector and pump
 
-`pfd_cp` is the one drawn block. `layout/pfd_cp.tcl` places the kit's Magic generators in six
-rows, from the bottom: the NMOS mirror array, the PMOS mirror array, the pump's NMOS and PMOS
-devices (switches, cascodes, follower, hold switches and the two high-poly resistors), and the
-detector's NMOS and PMOS. The MIM capacitor sits to the right. Each mirror array deals the units
-of its stacks in blocks of A B C .. C B A, so every stack's centroid is the array's centre, and
-ends with two dummies tied to the rail on each side. The detector's rows start with the UP and
-DOWN drivers under the pump's switches, followed by the output stages of both latches, the reset
-chain and last the arm and set stages. Each pin rises on metal1 to a metal2 track in the channel
-above its row, and nets that span rows join on a metal3 spine at the median of their pins. In
-the detector's two channels the shortest nets take the tracks nearest the row. Every net is
-labelled with its schematic name, and the ports are labelled on metal.
+`pfd_cp` is the one drawn block, and every bench that holds it (pump, model, loop and
+loop_frac) simulates its extracted netlist, with capacitance only. Local runs outside sign-off
+do the same: `make all` extracts it into `build/extracted/pfd_cp.spice` with `signoff extract`.
+Its schematic therefore carries no wire-load estimates.
 
-Sizes and connections come from the table at the top of the script, keyed by schematic instance
-name. When a device is resized, change its row there. A stack of other length only needs its
-instances in the table, since the arrays collect `PREFIX0`, `PREFIX1` and so on. The detector's
-rows name their instances in order, so a new or renamed detector device must be added there
-too, or it lands at the end of its row.
+![pfd_cp layout](doc/plots/pfd_cp_layout.png)
 
-The figures below come from `signoff run signoff/pfd_cp.toml --only drc,lvs,pex` on the present
-layout. The `lvs` item fails on the capacitors alone. Its netgen comparison, which leaves them
-out, is in `build/signoff/pfd_cp/cells/pfd_cp/netgen.out`.
+`layout/pfd_cp.tcl` places the kit's Magic generators in six rows, from the bottom: the NMOS
+mirror array, the PMOS mirror array, the pump's NMOS and PMOS devices (switches, cascodes,
+follower, hold switches and the two high-poly resistors), and the detector's NMOS and PMOS. The
+MIM capacitor sits to the right. Each mirror array deals the units of its stacks in blocks of
+A B C .. C B A, so every stack's centroid is the array's centre, and ends with two dummies tied
+to the rail on each side. Each PMOS mirror unit (W 48 µm) is drawn as two gates of 24 µm. The
+detector's rows start with the UP and DOWN drivers under the pump's switches, followed by the
+output stages of both latches, the reset chain and last the arm and set stages. Each pin rises on
+metal1 to a metal2 track in the channel above its row, and nets that span rows join on a metal3
+spine at the median of their pins. Every net is labelled with its schematic name, and the ports
+are labelled on metal.
+
+Sizes and connections come from the tables at the top of the script, keyed by schematic instance
+name: one row a device, and one row a mirror stack (unit size, count and end nets), which the
+script expands into its chain of units. The detector's rows name their instances in order, so a
+new or renamed detector device must be added there too, or it lands at the end of its row.
+`make layout-plot` redraws the plot above from the GDS.
+
+`signoff run signoff/pfd_cp.toml -j 6` on commit 55e2227 gives:
 
 | Check | Result |
 |---|---|
 | Magic, full rules | no error |
-| Kit's KLayout deck (`signoff run --only drc`) | no violation |
-| LVS against `build/xschem/pfd_cp.spice` | fails, because the schematic still holds its `cw_*` wire loads |
-| LVS against the same netlist without `cw_*` | 212 devices and 14 ports match |
-| Area (`lvs`) | 115.4 × 106.0 µm (12,245 µm²) |
-| Extracted wiring (`pex`) | 1,673 fF |
+| Kit's KLayout deck | no violation |
+| LVS against `build/xschem/pfd_cp.spice` | match, 208 devices and 14 ports |
+| Area (`pfd_cp.area_um2`, extracted) | 184.2 × 118.5 µm (21,749 µm²) |
+| Planted fault `layout_missing_via` | caught by LVS |
 
-The pump bench on the extracted block (`signoff sim signoff/pfd_cp.toml pump --corner CORNER`,
-bias as schematic) gives these figures against an overlap of 150 to 400 ps and a net charge of
-at most 0.5 fC a cycle.
+The pump's row in `signoff/pfd_cp.toml` stays open, because its bench also holds `bias`, which
+has no layout, so sign-off judges that row on the schematic only.
 
-| Corner | Overlap | Net charge at 0.6, 0.9, 1.2 V | Mismatch, nominal |
+### Schematic against extracted
+
+The reset chain and the UP and DOWN drivers were sized on the extracted wiring. The schematic
+figures below are of the same cell's schematic netlist, which carries no wiring at all. The
+loop and model figures are in the Results section.
+
+| Figure | Corner | Schematic | Extracted |
 |---|---|---|---|
-| tt_27C_1v80 | 757 ps | −1.26, 0.27, 0.31 fC | 0.84 % |
-| ss_125C_1v71 | 1,011 ps | −0.19, 1.73, −2.34 fC | 1.40 % |
-| ff_m40C_1v89 | 591 ps | −1.71, −0.54, 1.21 fC | 0.65 % |
+| UP/DOWN overlap | tt / ss / ff | 117 / 197 / 89 ps | 259 / 371 / 185 ps |
+| Net charge a cycle, 0.6, 0.9, 1.2 V | tt | 0.63, 1.32, 1.52 fC | −1.64, 0.00, 0.94 fC |
+| | ss | 2.12, 2.97, 1.44 fC | −1.04, 2.17, −0.36 fC |
+| | ff | 0.50, 0.64, 1.70 fC | −1.24, −0.94, 1.70 fC |
+| UP/DOWN mismatch, nominal | tt / ss / ff | 0.41 / 1.04 / 0.43 % | 0.56 / 0.98 / 0.60 % |
+| UP/DOWN mismatch, worst of 20 samples | tt / ss / ff | 2.23 / 2.58 / 2.63 % | 1.60 / 1.86 / 1.86 % |
+LOOP_ROWS
 
-The overlap and the net charge miss their targets at every corner. The design note "Overlap and
-net charge of the extracted detector" explains why and records the placements tried.
+The schematic column comes from `signoff sim signoff/mastip.toml BENCH --corner CORNER --schematic`
+on commit 55e2227, except the 20 mismatch samples, which ran on commit d0be77d, before the drivers
+were sized (its mirrors are the same). The extracted column comes from the same command without
+`--schematic` on commit 55e2227. The overlap stays within 150 to 400 ps at every corner. The net charge misses the
+plan's 0.5 fC a cycle at most points. It is set during the steering switches' edges, when both
+the main and the dummy switch of a side are partly off (see the design note on the extracted
+detector's timing). The pump's rows are met with margin.
 
 ## Run time
 
 A whole transistor run of the loop simulates about 600 kit transistors at 50 time steps a cycle
-of the oscillator. It costs 700 to 900 CPU seconds per simulated microsecond on an idle core and
-1,800 to 2,400 on a machine running eight or more simulations on eight cores, since the runs share
-the machine's caches and memory. The integer and fractional runs last 1.2 µs, about 0.7 µs after
+of the oscillator. With six loop benches at once on eight cores (commit 78522c5) it cost 801 CPU
+seconds per simulated microsecond for the integer run and 1,040 for the fractional run at tt, and
+in the CI run of commit 25a98f7, which put up to 11 simulations on the eight cores, 1,800 to 2,400,
+since the runs share the machine's caches and memory. RUNTIME_EXTRACTED The integer and fractional runs last 1.2 µs, about 0.7 µs after
 lock. With its tuning point, each typical run takes longer than the 30 minutes a corner that the
 specification allows, so at ss and ff the two-run form stands in for the loop rows.
 
@@ -333,7 +354,7 @@ own duration at the end.
 |---|---|
 | xschem/ | the analog leaf cells |
 | spice/ | the hand-written core above them |
-| layout/ | the Magic script that draws pfd_cp |
+| layout/ | the Magic script that draws pfd_cp, and the script that plots it |
 | rtl/ | the control block, the MASH 1-1 modulator and its d_cosim wrapper |
 | bench/ | bench scripts and decks, the logic bench (bench/logic/), and behavioural models of every cell for bench use only |
 | mastip/ | measurement code, deck builders, the calibration reference, the phase-domain model and the netlist check |

@@ -182,12 +182,13 @@ and the skews of the dummy drivers still have to be sized against those of the m
 
 ### Mismatch
 
-The nominal mismatch misses 4 % at tt and ff. The DOWN current dips by up to 5 % between 0.8 and
-1.1 V and recovers at 1.2 V (at ff: 19.38, 19.36, 19.03, 18.46, 18.54, 18.91 and 19.21 µA from 0.6
-to 1.2 V, while UP stays at 19.47 to 19.55 µA). The schematic alone shows the same dip
-(`signoff sim signoff/pfd_cp.toml pump --corner tt_27C_1v80 --schematic` gives 4.11 %), so it
-comes from the resized schematic, not from the layout. The worst of 20 mismatch samples, from
-`signoff sim signoff/pfd_cp.toml pump --corner CORNER --samples 20` on attempt 2, is:
+The nominal mismatch of attempts 0 to 3 missed 4 % at tt and ff. The DOWN current dipped by up to
+5 % between 0.8 and 1.1 V and recovered at 1.2 V (at ff: 19.38, 19.36, 19.03, 18.46, 18.54, 18.91
+and 19.21 µA from 0.6 to 1.2 V, while UP stayed at 19.47 to 19.55 µA). The schematic alone showed
+the same dip (`signoff sim signoff/pfd_cp.toml pump --corner tt_27C_1v80 --schematic` gave
+4.11 %), so it came from the resized schematic, not from the layout. The worst of 20 mismatch
+samples, from `signoff sim signoff/pfd_cp.toml pump --corner CORNER --samples 20` on attempt 2,
+was:
 
 | Corner | Nominal | Best of 20 | Worst of 20 | σ of 20 |
 |---|---|---|---|---|
@@ -195,11 +196,23 @@ comes from the resized schematic, not from the layout. The worst of 20 mismatch 
 | ss_125C_1v71 | 3.11 % | 1.09 % | 3.99 % | 0.75 % |
 | ff_m40C_1v89 | 5.53 % | 2.78 % | 6.94 % | 1.11 % |
 
+The dip came from the follower's tail stacks, which still had the old NMOS unit while the
+reference took the new one (the note on the pump's mismatch over 20 samples gives the trace).
+With the tail stacks on the same unit as the reference, the drawn block is attempt 2 with that
+one change (area 21,749 µm²). `signoff run signoff/pfd_cp.toml -j 6` (commit 55e2227) and
+`signoff sim signoff/mastip.toml pump --corner CORNER` on that commit give, on the extracted
+`pfd_cp` with the schematic `bias`:
+
+| Corner | Overlap | Net charge at 0.6, 0.9, 1.2 V | Mismatch, nominal | Worst of 20 samples |
+|---|---|---|---|---|
+| tt_27C_1v80 | 259 ps | −1.64, 0.00, 0.94 fC | 0.56 % | 1.60 % |
+| ss_125C_1v71 | 371 ps | −1.04, 2.17, −0.36 fC | 0.98 % | 1.86 % |
+| ff_m40C_1v89 | 185 ps | −1.24, −0.94, 1.70 fC | 0.60 % | 1.86 % |
+
 ## Still to do
 
 - make the steering switches make before they break, with their own drivers for the dummy
   switches, and then trim the net charge at 0.6, 0.9 and 1.2 V
-- find the DOWN current's dip between 0.8 and 1.1 V in the schematic
 - draw the PMOS mirror in two rows, or its units as single W 48 µm gates, to bring the block back
   towards a square
 - raise the wire-load estimates of the cells still drawn only as schematics, since the extracted
