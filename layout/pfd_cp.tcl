@@ -8,70 +8,70 @@
 # quickly and falls slowly, which offsets the later set of the UP latch.
 #  name      model         W    L  nf  m  drain       gate       source
 set device_table {
-  MIP1       pfet         1 0.15  1  1  refb        ref        vdd
-  MIN1       nfet       0.5 0.15  1  1  refb        ref        vss
-  MIP2       pfet         1 0.15  1  1  divb        div        vdd
-  MIN2       nfet       0.5 0.15  1  1  divb        div        vss
-  MRP3a      pfet         2 0.15  1  1  uarm_pmid   rst        vdd
-  MRP3b      pfet         2 0.15  1  1  uarm        uarmb      uarm_pmid
-  MRN3a      nfet       0.5 0.15  1  1  uarm        rst        vss
-  MRN3b      nfet       0.5 0.15  1  1  uarm        uarmb      vss
-  MRP4a      pfet         2 0.15  1  1  uarmb_pmid  refb       vdd
-  MRP4b      pfet         2 0.15  1  1  uarmb       uarm       uarmb_pmid
-  MRN4a      nfet       0.5 0.15  1  1  uarmb       refb       vss
-  MRN4b      nfet       0.5 0.15  1  1  uarmb       uarm       vss
-  MRP5a      pfet         2 0.15  1  1  uset_pmid   refb       vdd
-  MRP5b      pfet         2 0.15  1  1  uset        uarmb      uset_pmid
-  MRN5a      nfet       0.5 0.15  1  1  uset        refb       vss
-  MRN5b      nfet       0.5 0.15  1  1  uset        uarmb      vss
-  MRP6a      pfet         2 0.15  1  1  qup_pmid    rst        vdd
-  MRP6b      pfet         2 0.15  1  1  qup         qupb       qup_pmid
-  MRN6a      nfet       0.5 0.15  1  1  qup         rst        vss
-  MRN6b      nfet       0.5 0.15  1  1  qup         qupb       vss
-  MRP7a      pfet         2 0.15  1  1  qupb_pmid   uset       vdd
-  MRP7b      pfet         2 0.15  1  1  qupb        qup        qupb_pmid
-  MRN7a      nfet       0.5 0.15  1  1  qupb        uset       vss
-  MRN7b      nfet       0.5 0.15  1  1  qupb        qup        vss
-  MRP8a      pfet         2 0.15  1  1  darm_pmid   rst        vdd
-  MRP8b      pfet         2 0.15  1  1  darm        darmb      darm_pmid
-  MRN8a      nfet       0.5 0.15  1  1  darm        rst        vss
-  MRN8b      nfet       0.5 0.15  1  1  darm        darmb      vss
-  MRP9a      pfet         2 0.15  1  1  darmb_pmid  divb       vdd
-  MRP9b      pfet         2 0.15  1  1  darmb       darm       darmb_pmid
-  MRN9a      nfet       0.5 0.15  1  1  darmb       divb       vss
-  MRN9b      nfet       0.5 0.15  1  1  darmb       darm       vss
-  MRP10a     pfet         2 0.15  1  1  dset_pmid   divb       vdd
-  MRP10b     pfet         2 0.15  1  1  dset        darmb      dset_pmid
-  MRN10a     nfet       0.5 0.15  1  1  dset        divb       vss
-  MRN10b     nfet       0.5 0.15  1  1  dset        darmb      vss
-  MRP11a     pfet         2 0.15  1  1  qdn_pmid    rst        vdd
-  MRP11b     pfet         2 0.15  1  1  qdn         qdnb       qdn_pmid
-  MRN11a     nfet       0.5 0.15  1  1  qdn         rst        vss
-  MRN11b     nfet       0.5 0.15  1  1  qdn         qdnb       vss
-  MRP12a     pfet         2 0.15  1  1  qdnb_pmid   dset       vdd
-  MRP12b     pfet         2 0.15  1  1  qdnb        qdn        qdnb_pmid
-  MRN12a     nfet       0.5 0.15  1  1  qdnb        dset       vss
-  MRN12b     nfet       0.5 0.15  1  1  qdnb        qdn        vss
+  MIP1       pfet         2 0.15  1  1  refb        ref        vdd
+  MIN1       nfet         1 0.15  1  1  refb        ref        vss
+  MIP2       pfet         2 0.15  1  1  divb        div        vdd
+  MIN2       nfet         1 0.15  1  1  divb        div        vss
+  MRP3a      pfet         4 0.15  1  1  uarm_pmid   rst        vdd
+  MRP3b      pfet         4 0.15  1  1  uarm        uarmb      uarm_pmid
+  MRN3a      nfet         1 0.15  1  1  uarm        rst        vss
+  MRN3b      nfet         1 0.15  1  1  uarm        uarmb      vss
+  MRP4a      pfet         4 0.15  1  1  uarmb_pmid  refb       vdd
+  MRP4b      pfet         4 0.15  1  1  uarmb       uarm       uarmb_pmid
+  MRN4a      nfet         1 0.15  1  1  uarmb       refb       vss
+  MRN4b      nfet         1 0.15  1  1  uarmb       uarm       vss
+  MRP5a      pfet         4 0.15  1  1  uset_pmid   refb       vdd
+  MRP5b      pfet         4 0.15  1  1  uset        uarmb      uset_pmid
+  MRN5a      nfet         1 0.15  1  1  uset        refb       vss
+  MRN5b      nfet         1 0.15  1  1  uset        uarmb      vss
+  MRP6a      pfet         6 0.15  1  1  qup_pmid    rst        vdd
+  MRP6b      pfet         6 0.15  1  1  qup         qupb       qup_pmid
+  MRN6a      nfet         2 0.15  1  1  qup         rst        vss
+  MRN6b      nfet         1 0.15  1  1  qup         qupb       vss
+  MRP7a      pfet         4 0.15  1  1  qupb_pmid   uset       vdd
+  MRP7b      pfet         4 0.15  1  1  qupb        qup        qupb_pmid
+  MRN7a      nfet         2 0.15  1  1  qupb        uset       vss
+  MRN7b      nfet         1 0.15  1  1  qupb        qup        vss
+  MRP8a      pfet         4 0.15  1  1  darm_pmid   rst        vdd
+  MRP8b      pfet         4 0.15  1  1  darm        darmb      darm_pmid
+  MRN8a      nfet         1 0.15  1  1  darm        rst        vss
+  MRN8b      nfet         1 0.15  1  1  darm        darmb      vss
+  MRP9a      pfet         4 0.15  1  1  darmb_pmid  divb       vdd
+  MRP9b      pfet         4 0.15  1  1  darmb       darm       darmb_pmid
+  MRN9a      nfet         1 0.15  1  1  darmb       divb       vss
+  MRN9b      nfet         1 0.15  1  1  darmb       darm       vss
+  MRP10a     pfet         4 0.15  1  1  dset_pmid   divb       vdd
+  MRP10b     pfet         4 0.15  1  1  dset        darmb      dset_pmid
+  MRN10a     nfet         1 0.15  1  1  dset        divb       vss
+  MRN10b     nfet         1 0.15  1  1  dset        darmb      vss
+  MRP11a     pfet         6 0.15  1  1  qdn_pmid    rst        vdd
+  MRP11b     pfet         6 0.15  1  1  qdn         qdnb       qdn_pmid
+  MRN11a     nfet         2 0.15  1  1  qdn         rst        vss
+  MRN11b     nfet         1 0.15  1  1  qdn         qdnb       vss
+  MRP12a     pfet         4 0.15  1  1  qdnb_pmid   dset       vdd
+  MRP12b     pfet         4 0.15  1  1  qdnb        qdn        qdnb_pmid
+  MRN12a     nfet         2 0.15  1  1  qdnb        dset       vss
+  MRN12b     nfet         1 0.15  1  1  qdnb        qdn        vss
   MRP13a     pfet      2.75 0.15  1  1  both_pmid1  qupb       vdd
   MRP13b     pfet      2.75 0.15  1  1  both        qdnb       both_pmid1
   MRP13c     pfet      2.75 0.15  1  1  both_pmid2  qdnb       vdd
   MRP13d     pfet      2.75 0.15  1  1  both        qupb       both_pmid2
-  MRN13a     nfet       0.5 0.15  1  1  both        qupb       vss
-  MRN13b     nfet       0.5 0.15  1  1  both        qdnb       vss
+  MRN13a     nfet         1 0.15  1  1  both        qupb       vss
+  MRN13b     nfet         1 0.15  1  1  both        qdnb       vss
   MIP14      pfet         1 0.15  1  1  delay1      both       vdd
-  MIN14      nfet         2 0.15  1  1  delay1      both       vss
+  MIN14      nfet         3 0.15  1  1  delay1      both       vss
   MIP15      pfet         4 0.15  1  1  delay2      delay1     vdd
   MIN15      nfet         1 0.15  1  1  delay2      delay1     vss
   MRP18a     pfet         2 0.15  1  1  rstb_pmid   delay2     vdd
   MRP18b     pfet         2 0.15  1  1  rstb        hold       rstb_pmid
-  MRN18a     nfet         1 0.15  1  1  rstb        delay2     vss
+  MRN18a     nfet         2 0.15  1  1  rstb        delay2     vss
   MRN18b     nfet       0.5 0.15  1  1  rstb        hold       vss
   MIP19      pfet         6 0.15  1  1  rst         rstb       vdd
   MIN19      nfet         3 0.15  1  1  rst         rstb       vss
-  MIP20      pfet         3 0.15  1  1  upbuf_b     qup        vdd
-  MIN20      nfet         3 0.15  1  1  upbuf_b     qup        vss
-  MIP21      pfet         8 0.15  1  1  upbuf       upbuf_b    vdd
-  MIN21      nfet         2 0.15  1  1  upbuf       upbuf_b    vss
+  MIP20      pfet         4 0.15  1  1  upbuf_b     qup        vdd
+  MIN20      nfet         2 0.15  1  1  upbuf_b     qup        vss
+  MIP21      pfet         6 0.15  1  1  upbuf       upbuf_b    vdd
+  MIN21      nfet         3 0.15  1  1  upbuf       upbuf_b    vss
   MIP22      pfet         6 0.15  1  1  upb         upbuf      vdd
   MIN22      nfet         3 0.15  1  1  upb         upbuf      vss
   MTUPn      nfet         2 0.15  1  1  up          vdd        upbuf
