@@ -66,24 +66,24 @@ set device_table {
   MRP18b     pfet         2 0.15  1  1  rstb        hold       rstb_pmid
   MRN18a     nfet         2 0.15  1  1  rstb        delay2     vss
   MRN18b     nfet       0.5 0.15  1  1  rstb        hold       vss
-  MIP19      pfet         6 0.15  1  1  rst         rstb       vdd
+  MIP19      pfet         9 0.15  1  1  rst         rstb       vdd
   MIN19      nfet         3 0.15  1  1  rst         rstb       vss
   MIP20      pfet         4 0.15  1  1  upbuf_b     qup        vdd
   MIN20      nfet         2 0.15  1  1  upbuf_b     qup        vss
-  MIP21      pfet         6 0.15  1  1  upbuf       upbuf_b    vdd
-  MIN21      nfet         3 0.15  1  1  upbuf       upbuf_b    vss
-  MIP22      pfet         6 0.15  1  1  upb         upbuf      vdd
-  MIN22      nfet         3 0.15  1  1  upb         upbuf      vss
-  MTUPn      nfet         2 0.15  1  1  up          vdd        upbuf
-  MTUPp      pfet         4 0.15  1  1  up          vss        upbuf
+  MIP21      pfet        12 0.15  1  1  upbuf       upbuf_b    vdd
+  MIN21      nfet         6 0.15  1  1  upbuf       upbuf_b    vss
+  MIP22      pfet        12 0.15  1  1  upb         upbuf      vdd
+  MIN22      nfet         6 0.15  1  1  upb         upbuf      vss
+  MTUPn      nfet         4 0.15  1  1  up          vdd        upbuf
+  MTUPp      pfet         8 0.15  1  1  up          vss        upbuf
   MIP23      pfet         4 0.15  1  1  dnbuf_b     qdn        vdd
   MIN23      nfet         2 0.15  1  1  dnbuf_b     qdn        vss
-  MIP24      pfet         6 0.15  1  1  dnbuf       dnbuf_b    vdd
-  MIN24      nfet         3 0.15  1  1  dnbuf       dnbuf_b    vss
-  MIP25      pfet         6 0.15  1  1  dnb         dnbuf      vdd
-  MIN25      nfet         3 0.15  1  1  dnb         dnbuf      vss
-  MTDNn      nfet         2 0.15  1  1  dn          vdd        dnbuf
-  MTDNp      pfet         4 0.15  1  1  dn          vss        dnbuf
+  MIP24      pfet        12 0.15  1  1  dnbuf       dnbuf_b    vdd
+  MIN24      nfet         6 0.15  1  1  dnbuf       dnbuf_b    vss
+  MIP25      pfet        12 0.15  1  1  dnb         dnbuf      vdd
+  MIN25      nfet         6 0.15  1  1  dnb         dnbuf      vss
+  MTDNn      nfet         4 0.15  1  1  dn          vdd        dnbuf
+  MTDNp      pfet         8 0.15  1  1  dn          vss        dnbuf
   MIP26      pfet         1 0.15  1  1  holdb       hold       vdd
   MIN26      nfet       0.5 0.15  1  1  holdb       hold       vss
   MIP27      pfet         1 0.15  1  1  vselb       vsel       vdd

@@ -12,12 +12,13 @@ vhold hold 0 {vdd*khold}
 vmc_flag mc_flag 0 {MC_MM_SWITCH}
 
 * bench settings, changed between runs
-.param kref=0 kdiv=0 khold=0 kstair=0 vc=0.9
+.param kref=0 kdiv=0 khold=0 kstair=0 vc=0.9 kphase=0
 
 * reference and feedback clocks, 100 ps edges through kit inverters
-* A source held at vdd keeps its clock low, which is how UP or DN is forced on.
+* A source held at vdd keeps its clock low, which is how UP or DN is forced on. kphase delays the
+* feedback clock by kphase times 0.3 ns, so that the reference leads (1) or lags (-1).
 vsrcref srcref 0 pulse({vdd} {vdd*kref} 2n 100p 100p 9.9n 20n)
-vsrcdiv srcdiv 0 pulse({vdd} {vdd*kdiv} 2n 100p 100p 9.9n 20n)
+vsrcdiv srcdiv 0 pulse({vdd} {vdd*kdiv} {2n+kphase*0.3n} 100p 100p 9.9n 20n)
 xdrvref srcref 0 0 vdd_clk vdd_clk ref sky130_fd_sc_hd__inv_2
 xdrvdiv srcdiv 0 0 vdd_clk vdd_clk div sky130_fd_sc_hd__inv_2
 cref ref 0 20f
@@ -196,6 +197,9 @@ let mism = abs(iup - idn) / ((iup + idn) / 2) * 100
 let mismatch = vecmax(mism)
 print iup idn mism
 echo "mismatch_pct = $&mismatch"
+* mean of the UP and DN currents at 0.9 V, kept as a string, since vectors stay with their plot
+let i0v9 = (iup[3] + idn[3]) / 2
+set i0v9 = $&i0v9
 
 * read the flag again in the present plot, since vectors stay with their own plot
 let mismatch_sample = v(mc_flag)[0]
@@ -214,6 +218,44 @@ meas tran hup max v(up) from=5n to=100n
 meas tran hdn max v(dn) from=5n to=100n
 echo "hold_up_max_v = $&hup"
 echo "hold_dn_max_v = $&hdn"
+
+* detector gain: charge per cycle with the reference 0.3 ns ahead and 0.3 ns behind, against
+* the held-on pump current times the phase difference at the detector inputs; 1 when the UP and
+* DN pulses widen by exactly the phase error
+alterparam khold=0
+alterparam vc=0.9
+alterparam kphase=1
+reset
+echo "running reference 0.3 ns ahead"
+tran 0.05n 200n
+meas tran qstart find v(charge) at=100n
+meas tran qstop find v(charge) at=200n
+let qlead = (qstop - qstart) * 1e-12 / 5
+meas tran vsup avg v(vdd_pump) from=100n to=200n
+let half = vsup / 2
+meas tran tref when v(ref)=$&half rise=7
+meas tran tdiv when v(div)=$&half rise=7
+let plead = tdiv - tref
+set qlead = $&qlead
+set plead = $&plead
+alterparam kphase=-1
+reset
+echo "running reference 0.3 ns behind"
+tran 0.05n 200n
+meas tran qstart find v(charge) at=100n
+meas tran qstop find v(charge) at=200n
+let qlag = (qstop - qstart) * 1e-12 / 5
+meas tran vsup avg v(vdd_pump) from=100n to=200n
+let half = vsup / 2
+meas tran tref when v(ref)=$&half rise=7
+meas tran tdiv when v(div)=$&half rise=7
+let plag = tdiv - tref
+let qlead_fc = $qlead * 1e15
+let qlag_fc = qlag * 1e15
+let gain = ($qlead - qlag) / ($i0v9 * ($plead - plag))
+echo "charge_lead_fc = $&qlead_fc"
+echo "charge_lag_fc = $&qlag_fc"
+echo "detector_gain = $&gain"
 
 rusage totaltime
 end
