@@ -4,8 +4,8 @@
 # W and L are in um. W is the total width, drawn as nf gates of W/nf side by side, and m repeats the
 # whole device. For a resistor W and L are the body's, and for the MIM capacitor they are its sides,
 # with the top plate as its first net.
-# The reset chain and the UP/DOWN drivers are sized on the extracted wiring. The UP driver rises
-# quickly and falls slowly, which offsets the later set of the UP latch.
+# The detector's gates, the reset chain and the UP/DOWN drivers are sized on the extracted wiring,
+# and the UP and DOWN drivers are alike.
 #  name      model         W    L  nf  m  drain       gate       source
 set device_table {
   MIP1       pfet         2 0.15  1  1  refb        ref        vdd

@@ -139,7 +139,8 @@ Attempts 0 to 2 differ only in the sizes of the reset chain and the drivers (W i
 | switch inverters MIP22, MIN22, MIP25, MIN25 | 3, 1.5 | 6, 3 | 6, 3 |
 | pass gates MTUPn, MTUPp, MTDNn, MTDNp | 1, 2 | 2, 4 | 2, 4 |
 
-Attempt 2 is the one drawn now, and attempt 3 is described under Net charge. Three earlier tries
+Attempt 2 was drawn then, and attempt 3 is described under Net charge. The note on the detector's
+gain resizes the detector and the drivers again. Three earlier tries
 gave no UP pulse at all in the 0.9 V lock run at tt (the bench's `tupr` measure found no edge).
 One removed both delay inverters and fed `both` straight to the NOR, and two kept them with a
 faster chain but the old drivers. The latch's output pulse shrank to 90 and 180 ps in the two that
@@ -162,8 +163,9 @@ decks.
 
 The UP latch sets 40 to 80 ps after the DOWN latch, although `uset` and `dset` rise together,
 because `qupb` and `uset` carry 4 to 5 fF and 1.6 fF more than `qdnb` and `dset`. The UP driver
-now rises quickly and falls slowly to offset this, which brings the UP and DOWN edges within 20 ps
-of each other at every corner. The net charge still misses 0.5 fC at most points, and it changes
+was made to rise quickly and fall slowly to offset this, which brought the UP and DOWN edges within
+20 ps of each other at every corner. That skew widened every UP pulse in the loop, and the note on
+the detector's gain replaces it with faster latches and drivers alike on both sides. The net charge still misses 0.5 fC at most points, and it changes
 sign with both the corner and the control voltage. A copy of the 0.9 V lock run at ss that printed
 `nup`, `ndn` and the charge meter (a diagnostic run, not kept) showed that the charge settles
 within 0.3 ns of the pulses' end and is set during the switch edges. At every edge both the main

@@ -37,18 +37,14 @@ drivers, whose UP side was skewed (fast rise, slow fall) to balance the net char
 error. If that pulse is partly lost at the steering switch, the other side's charge is no longer
 cancelled. The excess on both sides at ff also points at charge that the switch and cascode
 nodes, with four times the mirror area and the extracted wiring, hand to vctrl in proportion to
-the pulse width. Neither has been traced at the switch gates yet.
+the pulse width. The trace below and the note on the detector's gain follow both up.
 
 ## Fix
-Not done. The resized cell, its layout and the wired schematic stay on the branch `pfd-drawn`
-(commit 94d8e35), and the cell in the project keeps its earlier sizes, with which the two-run form
-passes at ss and ff. Next:
-- trace `up`, `upb`, `dn`, `dnb`, `nup` and `ndn` in the ss short runs, and compare the charge per
-  cycle against the pulse widths at the switch gates
-- size the drivers symmetrically again and set the overlap by the reset delay alone, then
-  balance the net charge at the switches (make-before-break) rather than in the drivers
-- add a pump bench run with a fixed phase offset (±0.3 ns), which measures the charge per phase
-  error directly, so that this shows up before the loop benches
+The note on the detector's gain gives the cause and the ten attempts. The detector's gates were too
+small for their wiring, and the short pulses delivered less than their share of charge until the
+switch drivers were made faster. The drawn block (attempt J of that note) gives:
+
+LOOP_J_TABLE
 
 ## Trace of the ss short runs
 Both ss short runs were rerun by hand from their bench folders, with the latch outputs and the
@@ -64,6 +60,6 @@ at the detector inputs. Widths in ps over cycles 0 to 9:
 
 The latches stretch the leading side's pulse beyond the overlap plus the phase error, by about
 60 ps (UP) and 140 ps (DOWN) at 300 ps. The UP driver, skewed to rise fast and fall slowly, adds
-another 100 to 150 ps to every UP pulse, and more to wide ones. The drivers should be made
-symmetric again, the latches' pulse-width error on the extracted block found, and the pump bench
-given a case at ±0.3 ns phase offset.
+another 100 to 150 ps to every UP pulse, and more to wide ones. The drivers were then made alike
+again, the latches' pulse-width error was found, and the pump bench was given a case at ±0.3 ns
+phase offset (the note on the detector's gain).

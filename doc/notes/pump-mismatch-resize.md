@@ -38,8 +38,8 @@ current that the follower must sink while DOWN is forced on. The dummy node then
 
 ## Fix
 The tail stacks take the same unit as the reference (ten units of W 12 µm and L 0.6 µm), so that
-their current tracks it. The dummy node then follows vctrl within 0.2 V over the whole staircase,
-as before the resize. The schematic without wire loads gives, from `signoff sim
+their current tracks it. The dummy node then follows vctrl within 0.26 V over the whole staircase,
+as before the resize, and the DOWN current no longer sags. The schematic without wire loads gives, from `signoff sim
 signoff/mastip.toml pump` at each corner (commit d0be77d):
 
 | Corner | Mismatch, nominal | Worst of 20 samples | Overlap | Net charge at 0.6 / 0.9 / 1.2 V |
