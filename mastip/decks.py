@@ -12,8 +12,8 @@ F_REF = 50e6
 
 # Run lengths. With f_z near f_c/8 the loop's slow tail after the 2 ns step drifts by under 5 ps
 # between 20-cycle means only after about 4 us (phase-domain model), and a transistor run costs
-# 700 to 900 CPU s per simulated us on an idle core and 1,800 to 2,400 on a machine running eight
-# simulations. The runs therefore stop at 1.2 us: the integer loop locked at 0.50 to 0.54 us at
+# 800 to 1,100 CPU s per simulated us with six or seven simulations on eight cores, and up to
+# 2,400 with eleven. The runs therefore stop at 1.2 us: the integer loop locked at 0.50 to 0.54 us at
 # every corner, and the lock criterion's 20 held cycles end by 0.95 us. The static phase error is
 # printed only where the run has settled.
 MODES = {

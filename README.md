@@ -312,12 +312,19 @@ at most 0.5 fC a cycle.
 The overlap and the net charge miss their targets at every corner. The design note "Overlap and
 net charge of the extracted detector" explains why and records the placements tried.
 
+A resized pump (W 48 µm PMOS units, NMOS stacks of W 12 µm by L 0.6 µm), redrawn with a wired
+schematic and with its reset chain and drivers sized on the extracted wiring, meets the 20-sample
+mismatch row on the extracted block (worst 1.60, 1.86 and 1.86 % at tt, ss and ff). It is kept
+on the branch `pfd-drawn` and not in the cell, because with it in the loop the two-run form failed
+its charge check at ss (design note "Extracted pump in the loop").
+
 ## Run time
 
 A whole transistor run of the loop simulates about 600 kit transistors at 50 time steps a cycle
-of the oscillator. It costs 700 to 900 CPU seconds per simulated microsecond on an idle core and
-1,800 to 2,400 on a machine running eight or more simulations on eight cores, since the runs share
-the machine's caches and memory. The integer and fractional runs last 1.2 µs, about 0.7 µs after
+of the oscillator. With six loop benches at once on eight cores (commit 78522c5) it cost 801 CPU
+seconds per simulated microsecond for the integer run and 1,040 for the fractional run at tt. In
+the CI run of commit 25a98f7, which put up to 11 simulations on the eight cores, it cost 1,800 to
+2,400, since the runs share the machine's caches and memory. The integer and fractional runs last 1.2 µs, about 0.7 µs after
 lock. With its tuning point, each typical run takes longer than the 30 minutes a corner that the
 specification allows, so at ss and ff the two-run form stands in for the loop rows.
 
