@@ -13,9 +13,9 @@ F_REF = 50e6
 # Run lengths. With f_z near f_c/8 the loop's slow tail after the 2 ns step drifts by under 5 ps
 # between 20-cycle means only after about 4 us (phase-domain model), and a transistor run costs
 # 801 (integer) and 1,040 (fractional) CPU s per simulated us with six loop benches on eight
-# cores, and up to 2,400 with eleven simulations. The runs therefore stop at 1.2 us: the integer loop locked at 0.50 to 0.54 us at
-# every corner, and the lock criterion's 20 held cycles end by 0.95 us. The static phase error is
-# printed only where the run has settled.
+# cores, and up to 2,400 with eleven simulations. The runs therefore stop at 1.2 us: the integer
+# loop locked at 0.50 to 0.56 us at every corner, and the lock criterion's 20 held cycles end by
+# 0.95 us. The static phase error is printed only where the run has settled.
 MODES = {
     "integer": {"title": "integer N = 12", "n_int": 12, "frac": 0, "f_ref": F_REF, "stop": 1.2e-6},
     "fractional": {"title": "fractional N = 10.08", "n_int": 10, "frac": 5243, "f_ref": F_REF, "stop": 1.2e-6},
