@@ -166,9 +166,10 @@ reference.
 | Divider miscounts | 0 at tt for ratio 4, ratio 15 at the top band and at band 0 and 0.6 V, and MASH N = 6.1 and 7.2; 0 at ss and ff in the CI run of commit a971e09 (same div2 and mmd, pole MIM of the vco changed since) | 0 | `tuning`, tt, this revision (`signoff sim`) | schematic, modulator in d_cosim |
 | Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, previous revision (div2 and mmd unchanged), clk_en gate in the path | schematic |
 | Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, previous revision | schematic |
-| UP/DOWN mismatch, 0.6 to 1.2 V | 0.56 % (tt), 0.98 % (ss), 0.60 % (ff) | ≤ 4 % | `pump`, each corner, commit 55e2227 (`signoff run signoff/pfd_cp.toml`) | extracted pfd_cp, schematic bias |
-| UP/DOWN mismatch, 20 mismatch samples | worst 1.60 % (tt), 1.86 % (ss), 1.86 % (ff) | ≤ 4 % | `pump`, commit 55e2227 (`signoff sim`) | extracted pfd_cp, schematic bias |
-| Closed-loop bandwidth, eight scaling points | 1.59 to 1.70 MHz (tt), 1.61 to 1.78 MHz (ss), 1.60 to 1.75 MHz (ff) | 1.5 to 3 MHz | `model` at each corner, this revision (`signoff sim`, one run a corner) | model |
+| UP/DOWN mismatch, 0.6 to 1.2 V | 0.56 % (tt), 0.98 % (ss), 0.60 % (ff) | ≤ 4 % | `pump`, each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml pump -j 3`) | extracted pfd_cp, schematic bias |
+| UP/DOWN mismatch, 20 mismatch samples | worst 1.96 % (tt), 1.83 % (ss), 2.15 % (ff) | ≤ 4 % | as above, 20 samples a corner | extracted pfd_cp, schematic bias |
+| Detector gain at ±0.3 ns (charge against held-on current) | 1.123 (tt), 1.066 (ss), 1.088 (ff) | none; the two-run form allows ±20 % plus 5 fC | as above | extracted pfd_cp, schematic bias |
+| Closed-loop bandwidth, eight scaling points | 1.59 to 1.70 MHz (tt), 1.61 to 1.78 MHz (ss), 1.60 to 1.75 MHz (ff) | 1.5 to 3 MHz | `model` at each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml model -j 3`) | model, extracted pfd_cp |
 | Peaking, eight scaling points | 1.06 to 1.09 dB (tt), 0.82 to 0.85 dB (ss), 1.22 to 1.56 dB (ff) | ≤ 2.5 dB | as above | model |
 | Settling, 480 to 504 MHz in one band | 5.08 µs (tt), 5.36 µs (ss), 5.97 µs (ff); ripple peak 0.135 / 0.153 / 0.131 %, transient alone 2.34 / 2.53 / 1.93 µs | ≤ 3 µs | as above | model, **not met** |
 | Integrated jitter, 504 MHz fractional | 43.7 ps (tt), 38.9 ps (ss), 48.0 ps (ff); at tt MASH 35.2, pole node 25.6, ring 3.7, pump 0.3 | ≤ 60 ps | as above | model estimate |
@@ -179,10 +180,10 @@ reference.
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
 | Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.24 ns after 0.6 µs, but the eight-cycle average frequency reaches −0.108 % (0.049 % rms after 0.8 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.2 µs, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores), 1,040 CPU s per µs, judged by the bench's own functions | schematic, **not met** |
 | Lock, fractional, two-run form at ss and ff | not locked: the settling runs leave 0.1 % at −0.127 % (ss) and −0.176 % (ff) after 0.8 µs; the short transistor runs count right and correct by 93.4 fC against 91.7 fC predicted (ss) and 72.9 against 72.0 fC (ff) | locks and holds | `loop_frac` at ss and ff, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores) | schematic with fitted behavioural oscillator, then transistors, **not met** |
-| Lock, integer, two-run form at ss and ff | ss: locked at 0.54 µs, short runs 0 miscounts, charge 98.6 fC against 92.2 fC predicted. ff: locked at 0.50 µs, short runs 0 miscounts, charge 80.3 fC against 72.2 fC | locks and holds | `loop` at ss and ff, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores), judged by the bench's own functions | schematic with fitted behavioural oscillator, then transistors |
-| Lock, integer N = 12, tt | locked at 0.50 µs after the 2 ns step; the mean phase error still moved 63 ps between the last two 20-cycle spans (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 1.2 µs, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores), 801 CPU s per µs | schematic |
-| Power at 600 MHz | 3.62 mW from lock to the end of that run | ≤ 11 mW | as above | schematic |
-| Model against transistors, 2 ns phase step | 6.2 % (tt, whole transistor loop), 2.8 % (ss, settling run), 2.5 % (ff, settling run) | ≤ 20 % | `loop` at each corner, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores) | model against schematic |
+| Lock, integer, two-run form at ss and ff | ss: locked at 0.56 µs, short runs 0 miscounts, charge 102.6 fC against 94.4 fC predicted. ff: locked at 0.52 µs, short runs 0 miscounts, charge 84.9 fC against 73.1 fC | locks and holds | `loop` at ss and ff, commit a4ce9f1 (`signoff sim signoff/mastip.toml loop -j 3`, with `loop_frac` at tt and `model` beside it), judged by the bench's own functions | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp |
+| Lock, integer N = 12, tt | locked at 0.52 µs after the 2 ns step; the mean phase error still moved 64 ps between the last two 20-cycle spans (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (as above), 669 CPU s per µs | schematic, extracted pfd_cp |
+| Power at 600 MHz | 3.77 mW from lock to the end of that run | ≤ 11 mW | as above | schematic, extracted pfd_cp |
+| Model against transistors, 2 ns phase step | 7.5 % (tt, whole transistor loop), 2.7 % (ss, settling run), 2.0 % (ff, settling run) | ≤ 20 % | `loop` at each corner, commit a4ce9f1 (as above) | model against schematic, extracted pfd_cp |
 
 The first CI run, on the first cut (C1 60 pF, pole MIM 16.4 pF), locked at tt in both settings
 (lock 0.83 µs integer, 1.09 µs fractional) with 3.50 mW at 600 MHz, but that loop peaked at up to
@@ -295,14 +296,14 @@ script expands into its chain of units. The detector's rows name their instances
 new or renamed detector device must be added there too, or it lands at the end of its row.
 `make layout-plot` redraws the plot above from the GDS.
 
-`signoff run signoff/pfd_cp.toml -j 6` on commit 55e2227 gives:
+`signoff run signoff/pfd_cp.toml -j 4` on commit d86da54 (the cell of a4ce9f1 with new comments) gives:
 
 | Check | Result |
 |---|---|
 | Magic, full rules | no error |
 | Kit's KLayout deck | no violation |
 | LVS against `build/xschem/pfd_cp.spice` | match, 208 devices and 14 ports |
-| Area (`pfd_cp.area_um2`, extracted) | 184.2 × 118.5 µm (21,749 µm²) |
+| Area (`pfd_cp.area_um2`, extracted) | 184.2 × 125.0 µm (23,038 µm²) |
 | Planted fault `layout_missing_via` | caught by LVS |
 
 The pump's row in `signoff/pfd_cp.toml` stays open, because its bench also holds `bias`, which
@@ -310,33 +311,37 @@ has no layout, so sign-off judges that row on the schematic only.
 
 ### Schematic against extracted
 
-The reset chain and the UP and DOWN drivers were sized on the extracted wiring. The schematic
-figures below are of the same cell's schematic netlist, which carries no wiring at all. The
-loop and model figures are in the Results section.
+The detector, the reset chain and the UP and DOWN drivers were sized on the extracted wiring
+(design note "Detector gain of the extracted pfd_cp"). The schematic column is the same cell's
+schematic netlist, which carries no wiring at all.
 
 | Figure | Corner | Schematic | Extracted |
 |---|---|---|---|
-| UP/DOWN overlap | tt / ss / ff | 117 / 197 / 89 ps | 259 / 371 / 185 ps |
-| Net charge a cycle, 0.6, 0.9, 1.2 V | tt | 0.63, 1.32, 1.52 fC | −1.64, 0.00, 0.94 fC |
-| | ss | 2.12, 2.97, 1.44 fC | −1.04, 2.17, −0.36 fC |
-| | ff | 0.50, 0.64, 1.70 fC | −1.24, −0.94, 1.70 fC |
-| UP/DOWN mismatch, nominal | tt / ss / ff | 0.41 / 1.04 / 0.43 % | 0.56 / 0.98 / 0.60 % |
-| UP/DOWN mismatch, worst of 20 samples | tt / ss / ff | 2.23 / 2.58 / 2.63 % | 1.60 / 1.86 / 1.86 % |
-LOOP_ROWS
+| UP/DOWN overlap | tt / ss / ff | 130 / 175 / 81 ps | 281 / 365 / 206 ps |
+| Net charge a cycle, 0.6, 0.9, 1.2 V | tt | −0.35, −0.27, 0.31 fC | −0.70, 0.08, 0.38 fC |
+| | ss | −0.23, 0.82, −0.53 fC | −0.66, 1.24, −0.79 fC |
+| | ff | −0.41, −0.66, 0.50 fC | −0.26, −0.63, 0.77 fC |
+| UP/DOWN mismatch, nominal | tt / ss / ff | 0.41 / 1.05 / 0.43 % | 0.56 / 0.98 / 0.60 % |
+| UP/DOWN mismatch, worst of 20 samples | tt / ss / ff | 2.23 / 2.58 / 2.63 % | 1.96 / 1.83 / 2.15 % |
+| Detector gain at ±0.3 ns | tt / ss / ff | 1.116 / 1.097 / 1.100 | 1.123 / 1.066 / 1.088 |
+MODEL_ROWS
+| Static phase error | tt / ss / ff | not printed by either: the runs stop before the phase error settles by the 5 ps criterion | same |
 
-The schematic column comes from `signoff sim signoff/mastip.toml BENCH --corner CORNER --schematic`
-on commit 55e2227, except the 20 mismatch samples, which ran on commit d0be77d, before the drivers
-were sized (its mirrors are the same). The extracted column comes from the same command without
-`--schematic` on commit 55e2227. The overlap stays within 150 to 400 ps at every corner. The net charge misses the
-plan's 0.5 fC a cycle at most points. It is set during the steering switches' edges, when both
-the main and the dummy switch of a side are partly off (see the design note on the extracted
-detector's timing). The pump's rows are met with margin.
+The pump columns come from `signoff sim signoff/mastip.toml pump -j 3`, with `--schematic` for the
+schematic column, on commit a4ce9f1. The schematic's 20 mismatch samples ran on commit d0be77d,
+whose mirrors and cascodes are the same. The extracted overlap stays within 150 to 400 ps at
+every corner, while the schematic's would not, since the sizes were chosen for the wiring. The
+net charge misses the plan's 0.5 fC a cycle at ss and ff. It is set during the steering
+switches' edges, when both the main and the dummy switch of a side are partly off (design note
+on the extracted detector's timing). The pump's rows are met with margin.
 
-A resized pump (W 48 µm PMOS units, NMOS stacks of W 12 µm by L 0.6 µm), redrawn with a wired
-schematic and with its reset chain and drivers sized on the extracted wiring, meets the 20-sample
-mismatch row on the extracted block (worst 1.60, 1.86 and 1.86 % at tt, ss and ff). It is kept
-on the branch `pfd-drawn` and not in the cell, because with it in the loop the two-run form failed
-its charge check at ss (design note "Extracted pump in the loop").
+The loop was not run with the schematic netlist of this cell. With the extracted cell,
+`signoff sim signoff/mastip.toml loop -j 3` on commit a4ce9f1 locks at every corner. The
+Results section gives its figures. Earlier sizings of the drawn cell failed the two-run form's
+charge check. The first moved vctrl by 139.6 fC against 74.2 fC predicted at ss (commit 55e2227).
+Attempt E of the design note moved it by 94.6 fC against 71.8 fC at ff. In both, the detector's
+pulses delivered more charge per unit of phase error than the held-on current (design note
+"Detector gain of the extracted pfd_cp").
 
 ## Run time
 
@@ -344,8 +349,10 @@ A whole transistor run of the loop simulates about 600 kit transistors at 50 tim
 of the oscillator. With six loop benches at once on eight cores (commit 78522c5) it cost 801 CPU
 seconds per simulated microsecond for the integer run and 1,040 for the fractional run at tt. In
 the CI run of commit 25a98f7, which put up to 11 simulations on the eight cores, it cost 1,800 to
-2,400, since the runs share the machine's caches and memory. RUNTIME_EXTRACTED The integer and
-fractional runs last 1.2 µs, about 0.7 µs after
+2,400, since the runs share the machine's caches and memory. With the extracted pfd_cp, the integer
+run at tt cost 669 CPU seconds per simulated microsecond (commit a4ce9f1). The ss and ff runs of
+`loop`, the fractional run at tt and the `model` bench ran beside it on the eight cores. The
+integer and fractional runs last 1.2 µs, about 0.7 µs after
 lock. With its tuning point, each typical run takes longer than the 30 minutes a corner that the
 specification allows, so at ss and ff the two-run form stands in for the loop rows.
 

@@ -83,10 +83,13 @@ corner.
 | E | tt | locked at 0.504 µs, model agreement 7.53 %, 3.73 mW |
 | E | ss | two-run form, 111.1 against 93.6 fC: within ±20 % plus 5 fC, met |
 | E | ff | two-run form, 94.6 against 71.8 fC: outside, not locked |
-| J | tt, ss, ff | LOOP_J |
+| J | tt | locked at 0.524 µs, model agreement 7.54 %, 3.77 mW |
+| J | ss | two-run form, 102.6 against 94.4 fC: met, locked at 0.559 µs |
+| J | ff | two-run form, 84.9 against 73.1 fC: met, locked at 0.519 µs |
 
-So the loop's ratio sits 0.03 to 0.04 above the pump bench's detector gain at the same corner. It
-is higher because the short runs' phase error falls towards zero, where the charge is steepest.
+The loop's ratio was 0.03 to 0.04 above the pump bench's detector gain for E, and 0.02 and 0.07
+for J at ss and ff. It is likely higher because the short runs' phase error falls towards zero,
+where the charge is steepest.
 
 ## Fix
 J is the fix.

@@ -44,7 +44,11 @@ The note on the detector's gain gives the cause and the ten attempts. The detect
 small for their wiring, and the short pulses delivered less than their share of charge until the
 switch drivers were made faster. The drawn block (attempt J of that note) gives:
 
-LOOP_J_TABLE
+| Run (`signoff sim signoff/mastip.toml loop -j 3`, commit a4ce9f1) | Result |
+|---|---|
+| tt, whole transistor loop | locked at 0.524 µs, model agreement 7.54 %, 3.77 mW, 669 CPU s per simulated µs |
+| ss, two-run form | locked, short runs count right, 102.6 fC against 94.4 fC predicted |
+| ff, two-run form | locked, short runs count right, 84.9 fC against 73.1 fC predicted |
 
 ## Trace of the ss short runs
 Both ss short runs were rerun by hand from their bench folders, with the latch outputs and the
