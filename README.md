@@ -178,7 +178,7 @@ reference.
 | Damping DAC, UP and DN charge per 300 ps pulse | −0.13 % (tt), −0.96 % (ss), −0.93 % (ff); pulsed current per code within 2.4 % of the steady one | 2 % (plan budget) | `model` block measurement at each corner, this revision | schematic |
 | Logic bench | 0 failures in 207 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
-| Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.24 ns after 0.6 µs, but the eight-cycle average frequency reaches −0.108 % (0.049 % rms after 0.8 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.2 µs, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores), 1,040 CPU s per µs, judged by the bench's own functions | schematic, **not met** |
+| Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.24 ns after 0.6 µs, but the eight-cycle average frequency reaches −0.107 % at 0.83 µs (0.049 % rms after 0.8 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (`signoff sim`, beside the `loop` runs), 798 CPU s per µs, judged by the bench's own functions | schematic, extracted pfd_cp, **not met** |
 | Lock, fractional, two-run form at ss and ff | not locked: the settling runs leave 0.1 % at −0.127 % (ss) and −0.176 % (ff) after 0.8 µs; the short transistor runs count right and correct by 93.4 fC against 91.7 fC predicted (ss) and 72.9 against 72.0 fC (ff) | locks and holds | `loop_frac` at ss and ff, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores) | schematic with fitted behavioural oscillator, then transistors, **not met** |
 | Lock, integer, two-run form at ss and ff | ss: locked at 0.56 µs, short runs 0 miscounts, charge 102.6 fC against 94.4 fC predicted. ff: locked at 0.52 µs, short runs 0 miscounts, charge 84.9 fC against 73.1 fC | locks and holds | `loop` at ss and ff, commit a4ce9f1 (`signoff sim signoff/mastip.toml loop -j 3`, with `loop_frac` at tt and `model` beside it), judged by the bench's own functions | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp |
 | Lock, integer N = 12, tt | locked at 0.52 µs after the 2 ns step; the mean phase error still moved 64 ps between the last two 20-cycle spans (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (as above), 669 CPU s per µs | schematic, extracted pfd_cp |
@@ -198,8 +198,9 @@ The plots are generated files, each drawn by a bench's own plot function. `doc/p
 comes from `bench/tuning.py` at tt (first cut; the bands of this revision moved by under 0.1 %),
 `doc/plots/phase_noise.png` from `bench/model.py --plot` at tt in this revision (model estimate,
 reference taken as clean), and `doc/plots/lock_integer.png` and `doc/plots/lock_fractional.png`
-from `bench/loop.py`'s plot of the whole transistor runs of 1.2 µs at tt of commit 78522c5
-(`signoff sim`).
+from `bench/loop.py`'s plot of the whole transistor runs of 1.2 µs at tt of commit a4ce9f1, with
+the extracted pfd_cp (`signoff sim signoff/mastip.toml loop` and `loop_frac`, copied from the
+runs' `lock.png`).
 The fractional run did not lock by the frequency window. The lock plots mark the ±0.5 ns and
 ±0.1 % lock windows and, where there is one, the lock time.
 
@@ -296,7 +297,8 @@ script expands into its chain of units. The detector's rows name their instances
 new or renamed detector device must be added there too, or it lands at the end of its row.
 `make layout-plot` redraws the plot above from the GDS.
 
-`signoff run signoff/pfd_cp.toml -j 4` on commit d86da54 (the cell of a4ce9f1 with new comments) gives:
+`signoff run signoff/pfd_cp.toml -j 4` on commit 709927d (the cell of a4ce9f1 with new comments)
+ends SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
@@ -304,10 +306,14 @@ new or renamed detector device must be added there too, or it lands at the end o
 | Kit's KLayout deck | no violation |
 | LVS against `build/xschem/pfd_cp.spice` | match, 208 devices and 14 ports |
 | Area (`pfd_cp.area_um2`, extracted) | 184.2 × 125.0 µm (23,038 µm²) |
+| UP/DOWN mismatch, 0.6 to 1.2 V, pfd_cp alone | 1.04 % (tt), 1.44 % (ss), 0.64 % (ff), against 4 % |
 | Planted fault `layout_missing_via` | caught by LVS |
 
-The pump's row in `signoff/pfd_cp.toml` stays open, because its bench also holds `bias`, which
-has no layout, so sign-off judges that row on the schematic only.
+The pump's row in `signoff/pfd_cp.toml` runs `bench/decks/pump_cell.sp`. That deck holds pfd_cp
+alone and feeds it from ideal sources: a 10 µA sink in place of the bias cell, and 0.70 and
+1.10 V hold voltages. So sign-off judges the row on the extracted block. The fuller pump bench
+of `signoff/mastip.toml` holds the bias cell, which has no layout, and its figures in the
+Results section come from that bench.
 
 ### Schematic against extracted
 
@@ -324,11 +330,16 @@ schematic netlist, which carries no wiring at all.
 | UP/DOWN mismatch, nominal | tt / ss / ff | 0.41 / 1.05 / 0.43 % | 0.56 / 0.98 / 0.60 % |
 | UP/DOWN mismatch, worst of 20 samples | tt / ss / ff | 2.23 / 2.58 / 2.63 % | 1.96 / 1.83 / 2.15 % |
 | Detector gain at ±0.3 ns | tt / ss / ff | 1.116 / 1.097 / 1.100 | 1.123 / 1.066 / 1.088 |
-MODEL_ROWS
+| Closed-loop bandwidth, eight scaling points | tt / ss / ff | 1.594–1.697 / 1.613–1.784 / 1.597–1.753 MHz | 1.594–1.697 / 1.612–1.784 / 1.597–1.753 MHz |
+| Peaking, eight scaling points | tt / ss / ff | 1.068–1.098 / 0.827–0.856 / 1.229–1.568 dB | 1.067–1.097 / 0.826–0.855 / 1.228–1.567 dB |
+| Jitter at 504 MHz, model estimate | tt / ss / ff | 43.73 / 38.93 / 48.03 ps | 43.73 / 38.93 / 48.03 ps |
+| Pump current held on at 0.9 V, UP / DN | tt | 19.87 / 19.81 µA | 19.87 / 19.78 µA |
 | Static phase error | tt / ss / ff | not printed by either: the runs stop before the phase error settles by the 5 ps criterion | same |
 
-The pump columns come from `signoff sim signoff/mastip.toml pump -j 3`, with `--schematic` for the
-schematic column, on commit a4ce9f1. The schematic's 20 mismatch samples ran on commit d0be77d,
+The pump columns come from `signoff sim signoff/mastip.toml pump -j 3`, and the model rows from
+`signoff sim signoff/mastip.toml model -j 3`, each with `--schematic` for the schematic column, on
+commit a4ce9f1. The model takes the pump's held-on current and its noise, not the widths of its
+pulses, so the two columns agree there; the loop's two-run form checks the pulses. The schematic's 20 mismatch samples ran on commit d0be77d,
 whose mirrors and cascodes are the same. The extracted overlap stays within 150 to 400 ps at
 every corner, while the schematic's would not, since the sizes were chosen for the wiring. The
 net charge misses the plan's 0.5 fC a cycle at ss and ff. It is set during the steering
@@ -360,7 +371,10 @@ Sign-off dispatches its runs in the order of the rows, so the whole typical loop
 and set the length of a CI run. Each bench runs one single-threaded ngspice at a time. In commit
 25a98f7 the loop, model and tuning benches each ran a second one beside it, which put up to 11
 simulations on the eight cores and made that CI run overrun its two hours. `.ci/run` prints its
-own duration at the end.
+own duration at the end. For commit 1c0b7bb the project's CI took 3,685 s. A local `.ci/run` of the
+same commit, on a fresh clone with an empty HOME, took 4,697 s after the package install. The spec
+phase of `signoff/mastip.toml` took 3,188 s of that and its faults 1,324 s. The build, the tests and
+`signoff/pfd_cp.toml` took the rest.
 
 ## Layout of the project
 
