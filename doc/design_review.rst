@@ -217,8 +217,13 @@ Review of the first transistor loop
    * - B8
      - The pump's worst mismatch sample is 4.2 to 4.6 %, its overlap 510 ps at ss.
      - breaks the pump mismatch row
-     - Left for the pump's layout, which resizes the stacks and the reset delay.
-     - ``pump_mismatch_mc``, which stands in ``signoff/pending``.
+     - Resized with the layout: PMOS units W 48 µm, NMOS units W 12 µm by L 0.6 µm (the
+       follower's tails too), a two-inverter reset delay, and the detector and drivers sized on
+       the extracted wiring. On the extracted block the worst of 20 samples is 1.96 % (tt),
+       1.83 % (ss) and 2.15 % (ff), and the overlap 281, 365 and 206 ps.
+     - ``pump_mismatch_mc`` and ``pump_mismatch`` in ``signoff/mastip.toml``, and
+       ``pump_mismatch`` on pfd_cp alone in ``signoff/pfd_cp.toml``; the pump bench's
+       ``overlap_ps`` and ``detector_gain`` (printed).
    * - B9
      - The code that decides the loop rows had no tests.
      - a wrong verdict would go unseen
