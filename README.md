@@ -179,7 +179,7 @@ reference.
 | Logic bench | 0 failures in 207 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
 | Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.24 ns after 0.6 µs, but the eight-cycle average frequency reaches −0.107 % at 0.83 µs (0.049 % rms after 0.8 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (`signoff sim`, beside the `loop` runs), 798 CPU s per µs, judged by the bench's own functions | schematic, extracted pfd_cp, **not met** |
-| Lock, fractional, two-run form at ss and ff | not locked: the settling runs leave 0.1 % at −0.127 % (ss) and −0.176 % (ff) after 0.8 µs; the short transistor runs count right and correct by 93.4 fC against 91.7 fC predicted (ss) and 72.9 against 72.0 fC (ff) | locks and holds | `loop_frac` at ss and ff, commit 78522c5 (`signoff sim`, six loop benches at once on eight cores) | schematic with fitted behavioural oscillator, then transistors, **not met** |
+| Lock, fractional, two-run form at ss and ff | not locked: the settling runs leave 0.1 % at −0.133 % (ss) and −0.177 % (ff) after 0.8 µs; the short transistor runs count right and correct by 95.7 fC against 92.8 fC predicted (ss) and 74.7 against 72.1 fC (ff) | locks and holds | `loop_frac` at ss and ff, commit a4ce9f1 (`signoff sim`, one corner a run) | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp, **not met** |
 | Lock, integer, two-run form at ss and ff | ss: locked at 0.56 µs, short runs 0 miscounts, charge 102.6 fC against 94.4 fC predicted. ff: locked at 0.52 µs, short runs 0 miscounts, charge 84.9 fC against 73.1 fC | locks and holds | `loop` at ss and ff, commit a4ce9f1 (`signoff sim signoff/mastip.toml loop -j 3`, with `loop_frac` at tt and `model` beside it), judged by the bench's own functions | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp |
 | Lock, integer N = 12, tt | locked at 0.52 µs after the 2 ns step; the mean phase error still moved 64 ps between the last two 20-cycle spans (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (as above), 669 CPU s per µs | schematic, extracted pfd_cp |
 | Power at 600 MHz | 3.77 mW from lock to the end of that run | ≤ 11 mW | as above | schematic, extracted pfd_cp |
