@@ -42,10 +42,10 @@ There were two causes.
    longer.
 
 ## Attempts
-The sizes are W in µm at L 0.15 µm. Each attempt was drawn, extracted and clean in Magic's full
-rules (`make layout extract`).
-- The widths come from the diagnostic deck. "dq at φ = 0" is `qup` less `qdn`, and "latch gain"
-  is the slope of that difference over φ = −300 to +300 ps.
+The sizes are W in µm at L 0.15 µm. Each attempt was drawn and extracted (`make layout extract`),
+and the layout script's own Magic DRC count was 0 for each. The kit's KLayout deck, Magic's full
+rules and LVS ran on J only (`signoff run signoff/pfd_cp.toml`, SIGNOFF PASS).
+- "dq at φ = 0" (`qup` less `qdn`) and the widths of A to D come from the diagnostic deck.
 - The other figures come from `signoff sim signoff/mastip.toml pump --samples 0 -j 3` on the
   extracted pfd_cp with the schematic bias.
 
