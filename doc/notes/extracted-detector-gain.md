@@ -24,20 +24,22 @@ There were two causes.
 
 1. **The detector's gates were too small for their wiring.** Its NOR gates had 2 µm series PMOS
    and 0.5 µm NMOS, which were sized for a schematic without wiring. Their nets carry 15 to 30 fF
-   each in the extracted netlist. At ss, from `ref` rising, `uset` crossed vdd/2 after 341 ps and
-   `qup` after 747 ps. The latches were slow and unequal:
+   each in the extracted netlist. At ss and φ = 0, from `ref` rising, `uset` crossed vdd/2 after
+   541 ps and `qup` after 1,314 ps (341 and 747 ps in attempt C). The latches were slow and
+   unequal:
    - at φ = 0, `qdn` was 122 ps wider than `qup`
    - from φ = −300 to +300 ps, the width difference grew 1.2 to 1.4 times as fast as φ
 
    The UP driver's skew (fast rise, slow fall) had been set to hide the 122 ps at φ = 0. It then
    added 100 to 150 ps to every UP pulse.
-2. **The charge was not linear in the pulse width.** With the latches mended, the width difference
-   at the switch gates followed φ within about 2 % (E). But the charge a cycle still grew faster than the
-   held-on current near φ = 0. In F at ff, the charge rose by 2.77 fC while the width difference
-   went from −8 to +77 ps (φ from 0 to +98 ps). That is 32.6 µA, against the 19.5 µA held on.
-   Beyond ±600 ps the charge rose at the held-on current: in E at ss, 21.4 to 21.7 µA between
-   600 and 1,500 ps, against 21.5 µA held on. So a pulse as short as the overlap delivers less than its share.
-   That share depends on how quickly the switch gates swing, against an overlap of 200 ps at ff.
+2. **The charge was not linear in the pulse width.** With the latches mended (attempt E), the
+   width difference at the switch gates followed φ within about 2 %. But the charge a cycle still
+   grew faster than the held-on current near φ = 0. In F at ff, the charge rose by 2.77 fC while
+   the width difference went from −8 to +77 ps (φ from 0 to +98 ps). That is 32.6 µA, against
+   the 19.5 µA held on. Beyond ±600 ps the charge rose at the held-on current: in E at ss, 21.4
+   to 21.7 µA between 600 and 1,500 ps, against 21.5 µA held on. So a pulse as short as the
+   overlap delivers less than its share. That share depends on how quickly the switch gates
+   swing, against an overlap of 200 ps at ff.
    The gain therefore fell when the switch drivers were made faster, or when the overlap was made
    longer.
 
