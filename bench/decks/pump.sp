@@ -224,35 +224,30 @@ echo "hold_dn_max_v = $&hdn"
 * DN pulses widen by exactly the phase error
 alterparam khold=0
 alterparam vc=0.9
-alterparam kphase=1
-reset
-echo "running reference 0.3 ns ahead"
-tran 0.05n 200n
-meas tran qstart find v(charge) at=100n
-meas tran qstop find v(charge) at=200n
-let qlead = (qstop - qstart) * 1e-12 / 5
-meas tran vsup avg v(vdd_pump) from=100n to=200n
-let half = vsup / 2
-meas tran tref when v(ref)=$&half rise=7
-meas tran tdiv when v(div)=$&half rise=7
-let plead = tdiv - tref
-set qlead = $&qlead
-set plead = $&plead
-alterparam kphase=-1
-reset
-echo "running reference 0.3 ns behind"
-tran 0.05n 200n
-meas tran qstart find v(charge) at=100n
-meas tran qstop find v(charge) at=200n
-let qlag = (qstop - qstart) * 1e-12 / 5
-meas tran vsup avg v(vdd_pump) from=100n to=200n
-let half = vsup / 2
-meas tran tref when v(ref)=$&half rise=7
-meas tran tdiv when v(div)=$&half rise=7
-let plag = tdiv - tref
+foreach kp 1 -1
+  alterparam kphase=$kp
+  reset
+  echo "running reference $kp times 0.3 ns ahead"
+  tran 0.05n 200n
+  meas tran qstart find v(charge) at=100n
+  meas tran qstop find v(charge) at=200n
+  meas tran vsup avg v(vdd_pump) from=100n to=200n
+  let half = vsup / 2
+  meas tran tref when v(ref)=$&half rise=7
+  meas tran tdiv when v(div)=$&half rise=7
+  let q = (qstop - qstart) * 1e-12 / 5
+  let p = tdiv - tref
+  if $kp > 0
+    set qlead = $&q
+    set plead = $&p
+  else
+    set qlag = $&q
+    set plag = $&p
+  end
+end
 let qlead_fc = $qlead * 1e15
-let qlag_fc = qlag * 1e15
-let gain = ($qlead - qlag) / ($i0v9 * ($plead - plag))
+let qlag_fc = $qlag * 1e15
+let gain = ($qlead - $qlag) / ($i0v9 * ($plead - $plag))
 echo "charge_lead_fc = $&qlead_fc"
 echo "charge_lag_fc = $&qlag_fc"
 echo "detector_gain = $&gain"
