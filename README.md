@@ -170,7 +170,7 @@ reference.
 | UP/DOWN mismatch, 20 mismatch samples | worst 1.96 % (tt), 1.83 % (ss), 2.15 % (ff) | ≤ 4 % | as above, 20 samples a corner | extracted pfd_cp, schematic bias |
 | Detector gain at ±0.3 ns (charge against held-on current) | 1.123 (tt), 1.066 (ss), 1.088 (ff) | none; the two-run form allows ±20 % plus 5 fC | as above | extracted pfd_cp, schematic bias |
 | Closed-loop bandwidth, eight scaling points | 1.59 to 1.70 MHz (tt), 1.61 to 1.78 MHz (ss), 1.60 to 1.75 MHz (ff) | 1.5 to 3 MHz | `model` at each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml model -j 3`) | model, extracted pfd_cp |
-| Peaking, eight scaling points | 1.06 to 1.09 dB (tt), 0.82 to 0.85 dB (ss), 1.22 to 1.56 dB (ff) | ≤ 2.5 dB | as above | model |
+| Peaking, eight scaling points | 1.07 to 1.10 dB (tt), 0.83 to 0.86 dB (ss), 1.23 to 1.57 dB (ff) | ≤ 2.5 dB | as above | model, extracted pfd_cp |
 | Settling, 480 to 504 MHz in one band | 5.08 µs (tt), 5.36 µs (ss), 5.97 µs (ff); ripple peak 0.135 / 0.153 / 0.131 %, transient alone 2.34 / 2.53 / 1.93 µs | ≤ 3 µs | as above | model, **not met** |
 | Integrated jitter, 504 MHz fractional | 43.7 ps (tt), 38.9 ps (ss), 48.0 ps (ff); at tt MASH 35.2, pole node 25.6, ring 3.7, pump 0.3 | ≤ 60 ps | as above | model estimate |
 | Jitter, worst fractional setting (stretch) | 64.1 ps (tt), 59.9 ps (ss), 71.4 ps (ff) | ≤ 60 ps | as above | model estimate, not met at tt and ff |
@@ -339,8 +339,8 @@ schematic netlist, which carries no wiring at all.
 The pump columns come from `signoff sim signoff/mastip.toml pump -j 3`, and the model rows from
 `signoff sim signoff/mastip.toml model -j 3`, each with `--schematic` for the schematic column, on
 commit a4ce9f1. The model takes the pump's held-on current and its noise, not the widths of its
-pulses, so the two columns agree there; the loop's two-run form checks the pulses. The schematic's 20 mismatch samples ran on commit d0be77d,
-whose mirrors and cascodes are the same. The extracted overlap stays within 150 to 400 ps at
+pulses, so the two columns agree there; the loop's two-run form checks the pulses. The
+schematic's 20 mismatch samples ran on commit d0be77d, whose mirrors and cascodes are the same. The extracted overlap stays within 150 to 400 ps at
 every corner, while the schematic's would not, since the sizes were chosen for the wiring. The
 net charge misses the plan's 0.5 fC a cycle at ss and ff. It is set during the steering
 switches' edges, when both the main and the dummy switch of a side are partly off (design note
