@@ -40,9 +40,9 @@ nodes, with four times the mirror area and the extracted wiring, hand to vctrl i
 the pulse width. The trace below and the note on the detector's gain follow both up.
 
 ## Fix
-The note on the detector's gain gives the cause and the ten attempts. The detector's gates were too
-small for their wiring, and the short pulses delivered less than their share of charge until the
-switch drivers were made faster. The drawn block (attempt J of that note) gives:
+The note on the detector's gain gives the cause and the nine attempts (A to F and H to J). The
+detector's gates were too small for their wiring, and the short pulses delivered less than their
+share of charge until the switch drivers were made faster. The drawn block (attempt J of that note) gives:
 
 | Run (`signoff sim signoff/mastip.toml loop -j 3`, commit a4ce9f1) | Result |
 |---|---|
