@@ -9,7 +9,7 @@ CELLS := bias pfd_cp damp lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim layout layout-plot extract test loop tuning logic reset signoff clean
+.PHONY: all netlist cosim layout layout-plot extract test loop tuning logic reset area programming signoff clean
 
 all: $(VENV)/.installed netlist cosim layout extract
 
@@ -79,6 +79,14 @@ logic:
 
 reset:
 	$(PYTHON) bench/reset.py
+
+# Sum the device areas of the schematic cells
+area: $(VENV)/.installed netlist
+	$(PYTHON) -m mastip.area $(NETLISTS)
+
+# Print the register settings and expected bands of the scaling points
+programming: $(VENV)/.installed
+	$(PYTHON) bench/programming.py
 
 # Run sign-off on every configuration
 signoff: all

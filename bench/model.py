@@ -13,18 +13,13 @@ import numpy as np
 
 from mastip import blocks, calibration, damp, decks, measure, model, noise, spice
 from mastip.blocks import F_REF, HOLD_HIGH, HOLD_LOW, SCALING_RATIOS
+from mastip.calibration import setting
 
 HOP_START = (9, 39322)
 HOP_STOP = (10, 5243)
 JITTER_SETTING = (10, 5243)
 GRID_FRACTIONS = (0.1, 0.25, 0.5, 0.75, 0.9)
 OFFSETS = np.geomspace(10e3, 25e6, 400)
-
-
-def setting(ratio):
-    """(n_int, frac) of a ratio, with the fraction in 16 bits."""
-    n_int = int(math.floor(ratio))
-    return n_int, round((ratio - n_int) * 65536)
 
 
 def ratio_of(n_int, frac):

@@ -107,6 +107,12 @@ def relative_step(row, f_target):
     return step_low + (step_high - step_low) * (f_target - row["f_lo_hz"]) / span
 
 
+def setting(ratio):
+    """(n_int, frac) of a ratio, with the fraction in 16 bits."""
+    n_int = int(math.floor(ratio))
+    return n_int, round((ratio - n_int) * 65536)
+
+
 def crossover_target(f_target, fractional):
     return CROSSOVER_LOW if fractional and f_target < LOW_TARGET_LIMIT else CROSSOVER
 
