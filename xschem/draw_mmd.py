@@ -5,6 +5,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+import numpy as np
+
 SUPPLIES = ("vdd", "vss")
 PORTS = (("iopin", "vdd"), ("iopin", "vss"), ("ipin", "clk_fb"), ("ipin", "ratio0"),
          ("ipin", "ratio1"), ("ipin", "ratio2"), ("ipin", "ratio3"), ("opin", "div_out"))
@@ -18,6 +20,15 @@ PIN_OFFSETS = {
 # Rows of a TSPC flop
 PU1, PU2, CLK1, PD1, PD2, PD3 = 0, 100, 210, 330, 450, 570
 TOP_JOIN, X_JOIN, PD12_JOIN, PD23_JOIN = 150, 270, 390, 510
+
+# Column pitch, widened where a stacked net hangs its wire load beside the column
+PITCH, ROOM = 200, 180
+
+# Text extents per unit of size, as xschem draws them
+CHAR_WIDTH, TEXT_HEIGHT = 40, 62
+
+# Placement grid, the clear border around each wire load and its stub's reach in grid steps
+GRID, CLEARANCE, REACH = 10, 10, 40
 
 # Wire-load estimates in netlist order
 WIRE_LOADS = """
@@ -44,6 +55,61 @@ def number(value):
     return f"{round(value, 6):.6f}".rstrip("0").rstrip(".")
 
 
+def orient(point, rotation, flip):
+    x, y = point
+    if flip:
+        x = -x
+    return ((x, y), (-y, x), (-x, -y), (y, -x))[rotation]
+
+
+def text_corners(anchor, words, size, rotation=0, flip=0):
+    width, height = CHAR_WIDTH * size * len(words), TEXT_HEIGHT * size
+    return [tuple(a + b for a, b in zip(anchor, orient(corner, rotation, flip)))
+            for corner in ((0, 0), (width, height))]
+
+
+def place_box(corners, origin, rotation=0, flip=0):
+    xs, ys = zip(*(orient(corner, rotation, flip) for corner in corners))
+    return (origin[0] + min(xs), origin[1] + min(ys), origin[0] + max(xs), origin[1] + max(ys))
+
+
+def mos_boxes(kind, name, x, y, width, length, mirror):
+    local = [((-20, -30), (20, 30)),
+             text_corners((5, -30), name, 0.2, 0, 1),
+             text_corners((30, -8.75), f"{kind}fet_01v8", 0.2, 2, 1),
+             text_corners((31.25, 13.75), f"1 x {number(width)} / {number(length)}", 0.2),
+             text_corners((31.25, 1.25), "nf=1", 0.2)]
+    return [place_box(corners, (x, y), 0, int(mirror)) for corners in local]
+
+
+def label_box(symbol, point, net, orientation):
+    rotation, flip = map(int, orientation.split())
+    if symbol == "lab_pin":
+        corners = text_corners((-7.5, -8.125), net, 0.33, 0, 1)
+    else:
+        corners = text_corners((-2.5, -1.25), net, 0.27, 2, 0)
+    return place_box(corners, point, rotation, flip)
+
+
+def capacitor_boxes(net, value, x, y):
+    local = [((-10, -30), (10, 30)),
+             text_corners((15, -18.75), f"cw_{net}", 0.2),
+             text_corners((15, -6.25), f"{value}f", 0.2),
+             text_corners((15, 6.25), "m=1", 0.2),
+             text_corners((-5, -26.25), "1", 0.2, 0, 1),
+             text_corners((-5, 16.25), "2", 0.2, 0, 1)]
+    return [place_box(corners, (x, y)) for corners in local]
+
+
+def load_boxes(net, value, x, y):
+    return capacitor_boxes(net, value, x, y) + [label_box("lab_pin", (x, y + 30), "vss", "0 1")]
+
+
+def overlaps(first, second):
+    return (first[0] < second[2] and second[0] < first[2]
+            and first[1] < second[3] and second[1] < first[3])
+
+
 class Sheet:
     def __init__(self):
         self.devices = []
@@ -53,6 +119,8 @@ class Sheet:
         self.pins = []
         self.lanes = []
         self.named = set()
+        self.loads = []
+        self.crowded = []
 
     # Place a MOS device and label its supply pins
     def mos(self, kind, name, x, y, width, length, nets, mirror=False):
@@ -94,6 +162,28 @@ class Sheet:
     def lane(self, net, x, y, channel):
         self.lanes.append((net, x, y, channel))
 
+    # Hang a wire load below the end of its stub
+    def load(self, net, value, stub):
+        x, y = stub[-1]
+        self.wire(net, *stub)
+        self.loads.append((net, value, x, y + 30, stub))
+        self.pins.append(((x, y), net, f"cw_{net}.p"))
+        self.pins.append(((x, y + 60), "vss", f"cw_{net}.m"))
+        self.label((x, y + 60), "vss")
+
+    def boxes(self):
+        """Outlines of symbols and texts, each with its owner."""
+        outlines = []
+        for kind, name, *place in self.devices:
+            outlines += [(box, name) for box in mos_boxes(kind, name, *place)]
+        for symbol, point, net, orientation in self.labels:
+            outlines.append((label_box(symbol, point, net, orientation), f"{symbol} {net}"))
+        for (x, y), words, size in self.texts:
+            outlines.append((place_box(text_corners((0, 0), words, size), (x, y)), words))
+        for net, value, x, y, _ in self.loads:
+            outlines += [(box, f"cw_{net}") for box in capacitor_boxes(net, value, x, y)]
+        return outlines
+
 
 def gate_stub(sheet, net, gate, lane_x, channel):
     sheet.wire(net, (lane_x, gate[1]), gate)
@@ -108,7 +198,7 @@ def tspc_flop(sheet, cell, x0, y0, width, stage1, clock, qb_net, q_net, keeper, 
 
     # Place the gated first stage
     for kind, suffix, column, row, nets in stage1:
-        x = x0 + 200 * column
+        x = x0 + (PITCH + ROOM) * column
         pins[suffix] = sheet.mos(kind, f"{cell}_{suffix}", x, y0 + row,
                                  wide if kind == "p" else narrow, 0.15,
                                  dict(nets, b="vdd" if kind == "p" else "vss"))
@@ -150,11 +240,11 @@ def tspc_flop(sheet, cell, x0, y0, width, stage1, clock, qb_net, q_net, keeper, 
         if net == f"{cell}_x":
             continue
         row = y0 + joins[net]
-        sheet.wire(net, (x0 + 20, row), (x0 + 200 * column + 20, row))
+        sheet.wire(net, (x0 + 20, row), (x0 + (PITCH + ROOM) * column + 20, row))
 
     # Take pull-up gates from the top channel and pull-down gates from the middle one
     for column, members in by_column.items():
-        x = x0 + 200 * column
+        x = x0 + (PITCH + ROOM) * column
         upper = sorted(row for row, _, _ in members if row <= CLK1)
         lower = sorted((row for row, _, _ in members if row > CLK1), reverse=True)
         for row, suffix, _ in members:
@@ -171,7 +261,7 @@ def tspc_flop(sheet, cell, x0, y0, width, stage1, clock, qb_net, q_net, keeper, 
                 sheet.name_on_wire(net)
 
     # Place the precharged second stage
-    s2 = x0 + 200 * columns + 100
+    s2 = x0 + (PITCH + ROOM) * columns + 100
     pre = sheet.mos("p", f"{cell}_pre", s2, y0 + 150, wide, 0.15,
                     {"d": f"{cell}_y", "g": clock, "s": "vdd", "b": "vdd"})
     evaluate = sheet.mos("n", f"{cell}_eval", s2, y0 + 270, narrow, 0.15,
@@ -186,7 +276,7 @@ def tspc_flop(sheet, cell, x0, y0, width, stage1, clock, qb_net, q_net, keeper, 
     gate_stub(sheet, clock, clk2["g"], s2 - 40, "middle")
 
     # Place the clocked third stage
-    s3 = s2 + 200
+    s3 = s2 + PITCH + ROOM
     up = sheet.mos("p", f"{cell}_up", s3, y0 + 150, wide, 0.15,
                    {"d": qb_net, "g": f"{cell}_y", "s": "vdd", "b": "vdd"})
     clk3 = sheet.mos("n", f"{cell}_clk3", s3, y0 + 270, narrow, 0.15,
@@ -204,7 +294,7 @@ def tspc_flop(sheet, cell, x0, y0, width, stage1, clock, qb_net, q_net, keeper, 
     gate_stub(sheet, clock, clk3["g"], s3 - 60, "top")
 
     # Add the output inverter and keeper
-    s4 = s3 + 200
+    s4 = s3 + PITCH + ROOM
     out_p = sheet.mos("p", f"{cell}_out_p", s4, y0 + 150, out_wide, 0.15,
                       {"d": q_net, "g": qb_net, "s": "vdd", "b": "vdd"})
     out_n = sheet.mos("n", f"{cell}_out_n", s4, y0 + 270, narrow, 0.15,
@@ -264,8 +354,12 @@ def register_bit(sheet, bit, x0, y0, data, out_net, outb_net, note):
         gate_stub(sheet, clock_p, pc["g"], x - 60, "middle")
         gate_stub(sheet, clock_n, nc["g"], x - 60, "bottom")
 
-    m1, m2, m3 = x0, x0 + 200, x0 + 400
-    s1, s2, s3 = x0 + 700, x0 + 900, x0 + 1100
+    m1 = x0
+    m2 = m1 + PITCH + ROOM
+    m3 = m2 + PITCH
+    s1 = m3 + 300 + ROOM
+    s2 = s1 + PITCH + ROOM
+    s3 = s2 + PITCH
     mb, m = f"{prefix}_mb", f"{prefix}_m"
 
     # Draw the master latch
@@ -296,7 +390,7 @@ def register_bit(sheet, bit, x0, y0, data, out_net, outb_net, note):
         sheet.name((s1 + 100, y0 - 60), out_net)
     if note:
         sheet.text((m3 + 40, y0 + 20), note)
-    return s3 + 60
+    return s3 + 60 + ROOM
 
 
 def inverter(sheet, name, x, y0, input_net, output_net, widths):
@@ -385,6 +479,192 @@ def route(sheet, rows, gaps):
     return counts
 
 
+class Occupancy:
+    """Grid points taken by symbols, texts, wires and pins."""
+
+    def __init__(self, sheet):
+        names = {net for _, _, net in sheet.wires} | {net for _, net, _ in sheet.pins}
+        self.nets = {net: index for index, net in enumerate(sorted(names))}
+        outlines = [box for box, _ in sheet.boxes()]
+        xs = [box[0] for box in outlines] + [box[2] for box in outlines]
+        ys = [box[1] for box in outlines] + [box[3] for box in outlines]
+        for start, end, _ in sheet.wires:
+            xs += [start[0], end[0]]
+            ys += [start[1], end[1]]
+        self.x0 = GRID * (int(min(xs)) // GRID) - 50 * GRID
+        self.y0 = GRID * (int(min(ys)) // GRID) - 50 * GRID
+        shape = ((int(max(ys)) - self.y0) // GRID + 51, (int(max(xs)) - self.x0) // GRID + 51)
+        self.solid = np.zeros(shape, bool)
+        self.pinned = np.zeros(shape, bool)
+        self.ends = np.zeros(shape, bool)
+        self.horizontal = np.full(shape, -1)
+        self.vertical = np.full(shape, -1)
+        for box in outlines:
+            self.cover(box)
+        for start, end, net in sheet.wires:
+            self.add_wire(start, end, net)
+        for point, _, _ in sheet.pins:
+            self.pin(point)
+
+    def index(self, point):
+        return (int(point[1]) - self.y0) // GRID, (int(point[0]) - self.x0) // GRID
+
+    def point(self, row, column):
+        return self.x0 + GRID * column, self.y0 + GRID * row
+
+    def span(self, box, margin, relative=False):
+        x0, y0 = (0, 0) if relative else (self.x0, self.y0)
+        top = -(-(box[1] - margin - y0) // GRID)
+        left = -(-(box[0] - margin - x0) // GRID)
+        bottom = (box[3] + margin - y0) // GRID
+        right = (box[2] + margin - x0) // GRID
+        return int(top), int(bottom), int(left), int(right)
+
+    def cover(self, box, margin=3):
+        top, bottom, left, right = self.span(box, margin)
+        self.solid[top:bottom + 1, left:right + 1] = True
+
+    def pin(self, point):
+        for x in (GRID * (point[0] // GRID), -GRID * (-point[0] // GRID)):
+            for y in (GRID * (point[1] // GRID), -GRID * (-point[1] // GRID)):
+                self.pinned[self.index((x, y))] = True
+
+    def add_wire(self, start, end, net):
+        (row1, column1), (row2, column2) = self.index(start), self.index(end)
+        rows = slice(min(row1, row2), max(row1, row2) + 1)
+        columns = slice(min(column1, column2), max(column1, column2) + 1)
+        layer = self.horizontal if row1 == row2 else self.vertical
+        layer[rows, columns] = self.nets[net]
+        self.ends[row1, column1] = self.ends[row2, column2] = True
+
+    # Mark a placed wire load and its stub
+    def take(self, net, value, stub):
+        for start, end in zip(stub, stub[1:]):
+            self.add_wire(start, end, net)
+        x, y = stub[-1]
+        for box in load_boxes(net, value, x, y + 30):
+            self.cover(box)
+        self.pin((x, y))
+        self.pin((x, y + 60))
+
+    def taken(self):
+        return self.solid | self.pinned | (self.horizontal >= 0) | (self.vertical >= 0)
+
+    # Walk a stub and count the wires it crosses, or return None where it is blocked
+    def crossings(self, stub, net):
+        own = self.nets[net]
+        count = 0
+        for start, end in zip(stub, stub[1:]):
+            (row1, column1), (row2, column2) = self.index(start), self.index(end)
+            step_row, step_column = np.sign(row2 - row1), np.sign(column2 - column1)
+            along, across = ((self.vertical, self.horizontal) if step_row
+                             else (self.horizontal, self.vertical))
+            row, column = row1, column1
+            while (row, column) != (row2, column2):
+                row, column = row + step_row, column + step_column
+                if self.solid[row, column] or self.pinned[row, column]:
+                    return None
+                if along[row, column] >= 0:
+                    return None
+                if across[row, column] >= 0:
+                    if (across[row, column] == own or self.ends[row, column]
+                            or (row, column) == (row2, column2)):
+                        return None
+                    count += 1
+        return count
+
+
+def distance_map(shape, points):
+    """Manhattan distance of every grid point from the nearest of the points."""
+    reach = np.full(shape, 10**6)
+    reach[points[:, 0], points[:, 1]] = 0
+    for _ in range(2):
+        for row in range(1, shape[0]):
+            np.minimum(reach[row], reach[row - 1] + 1, out=reach[row])
+        for column in range(1, shape[1]):
+            np.minimum(reach[:, column], reach[:, column - 1] + 1, out=reach[:, column])
+        reach = reach[::-1, ::-1]
+    return reach
+
+
+def shortest_stub(grid, sheet, net, value):
+    """The cheapest stub from the net to a spot where its wire load fits, or None."""
+    own = grid.nets[net]
+
+    # Collect the points a stub may leave from
+    rows, columns = np.nonzero((grid.horizontal == own) | (grid.vertical == own))
+    anchors = list(zip(rows.tolist(), columns.tolist()))
+    anchors += [grid.index(point) for point, other, owner in sheet.pins
+                if other == net and not owner.startswith("lab")
+                and point[0] % GRID == 0 and point[1] % GRID == 0]
+    anchors = np.array(anchors)
+
+    # Find the free spots within reach, as a window on the grid
+    parts = load_boxes(net, value, 0, 30)
+    outline = (min(b[0] for b in parts), min(b[1] for b in parts),
+               max(b[2] for b in parts), max(b[3] for b in parts))
+    top, bottom, left, right = grid.span(outline, CLEARANCE, relative=True)
+    row0 = max(anchors[:, 0].min() - REACH + top, 0)
+    row1 = min(anchors[:, 0].max() + REACH + bottom + 1, grid.solid.shape[0])
+    column0 = max(anchors[:, 1].min() - REACH + left, 0)
+    column1 = min(anchors[:, 1].max() + REACH + right + 1, grid.solid.shape[1])
+    taken = grid.taken()[row0:row1, column0:column1].astype(np.int32)
+    height, width = taken.shape
+    total = np.zeros((height + 1, width + 1), np.int32)
+    total[1:, 1:] = taken.cumsum(0).cumsum(1)
+    low, high = bottom - top + 1, right - left + 1
+    count = (total[low:, high:] - total[:height + 1 - low, high:]
+             - total[low:, :width + 1 - high] + total[:height + 1 - low, :width + 1 - high])
+    free_rows, free_columns = np.nonzero(count == 0)
+    free_rows, free_columns = free_rows - top, free_columns - left
+    distance = distance_map(taken.shape, anchors - [row0, column0])[free_rows, free_columns]
+    near = distance <= REACH
+    spots = np.stack([free_rows[near] + row0, free_columns[near] + column0], axis=1)
+    distance = distance[near]
+
+    # Take the cheapest stub, preferring loads that hang below their wire
+    best = None
+    for spot_index in np.argsort(distance, kind="stable"):
+        if best is not None and distance[spot_index] > best[0]:
+            break
+        end = grid.point(*spots[spot_index].tolist())
+        lengths = np.abs(anchors - spots[spot_index]).sum(axis=1)
+        choices = np.nonzero((lengths >= 2) & (lengths <= distance[spot_index] + 4))[0]
+        for anchor_index in choices:
+            start = grid.point(*anchors[anchor_index].tolist())
+            for bend in ((start[0], end[1]), (end[0], start[1])):
+                points = (start, bend, end)
+                stub = [point for index, point in enumerate(points)
+                        if index == 0 or point != points[index - 1]]
+
+                # Skip a stub that would rise through the capacitor to its top pin
+                if stub[-2][1] > end[1]:
+                    continue
+                crossed = grid.crossings(stub, net)
+                if crossed is None:
+                    continue
+                cost = (int(lengths[anchor_index]) + 3 * crossed + len(stub) - 2
+                        + (2 if end[1] < start[1] else 0))
+                if best is None or cost < best[0]:
+                    best = (cost, stub)
+    return None if best is None else best[1]
+
+
+def hang_wire_loads(sheet, report=print):
+    """Place each wire load below a short stub from a wire or pin of its own net."""
+    report("hanging the wire loads")
+    grid = Occupancy(sheet)
+    words = WIRE_LOADS.split()
+    for net, value in zip(words[::2], words[1::2]):
+        stub = shortest_stub(grid, sheet, net, value)
+        if stub is None:
+            sheet.crowded.append(net)
+            continue
+        sheet.load(net, value, stub)
+        grid.take(net, value, stub)
+    report(f"  {len(sheet.loads)} wire loads placed")
+
+
 def on_segment(point, start, end):
     (x, y), (x1, y1), (x2, y2) = point, start, end
     if x1 == x2 == x:
@@ -448,12 +728,33 @@ def check(sheet):
         labelled = any(p == point for p, n, o in sheet.pins if o.startswith("lab") and n == net)
         if not touched and not labelled:
             faults.append(f"{owner} ({net}) is not connected")
+
+    # Check that every wire load sits clear of other symbols, texts and wires
+    faults += [f"no room for the wire load of {net}" for net in sheet.crowded]
+    outlines = sheet.boxes()
+    for net, value, x, y, _ in sheet.loads:
+        parts = load_boxes(net, value, x, y)
+        whole = (min(b[0] for b in parts), min(b[1] for b in parts),
+                 max(b[2] for b in parts), max(b[3] for b in parts))
+        others = [(box, owner) for box, owner in outlines
+                  if owner != f"cw_{net}" and box not in parts and overlaps(box, whole)]
+        others += [((min(start[0], end[0]), min(start[1], end[1]),
+                     max(start[0], end[0]), max(start[1], end[1])), f"a wire of {other}")
+                   for start, end, other in sheet.wires]
+        for part in parts:
+            for box, owner in others:
+                if overlaps(part, box):
+                    faults.append(f"cw_{net} overlaps {owner}")
     return faults
 
 
 def draw(row2, report=print):
     sheet = Sheet()
     row1 = 0
+    sheet.text((-1200, -560), "Drawn by python3 xschem/draw_mmd.py. Change the script and run "
+               "it again instead of editing this file.", size=0.25)
+    sheet.text((-1200, -520), "ratio is loaded on mod1 rising, one clk_fb cycle before div_out "
+               "rises, and sets the next div_out cycle", size=0.25)
 
     # Describe the 2/3 cells
     def divide_stage1(n, mod_b, p_b, ext=None):
@@ -566,7 +867,6 @@ def draw(row2, report=print):
         report(f"  {channel} channel: {count} tracks")
     for x, words in headings:
         sheet.text((x, row1 - 100 - 20 * tracks["top"] - 40), words, size=0.3)
-    sheet.bottom = row2 + 430 + 20 * tracks["bottom"] + 200
     return sheet, tracks
 
 
@@ -575,10 +875,6 @@ def render(sheet):
     for index, (kind, net) in enumerate(PORTS, start=1):
         lines.append(f"C {{{kind}.sym}} -1200 {-400 + 20 * (index - 1)} 0 0 "
                      f"{{name=p{index} lab={net}}}")
-    lines.append("T {Drawn by python3 xschem/draw_mmd.py. Change the script and run it again "
-                 "instead of editing this file.} -1200 -560 0 0 0.25 0.25 {}")
-    lines.append("T {ratio is loaded on mod1 rising, one clk_fb cycle before div_out rises, "
-                 "and sets the next div_out cycle} -1200 -520 0 0 0.25 0.25 {}")
     for (x, y), words, size in sheet.texts:
         lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
     for kind, name, x, y, width, length, mirror in sheet.devices:
@@ -594,16 +890,8 @@ def render(sheet):
         count += 1
         lines.append(f"C {{{symbol}.sym}} {x} {y} {orientation} {{name=l{count} lab={net}}}")
 
-    # Add the wire-load bank
-    lines.append(f"T {{wire-load estimates}} 0 {sheet.bottom} 0 0 0.3 0.3 {{}}")
-    words = WIRE_LOADS.split()
-    for index, (net, value) in enumerate(zip(words[::2], words[1::2])):
-        x, y = 200 * (index % 16), sheet.bottom + 100 + 160 * (index // 16)
+    for net, value, x, y, _ in sheet.loads:
         lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=cw_{net} m=1 value={value}f}}")
-        count += 1
-        lines.append(f"C {{lab_pin.sym}} {x} {y - 30} 0 0 {{name=l{count} lab={net}}}")
-        count += 1
-        lines.append(f"C {{lab_pin.sym}} {x} {y + 30} 0 0 {{name=l{count} lab=vss}}")
     for (x1, y1), (x2, y2), net in sheet.wires:
         lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
     return "\n".join(lines) + "\n"
@@ -615,6 +903,7 @@ def build(report=print):
     # Size the middle channel, then draw the register row below it
     _, tracks = draw(1300, report=lambda words: None)
     sheet, _ = draw(680 + 20 * tracks["middle"] + 200, report)
+    hang_wire_loads(sheet, report)
     return sheet, check(sheet)
 
 
