@@ -24,6 +24,10 @@ damping code from a measured gain step, detects lock and gates the tile's clock 
  bias: beta multiplier with start-up, 10 µA to pfd_cp and vco, buffered hold voltages 0.70 and 1.10 V
 ```
 
+If you integrate Mastip, start with the datasheet, [doc/datasheet.md](doc/datasheet.md). It gives the
+pins, registers, programming, electrical characteristics over the corners, hops, power, jitter
+and area, each figure with the run that made it. This README is for work on the IP itself.
+
 ## Set-up
 
 The project builds and tests on a Debian machine of the `chip` kind, which carries the tools below.
@@ -55,6 +59,8 @@ OPEN means that every failure stands on the pending list, `signoff/pending`.
 | `make layout` | draws `pfd_cp` with Magic from `layout/pfd_cp.tcl` into `build/layout/` (`.mag` files and `pfd_cp.gds`); `make all` includes it |
 | `make extract` | extracts the drawn `pfd_cp` into `build/extracted/pfd_cp.spice` with `signoff extract`, which local bench runs use; `make all` includes it |
 | `make layout-plot` | redraws `doc/plots/pfd_cp_layout.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
+| `make area` | sums the device areas of the schematic cells |
+| `make programming` | prints the register settings and expected bands of the tile's scaling points |
 
 `make loop` runs the two whole transistor loop runs one after the other, about 50 minutes on an
 idle machine (see Run time), so start it in the background. `python3 bench/model.py --plot
@@ -380,7 +386,7 @@ phase of `signoff/mastip.toml` took 3,188 s of that and its faults 1,324 s. The 
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the analog leaf cells |
+| xschem/ | the analog leaf cells; `mmd.sch` is drawn by `xschem/draw_mmd.py`, so change it there |
 | spice/ | the hand-written core above them |
 | layout/ | the Magic script that draws pfd_cp, and the script that plots it |
 | rtl/ | the control block, the MASH 1-1 modulator and its d_cosim wrapper |

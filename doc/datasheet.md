@@ -1,0 +1,235 @@
+# Mastip datasheet
+
+Mastip is a fractional-N clock synthesizer for SKY130. It multiplies a 50 MHz reference to a tile
+clock of 300 to 600 MHz at 1.8 V ±5 % and −40 to 125 °C, and hops between frequencies for voltage
+and frequency scaling. One instance is meant for each tile of a many-tile chip. The loop filter
+has no resistor: a MIM capacitor integrates the charge-pump current, and a damping DAC injects a
+current proportional to each UP and DOWN pulse straight into the oscillator's V-I mirror node,
+which takes the place of the series resistor. The control block starts the loop by itself. It
+searches the oscillator's bands, sets the damping code from a measured gain step, detects lock,
+and keeps the tile's clock low until lock.
+
+Every figure below names the run that made it and says where it comes from:
+
+| Source | Meaning |
+|---|---|
+| schematic | xschem netlists of the cells, with junction areas and estimated wire loads, in ngspice |
+| extracted pfd_cp | the drawn detector and pump, extracted with capacitance only, with the other cells' schematics |
+| fitted | the two-run form at ss and ff: behavioural oscillator and dividers fitted to the schematic at that corner, then ten reference cycles on transistors |
+| model | the phase-domain model of `mastip/model.py`, fed with block measurements made by the same run at the same corner |
+| flow | the control logic through the kit's stock OpenROAD flow on sky130_fd_sc_hd |
+
+Jitter and phase noise are estimates from simulated sensitivities (impulse sensitivity function,
+gains) and device noise (`.noise`), because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The reference is taken as clean.
+
+The corners are tt (27 °C, 1.80 V), ss (125 °C, 1.71 V, resistors and capacitors high) and ff
+(−40 °C, 1.89 V, resistors and capacitors low). "Typical" is tt.
+
+## Block diagram
+
+```
+ ref_in 50 MHz ──┬──────────────────────────────────────────────► mastip_ctrl (rtl/)
+                 ▼                                                 registers, sequencer, band search,
+           ┌──────────┐ up,dn ┌──────┐ idamp (pulses, or steady     damping calibration, lock detect,
+ div_out ─►│  pfd_cp  │──────►│ damp │────────┐ with cal)           MASH 1-1 in the div_out domain
+    ▲      └────┬─────┘       └──────┘        │                        │ en hold vsel band[2:0] damp[3:0]
+    │           │ 20 µA    vctrl  ┌───────────▼───────────────┐        │ cal clk_en ratio[3:0]
+    │           └──────────┬─────►│ vco: V-I, pole node,      │ vco_out┌──────┐ clk_out 300-600 MHz
+    │                   ┌──┴──┐   │ 3-stage ring, 3-bit bands,│───────►│ div2 │──────────► tile (200 fF)
+    │                   │ lf  │   │ bias filter, level shifter│600-1200│+gate │ clk_en gates clk_out only
+    │                   └─────┘   └───────────────────────────┘        └──┬───┘
+    │                   106 pF MIM                                        │ clk_fb, never gated
+    └──────────────────────────────── mmd (TSPC 2/3 chain, 4 to 15) ◄─────┘
+ bias: beta multiplier with start-up, 10 µA to pfd_cp and vco, buffered hold voltages 0.70 and 1.10 V
+```
+
+The oscillator runs at twice the output frequency. The ÷2 feeds both the tile and the
+multi-modulus divider, so one step of the divider's ratio moves a divider edge by one output
+period. In the fractional setting a MASH 1-1 modulator in the div_out domain swings the ratio by
+−1 to +2 around N_INT.
+
+## Pins
+
+The analog core is `spice/mastip_core.spice`, and the control block is `rtl/mastip_ctrl.sv`,
+which instantiates the modulator `rtl/mastip_mash.sv`. The control block's outputs drive the
+core's pins of the same names.
+
+| Pin | Block | Direction | Meaning |
+|---|---|---|---|
+| vdd, vss | core | supply | 1.8 V ±5 % |
+| ref_in | core, logic | in | 50 MHz reference, CMOS levels |
+| clk_out | core | out | tile clock, f_vco / 2, into 200 fF; low while clk_en is low |
+| div_out | core | out | divided clock, compared at the detector and clocking the modulator |
+| rst_n | logic | in | asynchronous reset, released through a synchronizer in each clock domain |
+| address[4:0], write_data[15:0], write_strobe | logic | in | host port, synchronous to ref_in |
+| read_data[15:0] | logic | out | register at `address`, one ref_in edge after it is presented |
+| en | logic to core | out | enables bias and oscillator |
+| hold, vsel | logic to core | out | hold forces the detector into reset and ties vctrl to 1.10 V (vsel high) or 0.70 V |
+| band[2:0] | logic to core | out | oscillator band, 7 the fastest |
+| damp[3:0] | logic to core | out | damping code, I_d = I_replica · code / 16 |
+| cal | logic to core | out | steers the damping DAC's UP current steadily into the pole node for the gain count |
+| clk_en | logic to core | out | high passes clk_out; synchronized in the output domain inside div2, so pulses are whole |
+| ratio[3:0] | logic to core | out | divider ratio 4 to 15, from the div_out domain |
+
+## Register map
+
+A write takes effect on the ref_in rising edge where write_strobe is high.
+
+| Address | Register | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CTRL | 0 start, 1 frac_en, 2 dither_en, 3 auto_band, 4 auto_damp, 5 hop | 0x0018 | Clearing start powers the core down. Writing hop = 1 copies N_INT, FRAC, frac_en and dither_en into the shadow word and requests a hop. Bit 5 reads 1 while a hop is pending. |
+| 0x01 | N_INT | 3:0 | 8 | Integer ratio, 6 to 12, or 6 to 11 with frac_en. Other values are clamped and set bad_setting. |
+| 0x02 | FRAC | 15:0 | 0 | Fraction in 1/65536, ignored when frac_en is clear. |
+| 0x03 | BAND | 2:0 band, 3 found (read) | 0 | Manual band, used when auto_band is clear. Reads give the band in use and whether a search chose it. |
+| 0x04 | DAMP | 3:0 | 8 | Manual damping code, 1 to 15, used when auto_damp is clear. Reads give the code in use. |
+| 0x05 | LOCKCFG | 3:0 window, 7:4 tolerance, 11:8 lock windows, 15:12 loss windows | 0x4218 | Lock windows last 2^window reference cycles (4 to 12). A window matches when its div_out count is within the tolerance of its length. |
+| 0x06 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lol, 4 bad_setting, 5 hop pending, 11:8 state | 0 | Read only, except that writing 1 to bit 3 or 4 clears lol or bad_setting. |
+| 0x08, 0x09 | CAL | 15:12 ratio, 11:0 count | 0 | Counts of the chosen band with cal on, at 0.7 V and 1.1 V. |
+| 0x10 to 0x1F | RANGE | 15:12 ratio, 11:0 count | 0 | Count of band b at 0.7 V (0x10 + 2b) and 1.1 V (0x11 + 2b), with the ratio it was taken at. |
+
+## Programming
+
+To start the synthesizer, write N_INT and FRAC, then CTRL with start set (and frac_en for a
+fractional target). The sequencer powers the bias and oscillator, counts every band at both hold
+voltages, chooses the band, calibrates the damping code, closes the loop and raises clk_en once
+lock is declared. Every count lasts 1024 reference cycles after 64 cycles of settling, so the
+bias, the search of the eight bands and the calibration take about 19,840 reference cycles
+(397 µs) before the loop closes. Poll STATUS for locked, or for cal_fail where no band holds the target.
+
+To hop, write N_INT and FRAC, then CTRL with hop set and the mode bits of the new target. A target
+that the chosen band holds with its margin is loaded with the loop closed and clk_en high. Any
+other target takes clk_en low, searches again and raises clk_en at lock. The Hops section gives
+which hops stay in band.
+
+The scaling points of the tile, with the band and damping code that the calibration chooses from
+the band tables recorded by the model bench at each corner (schematic, commit 1020291, the
+oscillator of this revision):
+
+<!-- generated by `make programming` (bench/programming.py) from tests/cases/bands_CORNER.csv -->
+| f_out (MHz) | N | N_INT | FRAC | CTRL frac_en | band, code at tt_27C_1v80 | band, code at ss_125C_1v71 | band, code at ff_m40C_1v89 |
+|---|---|---|---|---|---|---|---|
+| 300 | 6 | 6 | 0x0000 (0) | 0 | 1, 8 | 2, 9 | 0, 7 |
+| 360 | 7.2 | 7 | 0x3333 (13107) | 1 | 3, 8 | 3, 9 | 1, 8 |
+| 400 | 8 | 8 | 0x0000 (0) | 0 | 4, 8 | 4, 9 | 3, 8 |
+| 450 | 9 | 9 | 0x0000 (0) | 0 | 5, 8 | 5, 9 | 4, 8 |
+| 480 | 9.6 | 9 | 0x999A (39322) | 1 | 5, 8 | 6, 9 | 5, 8 |
+| 504 | 10.08 | 10 | 0x147B (5243) | 1 | 6, 8 | 6, 9 | 5, 8 |
+| 540 | 10.8 | 10 | 0xCCCD (52429) | 1 | 6, 8 | 6, 9 | 6, 8 |
+| 600 | 12 | 12 | 0x0000 (0) | 0 | 7, 8 | 7, 9 | 6, 8 |
+
+The band and code are the logic's to choose. The table shows what you can expect in BAND and
+DAMP after a search.
+
+## Electrical characteristics
+
+Min and max are taken over the three corners, and typical is tt. The runs are named below the
+table. Rows marked **not met** miss the specification's limit and are listed in the last section.
+
+| Parameter | Condition | Min | Typ | Max | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Supply | | 1.71 | 1.80 | 1.89 V | 1.8 V ±5 % | | |
+| Junction temperature | | −40 | 27 | 125 °C | −40 to 125 °C | | |
+| Reference | CMOS, through 50 Ω | | 50 MHz | | | | |
+| Output frequency covered | 8 bands, vctrl 0.6 to 1.2 V | RANGE_LOW | 227.8 to 714.8 MHz | RANGE_HIGH | 300 to 600 MHz | schematic | T |
+| Overlap of adjacent bands | worst pair | OVERLAP_MIN | 69.7 % | OVERLAP_MAX | ≥ 10 % | schematic | T |
+| Output duty cycle | 600 MHz, 200 fF | 49.72 % (ss) | 50.04 % | 49.82 % (ff) | 48 to 52 % | schematic | D |
+| Output duty cycle, 20 mismatch samples | 600 MHz, 200 fF | 48.70 % (ss) | 49.35 to 50.92 % | 50.93 % (ss) | 48 to 52 % | schematic | D |
+| UP/DOWN current mismatch | vctrl 0.6 to 1.2 V | 0.56 % (tt) | 0.56 % | 0.98 % (ss) | ≤ 4 % | extracted pfd_cp | P |
+| UP/DOWN mismatch, 20 mismatch samples | worst sample | 1.83 % (ss) | 1.96 % | 2.15 % (ff) | ≤ 4 % | extracted pfd_cp | P |
+| Pump current held on | 0.9 V, UP / DN | | 19.87 / 19.78 µA | | | extracted pfd_cp | P |
+| UP/DOWN overlap | | 206 ps (ff) | 281 ps | 365 ps (ss) | 150 to 400 ps (plan) | extracted pfd_cp | P |
+| Closed-loop −3 dB bandwidth | eight scaling points | 1.59 MHz (tt) | 1.59 to 1.70 MHz | 1.78 MHz (ss) | 1.5 to 3 MHz | model | M |
+| Peaking | eight scaling points | 0.83 dB (ss) | 1.07 to 1.10 dB | 1.57 dB (ff) | ≤ 2.5 dB | model | M |
+| Settling, 480 to 504 MHz in one band | to 0.1 %, eight-cycle average | 5.08 µs (tt) | 5.08 µs | 5.97 µs (ff) | ≤ 3 µs, **not met** | model | M |
+| Integrated jitter, 100 kHz to 25 MHz | 504 MHz fractional | 38.9 ps (ss) | 43.7 ps | 48.0 ps (ff) | ≤ 60 ps | model estimate | M |
+| Integrated jitter, worst fractional setting | 300 to 600 MHz | 59.9 ps (ss) | 64.1 ps | 71.4 ps (ff) | ≤ 60 ps (stretch), **not met** | model estimate | M |
+| Worst fractional spur | dither off | −24.3 dBc (ss) | −22.9 dBc | −20.9 dBc (ff) | ≤ −35 dBc (stretch), **not met** | model | M |
+| Lock time, integer N = 12 | from a 2 ns phase step, preset band and vctrl | 0.52 µs (ff) | 0.52 µs | 0.56 µs (ss) | | schematic, extracted pfd_cp (tt); fitted (ss, ff) | L |
+| Lock, fractional N = 10.08 | | | not locked | | locks and holds, **not met** | schematic, extracted pfd_cp (tt); fitted (ss, ff) | L |
+| Static phase error | integer | | no figure | | ≤ 150 ps, **not met** | schematic, extracted pfd_cp | L |
+| Model against transistors | 2 ns phase step | 2.0 % (ff) | 7.5 % | 7.5 % (tt) | ≤ 20 % | model against schematic | L |
+| Damping DAC, UP against DN charge | 300 ps pulses | −0.96 % (ss) | −0.13 % | −0.93 % (ff) | 2 % (plan) | schematic | M |
+| Power of the analog core | 600 MHz, lock to end of run | | 3.77 mW | | ≤ 11 mW with the logic | schematic, extracted pfd_cp | L |
+
+| Run | Command and commit |
+|---|---|
+| T | `signoff sim signoff/mastip.toml tuning` at each corner, commit TUNING_COMMIT |
+| D | `divider` at each corner with 20 samples, in the sign-off run of commit 5c15861 (div2 as committed here, unchanged since 9897b36) |
+| P | `signoff sim signoff/mastip.toml pump -j 3`, commit a4ce9f1 (the pfd_cp of this revision); the 20 samples in the same run |
+| M | `signoff sim signoff/mastip.toml model -j 3`, commit a4ce9f1 |
+| L | `signoff sim signoff/mastip.toml loop -j 3` and `loop_frac`, commit a4ce9f1: whole transistor loops of 1.2 µs at tt, two-run form at ss and ff |
+
+The static phase error has no figure yet. The loop runs stop at 1.2 µs to fit the time of a
+sign-off run, before the 2 ns step has settled to the 5 ps criterion, so no bench prints it. The
+fractional lock, the settling and the spur all miss through the MASH ripple, which the
+proportional path passes almost unfiltered to the oscillator (see the last section).
+
+## Hops
+
+HOPS
+
+## Power
+
+The analog core draws 3.77 mW at 600 MHz at tt, the mean supply power of every transistor block
+from lock to the end of the whole transistor loop run (`loop`, tt, commit a4ce9f1, schematic with
+the extracted pfd_cp). The plan's budget per block is 3.5 mW for the vco with its level shifter,
+1.8 mW for div2 and its buffer into 200 fF, 1.0 mW for mmd and 0.65 mW for pfd_cp, damp and
+bias. Only the total is measured. At ss and ff the loop runs in the two-run form, whose settling
+run has a behavioural oscillator, so no power figure is made there.
+
+LOGIC_POWER
+
+## Jitter and phase noise
+
+![Phase noise by source](plots/phase_noise.png)
+
+The plot shows the phase noise at clk_out by source at 504 MHz fractional at tt (`python3
+bench/model.py --plot doc/plots/phase_noise.png`, commit 62debb7, model estimate from measured
+sources, with the pump then simulated from its schematic; the extracted pfd_cp gives the same
+43.73 ps at tt in commit a4ce9f1). The
+integrated jitter from 100 kHz to 25 MHz at tt splits as below (`signoff sim signoff/mastip.toml
+model -j 3`, commit a4ce9f1, model estimate).
+
+| Source | Jitter at 504 MHz, tt (ps rms) |
+|---|---|
+| MASH 1-1 quantisation, dither on | 35.2 |
+| current noise into the pole node (V-I converter, its fixed sink, bias) | 25.6 |
+| ring oscillator | 3.7 |
+| charge pump | 0.3 |
+| total, root sum of squares | 43.7 |
+
+The MASH term grows as 1/f_out, so the fractional settings below about 400 MHz take the lower
+crossover target of 1.0 MHz. The worst fractional setting gives 64.1 ps at tt, 59.9 ps at ss and
+71.4 ps at ff, against the stretch row's 60 ps.
+
+## Area
+
+`pfd_cp` is the one drawn block. Its extracted layout measures 184.2 × 125.0 µm (23,038 µm²,
+`signoff run signoff/pfd_cp.toml`, commit 709927d, the cell of this revision). The other cells
+are schematics, so their area is the sum of their device areas: MOSFET gate width times gate
+length plus 1 µm of source and drain, the MIM plates (a stacked pair counted once) and the
+resistor bodies, with no wiring, wells or spacing (`make area`, this revision). That sum is a
+lower bound. The drawn pfd_cp is 5.2 times its own device sum of 4,470 µm².
+
+| Cell | Devices | Area (µm²) | Source |
+|---|---|---|---|
+| pfd_cp | 208 | 23,038 | extracted layout |
+| lf (C1, 106 pF) | 60 | 26,108 | device sum, schematic |
+| vco | 83 | 17,443 | device sum, schematic |
+| bias | 46 | 1,251 | device sum, schematic |
+| damp | 52 | 1,143 | device sum, schematic |
+| mmd | 184 | 135 | device sum, schematic |
+| div2 | 92 | 125 | device sum, schematic |
+| analog cells, total | | 69,243 | |
+LOGIC_AREA
+
+The MIM capacitors of lf and vco take 42,400 µm², most of the device sum.
+
+## Crossings of the corners
+
+CROSSINGS
+
+## Limits not met
+
+MISSES
