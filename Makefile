@@ -9,7 +9,7 @@ CELLS := bias pfd_cp damp lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim layout layout-plot extract test loop tuning logic reset signoff clean
+.PHONY: all netlist cosim layout layout-plot extract test loop tuning logic reset hops signoff clean
 
 all: $(VENV)/.installed netlist cosim layout extract
 
@@ -79,6 +79,10 @@ logic:
 
 reset:
 	$(PYTHON) bench/reset.py
+
+# Characterise every hop between the scaling points at the three corners, two corners at a time
+hops: all
+	$(PYTHON) bench/hops.py all --jobs 2
 
 # Run sign-off on every configuration
 signoff: all
