@@ -322,6 +322,8 @@ def verdict(row):
         return "model and logic disagree on the band"
     if not row["logic_locked"]:
         return "logic does not lock"
+    if not row["logic_in_band"]:
+        return "settles behind clk_en"
     if row["settle_us"] > SETTLE_LIMIT_US:
         return "exceeds 3 us"
     return "settles within 3 us"
@@ -471,7 +473,8 @@ def markdown(rows, corners, summary, ranges, span, command, commit):
               f"either end is fractional, as the model bench measures it. An in-band hop runs {T_BEFORE * 1e6:.0f} "
               f"µs locked at the old ratio first and is counted from the first cycle at the new one. A searched "
               f"hop is counted from the loop's close at the hold voltage that CLOSE leaves, with the first divider "
-              f"edge on a reference edge, and the code chosen at the new target. Transient alone is the same run "
+              f"edge on a reference edge. Both take the damping code that the logic computes for the new target, "
+              f"where the model bench's settling row keeps the code chosen at 480 MHz. Transient alone is the same run "
               f"with the modulator replaced by its mean ratio, and the ripple peak is the largest error from 3 to "
               f"6 µs over every start state. Overshoot is the largest excursion past the target in the direction "
               f"of the hop (for a searched hop, past the target from the hold frequency), and the tile sees it "
@@ -484,8 +487,9 @@ def markdown(rows, corners, summary, ranges, span, command, commit):
     for name in corners:
         lines += [f"## {name}", "",
                   "| From (MHz) | To (MHz) | Path | Band | Code | Settling (µs) | Transient alone (µs) | "
-                  "Ripple peak (%) | Overshoot (%) | Linear phase error (ns) | clk_en low (µs) | Result |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "Ripple peak (%) | Overshoot (%) | Linear phase error (ns) | Seen by the tile | clk_en low (µs) | "
+                  "Result |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for row in rows:
             if row["corner"] != name:
                 continue
@@ -493,7 +497,8 @@ def markdown(rows, corners, summary, ranges, span, command, commit):
             lines.append(f"| {row['from_mhz']:.0f} | {row['to_mhz']:.0f} | {path} | {row['band']} | {row['code']} | "
                          f"{number(row['settle_us'])} | {number(row['transient_settle_us'])} | "
                          f"{number(row['ripple_peak_pct'], 3)} | {number(row['overshoot_pct'], 3)} | "
-                         f"{number(row['peak_phase_ns'], 1)} | {number(row['clk_en_low_us'], 1)} | "
+                         f"{number(row['peak_phase_ns'], 1)} | {'yes' if row['logic_in_band'] else 'no'} | "
+                         f"{number(row['clk_en_low_us'], 1)} | "
                          f"{row['verdict']} |")
         lines.append("")
     return "\n".join(lines)
@@ -504,30 +509,37 @@ def plot(path, rows, corners, command, commit):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 5.6), sharex=True)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
     markers = dict(zip(corners, ("o", "v", "^")))
     for name in corners:
         mine = [row for row in rows if row["corner"] == name]
         index = np.arange(len(mine))
         inside = np.array([row["logic_in_band"] for row in mine])
         settle = np.array([row["settle_us"] for row in mine], dtype=float)
+        stopped = ~np.isfinite(settle)
         low = np.array([np.nan if row["clk_en_low_us"] is None else row["clk_en_low_us"] for row in mine])
-        upper.plot(index[inside], settle[inside], markers[name], label=f"{name}, in band (from the ratio change)")
-        upper.plot(index[~inside], settle[~inside], markers[name], fillstyle="none",
-                   label=f"{name}, searched (from the close)")
-        lower.plot(index[~inside], low[~inside], markers[name], fillstyle="none", label=name)
+        shown = upper.plot(index[inside & ~stopped], settle[inside & ~stopped], markers[name],
+                           label=f"{name}, in band, from the ratio change")[0]
+        upper.plot(index[~inside & ~stopped], settle[~inside & ~stopped], markers[name], color=shown.get_color(),
+                   fillstyle="none", label=f"{name}, searched, from the close")
+        upper.plot(index[stopped], np.full(stopped.sum(), 0.4), "x", color=shown.get_color(),
+                   label=f"{name}, no figure (pulse model stopped)")
+        lower.plot(index[~inside], low[~inside], markers[name], color=shown.get_color(), fillstyle="none",
+                   label=name)
     upper.axhline(SETTLE_LIMIT_US, color="k", linewidth=0.8)
-    upper.set_ylabel("settling to 0.1 % (µs)")
-    upper.legend(fontsize=6, ncol=2)
-    lower.set_ylabel("clk_en low (µs)")
-    lower.legend(fontsize=6)
+    upper.set_ylim(0, 7.5)
+    upper.set_ylabel("settling to 0.1 % (µs), model")
+    upper.legend(fontsize=5.5, ncol=3, loc="upper left")
+    lower.set_ylim(0, 500)
+    lower.set_ylabel("clk_en low (µs), logic")
+    lower.legend(fontsize=6, ncol=3, loc="lower left")
     labels = [f"{row['from_mhz']:.0f}→{row['to_mhz']:.0f}" for row in rows if row["corner"] == corners[0]]
     lower.set_xticks(np.arange(len(labels)))
     lower.set_xticklabels(labels, rotation=90, fontsize=5)
     for axis in (upper, lower):
         axis.grid(True, alpha=0.3)
-    upper.set_title(f"Hops between the scaling points: model settling, logic clk_en-low time\n"
-                    f"{command}, commit {commit}", fontsize=8)
+    upper.set_title(f"Hops between the scaling points: settling (phase-domain model, measured blocks) and "
+                    f"clk_en-low time (RTL in Icarus)\n{command}, commit {commit}", fontsize=8)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)

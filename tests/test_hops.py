@@ -188,6 +188,8 @@ def test_merge_and_verdicts():
     stopped = dict(slipped, peak_phase_ns=12.0)
     assert hops.merge([stopped], [logic_entry()])[0]["verdict"] == "beyond the pulse model"
     assert hops.merge([model_entry()], [logic_entry(in_band=False)])[0]["verdict"].endswith("on the path")
+    searched = model_entry(model_in_band=False, settle_us=5.7)
+    assert hops.merge([searched], [logic_entry(in_band=False)])[0]["verdict"] == "settles behind clk_en"
     assert hops.merge([model_entry()], [logic_entry(band_after=5)])[0]["verdict"].endswith("on the band")
 
 
