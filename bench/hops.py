@@ -508,34 +508,42 @@ def plot(path, rows, corners, command, commit):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
 
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
-    markers = dict(zip(corners, ("o", "v", "^")))
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(10, 6), sharex=True)
+    colours = dict(zip(corners, ("tab:blue", "tab:orange", "tab:green")))
     for name in corners:
         mine = [row for row in rows if row["corner"] == name]
         index = np.arange(len(mine))
         inside = np.array([row["logic_in_band"] for row in mine])
         settle = np.array([row["settle_us"] for row in mine], dtype=float)
-        stopped = ~np.isfinite(settle)
+        stopped, unsettled = np.isnan(settle), np.isinf(settle)
+        shown = np.isfinite(settle)
         low = np.array([np.nan if row["clk_en_low_us"] is None else row["clk_en_low_us"] for row in mine])
-        shown = upper.plot(index[inside & ~stopped], settle[inside & ~stopped], markers[name],
-                           label=f"{name}, in band, from the ratio change")[0]
-        upper.plot(index[~inside & ~stopped], settle[~inside & ~stopped], markers[name], color=shown.get_color(),
-                   fillstyle="none", label=f"{name}, searched, from the close")
-        upper.plot(index[stopped], np.full(stopped.sum(), 0.4), "x", color=shown.get_color(),
-                   label=f"{name}, no figure (pulse model stopped)")
-        lower.plot(index[~inside], low[~inside], markers[name], color=shown.get_color(), fillstyle="none",
-                   label=name)
+        colour = colours[name]
+        upper.plot(index[inside & shown], settle[inside & shown], "o", color=colour)
+        upper.plot(index[~inside & shown], settle[~inside & shown], "s", color=colour, fillstyle="none")
+        upper.plot(index[stopped], np.full(stopped.sum(), 0.4), "x", color=colour)
+        upper.plot(index[unsettled], np.full(unsettled.sum(), 7.0), "+", color=colour)
+        lower.plot(index[~inside], low[~inside], "s", color=colour, fillstyle="none")
+
+    # Name the colours and the markers once
+    keys = [Line2D([], [], color=colours[name], marker="o", linestyle="", label=name) for name in corners]
+    keys += [Line2D([], [], color="grey", marker=marker, linestyle="", fillstyle=fill, label=label)
+             for marker, fill, label in (("o", "full", "in band, from the ratio change"),
+                                         ("s", "none", "searched, from the close"),
+                                         ("x", "full", "pulse model stopped"),
+                                         ("+", "full", "outside 0.1 % at 6 µs"))]
+    upper.legend(handles=keys, fontsize=6, ncol=4, loc="upper left")
     upper.axhline(SETTLE_LIMIT_US, color="k", linewidth=0.8)
-    upper.set_ylim(0, 7.5)
+    upper.set_ylim(0, 8.5)
     upper.set_ylabel("settling to 0.1 % (µs), model")
-    upper.legend(fontsize=5.5, ncol=3, loc="upper left")
     lower.set_ylim(0, 500)
     lower.set_ylabel("clk_en low (µs), logic")
-    lower.legend(fontsize=6, ncol=3, loc="lower left")
-    labels = [f"{row['from_mhz']:.0f}→{row['to_mhz']:.0f}" for row in rows if row["corner"] == corners[0]]
+    labels = [f"{row['from_mhz']:.0f}-{row['to_mhz']:.0f}" for row in rows if row["corner"] == corners[0]]
     lower.set_xticks(np.arange(len(labels)))
-    lower.set_xticklabels(labels, rotation=90, fontsize=5)
+    lower.set_xticklabels(labels, rotation=90, fontsize=6)
+    lower.set_xlabel("hop (MHz)")
     for axis in (upper, lower):
         axis.grid(True, alpha=0.3)
     upper.set_title(f"Hops between the scaling points: settling (phase-domain model, measured blocks) and "
