@@ -351,6 +351,8 @@ def merge(model_rows, logic_entries):
                       request_to_ratio_cycles=entry["request_to_ratio_cycles"],
                       clk_en_low_cycles=low, clk_en_low_us=None if low is None else low / F_REF * 1e6,
                       **{f"{name.lower()}_cycles": spent.get(name, 0) for name in STATE_COLUMNS})
+        if entry["code_after"] != row["code"]:
+            merged["model_note"] = (merged["model_note"] + f" the logic chose code {entry['code_after']}").strip()
         if entry["in_band"] and entry["clk_en_fell"]:
             merged["model_note"] = (merged["model_note"] + " clk_en fell during an in-band hop").strip()
         merged["verdict"] = verdict(merged)
@@ -474,7 +476,9 @@ def markdown(rows, corners, summary, ranges, span, command, commit):
               f"µs locked at the old ratio first and is counted from the first cycle at the new one. A searched "
               f"hop is counted from the loop's close at the hold voltage that CLOSE leaves, with the first divider "
               f"edge on a reference edge. Both take the damping code that the logic computes for the new target, "
-              f"where the model bench's settling row keeps the code chosen at 480 MHz. Transient alone is the same run "
+              f"where the model bench's settling row keeps the code chosen at 480 MHz. Where the logic's code, "
+              f"taken from quantised counts, differs from the rule's, the table gives both and the model runs "
+              f"the rule's. Transient alone is the same run "
               f"with the modulator replaced by its mean ratio, and the ripple peak is the largest error from 3 to "
               f"6 µs over every start state. Overshoot is the largest excursion past the target in the direction "
               f"of the hop (for a searched hop, past the target from the hold frequency), and the tile sees it "
@@ -494,7 +498,10 @@ def markdown(rows, corners, summary, ranges, span, command, commit):
             if row["corner"] != name:
                 continue
             path = "in band" if row["logic_in_band"] else "search"
-            lines.append(f"| {row['from_mhz']:.0f} | {row['to_mhz']:.0f} | {path} | {row['band']} | {row['code']} | "
+            code = f"{row['code']}"
+            if row["code"] != row["code_after"]:
+                code += f" ({row['code_after']} in the logic)"
+            lines.append(f"| {row['from_mhz']:.0f} | {row['to_mhz']:.0f} | {path} | {row['band']} | {code} | "
                          f"{number(row['settle_us'])} | {number(row['transient_settle_us'])} | "
                          f"{number(row['ripple_peak_pct'], 3)} | {number(row['overshoot_pct'], 3)} | "
                          f"{number(row['peak_phase_ns'], 1)} | {'yes' if row['logic_in_band'] else 'no'} | "

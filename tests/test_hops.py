@@ -181,6 +181,7 @@ def test_merge_and_verdicts():
     rows = hops.merge([model_entry()], [logic_entry()])
     assert rows[0]["verdict"] == "settles within 3 us"
     assert rows[0]["damp_code_cycles"] == 144 and rows[0]["search_cycles"] == 0
+    assert hops.merge([model_entry()], [logic_entry(code_after=9)])[0]["model_note"] == "the logic chose code 9"
     assert hops.merge([model_entry(settle_us=5.1)], [logic_entry()])[0]["verdict"] == "exceeds 3 us"
     assert hops.merge([model_entry(settle_us=math.inf)], [logic_entry()])[0]["verdict"] == "does not settle"
     slipped = model_entry(settle_us=math.nan, peak_phase_ns=24.0, model_note="cycle slip at reference edge 3")
