@@ -416,6 +416,12 @@ def state_ranges(rows, corners):
     return ranges
 
 
+def cycles_and_time(span_us):
+    """A range of µs as reference cycles with the µs after them."""
+    cycles = [round(value * F_REF / 1e6) for value in span_us]
+    return f"{cycle_span(tuple(cycles))} cycles ({span_us[0]:.1f} to {span_us[1]:.1f} µs)"
+
+
 def cycle_span(span):
     if span is None:
         return "none"
@@ -435,8 +441,8 @@ def markdown(rows, corners, summary, ranges, span, command, commit):
              "again, calibrates and waits for lock, and the tile sees none of it.", "",
              "The path, the bands, the latency and the clk_en-low time come from the logic (rtl/mastip_ctrl.sv "
              "in Icarus around the logic bench's plant, with the band table that the corner's blocks measured). "
-             "The plant closes the loop as a first-order lag of 1 µs, so the lock wait after a search is an "
-             "estimate of the logic, not of the loop. The settling, ripple and excursion figures come from the "
+             "The plant closes the loop as a first-order lag of 1 µs towards the mean ratio of the last 10 µs, "
+             "so the lock wait after a search is an estimate of the logic, not of the loop. The settling, ripple and excursion figures come from the "
              "phase-domain model, with the blocks measured at each corner (schematic cells, extracted pfd_cp).", "",
              "## Summary", "",
              "| Corner | In band | Searched | In band within 3 µs | Worst in-band settling | "
@@ -449,7 +455,7 @@ def markdown(rows, corners, summary, ranges, span, command, commit):
         lines.append(f"| {item['corner']} | {item['in_band']} | {item['searched']} | {item['met']} | "
                      f"{number(item['worst_in_band_us'])} µs{missing} | {number(item['overshoot_pct'], 3)} % | "
                      f"{number(item['tile_peak_pct'], 3)} % | {number(item['phase_ns'], 1)} ns | "
-                     f"{'none' if low is None else f'{low[0]:.1f} to {low[1]:.1f} µs'} |")
+                     f"{'none' if low is None else cycles_and_time(low)} |")
     lines += ["", "The logic takes these hops in band:", ""]
     lines += [f"- {item['corner']}: {item['hops'] or 'none'}" for item in summary]
     lines += ["", "## Latency of an in-band hop", "",
@@ -465,11 +471,15 @@ def markdown(rows, corners, summary, ranges, span, command, commit):
               "clk_en falls at GATE_OFF and rises when LOCK_WAIT has seen two matching lock windows. Each search "
               "and calibration count lasts 1024 reference cycles after 64 of settling. The cycles spent in each "
               "state over the searched hops were:", "",
+
               "| Corner | " + " | ".join(STATE_COLUMNS) + " |", "|---|" + "---|" * len(STATE_COLUMNS)]
     for name in corners:
         lines.append(f"| {name} | " + " | ".join(cycle_span(ranges[(name, state)]) for state in STATE_COLUMNS)
                      + " |")
-    lines += ["", "## Reading the tables", "",
+    lines += ["", f"A lock window lasts 279 reference cycles from start to verdict with this LOCKCFG. In the plant "
+              f"the first window after the close mostly misses and the next two match, so a loop that settles "
+              f"within the first window would take one window less.", "",
+              "## Reading the tables", "",
               f"Settling is the last exit of the eight-cycle average output frequency from ±0.1 % of the target "
               f"within {T_STOP * 1e6:.0f} µs, the longest over {SEEDS} modulator and dither start states when "
               f"either end is fractional, as the model bench measures it. An in-band hop runs {T_BEFORE * 1e6:.0f} "
