@@ -442,8 +442,9 @@ def markdown(rows, corners, summary, ranges, span, command, commit):
              "The path, the bands, the latency and the clk_en-low time come from the logic (rtl/mastip_ctrl.sv "
              "in Icarus around the logic bench's plant, with the band table that the corner's blocks measured). "
              "The plant closes the loop as a first-order lag of 1 µs towards the mean ratio of the last 10 µs, "
-             "so the lock wait after a search is an estimate of the logic, not of the loop. The settling, ripple and excursion figures come from the "
-             "phase-domain model, with the blocks measured at each corner (schematic cells, extracted pfd_cp).", "",
+             "so the lock wait after a search is an estimate of the logic, not of the loop. The settling, ripple "
+             "and excursion figures come from the phase-domain model, with the blocks measured at each corner "
+             "(schematic cells, extracted pfd_cp).", "",
              "## Summary", "",
              "| Corner | In band | Searched | In band within 3 µs | Worst in-band settling | "
              "Worst in-band overshoot | Tile's peak above the higher frequency | Worst linear phase error, in band | "
