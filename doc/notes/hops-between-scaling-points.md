@@ -1,7 +1,7 @@
 # Hops between the scaling points
 
 ## Failure
-`make hops` on commit a1b16e0 ran every ordered hop between the eight scaling points at tt, ss
+`make hops` on commit bdf7707 ran every ordered hop between the eight scaling points at tt, ss
 and ff (doc/hops.md). The logic takes 17 (tt), 12 (ss) and 21 (ff) of the 56 hops in band, with
 clk_en high. Of those, 3, 1 and 6 settle within 3 µs in the model. The others exceed 3 µs, stay
 outside 0.1 % at 6 µs, or stop the pulse model because the phase error at the detector reaches
