@@ -9,7 +9,7 @@ CELLS := bias pfd_cp damp lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim layout layout-plot extract test loop tuning logic reset area programming signoff clean
+.PHONY: all netlist cosim layout layout-plot extract test loop tuning logic reset hops area programming signoff clean
 
 all: $(VENV)/.installed netlist cosim layout extract
 
@@ -87,6 +87,10 @@ area: $(VENV)/.installed netlist
 # Print the register settings and expected bands of the scaling points
 programming: $(VENV)/.installed
 	$(PYTHON) bench/programming.py
+
+# Characterise every hop between the scaling points at the three corners, two corners at a time
+hops: all
+	$(PYTHON) bench/hops.py all --jobs 2
 
 # Run sign-off on every configuration
 signoff: all
