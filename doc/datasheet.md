@@ -167,7 +167,39 @@ proportional path passes almost unfiltered to the oscillator (see the last secti
 
 ## Hops
 
-HOPS
+![Hops between the scaling points](plots/hops.png)
+
+Every ordered hop between the eight scaling points was run at each corner with the logic (the RTL
+in Icarus around the logic bench's plant, fed with the band table that the corner's blocks
+measured) and the phase-domain model (`make hops`, commit bdf7707, blocks measured on the
+schematic cells with the extracted pfd_cp). The whole table, hop by hop, is in
+[hops.md](hops.md). A hop whose target lies in the usable range of the band in use is taken with
+the loop closed and clk_en high, so the tile sees its transient. Any other hop gates clk_en,
+searches, calibrates and raises clk_en at lock.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Hops taken in band, of 56 | 17 | 12 | 21 |
+| In-band hops settling within 3 µs (model) | 3 | 1 | 6 |
+| Worst in-band settling with a figure (model) | 5.92 µs | 5.70 µs | 5.97 µs |
+| In-band hops that stop the pulse model (phase error past half a reference period) | 7 | 3 | 12 |
+| Worst in-band overshoot past the target, seen by the tile (model) | 1.63 % | 1.54 % | 2.15 % |
+| Worst in-band phase error of the linear loop (model) | 27.1 ns | 30.3 ns | 33.8 ns |
+| clk_en low for a searched hop (logic, plant's lock wait) | 419.4 to 419.5 µs | 413.9 to 419.5 µs | 419.4 to 419.5 µs |
+
+Settling counts from the first divider cycle at the new ratio. Before that, an in-band hop waits
+151 to 427 reference cycles (3.0 to 8.5 µs at tt) from the CTRL write: up to one lock window for
+the window in progress to end, 144 cycles for the damping code's divisions, and about 10 for the
+hand-over to the modulator. For a searched hop, clk_en stays low through GATE_OFF, the search of
+17,744 cycles, the calibration of 2,219 cycles and the lock wait. The lock wait comes from the
+plant, a first-order lag, so it is an estimate of the logic's timing, not of the loop.
+
+Note that the in-band rule takes steps of up to about 30 % of the band's centre. The linear
+loop's phase error grows by 1.3 to 1.5 ns per percent of step, so on ten in-band hops (for
+example 480 to 400 MHz at tt and 600 to 480 MHz at ff) it passes a whole reference period, and
+the detector is expected to slip cycles while the tile's clock runs. Until the logic sends such
+steps through a search, keep each in-band step under about 10 % of the target (through
+intermediate settings if needed), or clear start and set it again for a larger step.
 
 ## Power
 
