@@ -27,7 +27,7 @@ xhigh_po, 26 kHz
 with Cfilter} 770 -840 0 0 0.2 0.2 {}
 T {bypass gate, shorts
 the filter until about
-3 us after en} 760 -710 0 0 0.2 0.2 {}
+3 us after en} 760 -685 0 0 0.2 0.2 {}
 T {same width as MNbypass so their gate kicks cancel} 1200 -790 0 0 0.2 0.2 {}
 T {4.1 pF, corner far below the loop crossover} 1290 -700 0 0 0.2 0.2 {}
 T {pulls the filtered line low when off} 1560 -580 0 0 0.2 0.2 {}
@@ -60,15 +60,14 @@ T {dummy load} 4180 -420 0 0 0.2 0.2 {}
 T {1 unit} 3490 85 0 0 0.2 0.2 {}
 T {2 units} 3590 85 0 0 0.2 0.2 {}
 T {4 units} 3690 85 0 0 0.2 0.2 {}
-T {Ron*C << stage delay} 3440 420 0 0 0.2 0.2 {}
-T {switch on for bit low, code 7 fastest} 4560 630 0 0 0.2 0.2 {}
+T {Ron*C << stage delay} 3440 520 0 0 0.2 0.2 {}
+T {switch on for bit low, code 7 fastest} 4560 840 0 0 0.2 0.2 {}
 T {ring-domain tap} 4560 -160 0 0 0.2 0.2 {}
 T {lvt, strong
 against PMOS} 4840 290 0 0 0.2 0.2 {}
 T {weak latch} 4860 130 0 0 0.2 0.2 {}
 T {full-swing buffer} 5460 100 0 0 0.2 0.2 {}
 T {drives div2, edges < 100 ps} 5660 100 0 0 0.2 0.2 {}
-T {estimated wire loads} 6200 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -800 0 0 {name=MPen L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -700 0 0 {name=MNen L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -900 0 1 {name=MPbias L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -99,30 +98,30 @@ C {sky130_fd_pr/pfet_01v8.sym} 3800 -50 0 0 {name=MPring2 L=0.15 W=40 nf=1 mult=
 C {sky130_fd_pr/nfet_01v8.sym} 3800 50 0 0 {name=MNring2 L=0.3 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 -50 0 0 {name=MPring3 L=0.15 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4200 50 0 0 {name=MNring3 L=0.3 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 5000 480 0 0 {name=MPband0 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 580 0 0 {name=MNband0 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 580 0 0 {name=MPband0 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 680 0 0 {name=MNband0 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3480 180 0 0 {name=Cb0r1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3460 270 0 0 {name=MNb0r1 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3460 370 0 0 {name=MNb0r1 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3880 180 0 0 {name=Cb0r2 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3860 270 0 0 {name=MNb0r2 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3860 370 0 0 {name=MNb0r2 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4280 180 0 0 {name=Cb0r3 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4260 270 0 0 {name=MNb0r3 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 480 0 0 {name=MPband1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 580 0 0 {name=MNband1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4260 370 0 0 {name=MNb0r3 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 580 0 0 {name=MPband1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 680 0 0 {name=MNband1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3580 180 0 0 {name=Cb1r1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=2 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3560 270 0 0 {name=MNb1r1 L=0.15 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3560 370 0 0 {name=MNb1r1 L=0.15 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3980 180 0 0 {name=Cb1r2 model=cap_mim_m3_1 W=3.5 L=3.5 MF=2 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3960 270 0 0 {name=MNb1r2 L=0.15 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 370 0 0 {name=MNb1r2 L=0.15 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4380 180 0 0 {name=Cb1r3 model=cap_mim_m3_1 W=3.5 L=3.5 MF=2 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4360 270 0 0 {name=MNb1r3 L=0.15 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 480 0 0 {name=MPband2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 580 0 0 {name=MNband2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4360 370 0 0 {name=MNb1r3 L=0.15 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 580 0 0 {name=MPband2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 680 0 0 {name=MNband2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3680 180 0 0 {name=Cb2r1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=4 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3660 270 0 0 {name=MNb2r1 L=0.15 W=8 nf=4 mult=1 ad=1.16 pd=9.16 as=1.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 370 0 0 {name=MNb2r1 L=0.15 W=8 nf=4 mult=1 ad=1.16 pd=9.16 as=1.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4080 180 0 0 {name=Cb2r2 model=cap_mim_m3_1 W=3.5 L=3.5 MF=4 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4060 270 0 0 {name=MNb2r2 L=0.15 W=8 nf=4 mult=1 ad=1.16 pd=9.16 as=1.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4060 370 0 0 {name=MNb2r2 L=0.15 W=8 nf=4 mult=1 ad=1.16 pd=9.16 as=1.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 180 0 0 {name=Cb2r3 model=cap_mim_m3_1 W=3.5 L=3.5 MF=4 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4460 270 0 0 {name=MNb2r3 L=0.15 W=8 nf=4 mult=1 ad=1.16 pd=9.16 as=1.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4460 370 0 0 {name=MNb2r3 L=0.15 W=8 nf=4 mult=1 ad=1.16 pd=9.16 as=1.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 -50 0 0 {name=MPla L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 50 0 0 {name=MNla L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -50 0 0 {name=MPlab L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -140,7 +139,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 5500 280 0 0 {name=MNbuf1 L=0.15 W=1 nf=1 mult=1 
 C {sky130_fd_pr/pfet_01v8.sym} 5700 180 0 0 {name=MPbuf2 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5700 280 0 0 {name=MNbuf2 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 -800 0 0 {name=Rfilter1 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 -700 0 0 {name=Rfilter2 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 -660 0 0 {name=Rfilter2 L=100 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -590 0 0 {name=Cfilter model=cap_mim_m3_1 W=32 L=32 MF=2 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -590 0 0 {name=MNfilteroff L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -730 0 1 {name=MNbypass L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -167,7 +166,7 @@ C {lab_pin.sym} 520 -650 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 520 -680 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 640 -730 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 940 -800 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 940 -700 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 940 -660 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 1140 -730 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1360 -560 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1520 -560 0 1 {name=l19 lab=vss}
@@ -229,36 +228,36 @@ C {lab_pin.sym} 4160 -360 0 1 {name=l74 lab=vring}
 C {lab_pin.sym} 4160 -330 0 1 {name=l75 lab=vring}
 C {lab_pin.sym} 4160 -200 0 1 {name=l76 lab=vss}
 C {lab_pin.sym} 4160 -230 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 3480 300 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} 3480 270 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 3580 300 0 1 {name=l80 lab=vss}
-C {lab_pin.sym} 3580 270 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 3680 300 0 1 {name=l82 lab=vss}
-C {lab_pin.sym} 3680 270 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 3880 300 0 1 {name=l84 lab=vss}
-C {lab_pin.sym} 3880 270 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} 3980 300 0 1 {name=l86 lab=vss}
-C {lab_pin.sym} 3980 270 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 4080 300 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 4080 270 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 4280 300 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 4280 270 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 4380 300 0 1 {name=l92 lab=vss}
-C {lab_pin.sym} 4380 270 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 4480 300 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} 4480 270 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 4620 450 0 1 {name=l96 lab=vdd}
-C {lab_pin.sym} 4620 480 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 4620 610 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} 4620 580 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 4820 450 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} 4820 480 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 4820 610 0 1 {name=l102 lab=vss}
-C {lab_pin.sym} 4820 580 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 5020 450 0 1 {name=l104 lab=vdd}
-C {lab_pin.sym} 5020 480 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 5020 610 0 1 {name=l106 lab=vss}
-C {lab_pin.sym} 5020 580 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 3480 400 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 3480 370 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 3580 400 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 3580 370 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 3680 400 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 3680 370 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 3880 400 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 3880 370 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 3980 400 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 3980 370 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 4080 400 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 4080 370 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 4280 400 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 4280 370 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 4380 400 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 4380 370 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 4480 400 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} 4480 370 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 4620 550 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} 4620 580 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 4620 710 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 4620 680 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 4820 550 0 1 {name=l100 lab=vdd}
+C {lab_pin.sym} 4820 580 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 4820 710 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 4820 680 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 5020 550 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 5020 580 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 5020 710 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 5020 680 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 4620 -80 0 1 {name=l108 lab=vring}
 C {lab_pin.sym} 4620 -50 0 1 {name=l109 lab=vring}
 C {lab_pin.sym} 4620 80 0 1 {name=l110 lab=vss}
@@ -290,18 +289,18 @@ C {lab_pin.sym} 1160 -1100 0 0 {name=l135 lab=nbias}
 C {lab_pin.sym} 1580 -620 0 1 {name=l136 lab=nbias_filtered}
 C {lab_pin.sym} 2000 -500 0 0 {name=l137 lab=idamp}
 C {lab_pin.sym} 2220 -560 0 0 {name=l138 lab=en}
-C {lab_pin.sym} 3120 -480 0 1 {name=l139 lab=vring}
+C {lab_pin.sym} 3260 -480 0 1 {name=l139 lab=vring}
 C {lab_pin.sym} 3000 -450 0 0 {name=l140 lab=nbias_filtered}
 C {lab_pin.sym} 2060 -420 0 0 {name=l141 lab=vctrl}
 C {lab_pin.sym} 2520 -420 0 0 {name=l142 lab=nbias_filtered}
 C {lab_pin.sym} 2460 -90 0 0 {name=l143 lab=en}
-C {lab_pin.sym} 2720 -290 0 0 {name=l144 lab=vctrl}
+C {lab_pin.sym} 2680 -290 0 0 {name=l144 lab=vctrl}
 C {lab_pin.sym} 3100 -360 0 1 {name=l145 lab=ireplica}
 C {lab_pin.sym} 2940 -290 0 0 {name=l146 lab=nbias_filtered}
-C {lab_pin.sym} 4560 530 0 0 {name=l147 lab=band2}
-C {lab_pin.sym} 4760 530 0 0 {name=l148 lab=band1}
-C {lab_pin.sym} 4960 530 0 0 {name=l149 lab=band0}
-C {lab_pin.sym} 5800 230 0 1 {name=l150 lab=vco_out}
+C {lab_pin.sym} 4560 630 0 0 {name=l147 lab=band2}
+C {lab_pin.sym} 4760 630 0 0 {name=l148 lab=band1}
+C {lab_pin.sym} 4960 630 0 0 {name=l149 lab=band0}
+C {lab_pin.sym} 5900 230 0 1 {name=l150 lab=vco_out}
 C {lab_wire.sym} 120 -800 0 0 {name=l151 lab=en_b}
 C {lab_wire.sym} 320 -850 3 0 {name=l152 lab=copy_mid}
 C {lab_wire.sym} 420 -740 0 0 {name=l153 lab=nbias}
@@ -317,152 +316,109 @@ C {lab_wire.sym} 3960 0 0 0 {name=l162 lab=r2}
 C {lab_wire.sym} 4380 0 0 0 {name=l163 lab=r3}
 C {lab_wire.sym} 3760 -280 3 0 {name=l164 lab=dum1}
 C {lab_wire.sym} 4160 -280 3 0 {name=l165 lab=dum2}
-C {lab_wire.sym} 3480 225 3 0 {name=l166 lab=r1_c0}
-C {lab_wire.sym} 3580 225 3 0 {name=l167 lab=r1_c1}
-C {lab_wire.sym} 3680 225 3 0 {name=l168 lab=r1_c2}
-C {lab_wire.sym} 3880 225 3 0 {name=l169 lab=r2_c0}
-C {lab_wire.sym} 3980 225 3 0 {name=l170 lab=r2_c1}
-C {lab_wire.sym} 4080 225 3 0 {name=l171 lab=r2_c2}
-C {lab_wire.sym} 4280 225 3 0 {name=l172 lab=r3_c0}
-C {lab_wire.sym} 4380 225 3 0 {name=l173 lab=r3_c1}
-C {lab_wire.sym} 4480 225 3 0 {name=l174 lab=r3_c2}
-C {lab_wire.sym} 4960 340 0 0 {name=l175 lab=band0_b}
-C {lab_wire.sym} 4720 370 0 0 {name=l176 lab=band1_b}
-C {lab_wire.sym} 4520 400 0 0 {name=l177 lab=band2_b}
+C {lab_wire.sym} 3480 300 3 0 {name=l166 lab=r1_c0}
+C {lab_wire.sym} 3580 300 3 0 {name=l167 lab=r1_c1}
+C {lab_wire.sym} 3680 300 3 0 {name=l168 lab=r1_c2}
+C {lab_wire.sym} 3880 300 3 0 {name=l169 lab=r2_c0}
+C {lab_wire.sym} 3980 300 3 0 {name=l170 lab=r2_c1}
+C {lab_wire.sym} 4080 300 3 0 {name=l171 lab=r2_c2}
+C {lab_wire.sym} 4280 300 3 0 {name=l172 lab=r3_c0}
+C {lab_wire.sym} 4380 300 3 0 {name=l173 lab=r3_c1}
+C {lab_wire.sym} 4480 300 3 0 {name=l174 lab=r3_c2}
+C {lab_wire.sym} 4960 440 0 0 {name=l175 lab=band0_b}
+C {lab_wire.sym} 4720 470 0 0 {name=l176 lab=band1_b}
+C {lab_wire.sym} 4520 500 0 0 {name=l177 lab=band2_b}
 C {lab_wire.sym} 4700 140 3 0 {name=l178 lab=ls_a}
 C {lab_wire.sym} 5100 -120 0 0 {name=l179 lab=ls_ab}
 C {lab_wire.sym} 5240 120 0 0 {name=l180 lab=ls_x}
 C {lab_wire.sym} 5060 100 0 0 {name=l181 lab=ls_y}
 C {lab_wire.sym} 5600 230 0 0 {name=l182 lab=ls_z}
-C {capa.sym} 6200 -600 0 0 {name=cw_band0 m=1 value=2f}
-C {lab_pin.sym} 6200 -630 0 0 {name=l183 lab=band0}
-C {lab_pin.sym} 6200 -570 0 0 {name=l184 lab=vss}
-C {capa.sym} 6300 -600 0 0 {name=cw_band0_b m=1 value=1f}
-C {lab_pin.sym} 6300 -630 0 0 {name=l185 lab=band0_b}
-C {lab_pin.sym} 6300 -570 0 0 {name=l186 lab=vss}
-C {capa.sym} 6400 -600 0 0 {name=cw_band1 m=1 value=2f}
-C {lab_pin.sym} 6400 -630 0 0 {name=l187 lab=band1}
-C {lab_pin.sym} 6400 -570 0 0 {name=l188 lab=vss}
-C {capa.sym} 6500 -600 0 0 {name=cw_band1_b m=1 value=1f}
-C {lab_pin.sym} 6500 -630 0 0 {name=l189 lab=band1_b}
-C {lab_pin.sym} 6500 -570 0 0 {name=l190 lab=vss}
-C {capa.sym} 6600 -600 0 0 {name=cw_band2 m=1 value=2f}
-C {lab_pin.sym} 6600 -630 0 0 {name=l191 lab=band2}
-C {lab_pin.sym} 6600 -570 0 0 {name=l192 lab=vss}
-C {capa.sym} 6700 -600 0 0 {name=cw_band2_b m=1 value=1f}
-C {lab_pin.sym} 6700 -630 0 0 {name=l193 lab=band2_b}
-C {lab_pin.sym} 6700 -570 0 0 {name=l194 lab=vss}
-C {capa.sym} 6800 -600 0 0 {name=cw_copy_mid m=1 value=1f}
-C {lab_pin.sym} 6800 -630 0 0 {name=l195 lab=copy_mid}
-C {lab_pin.sym} 6800 -570 0 0 {name=l196 lab=vss}
-C {capa.sym} 6900 -600 0 0 {name=cw_dum1 m=1 value=1f}
-C {lab_pin.sym} 6900 -630 0 0 {name=l197 lab=dum1}
-C {lab_pin.sym} 6900 -570 0 0 {name=l198 lab=vss}
-C {capa.sym} 6200 -480 0 0 {name=cw_dum2 m=1 value=1f}
-C {lab_pin.sym} 6200 -510 0 0 {name=l199 lab=dum2}
-C {lab_pin.sym} 6200 -450 0 0 {name=l200 lab=vss}
-C {capa.sym} 6300 -480 0 0 {name=cw_en m=1 value=2f}
-C {lab_pin.sym} 6300 -510 0 0 {name=l201 lab=en}
-C {lab_pin.sym} 6300 -450 0 0 {name=l202 lab=vss}
-C {capa.sym} 6400 -480 0 0 {name=cw_en_b m=1 value=2f}
-C {lab_pin.sym} 6400 -510 0 0 {name=l203 lab=en_b}
-C {lab_pin.sym} 6400 -450 0 0 {name=l204 lab=vss}
-C {capa.sym} 6500 -480 0 0 {name=cw_ibias_vco m=1 value=3f}
-C {lab_pin.sym} 6500 -510 0 0 {name=l205 lab=ibias_vco}
-C {lab_pin.sym} 6500 -450 0 0 {name=l206 lab=vss}
-C {capa.sym} 6600 -480 0 0 {name=cw_idamp m=1 value=10f}
-C {lab_pin.sym} 6600 -510 0 0 {name=l207 lab=idamp}
-C {lab_pin.sym} 6600 -450 0 0 {name=l208 lab=vss}
-C {capa.sym} 6700 -480 0 0 {name=cw_ireplica m=1 value=3f}
-C {lab_pin.sym} 6700 -510 0 0 {name=l209 lab=ireplica}
-C {lab_pin.sym} 6700 -450 0 0 {name=l210 lab=vss}
-C {capa.sym} 6800 -480 0 0 {name=cw_ls_a m=1 value=2f}
-C {lab_pin.sym} 6800 -510 0 0 {name=l211 lab=ls_a}
-C {lab_pin.sym} 6800 -450 0 0 {name=l212 lab=vss}
-C {capa.sym} 6900 -480 0 0 {name=cw_ls_ab m=1 value=2f}
-C {lab_pin.sym} 6900 -510 0 0 {name=l213 lab=ls_ab}
-C {lab_pin.sym} 6900 -450 0 0 {name=l214 lab=vss}
-C {capa.sym} 6200 -360 0 0 {name=cw_ls_x m=1 value=2f}
-C {lab_pin.sym} 6200 -390 0 0 {name=l215 lab=ls_x}
-C {lab_pin.sym} 6200 -330 0 0 {name=l216 lab=vss}
-C {capa.sym} 6300 -360 0 0 {name=cw_ls_y m=1 value=2f}
-C {lab_pin.sym} 6300 -390 0 0 {name=l217 lab=ls_y}
-C {lab_pin.sym} 6300 -330 0 0 {name=l218 lab=vss}
-C {capa.sym} 6400 -360 0 0 {name=cw_ls_z m=1 value=2f}
-C {lab_pin.sym} 6400 -390 0 0 {name=l219 lab=ls_z}
-C {lab_pin.sym} 6400 -330 0 0 {name=l220 lab=vss}
-C {capa.sym} 6500 -360 0 0 {name=cw_nbias m=1 value=3f}
-C {lab_pin.sym} 6500 -390 0 0 {name=l221 lab=nbias}
-C {lab_pin.sym} 6500 -330 0 0 {name=l222 lab=vss}
-C {capa.sym} 6600 -360 0 0 {name=cw_r1 m=1 value=4f}
-C {lab_pin.sym} 6600 -390 0 0 {name=l223 lab=r1}
-C {lab_pin.sym} 6600 -330 0 0 {name=l224 lab=vss}
-C {capa.sym} 6700 -360 0 0 {name=cw_r1_c0 m=1 value=1f}
-C {lab_pin.sym} 6700 -390 0 0 {name=l225 lab=r1_c0}
-C {lab_pin.sym} 6700 -330 0 0 {name=l226 lab=vss}
-C {capa.sym} 6800 -360 0 0 {name=cw_r1_c1 m=1 value=1f}
-C {lab_pin.sym} 6800 -390 0 0 {name=l227 lab=r1_c1}
-C {lab_pin.sym} 6800 -330 0 0 {name=l228 lab=vss}
-C {capa.sym} 6900 -360 0 0 {name=cw_r1_c2 m=1 value=1f}
-C {lab_pin.sym} 6900 -390 0 0 {name=l229 lab=r1_c2}
-C {lab_pin.sym} 6900 -330 0 0 {name=l230 lab=vss}
-C {capa.sym} 6200 -240 0 0 {name=cw_r2 m=1 value=4f}
-C {lab_pin.sym} 6200 -270 0 0 {name=l231 lab=r2}
-C {lab_pin.sym} 6200 -210 0 0 {name=l232 lab=vss}
-C {capa.sym} 6300 -240 0 0 {name=cw_r2_c0 m=1 value=1f}
-C {lab_pin.sym} 6300 -270 0 0 {name=l233 lab=r2_c0}
-C {lab_pin.sym} 6300 -210 0 0 {name=l234 lab=vss}
-C {capa.sym} 6400 -240 0 0 {name=cw_r2_c1 m=1 value=1f}
-C {lab_pin.sym} 6400 -270 0 0 {name=l235 lab=r2_c1}
-C {lab_pin.sym} 6400 -210 0 0 {name=l236 lab=vss}
-C {capa.sym} 6500 -240 0 0 {name=cw_r2_c2 m=1 value=1f}
-C {lab_pin.sym} 6500 -270 0 0 {name=l237 lab=r2_c2}
-C {lab_pin.sym} 6500 -210 0 0 {name=l238 lab=vss}
-C {capa.sym} 6600 -240 0 0 {name=cw_r3 m=1 value=4f}
-C {lab_pin.sym} 6600 -270 0 0 {name=l239 lab=r3}
-C {lab_pin.sym} 6600 -210 0 0 {name=l240 lab=vss}
-C {capa.sym} 6700 -240 0 0 {name=cw_r3_c0 m=1 value=1f}
-C {lab_pin.sym} 6700 -270 0 0 {name=l241 lab=r3_c0}
-C {lab_pin.sym} 6700 -210 0 0 {name=l242 lab=vss}
-C {capa.sym} 6800 -240 0 0 {name=cw_r3_c1 m=1 value=1f}
-C {lab_pin.sym} 6800 -270 0 0 {name=l243 lab=r3_c1}
-C {lab_pin.sym} 6800 -210 0 0 {name=l244 lab=vss}
-C {capa.sym} 6900 -240 0 0 {name=cw_r3_c2 m=1 value=1f}
-C {lab_pin.sym} 6900 -270 0 0 {name=l245 lab=r3_c2}
-C {lab_pin.sym} 6900 -210 0 0 {name=l246 lab=vss}
-C {capa.sym} 6200 -120 0 0 {name=cw_rep_src m=1 value=2f}
-C {lab_pin.sym} 6200 -150 0 0 {name=l247 lab=rep_src}
-C {lab_pin.sym} 6200 -90 0 0 {name=l248 lab=vss}
-C {capa.sym} 6300 -120 0 0 {name=cw_vco_out m=1 value=3f}
-C {lab_pin.sym} 6300 -150 0 0 {name=l249 lab=vco_out}
-C {lab_pin.sym} 6300 -90 0 0 {name=l250 lab=vss}
-C {capa.sym} 6400 -120 0 0 {name=cw_vctrl m=1 value=3f}
-C {lab_pin.sym} 6400 -150 0 0 {name=l251 lab=vctrl}
-C {lab_pin.sym} 6400 -90 0 0 {name=l252 lab=vss}
-C {capa.sym} 6500 -120 0 0 {name=cw_vi_src m=1 value=3f}
-C {lab_pin.sym} 6500 -150 0 0 {name=l253 lab=vi_src}
-C {lab_pin.sym} 6500 -90 0 0 {name=l254 lab=vss}
-C {capa.sym} 6600 -120 0 0 {name=cw_vi_sw m=1 value=2f}
-C {lab_pin.sym} 6600 -150 0 0 {name=l255 lab=vi_sw}
-C {lab_pin.sym} 6600 -90 0 0 {name=l256 lab=vss}
-C {capa.sym} 6700 -120 0 0 {name=cw_vring m=1 value=10f}
-C {lab_pin.sym} 6700 -150 0 0 {name=l257 lab=vring}
-C {lab_pin.sym} 6700 -90 0 0 {name=l258 lab=vss}
-C {capa.sym} 6200 0 0 0 {name=cw_nbias_filtered m=1 value=5f}
-C {lab_pin.sym} 6200 -30 0 0 {name=l259 lab=nbias_filtered}
-C {lab_pin.sym} 6200 30 0 0 {name=l260 lab=vss}
-C {capa.sym} 6300 0 0 0 {name=cw_nbias_mid m=1 value=2f}
-C {lab_pin.sym} 6300 -30 0 0 {name=l261 lab=nbias_mid}
-C {lab_pin.sym} 6300 30 0 0 {name=l262 lab=vss}
-C {capa.sym} 6400 0 0 0 {name=cw_startup m=1 value=2f}
-C {lab_pin.sym} 6400 -30 0 0 {name=l263 lab=startup}
-C {lab_pin.sym} 6400 30 0 0 {name=l264 lab=vss}
-C {capa.sym} 6500 0 0 0 {name=cw_bypass m=1 value=2f}
-C {lab_pin.sym} 6500 -30 0 0 {name=l265 lab=bypass}
-C {lab_pin.sym} 6500 30 0 0 {name=l266 lab=vss}
-C {capa.sym} 6600 0 0 0 {name=cw_bypass_b m=1 value=2f}
-C {lab_pin.sym} 6600 -30 0 0 {name=l267 lab=bypass_b}
-C {lab_pin.sym} 6600 30 0 0 {name=l268 lab=vss}
+C {capa.sym} 4980 790 0 0 {name=cw_band0 m=1 value=2f}
+C {lab_pin.sym} 4980 820 0 0 {name=l184 lab=vss}
+C {capa.sym} 3420 410 0 1 {name=cw_band0_b m=1 value=1f}
+C {lab_pin.sym} 3420 440 0 0 {name=l186 lab=vss}
+C {capa.sym} 4780 790 0 0 {name=cw_band1 m=1 value=2f}
+C {lab_pin.sym} 4780 820 0 0 {name=l188 lab=vss}
+C {capa.sym} 4740 520 0 0 {name=cw_band1_b m=1 value=1f}
+C {lab_pin.sym} 4740 550 0 0 {name=l190 lab=vss}
+C {capa.sym} 4580 790 0 0 {name=cw_band2 m=1 value=2f}
+C {lab_pin.sym} 4580 820 0 0 {name=l192 lab=vss}
+C {capa.sym} 3650 550 0 0 {name=cw_band2_b m=1 value=1f}
+C {lab_pin.sym} 3650 580 0 0 {name=l194 lab=vss}
+C {capa.sym} 480 -810 0 0 {name=cw_copy_mid m=1 value=1f}
+C {lab_pin.sym} 480 -780 0 0 {name=l196 lab=vss}
+C {capa.sym} 3900 -260 0 0 {name=cw_dum1 m=1 value=1f}
+C {lab_pin.sym} 3900 -230 0 0 {name=l198 lab=vss}
+C {capa.sym} 4300 -260 0 0 {name=cw_dum2 m=1 value=1f}
+C {lab_pin.sym} 4300 -230 0 0 {name=l200 lab=vss}
+C {capa.sym} -140 -710 0 1 {name=cw_en m=1 value=2f}
+C {lab_pin.sym} -140 -680 0 0 {name=l202 lab=vss}
+C {capa.sym} 40 -750 0 0 {name=cw_en_b m=1 value=2f}
+C {lab_pin.sym} 40 -720 0 0 {name=l204 lab=vss}
+C {capa.sym} 190 -860 0 0 {name=cw_ibias_vco m=1 value=3f}
+C {lab_pin.sym} 190 -830 0 0 {name=l206 lab=vss}
+C {capa.sym} 2330 -450 0 0 {name=cw_idamp m=1 value=10f}
+C {lab_pin.sym} 2330 -420 0 0 {name=l208 lab=vss}
+C {capa.sym} 2610 -320 0 0 {name=cw_ireplica m=1 value=3f}
+C {lab_pin.sym} 2610 -290 0 0 {name=l210 lab=vss}
+C {capa.sym} 4710 330 0 0 {name=cw_ls_a m=1 value=2f}
+C {lab_pin.sym} 4710 360 0 0 {name=l212 lab=vss}
+C {capa.sym} 4960 -70 0 0 {name=cw_ls_ab m=1 value=2f}
+C {lab_pin.sym} 4960 -40 0 0 {name=l214 lab=vss}
+C {capa.sym} 5130 340 0 0 {name=cw_ls_x m=1 value=2f}
+C {lab_pin.sym} 5130 370 0 0 {name=l216 lab=vss}
+C {capa.sym} 5380 290 0 0 {name=cw_ls_y m=1 value=2f}
+C {lab_pin.sym} 5380 320 0 0 {name=l218 lab=vss}
+C {capa.sym} 5630 310 0 0 {name=cw_ls_z m=1 value=2f}
+C {lab_pin.sym} 5630 340 0 0 {name=l220 lab=vss}
+C {capa.sym} 240 -700 0 1 {name=cw_nbias m=1 value=3f}
+C {lab_pin.sym} 240 -670 0 0 {name=l222 lab=vss}
+C {capa.sym} 3580 50 0 0 {name=cw_r1 m=1 value=4f}
+C {lab_pin.sym} 3580 80 0 0 {name=l224 lab=vss}
+C {capa.sym} 3460 255 0 1 {name=cw_r1_c0 m=1 value=1f}
+C {lab_pin.sym} 3460 285 0 0 {name=l226 lab=vss}
+C {capa.sym} 3560 255 0 1 {name=cw_r1_c1 m=1 value=1f}
+C {lab_pin.sym} 3560 285 0 0 {name=l228 lab=vss}
+C {capa.sym} 3660 255 0 1 {name=cw_r1_c2 m=1 value=1f}
+C {lab_pin.sym} 3660 285 0 0 {name=l230 lab=vss}
+C {capa.sym} 3970 50 0 0 {name=cw_r2 m=1 value=4f}
+C {lab_pin.sym} 3970 80 0 0 {name=l232 lab=vss}
+C {capa.sym} 3860 255 0 1 {name=cw_r2_c0 m=1 value=1f}
+C {lab_pin.sym} 3860 285 0 0 {name=l234 lab=vss}
+C {capa.sym} 3960 255 0 1 {name=cw_r2_c1 m=1 value=1f}
+C {lab_pin.sym} 3960 285 0 0 {name=l236 lab=vss}
+C {capa.sym} 4060 255 0 1 {name=cw_r2_c2 m=1 value=1f}
+C {lab_pin.sym} 4060 285 0 0 {name=l238 lab=vss}
+C {capa.sym} 4390 50 0 0 {name=cw_r3 m=1 value=4f}
+C {lab_pin.sym} 4390 80 0 0 {name=l240 lab=vss}
+C {capa.sym} 4260 255 0 1 {name=cw_r3_c0 m=1 value=1f}
+C {lab_pin.sym} 4260 285 0 0 {name=l242 lab=vss}
+C {capa.sym} 4360 255 0 1 {name=cw_r3_c1 m=1 value=1f}
+C {lab_pin.sym} 4360 285 0 0 {name=l244 lab=vss}
+C {capa.sym} 4460 255 0 1 {name=cw_r3_c2 m=1 value=1f}
+C {lab_pin.sym} 4460 285 0 0 {name=l246 lab=vss}
+C {capa.sym} 2960 -215 0 0 {name=cw_rep_src m=1 value=2f}
+C {lab_pin.sym} 2960 -185 0 0 {name=l248 lab=vss}
+C {capa.sym} 5860 280 0 0 {name=cw_vco_out m=1 value=3f}
+C {lab_pin.sym} 5860 310 0 0 {name=l250 lab=vss}
+C {capa.sym} 2700 -250 0 1 {name=cw_vctrl m=1 value=3f}
+C {lab_pin.sym} 2700 -220 0 0 {name=l252 lab=vss}
+C {capa.sym} 2100 -350 0 1 {name=cw_vi_src m=1 value=3f}
+C {lab_pin.sym} 2100 -320 0 0 {name=l254 lab=vss}
+C {capa.sym} 2190 -100 0 0 {name=cw_vi_sw m=1 value=2f}
+C {lab_pin.sym} 2190 -70 0 0 {name=l256 lab=vss}
+C {capa.sym} 3180 -430 0 0 {name=cw_vring m=1 value=10f}
+C {lab_pin.sym} 3180 -400 0 0 {name=l258 lab=vss}
+C {capa.sym} 650 -570 0 0 {name=cw_nbias_filtered m=1 value=5f}
+C {lab_pin.sym} 650 -540 0 0 {name=l260 lab=vss}
+C {capa.sym} 920 -735 0 1 {name=cw_nbias_mid m=1 value=2f}
+C {lab_pin.sym} 920 -705 0 0 {name=l262 lab=vss}
+C {capa.sym} 1490 -1080 0 1 {name=cw_startup m=1 value=2f}
+C {lab_pin.sym} 1490 -1050 0 0 {name=l264 lab=vss}
+C {capa.sym} 800 -1250 0 0 {name=cw_bypass m=1 value=2f}
+C {lab_pin.sym} 800 -1220 0 0 {name=l266 lab=vss}
+C {capa.sym} 1780 -740 0 0 {name=cw_bypass_b m=1 value=2f}
+C {lab_pin.sym} 1780 -710 0 0 {name=l268 lab=vss}
 N -120 -800 -120 -700 {lab=en}
 N -160 -750 -120 -750 {lab=en}
 N -80 -770 -80 -730 {lab=en_b}
@@ -493,9 +449,9 @@ N 640 -860 640 -760 {lab=nbias}
 N 960 -860 960 -830 {lab=nbias}
 N 1140 -860 1140 -760 {lab=nbias}
 N 1160 -1100 1180 -1100 {lab=nbias}
-N 960 -770 960 -730 {lab=nbias_mid}
+N 960 -770 960 -690 {lab=nbias_mid}
 N 640 -700 640 -620 {lab=nbias_filtered}
-N 960 -670 960 -620 {lab=nbias_filtered}
+N 960 -630 960 -620 {lab=nbias_filtered}
 N 1140 -700 1140 -620 {lab=nbias_filtered}
 N 640 -620 1360 -620 {lab=nbias_filtered}
 N 1360 -620 1520 -620 {lab=nbias_filtered}
@@ -532,10 +488,10 @@ N 2220 -560 2240 -560 {lab=en}
 N 2700 -530 2700 -480 {lab=vring}
 N 2700 -480 2800 -480 {lab=vring}
 N 2800 -480 3080 -480 {lab=vring}
-N 3080 -480 3120 -480 {lab=vring}
+N 3080 -480 3260 -480 {lab=vring}
 N 3000 -450 3040 -450 {lab=nbias_filtered}
 N 2060 -420 2080 -420 {lab=vctrl}
-N 2720 -290 2740 -290 {lab=vctrl}
+N 2680 -290 2740 -290 {lab=vctrl}
 N 2120 -390 2120 -350 {lab=vi_src}
 N 2120 -350 2420 -350 {lab=vi_src}
 N 2180 -350 2180 -330 {lab=vi_src}
@@ -590,42 +546,42 @@ N 4280 0 4280 150 {lab=r3}
 N 4280 120 4480 120 {lab=r3}
 N 4380 120 4380 150 {lab=r3}
 N 4480 120 4480 150 {lab=r3}
-N 3480 210 3480 240 {lab=r1_c0}
-N 3580 210 3580 240 {lab=r1_c1}
-N 3680 210 3680 240 {lab=r1_c2}
-N 3880 210 3880 240 {lab=r2_c0}
-N 3980 210 3980 240 {lab=r2_c1}
-N 4080 210 4080 240 {lab=r2_c2}
-N 4280 210 4280 240 {lab=r3_c0}
-N 4380 210 4380 240 {lab=r3_c1}
-N 4480 210 4480 240 {lab=r3_c2}
-N 3440 270 3440 340 {lab=band0_b}
-N 3840 270 3840 340 {lab=band0_b}
-N 4240 270 4240 340 {lab=band0_b}
-N 3540 270 3540 370 {lab=band1_b}
-N 3940 270 3940 370 {lab=band1_b}
-N 4340 270 4340 370 {lab=band1_b}
-N 3640 270 3640 400 {lab=band2_b}
-N 4040 270 4040 400 {lab=band2_b}
-N 4440 270 4440 400 {lab=band2_b}
-N 3440 340 5060 340 {lab=band0_b}
-N 3540 370 4860 370 {lab=band1_b}
-N 3640 400 4660 400 {lab=band2_b}
-N 4580 480 4580 580 {lab=band2}
-N 4560 530 4580 530 {lab=band2}
-N 4620 510 4620 550 {lab=band2_b}
-N 4620 530 4660 530 {lab=band2_b}
-N 4660 530 4660 400 {lab=band2_b}
-N 4780 480 4780 580 {lab=band1}
-N 4760 530 4780 530 {lab=band1}
-N 4820 510 4820 550 {lab=band1_b}
-N 4820 530 4860 530 {lab=band1_b}
-N 4860 530 4860 370 {lab=band1_b}
-N 4980 480 4980 580 {lab=band0}
-N 4960 530 4980 530 {lab=band0}
-N 5020 510 5020 550 {lab=band0_b}
-N 5020 530 5060 530 {lab=band0_b}
-N 5060 530 5060 340 {lab=band0_b}
+N 3480 210 3480 340 {lab=r1_c0}
+N 3580 210 3580 340 {lab=r1_c1}
+N 3680 210 3680 340 {lab=r1_c2}
+N 3880 210 3880 340 {lab=r2_c0}
+N 3980 210 3980 340 {lab=r2_c1}
+N 4080 210 4080 340 {lab=r2_c2}
+N 4280 210 4280 340 {lab=r3_c0}
+N 4380 210 4380 340 {lab=r3_c1}
+N 4480 210 4480 340 {lab=r3_c2}
+N 3440 370 3440 440 {lab=band0_b}
+N 3840 370 3840 440 {lab=band0_b}
+N 4240 370 4240 440 {lab=band0_b}
+N 3540 370 3540 470 {lab=band1_b}
+N 3940 370 3940 470 {lab=band1_b}
+N 4340 370 4340 470 {lab=band1_b}
+N 3640 370 3640 500 {lab=band2_b}
+N 4040 370 4040 500 {lab=band2_b}
+N 4440 370 4440 500 {lab=band2_b}
+N 3440 440 5060 440 {lab=band0_b}
+N 3540 470 4860 470 {lab=band1_b}
+N 3640 500 4660 500 {lab=band2_b}
+N 4580 580 4580 680 {lab=band2}
+N 4560 630 4580 630 {lab=band2}
+N 4620 610 4620 650 {lab=band2_b}
+N 4620 630 4660 630 {lab=band2_b}
+N 4660 630 4660 500 {lab=band2_b}
+N 4780 580 4780 680 {lab=band1}
+N 4760 630 4780 630 {lab=band1}
+N 4820 610 4820 650 {lab=band1_b}
+N 4820 630 4860 630 {lab=band1_b}
+N 4860 630 4860 470 {lab=band1_b}
+N 4980 580 4980 680 {lab=band0}
+N 4960 630 4980 630 {lab=band0}
+N 5020 610 5020 650 {lab=band0_b}
+N 5020 630 5060 630 {lab=band0_b}
+N 5060 630 5060 440 {lab=band0_b}
 N 4580 -50 4580 50 {lab=r3}
 N 4620 -20 4620 20 {lab=ls_a}
 N 4620 0 4780 0 {lab=ls_a}
@@ -656,4 +612,48 @@ N 5520 210 5520 250 {lab=ls_z}
 N 5520 230 5680 230 {lab=ls_z}
 N 5680 180 5680 280 {lab=ls_z}
 N 5720 210 5720 250 {lab=vco_out}
-N 5720 230 5800 230 {lab=vco_out}
+N 5720 230 5900 230 {lab=vco_out}
+N 4980 680 4980 760 {lab=band0}
+N 3440 380 3420 380 {lab=band0_b}
+N 4780 680 4780 760 {lab=band1}
+N 4740 470 4740 490 {lab=band1_b}
+N 4580 680 4580 760 {lab=band2}
+N 3650 500 3650 520 {lab=band2_b}
+N 320 -860 480 -860 {lab=copy_mid}
+N 480 -860 480 -840 {lab=copy_mid}
+N 3760 -290 3900 -290 {lab=dum1}
+N 4160 -290 4300 -290 {lab=dum2}
+N -120 -740 -140 -740 {lab=en}
+N 40 -800 40 -780 {lab=en_b}
+N 190 -900 190 -890 {lab=ibias_vco}
+N 2330 -500 2330 -480 {lab=idamp}
+N 2780 -350 2610 -350 {lab=ireplica}
+N 4710 280 4710 300 {lab=ls_a}
+N 4960 -120 4960 -100 {lab=ls_ab}
+N 5130 220 5130 310 {lab=ls_x}
+N 5380 240 5380 260 {lab=ls_y}
+N 5630 230 5630 280 {lab=ls_z}
+N 260 -730 240 -730 {lab=nbias}
+N 3580 0 3580 20 {lab=r1}
+N 3480 225 3460 225 {lab=r1_c0}
+N 3580 225 3560 225 {lab=r1_c1}
+N 3680 225 3660 225 {lab=r1_c2}
+N 3970 0 3970 20 {lab=r2}
+N 3880 225 3860 225 {lab=r2_c0}
+N 3980 225 3960 225 {lab=r2_c1}
+N 4080 225 4060 225 {lab=r2_c2}
+N 4390 0 4390 20 {lab=r3}
+N 4280 225 4260 225 {lab=r3_c0}
+N 4380 225 4360 225 {lab=r3_c1}
+N 4480 225 4460 225 {lab=r3_c2}
+N 2780 -245 2960 -245 {lab=rep_src}
+N 5860 230 5860 250 {lab=vco_out}
+N 2700 -290 2700 -280 {lab=vctrl}
+N 2120 -380 2100 -380 {lab=vi_src}
+N 2190 -150 2190 -130 {lab=vi_sw}
+N 3180 -480 3180 -460 {lab=vring}
+N 650 -620 650 -600 {lab=nbias_filtered}
+N 960 -765 920 -765 {lab=nbias_mid}
+N 1490 -1150 1490 -1110 {lab=startup}
+N 800 -1300 800 -1280 {lab=bypass}
+N 1760 -770 1780 -770 {lab=bypass_b}
