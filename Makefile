@@ -9,7 +9,7 @@ CELLS := bias pfd_cp damp lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim layout layout-plot extract test loop tuning logic reset signoff clean
+.PHONY: all netlist cosim layout layout-plot extract test loop tuning crossings logic reset signoff clean
 
 all: $(VENV)/.installed netlist cosim layout extract
 
@@ -72,6 +72,10 @@ loop: all
 # Run the tuning bench at typical, with its plot
 tuning: all
 	$(PYTHON) bench/tuning.py --out build/tuning --plot doc/plots/tuning.png
+
+# Run the block benches at the crossing corners, three runs at once
+crossings: all
+	$(PYTHON) bench/crossings.py --workers 3
 
 # Run the logic bench and the reset test in Icarus
 logic:

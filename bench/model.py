@@ -84,10 +84,7 @@ def measure_blocks(setup, record):
     # Damping DAC, whose steady cal current probes the oscillator in the band table
     dac = damp.measure_damp(setup, code=blocks.CAL_CODE)
     per_code = blocks.pulse_per_code(dac)
-    print(f"up_charge_fc = {dac['up_charge_c'] * 1e15:.4g}")
-    print(f"dn_charge_fc = {dac['dn_charge_c'] * 1e15:.4g}")
-    print(f"damp_mismatch_pct = {dac['mismatch'] * 100:.4g}")
-    print(f"damp_steady_per_code = {dac['unit_ratio']:.4g}")
+    damp.print_figures(dac)
     print(f"damp_pulse_per_code = {per_code:.4g}", flush=True)
 
     # Band table at both hold voltages, cal off and on, kept in the run folder

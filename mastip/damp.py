@@ -183,3 +183,11 @@ def measure_damp(setup, code=8):
           f"mismatch {result['mismatch'] * 100:.3g} %, cal {result['cal_current_a'] * 1e6:.4g} uA, "
           f"per code {result['unit_ratio']:.4g} of the replica", flush=True)
     return result
+
+
+def print_figures(dac):
+    """Print the DAC's pulse charges and their mismatch as bench figures."""
+    print(f"up_charge_fc = {dac['up_charge_c'] * 1e15:.4g}")
+    print(f"dn_charge_fc = {dac['dn_charge_c'] * 1e15:.4g}")
+    print(f"damp_mismatch_pct = {dac['mismatch'] * 100:.4g}")
+    print(f"damp_steady_per_code = {dac['unit_ratio']:.4g}", flush=True)
