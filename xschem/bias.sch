@@ -17,6 +17,8 @@ T {weak pull-up, below 1 uA} 460 -80 0 0 0.2 0.2 {}
 T {releases once running} 600 270 0 0 0.2 0.2 {}
 T {core 5 uA, moderate inversion} 800 -160 0 0 0.2 0.2 {}
 T {kicks core off zero state} 1000 100 0 0 0.2 0.2 {}
+T {drain on vdd, not pbias: a tie of pbias to nbias
+held the core near 0.2 uA at -40 C and 1.71 V} 1000 130 0 0 0.2 0.2 {}
 T {K = 4} 895 215 0 0 0.2 0.2 {}
 T {sets gm} 860 330 0 0 0.2 0.2 {}
 T {10 uA each, two core units} 1320 -160 0 0 0.2 0.2 {}
@@ -57,7 +59,6 @@ N 920 50 920 0 {lab=pbias}
 N 880 0 920 0 {lab=pbias}
 N 920 0 980 0 {lab=pbias}
 N 980 0 1140 0 {lab=pbias}
-N 980 0 980 50 {lab=pbias}
 N 980 110 980 200 {lab=nbias}
 N 880 200 980 200 {lab=nbias}
 N 980 200 1100 200 {lab=nbias}
@@ -286,6 +287,7 @@ C {lab_pin.sym} 740 300 0 1 {name=l30 lab=vss}
 C {lab_wire.sym} 830 240 0 0 {name=l31 lab=nsrc}
 C {lab_pin.sym} 760 180 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 980 80 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 980 50 0 1 {name=l141 lab=vdd}
 C {lab_wire.sym} 1120 0 0 0 {name=l34 lab=pbias}
 C {lab_wire.sym} 1090 200 0 0 {name=l35 lab=nbias}
 C {lab_pin.sym} 1180 -30 0 1 {name=l36 lab=vdd}
