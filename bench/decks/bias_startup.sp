@@ -67,12 +67,14 @@ let ibias_vco_ua_op = ivco_op * 1e6
 let vhold_lo_v_op = v(vhold_lo)
 let vhold_hi_v_op = v(vhold_hi)
 let start_v_op = v(xbias.start)
+let nbias_v_op = v(xbias.nbias)
 let working = ivco_op gt 5e-6
 echo "ibias_cp_ua_op = $&ibias_cp_ua_op"
 echo "ibias_vco_ua_op = $&ibias_vco_ua_op"
 echo "vhold_lo_v_op = $&vhold_lo_v_op"
 echo "vhold_hi_v_op = $&vhold_hi_v_op"
 echo "start_v_op = $&start_v_op"
+echo "nbias_v_op = $&nbias_v_op"
 set icp_op = $&icp_op
 set ivco_op = $&ivco_op
 set working = $&working

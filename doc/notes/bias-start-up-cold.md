@@ -36,7 +36,7 @@ corner, and `bias_startup_corners` runs it at each corner's own supply and tempe
 `MSTI` now takes its drain from vdd instead of `pbias`. While `start` is high it pulls `nbias` up
 from the supply, which turns on `MNK0` and the PMOS mirror, so the core always has a working path
 to regenerate from. Once the core runs, `MSTN` holds `start` at 4 to 7 mV at every corner below,
-and `MSTI` stands at a Vgs of about −0.6 V. No other device changed, and `MSTN` and `MSTP` needed
+and `MSTI` stands at a Vgs of −0.67 to −0.73 V. No other device changed, and `MSTN` and `MSTP` needed
 no resizing. This first attempt was enough.
 
 End of the 10 ns ramp (schematic, `bias_startup` deck, commit ef98d9e before and 9557a18 after;
