@@ -154,12 +154,14 @@ def main():
     parser.add_argument("--summary", default="doc/crossings.md")
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--bench", nargs="*", default=list(BENCHES), choices=BENCHES)
+    parser.add_argument("--corner", nargs="*", default=None, help="crossing corners to run again (default: all)")
     parser.add_argument("--tables-only", action="store_true", help="judge the recorded runs' logs again")
     args = parser.parse_args()
     folder = (ROOT / args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     revision = commit()
-    command = "make crossings" if args.bench == list(BENCHES) else " ".join(["python3 bench/crossings.py", *sys.argv[1:]])
+    whole = args.bench == list(BENCHES) and args.corner is None
+    command = "make crossings" if whole else " ".join(["python3 bench/crossings.py", *sys.argv[1:]])
 
     record = folder / "runs.json"
     saved = json.loads(record.read_text())["runs"] if record.exists() else []
@@ -167,7 +169,11 @@ def main():
         results = saved
     else:
         # Run the chosen benches at every crossing corner
-        jobs = [(bench, corner["name"]) for bench in args.bench for corner in corners()]
+        unknown = set(args.corner or ()) - {corner["name"] for corner in corners()}
+        if unknown:
+            parser.error(f"no crossing corner named {', '.join(sorted(unknown))}")
+        names = [corner["name"] for corner in corners() if args.corner is None or corner["name"] in args.corner]
+        jobs = [(bench, name) for bench in args.bench for name in names]
         print(f"{len(jobs)} runs at commit {revision}, {args.workers} at once", flush=True)
         with ThreadPoolExecutor(max_workers=args.workers) as pool:
             fresh = list(pool.map(lambda job: run_job(*job, folder), jobs))
@@ -175,7 +181,7 @@ def main():
         # Keep the earlier runs of the other benches, and record every run with its commit
         for job in fresh:
             job.update(log=str(job["log"]), revision=revision, command=command)
-        results = [job for job in saved if job["bench"] not in args.bench] + fresh
+        results = [job for job in saved if (job["bench"], job["corner"]) not in jobs] + fresh
         record.write_text(json.dumps({"runs": [{key: value for key, value in job.items() if key != "figures"}
                                                for job in results]}, indent=1))
     names = [corner["name"] for corner in corners()]
