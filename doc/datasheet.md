@@ -260,7 +260,36 @@ The MIM capacitors of lf and vco take 42,400 µm², most of the device sum.
 
 ## Crossings of the corners
 
-CROSSINGS
+Each block's shortest bench was run once, outside sign-off, at four crossings of the
+specification's ranges that the sign-off corners don't cover: ss at −40 °C and 1.71 V, ff at
+125 °C and 1.71 V, and tt at 27 °C and 1.80 V with the resistors and capacitors at each extreme
+(`make crossings`, commits 169e6f8 and f52155b; the pump holds the extracted pfd_cp, every other
+block is a schematic). The whole table is in [crossings.md](crossings.md).
+
+| Figure | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | tt, passives high | tt, passives low | Limit |
+|---|---|---|---|---|---|
+| Lowest output frequency covered | 128.7 MHz | **359.5 MHz** | 184.7 MHz | 288.5 MHz | ≤ 300 MHz |
+| Highest output frequency covered | **342.1 MHz** (530.8 with the bias forced on) | 889.9 MHz | 645.9 MHz | 808.4 MHz | ≥ 600 MHz |
+| Overlap of adjacent bands | **−32.6 %** (bias off) | 63.2 % | 65.3 % | 73.4 % | ≥ 10 % |
+| Divider miscounts | 0 | 0 | 0 | 0 | 0 |
+| UP/DOWN mismatch | 0.56 % | 1.25 % | 0.67 % | 0.59 % | ≤ 4 % |
+| Output duty cycle, 600 MHz | 50.10 % | 49.83 % | 50.04 % | 50.04 % | 48 to 52 % |
+| Damping DAC, UP against DN charge | **−2.38 %** (bias off) | **−14.84 %** | 1.50 % | −1.77 % | 2 % (plan) |
+
+The passives alone move nothing out of range. The crossings of temperature with process do:
+
+- BIAS_CROSSING
+- The oscillator's frequency rises steeply with temperature, because the bias current doubles
+  from ss cold (7.15 µA) to ff hot (14.50 µA) and the ring's fixed pole current follows it. At
+  ff and 125 °C band 0 starts at 359.5 MHz, and at ss and −40 °C band 7 reaches only 530.8 MHz
+  even with the bias running, so neither end of 300 to 600 MHz is covered at every crossing.
+  A bias with a flatter temperature coefficient for the ring, or more bands, is needed.
+- At ff and 125 °C the damping DAC's DN pulses carry 14.8 % more charge than its UP pulses. About
+  0.9 µA leaks through the three switched-off PMOS steering devices, and the rest is not traced
+  yet.
+
+Notes on each: doc/notes/bias-start-up-cold.md, doc/notes/vco-range-at-crossings.md and
+doc/notes/damp-balance-fast-hot.md.
 
 ## Limits not met
 
