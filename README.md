@@ -37,6 +37,7 @@ runs the unit tests, and each first creates `.venv` and installs `requirements.t
 | What | Where it comes from |
 |---|---|
 | ngspice 45 with XSPICE and `vlnggen`, Verilator, xschem, Yosys, Magic, netgen | the machine's image (`/usr/local/bin`) |
+| OpenROAD-flow-scripts with OpenROAD, and KLayout | the machine's image (`FLOW_HOME`, `/opt/orfs/flow`; `/usr/local/bin`) |
 | SKY130A kit | `PDK_ROOT`, `/opt/pdk` by default (`make PDK_ROOT=...` to change it) |
 | make, g++, rsync, python3-venv, iverilog (Icarus Verilog) | Debian packages: `apt-get install make g++ rsync python3-venv iverilog` |
 | NumPy, SciPy, matplotlib, pytest, cocotb 2.1 | PyPI, pinned in `requirements.txt`, installed into `.venv` by make |
@@ -59,6 +60,9 @@ OPEN means that every failure stands on the pending list, `signoff/pending`.
 | `make layout` | draws `pfd_cp` with Magic from `layout/pfd_cp.tcl` into `build/layout/` (`.mag` files and `pfd_cp.gds`); `make all` includes it |
 | `make extract` | extracts the drawn `pfd_cp` into `build/extracted/pfd_cp.spice` with `signoff extract`, which local bench runs use; `make all` includes it |
 | `make layout-plot` | redraws `doc/plots/pfd_cp_layout.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
+| `make flow` | takes the control logic through the stock OpenROAD flow into `build/flow` and prints its slack, routing, power and area |
+| `make hops` | runs every hop between the scaling points at tt, ss and ff with the logic and the model, and writes `doc/hops.md` and `doc/plots/hops.png` |
+| `make crossings` | runs the block benches at the crossing corners (`bench/crossings.toml`) and writes `doc/crossings.md` |
 | `make area` | sums the device areas of the schematic cells |
 | `make programming` | prints the register settings and expected bands of the tile's scaling points |
 
@@ -167,9 +171,9 @@ reference.
 
 | Row | Figure | Limit | Run | Source |
 |---|---|---|---|---|
-| Output range covered | 227.8 to 714.8 MHz (tt) | 300 to 600 MHz | `tuning`, tt, this revision (`signoff sim`) | schematic |
-| Overlap of adjacent bands, worst pair | 69.7 % (tt) | ≥ 10 % | `tuning`, tt, this revision (`signoff sim`) | schematic |
-| Divider miscounts | 0 at tt for ratio 4, ratio 15 at the top band and at band 0 and 0.6 V, and MASH N = 6.1 and 7.2; 0 at ss and ff in the CI run of commit a971e09 (same div2 and mmd, pole MIM of the vco changed since) | 0 | `tuning`, tt, this revision (`signoff sim`) | schematic, modulator in d_cosim |
+| Output range covered | 227.8 to 714.8 MHz (tt), 220.2 to 670.9 MHz (ss), 249.6 to 789.6 MHz (ff) | 300 to 600 MHz | `make tuning` at tt (commit 907eabf), `signoff sim signoff/mastip.toml tuning --corner NAME` at ss and ff (commit 46c328f) | schematic |
+| Overlap of adjacent bands, worst pair | 69.7 % (tt), 54.5 % (ss), 78.7 % (ff) | ≥ 10 % | as above | schematic |
+| Divider miscounts | 0 at tt, ss and ff for ratio 4, ratio 15 at the top band and at band 0 and 0.6 V, and MASH N = 6.1 and 7.2 | 0 | as above | schematic, modulator in d_cosim |
 | Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, previous revision (div2 and mmd unchanged), clk_en gate in the path | schematic |
 | Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, previous revision | schematic |
 | UP/DOWN mismatch, 0.6 to 1.2 V | 0.56 % (tt), 0.98 % (ss), 0.60 % (ff) | ≤ 4 % | `pump`, each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml pump -j 3`) | extracted pfd_cp, schematic bias |
@@ -182,6 +186,9 @@ reference.
 | Jitter, worst fractional setting (stretch) | 64.1 ps (tt), 59.9 ps (ss), 71.4 ps (ff) | ≤ 60 ps | as above | model estimate, not met at tt and ff |
 | Worst fractional spur, dither off (stretch) | −22.9 dBc (tt), −24.3 dBc (ss), −20.9 dBc (ff) | ≤ −35 dBc | as above | model, not met |
 | Damping DAC, UP and DN charge per 300 ps pulse | −0.13 % (tt), −0.96 % (ss), −0.93 % (ff); pulsed current per code within 2.4 % of the steady one | 2 % (plan budget) | `model` block measurement at each corner, this revision | schematic |
+| Bias start-up from a supply ramp of 10 ns and 20 µs | starts at nine corners, among them ss and tt at −40 °C and 1.71 V, where the cell stayed off before its start-up was mended; working currents unchanged within 0.001 % | starts | `signoff sim bench/bias_corners.toml bias_startup -j 2`, commit 9557a18 | schematic |
+| Hops between the scaling points | in band 17 (tt), 12 (ss), 21 (ff) of 56; in-band settling within 3 µs on 3, 1 and 6 of them; up to 8.5 µs from the CTRL write to the new ratio; clk_en low 414 to 420 µs for a searched hop | none; settling ≤ 3 µs is held on 480 to 504 MHz only | `make hops`, commit bdf7707, table in `doc/hops.md` | model, and RTL in Icarus around the logic bench's plant |
+| Block benches at the crossing corners | range missed at ss −40 °C 1.71 V (top 530.8 MHz with the bias running) and ff 125 °C 1.71 V (bottom 359.5 MHz); damping DAC −14.8 % at ff 125 °C; every other figure met | the rows of each block | `make crossings`, commits 169e6f8 and f52155b, table in `doc/crossings.md` | schematic, extracted pfd_cp |
 | Logic bench | 0 failures in 207 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
 | Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.24 ns after 0.6 µs, but the eight-cycle average frequency reaches −0.107 % at 0.83 µs (0.049 % rms after 0.8 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (`signoff sim`, beside the `loop` runs), 798 CPU s per µs, judged by the bench's own functions | schematic, extracted pfd_cp, **not met** |
@@ -201,8 +208,9 @@ f_c/6.6 (tt) to f_c/10 (ss), and the MASH ripple of the eight-cycle average freq
 fractional lock and on settling).
 
 The plots are generated files, each drawn by a bench's own plot function. `doc/plots/tuning.png`
-comes from `bench/tuning.py` at tt (first cut; the bands of this revision moved by under 0.1 %),
-`doc/plots/phase_noise.png` from `bench/model.py --plot` at tt in this revision (model estimate,
+comes from `bench/tuning.py` at tt (`make tuning`, commit 907eabf), `doc/plots/hops.png` from
+`bench/hops.py` (`make hops`, commit bdf7707),
+`doc/plots/phase_noise.png` from `bench/model.py --plot` at tt on commit 62debb7 (model estimate,
 reference taken as clean), and `doc/plots/lock_integer.png` and `doc/plots/lock_fractional.png`
 from `bench/loop.py`'s plot of the whole transistor runs of 1.2 µs at tt of commit a4ce9f1, with
 the extracted pfd_cp (`signoff sim signoff/mastip.toml loop` and `loop_frac`, copied from the
@@ -394,7 +402,8 @@ phase of `signoff/mastip.toml` took 3,188 s of that and its faults 1,324 s. The 
 | mastip/ | measurement code, deck builders, the calibration reference, the phase-domain model and the netlist check |
 | tests/ | unit tests, with inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, design notes and plots |
+| flow/ | the OpenROAD-flow-scripts configuration and SDC of the control logic, and its report script |
+| doc/ | the datasheet, the hop and crossing tables, the design review, design notes and plots |
 
 The specification names only packages that this machine or its registries serve, so nothing
 stands in for one.

@@ -88,6 +88,13 @@ A write takes effect on the ref_in rising edge where write_strobe is high.
 | 0x08, 0x09 | CAL | 15:12 ratio, 11:0 count | 0 | Counts of the chosen band with cal on, at 0.7 V and 1.1 V. |
 | 0x10 to 0x1F | RANGE | 15:12 ratio, 11:0 count | 0 | Count of band b at 0.7 V (0x10 + 2b) and 1.1 V (0x11 + 2b), with the ratio it was taken at. |
 
+## Tuning
+
+![Tuning curves](plots/tuning.png)
+
+The eight bands at tt (`make tuning`, commit 907eabf, schematic). The shaded span is the tile's
+300 to 600 MHz.
+
 ## Programming
 
 To start the synthesizer, write N_INT and FRAC, then CTRL with start set (and frac_en for a
@@ -131,8 +138,10 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | Supply | | 1.71 | 1.80 | 1.89 V | 1.8 V ±5 % | | |
 | Junction temperature | | −40 | 27 | 125 °C | −40 to 125 °C | | |
 | Reference | CMOS, through 50 Ω | | 50 MHz | | | | |
-| Output frequency covered | 8 bands, vctrl 0.6 to 1.2 V | RANGE_LOW | 227.8 to 714.8 MHz | RANGE_HIGH | 300 to 600 MHz | schematic | T |
-| Overlap of adjacent bands | worst pair | OVERLAP_MIN | 69.7 % | OVERLAP_MAX | ≥ 10 % | schematic | T |
+| Lowest output frequency covered | band 0, vctrl 0.6 V | 220.2 MHz (ss) | 227.8 MHz | 249.6 MHz (ff) | ≤ 300 MHz | schematic | T |
+| Highest output frequency covered | band 7, vctrl 1.2 V | 670.9 MHz (ss) | 714.8 MHz | 789.6 MHz (ff) | ≥ 600 MHz | schematic | T |
+| Overlap of adjacent bands | worst pair, share of the narrower band | 54.5 % (ss) | 69.7 % | 78.7 % (ff) | ≥ 10 % | schematic | T |
+| Divider miscounts | ratios 4 and 15, MASH N = 6.1 and 7.2 | 0 | 0 | 0 | 0 | schematic | T |
 | Output duty cycle | 600 MHz, 200 fF | 49.72 % (ss) | 50.04 % | 49.82 % (ff) | 48 to 52 % | schematic | D |
 | Output duty cycle, 20 mismatch samples | 600 MHz, 200 fF | 48.70 % (ss) | 49.35 to 50.92 % | 50.93 % (ss) | 48 to 52 % | schematic | D |
 | UP/DOWN current mismatch | vctrl 0.6 to 1.2 V | 0.56 % (tt) | 0.56 % | 0.98 % (ss) | ≤ 4 % | extracted pfd_cp | P |
@@ -154,7 +163,7 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 
 | Run | Command and commit |
 |---|---|
-| T | `signoff sim signoff/mastip.toml tuning` at each corner, commit TUNING_COMMIT |
+| T | `make tuning` at tt (commit 907eabf) and `signoff sim signoff/mastip.toml tuning --corner NAME` at ss and ff (commit 46c328f), the oscillator and dividers of this revision |
 | D | `divider` at each corner with 20 samples, in the sign-off run of commit 5c15861 (div2 as committed here, unchanged since 9897b36) |
 | P | `signoff sim signoff/mastip.toml pump -j 3`, commit a4ce9f1 (the pfd_cp of this revision); the 20 samples in the same run |
 | M | `signoff sim signoff/mastip.toml model -j 3`, commit a4ce9f1 |
@@ -278,7 +287,17 @@ block is a schematic). The whole table is in [crossings.md](crossings.md).
 
 The passives alone move nothing out of range. The crossings of temperature with process do:
 
-- BIAS_CROSSING
+- The bias cell had a second stable state carrying about 0.2 µA, and a supply ramp ended in it at
+  ss and tt at −40 °C and 1.71 V, and at ss at −40 °C and 1.80 V. Its start-up device now injects
+  from the supply into the NMOS diode instead of joining the two bias lines, and the cell starts
+  from ramps of 10 ns and 20 µs at nine corners, with its working currents unchanged within
+  0.001 % (`bias_startup` deck, commit 9557a18, schematic). Sign-off keeps the case as two rows
+  of its own: the ramp at each corner, and the ramp at −40 °C and 1.71 V with each corner's
+  process. The ss figures at −40 °C in the table above were taken with the bias stuck. With the
+  bias starting, the damping DAC bench at that corner gives DN charge 3.5 times its UP charge
+  (−111 %, `python3 bench/crossings.py --bench tuning damp pump --corner ss_m40C_1v71`, commit
+  67bb948), with its steady current per code at a quarter of its value at the other corners.
+  Its cause is not traced yet.
 - The oscillator's frequency rises steeply with temperature, because the bias current doubles
   from ss cold (7.15 µA) to ff hot (14.50 µA) and the ring's fixed pole current follows it. At
   ff and 125 °C band 0 starts at 359.5 MHz, and at ss and −40 °C band 7 reaches only 530.8 MHz
@@ -293,4 +312,20 @@ doc/notes/damp-balance-fast-hot.md.
 
 ## Limits not met
 
-MISSES
+These figures miss the specification's limits or the plan's budgets today. Each stands in
+`signoff/pending`, which CI prints, with its reason.
+
+| Row | Best figure | Limit | Cause |
+|---|---|---|---|
+| Settling, 480 to 504 MHz | 5.08 µs (tt), 5.36 µs (ss), 5.97 µs (ff), model | ≤ 3 µs | the MASH 1-1's edge error reaches the oscillator through the proportional path almost unfiltered, and the eight-cycle average frequency ripples by 0.135 to 0.153 % at its peak |
+| Lock, fractional | not locked at any corner | locks and holds | the same ripple: −0.107 % in the whole transistor run at tt against the 0.1 % window |
+| Static phase error | no figure | ≤ 150 ps | the loop runs stop before the phase step has settled to 5 ps |
+| Jitter, worst fractional setting (stretch) | 71.4 ps (ff), model estimate | ≤ 60 ps | MASH quantisation at the lowest output frequencies |
+| Fractional spur (stretch) | −20.9 dBc (ff), model | ≤ −35 dBc | the same edge error, dither off |
+| Logic setup slack, slow corner | LOGIC_SETUP | ≥ 0 ns | the modulator's two 16-bit accumulators feed the ratio in one div_out cycle, and the band choice's 36-bit products fit no reference cycle |
+| Logic power | LOGIC_POWER_FIG | ≤ 1 mW | about 950 flip-flops take every reference edge, ungated |
+| Cancellation of the modulator's phase error | not built | charge per code within 10 %, centroid within 3 ns | the cell that cancels the MASH edge error through the pole node comes next, and with it the settling, fractional lock and spur rows |
+| Range at ss, −40 °C, 1.71 V | top band 530.8 MHz with the bias running | ≥ 600 MHz | the ring's current falls and its inverters slow down at cold |
+| Range at ff, 125 °C, 1.71 V | band 0 from 359.5 MHz | ≤ 300 MHz | the bias current and the fixed pole current double from cold to hot |
+| Damping DAC balance at ff, 125 °C, 1.71 V | −14.84 % | 2 % (plan) | leakage of the switched-off steering devices, in part |
+| In-band hops of large steps | phase error up to 33.8 ns (ff), linear model | under one reference period (20 ns) | the in-band rule takes steps of up to about 30 % with clk_en high |
