@@ -272,18 +272,18 @@ The MIM capacitors of lf and vco take 42,400 µm², most of the device sum.
 Each block's shortest bench was run once, outside sign-off, at four crossings of the
 specification's ranges that the sign-off corners don't cover: ss at −40 °C and 1.71 V, ff at
 125 °C and 1.71 V, and tt at 27 °C and 1.80 V with the resistors and capacitors at each extreme
-(`make crossings`, commits 169e6f8 and f52155b; the pump holds the extracted pfd_cp, every other
-block is a schematic). The whole table is in [crossings.md](crossings.md).
+(`make crossings`, commits 169e6f8 and f52155b, and the ss corner at −40 °C again with the mended
+bias, commit 67bb948; the pump holds the extracted pfd_cp, every other block is a schematic). The whole table is in [crossings.md](crossings.md).
 
 | Figure | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | tt, passives high | tt, passives low | Limit |
 |---|---|---|---|---|---|
 | Lowest output frequency covered | 128.7 MHz | **359.5 MHz** | 184.7 MHz | 288.5 MHz | ≤ 300 MHz |
-| Highest output frequency covered | **342.1 MHz** (530.8 with the bias forced on) | 889.9 MHz | 645.9 MHz | 808.4 MHz | ≥ 600 MHz |
-| Overlap of adjacent bands | **−32.6 %** (bias off) | 63.2 % | 65.3 % | 73.4 % | ≥ 10 % |
+| Highest output frequency covered | **530.9 MHz** | 889.9 MHz | 645.9 MHz | 808.4 MHz | ≥ 600 MHz |
+| Overlap of adjacent bands | 76.2 % | 63.2 % | 65.3 % | 73.4 % | ≥ 10 % |
 | Divider miscounts | 0 | 0 | 0 | 0 | 0 |
 | UP/DOWN mismatch | 0.56 % | 1.25 % | 0.67 % | 0.59 % | ≤ 4 % |
 | Output duty cycle, 600 MHz | 50.10 % | 49.83 % | 50.04 % | 50.04 % | 48 to 52 % |
-| Damping DAC, UP against DN charge | **−2.38 %** (bias off) | **−14.84 %** | 1.50 % | −1.77 % | 2 % (plan) |
+| Damping DAC, UP against DN charge | **−111 %** | **−14.84 %** | 1.50 % | −1.77 % | 2 % (plan) |
 
 The passives alone move nothing out of range. The crossings of temperature with process do:
 
@@ -293,15 +293,13 @@ The passives alone move nothing out of range. The crossings of temperature with 
   from ramps of 10 ns and 20 µs at nine corners, with its working currents unchanged within
   0.001 % (`bias_startup` deck, commit 9557a18, schematic). Sign-off keeps the case as two rows
   of its own: the ramp at each corner, and the ramp at −40 °C and 1.71 V with each corner's
-  process. The ss figures at −40 °C in the table above were taken with the bias stuck. With the
-  bias starting, the damping DAC bench at that corner gives DN charge 3.5 times its UP charge
-  (−111 %, `python3 bench/crossings.py --bench tuning damp pump --corner ss_m40C_1v71`, commit
-  67bb948), with its steady current per code at a quarter of its value at the other corners.
-  Its cause is not traced yet.
+  process. The ss figures at −40 °C in the table come from runs with the mended bias. There the
+  damping DAC bench gives DN charge 3.5 times its UP charge, with its steady current per code at
+  a quarter of its value at the other corners. Its cause is not traced yet.
 - The oscillator's frequency rises steeply with temperature, because the bias current doubles
   from ss cold (7.15 µA) to ff hot (14.50 µA) and the ring's fixed pole current follows it. At
-  ff and 125 °C band 0 starts at 359.5 MHz, and at ss and −40 °C band 7 reaches only 530.8 MHz
-  even with the bias running, so neither end of 300 to 600 MHz is covered at every crossing.
+  ff and 125 °C band 0 starts at 359.5 MHz, and at ss and −40 °C band 7 reaches only 530.9 MHz,
+  so neither end of 300 to 600 MHz is covered at every crossing.
   A bias with a flatter temperature coefficient for the ring, or more bands, is needed.
 - At ff and 125 °C the damping DAC's DN pulses carry 14.8 % more charge than its UP pulses. About
   0.9 µA leaks through the three switched-off PMOS steering devices, and the rest is not traced
@@ -325,7 +323,7 @@ These figures miss the specification's limits or the plan's budgets today. Each 
 | Logic setup slack, slow corner | LOGIC_SETUP | ≥ 0 ns | the modulator's two 16-bit accumulators feed the ratio in one div_out cycle, and the band choice's 36-bit products fit no reference cycle |
 | Logic power | LOGIC_POWER_FIG | ≤ 1 mW | about 950 flip-flops take every reference edge, ungated |
 | Cancellation of the modulator's phase error | not built | charge per code within 10 %, centroid within 3 ns | the cell that cancels the MASH edge error through the pole node comes next, and with it the settling, fractional lock and spur rows |
-| Range at ss, −40 °C, 1.71 V | top band 530.8 MHz with the bias running | ≥ 600 MHz | the ring's current falls and its inverters slow down at cold |
+| Range at ss, −40 °C, 1.71 V | top band 530.9 MHz | ≥ 600 MHz | the ring's current falls and its inverters slow down at cold |
 | Range at ff, 125 °C, 1.71 V | band 0 from 359.5 MHz | ≤ 300 MHz | the bias current and the fixed pole current double from cold to hot |
-| Damping DAC balance at ff, 125 °C, 1.71 V | −14.84 % | 2 % (plan) | leakage of the switched-off steering devices, in part |
+| Damping DAC balance at the crossings | −14.84 % (ff, 125 °C, 1.71 V), −111 % (ss, −40 °C, 1.71 V) | 2 % (plan) | at ff hot, leakage of the switched-off steering devices in part; at ss cold, not traced |
 | In-band hops of large steps | phase error up to 33.8 ns (ff), linear model | under one reference period (20 ns) | the in-band rule takes steps of up to about 30 % with clk_en high |

@@ -21,3 +21,9 @@ the bias cell at low temperature), so that figure does not describe the DAC.
 None made. Longer or regular-Vt steering devices on the PMOS side, or steering the off units'
 current into a dump node so that no switch stands off the full drop to `psum`, would cut the
 leakage.
+
+## At ss, −40 °C, 1.71 V with the bias running
+With the bias start-up mended, the damping DAC bench at ss, −40 °C and 1.71 V gives UP 0.408 fC
+and DN 1.428 fC per pulse (−111 %), with a steady current per code of 0.0153 of the replica
+against about 0.063 at every other corner (`python3 bench/crossings.py --bench tuning damp pump
+--corner ss_m40C_1v71`, commit 67bb948). The cause is not traced yet.

@@ -26,7 +26,9 @@ way as a check, gives 300.9 MHz as in the bench.
 | f_out at 1.2 V, bias working (MHz) | 228.8 | 248.7 | 273.8 | 302.5 | 341.4 | 386.7 | 449.7 | 530.8 |
 
 With the bias working the bands overlap widely, but the top reaches only 530.8 MHz, so
-range_high still misses at this corner.
+range_high still misses at this corner. Once the bias start-up was mended (see that note), the tuning bench itself
+gave 128.7 to 530.9 MHz with 76.2 % overlap at this corner (`python3 bench/crossings.py --bench
+tuning damp pump --corner ss_m40C_1v71`, commit 67bb948), so only range_high misses there.
 
 The rest is the oscillator's steep rise of frequency with temperature, which the sign-off
 corners (ss at 125 °C, ff at −40 °C) partly cancel and the crossings add up. Operating points of
