@@ -9,7 +9,7 @@ CELLS := bias pfd_cp damp lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim layout layout-plot extract test loop tuning logic reset signoff clean
+.PHONY: all netlist cosim layout layout-plot extract test loop tuning logic reset flow signoff clean
 
 all: $(VENV)/.installed netlist cosim layout extract
 
@@ -79,6 +79,10 @@ logic:
 
 reset:
 	$(PYTHON) bench/reset.py
+
+# Run the control logic through the stock flow, timed at slow and fast, with its power in lock
+flow: $(VENV)/.installed
+	TMPDIR=/tmp $(PYTHON) bench/flow.py --out build/flow
 
 # Run sign-off on every configuration
 signoff: all

@@ -1,0 +1,34 @@
+# Control logic on sky130_fd_sc_hd, for the stock flow
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+KIT_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = mastip_ctrl
+export DESIGN_NICKNAME = mastip_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/mastip_mash.sv $(PROJECT_DIR)/rtl/mastip_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/mastip_ctrl.sdc
+
+# Repair both corners
+# The kit has no 125 C view: ss at 100 C and 1.60 V stands in for the specification's
+# ss_125C_1v71, and ff at -40 C and 1.95 V for ff_m40C_1v89, each with the lower or higher supply.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.05
+
+# Fixed floorplan
+export DIE_AREA = 0 0 480 480
+export CORE_AREA = 10 10 470 470
+
+export NUM_CORES = 2
+
+# Synthesis
+# Yosys's generic ABC mapping inside synth ran for over ten minutes (scorr), so it is skipped and
+# the flow's own ABC pass maps to the kit's cells. State registers keep their RTL encoding, so
+# that the lock case's activity maps onto them bit for bit.
+export SYNTH_ARGS = -noabc -nofsm
