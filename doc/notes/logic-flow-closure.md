@@ -1,0 +1,59 @@
+# Control logic misses timing and power in the stock flow
+
+## Failure
+The control logic was taken through the stock OpenROAD flow on sky130_fd_sc_hd with the SDC in
+`flow/mastip_ctrl.sdc` (`python3 bench/flow.py`, or `make flow`). It routes, but it misses setup
+at the slow corner in both clock domains and draws about four times its 1 mW budget in lock.
+The figures below come from the routed database with its extracted parasitics, each corner
+timed in its own OpenSTA session, from one run of `python3 bench/flow.py --out build/flow` on the
+flow configuration, SDC and RTL of commit 843e014.
+The flow took 80 minutes and 144 CPU minutes with two threads, most of it in timing repair and
+in detailed routing (5489 violations in the first pass, none after the ninth).
+
+| Figure | Value | Limit |
+|---|---|---|
+| Setup slack, slow corner | −5.135 ns | ≥ 0 |
+| Hold slack, slow corner | 0.323 ns | ≥ 0 |
+| Setup slack, fast corner | 2.491 ns | ≥ 0 |
+| Hold slack, fast corner | 0.117 ns | ≥ 0 |
+| Detailed-route violations | 0 | 0 |
+| Power in lock at 504 MHz, typical | 4.59 mW | ≤ 1 mW |
+| Cell area (die 480 × 480 µm) | 134 209 µm² | none |
+
+## Cause
+Two paths are longer than their clock at the slow corner (ss, 100 °C, 1.60 V, with the 5 %
+derate).
+
+- div_out, 6.33 ns: the modulator forms the next ratio from both accumulators in one cycle, so
+  the first accumulator's 16-bit sum feeds the second's, and its carry then passes the ratio's
+  add and clamp. The kit's full adders ripple at about 0.75 ns a bit at this corner, so a single
+  16-bit sum already takes most of the period. The path ends on `modulator.ratio` (−5.135 ns).
+- ref_in, 20 ns: the band choice reads a stored count, scales it by its ratio, and tests both
+  margins (36-bit products) within one reference cycle before it steers the sequencer's timer.
+  That path takes about 26 ns (−4.973 ns, from `band_use`).
+
+The power is set by the clock, not by switching. About 950 flip-flops take every edge of a
+50 MHz clock (the RANGE and CAL words, the damping divider and the modulator among them), and
+their clock pins (1.95 mW) and the clock tree (2.14 mW) draw most of the 4.59 mW at the typical
+corner, while the logic between them draws 0.49 mW in lock. The activity of every register comes
+from the logic bench's fractional lock at 504 MHz, 100 µs after lock.
+
+## Attempts
+| Attempt | Change | Worst setup slack, slow |
+|---|---|---|
+| 1 | stock adders (the kit's full adders), state machines re-encoded by Yosys | −5.72 ns after clock tree repair |
+| 2 | adders left to Kogge-Stone trees and ABC (no adder map) | −8.54 ns in placement repair, so dropped |
+| 3 | ABC given the 6.33 ns period as its delay target | the same netlist as attempt 1 |
+| 4 | attempt 1 with state registers kept as written (for the activity map) | −5.17 ns after clock tree repair, −5.135 ns routed |
+
+Attempt 4 is the configuration that is committed. No constraint was eased. Each of the three
+failures needs a change of the RTL, which is not made here:
+
+- a modulator whose second accumulator adds the registered first accumulator, with the first
+  carry delayed one cycle to match, which gives the same ratio sequence one div_out cycle later
+  and leaves one 16-bit add a cycle, with carry-select or prefix adders in both accumulators;
+- a pipeline register between a band's scaled counts and the margin test in the band choice;
+- clock gating of the registers that hold still in lock (RANGE, CAL, the damping divider and
+  the search state), which are most of the flip-flops.
+
+The rows of the flow stay open with these figures.
