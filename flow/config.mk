@@ -22,10 +22,18 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
 # Fixed floorplan
-export DIE_AREA = 0 0 480 480
-export CORE_AREA = 10 10 470 470
+# The core holds the routed cells at about 46 % utilisation, which keeps detailed routing short.
+export DIE_AREA = 0 0 560 560
+export CORE_AREA = 10 10 550 550
 
-export NUM_CORES = 2
+export NUM_CORES = 3
+
+# Timing repair effort
+# Slow-corner setup misses by about 5 ns on the modulator and band choice, which no sizing or
+# buffering closes, so repair stops after the worst 5 % of failing endpoints and skips its last
+# gasp. Hold repair and the margins are unchanged.
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1
 
 # Synthesis
 # Yosys's generic ABC mapping inside synth ran for over ten minutes (scorr), so it is skipped and
