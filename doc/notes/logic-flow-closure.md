@@ -7,8 +7,9 @@ at the slow corner in both clock domains and draws about four times its 1 mW bud
 The figures below come from the routed database with its extracted parasitics, each corner
 timed in its own OpenSTA session, from one run of `python3 bench/flow.py --out build/flow` on the
 flow configuration, SDC and RTL of commit 843e014.
-The flow took 80 minutes and 144 CPU minutes with two threads, most of it in timing repair and
-in detailed routing (5489 violations in the first pass, none after the ninth).
+That run took 80 minutes and 144 CPU minutes with two threads on a 480 × 480 µm die, most of it
+in timing repair and in detailed routing (5489 violations in the first pass, none after the
+ninth). The run time and its attempts are under Run time below.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -57,3 +58,34 @@ failures needs a change of the RTL, which is not made here:
   the search state), which are most of the flip-flops.
 
 The rows of the flow stay open with these figures.
+
+## Run time
+CI gives the flow bench about 20 minutes beside the analog benches, so the flow's own effort was
+bounded without touching the SDC, the derate, the corners or the checks. Synthesis was not the
+slow step. With `-noabc` only Yosys's generic ABC pass inside `synth` is skipped, and the flow's
+own ABC pass with its speed script still maps the netlist to the kit's cells, in about a minute
+with `TMPDIR=/tmp` (bench/flow.py sets it). The synthesized netlist has 103 654 µm² of cells,
+23 556 µm² of them sequential, and synthesis takes about a minute, so its options were left as
+they were.
+
+| Run | Configuration | Wall | CPU |
+|---|---|---|---|
+| 1 (commit 843e014) | die 480 × 480 µm (about 60 % used), two threads, stock repair effort | 80 min | 144 min |
+| 2 (commit 3c5dbb3) | die 560 × 560 µm (36 % after synthesis, 42 % after placement repair), three threads, `TNS_END_PERCENT = 5`, `SKIP_LAST_GASP = 1` | over 38 min | over 98 min |
+
+Run 2, started by `signoff sim signoff/mastip.toml flow`, spent its time per stage as follows.
+
+| Stage | Wall | CPU |
+|---|---|---|
+| Synthesis | 1.2 min | 1.2 min |
+| Floorplan | 1.0 min | 2.1 min |
+| Placement | 3.0 min | 4.7 min |
+| Clock tree and its repair | 1.8 min | 4.5 min |
+| Global routing and its repair | 7.9 min | 19.8 min |
+
+Global routing is slow for two steps, pin access (208 s) and setup repair on the 6 worst of 135
+failing endpoints (172 s, from −5.66 ns to −5.45 ns). Detailed routing then took
+1155 s in the router alone and over 65 CPU minutes in its stage, with 5660, 2722, 2529, 2 and 0 violations after its five passes.
+The first pass found as many violations as on the smaller die, so the die's size does not set
+them, and routing now holds the flow well above 20 minutes. Bounding setup repair saved little,
+because the time goes to pin access and to the router.
