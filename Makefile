@@ -9,7 +9,7 @@ CELLS := bias pfd_cp damp lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim layout layout-plot extract test loop tuning crossings logic reset hops area programming signoff clean
+.PHONY: all netlist cosim layout layout-plot extract test loop tuning crossings logic reset flow hops area programming signoff clean
 
 all: $(VENV)/.installed netlist cosim layout extract
 
@@ -95,6 +95,10 @@ programming: $(VENV)/.installed
 # Characterise every hop between the scaling points at the three corners, two corners at a time
 hops: all
 	$(PYTHON) bench/hops.py all --jobs 2
+
+# Run the control logic through the stock flow, timed at slow and fast, with its power in lock
+flow: $(VENV)/.installed
+	TMPDIR=/tmp $(PYTHON) bench/flow.py --out build/flow
 
 # Run sign-off on every configuration
 signoff: all
