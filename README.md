@@ -189,6 +189,9 @@ reference.
 | Bias start-up from a supply ramp of 10 ns and 20 µs | starts at nine corners, among them ss and tt at −40 °C and 1.71 V, where the cell stayed off before its start-up was mended; working currents unchanged within 0.001 % | starts | `signoff sim bench/bias_corners.toml bias_startup -j 2`, commit 9557a18 | schematic |
 | Hops between the scaling points | in band 17 (tt), 12 (ss), 21 (ff) of 56; in-band settling within 3 µs on 3, 1 and 6 of them; up to 8.5 µs from the CTRL write to the new ratio; clk_en low 414 to 420 µs for a searched hop | none; settling ≤ 3 µs is held on 480 to 504 MHz only | `make hops`, commit bdf7707, table in `doc/hops.md` | model, and RTL in Icarus around the logic bench's plant |
 | Block benches at the crossing corners | range missed at ss −40 °C 1.71 V (top 530.9 MHz) and ff 125 °C 1.71 V (bottom 359.5 MHz); damping DAC −111 % at ss −40 °C and −14.8 % at ff 125 °C; every other figure met | the rows of each block | `make crossings`, commits 169e6f8 and f52155b, ss at −40 °C again on commit 67bb948 with the mended bias; table in `doc/crossings.md` | schematic, extracted pfd_cp |
+| Logic slack, slow / fast corner, 5 % derate | setup −4.934 / 2.632 ns, hold 0.254 / 0.088 ns | ≥ 0 | `signoff sim signoff/mastip.toml flow`, commit 3c5dbb3 (the flow bench, kept out of sign-off since, see below) | flow, routed, **setup at slow not met** |
+| Logic routing | 0 detailed-route violations | 0 | as above | flow |
+| Logic power, 504 MHz lock case | 4.55 mW | ≤ 1 mW | as above, typical Liberty, toggle rates from the logic bench's lock case | flow, **not met** |
 | Logic bench | 0 failures in 207 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
 | Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.24 ns after 0.6 µs, but the eight-cycle average frequency reaches −0.107 % at 0.83 µs (0.049 % rms after 0.8 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (`signoff sim`, beside the `loop` runs), 798 CPU s per µs, judged by the bench's own functions | schematic, extracted pfd_cp, **not met** |
@@ -389,6 +392,23 @@ own duration at the end. For commit 1c0b7bb the project's CI took 3,685 s. A loc
 same commit, on a fresh clone with an empty HOME, took 4,697 s after the package install. The spec
 phase of `signoff/mastip.toml` took 3,188 s of that and its faults 1,324 s. The build, the tests and
 `signoff/pfd_cp.toml` took the rest.
+
+## Logic flow
+
+`make flow` (`bench/flow.py`) takes `rtl/mastip_ctrl.sv` and `rtl/mastip_mash.sv` through the
+stock OpenROAD-flow-scripts flow at `$FLOW_HOME` on sky130_fd_sc_hd, with `flow/config.mk` and
+`flow/mastip_ctrl.sdc`. It times the routed database at the kit's slow and fast Liberty with a
+5 % derate, each corner in its own OpenSTA session (`flow/report.tcl`), and estimates power at
+typical with each register's toggle rate from the logic bench's lock case. ref_in is clocked at
+50 MHz and div_out at 6.33 ns, its shortest period over every search and hop (the top band at
+1.2 V at ff over the smallest ratio the modulator gives). Every crossing between the two domains
+is bounded by one destination period, and the ratio outputs carry the mmd register's capture
+as an output delay.
+
+The flow takes 42 minutes on three threads, most of it in detailed routing of about 131,000 µm²
+of cells, so its bench is not in `signoff/mastip.toml` yet and the flow rows stand in the pending
+list with the figures of its last run. Slow setup and power miss, and the causes and attempts
+are in the note "Control logic misses timing and power in the stock flow".
 
 ## Layout of the project
 

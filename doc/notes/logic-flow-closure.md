@@ -11,15 +11,19 @@ That run took 80 minutes and 144 CPU minutes with two threads on a 480 × 480 µ
 in timing repair and in detailed routing (5489 violations in the first pass, none after the
 ninth). The run time and its attempts are under Run time below.
 
-| Figure | Value | Limit |
-|---|---|---|
-| Setup slack, slow corner | −5.135 ns | ≥ 0 |
-| Hold slack, slow corner | 0.323 ns | ≥ 0 |
-| Setup slack, fast corner | 2.491 ns | ≥ 0 |
-| Hold slack, fast corner | 0.117 ns | ≥ 0 |
-| Detailed-route violations | 0 | 0 |
-| Power in lock at 504 MHz, typical | 4.59 mW | ≤ 1 mW |
-| Cell area (die 480 × 480 µm) | 134 209 µm² | none |
+| Figure | Commit 843e014, die 480 µm | Commit 3c5dbb3, die 560 µm | Limit |
+|---|---|---|---|
+| Setup slack, slow corner | −5.135 ns | −4.934 ns | ≥ 0 |
+| Hold slack, slow corner | 0.323 ns | 0.254 ns | ≥ 0 |
+| Setup slack, fast corner | 2.491 ns | 2.632 ns | ≥ 0 |
+| Hold slack, fast corner | 0.117 ns | 0.088 ns | ≥ 0 |
+| Detailed-route violations | 0 | 0 | 0 |
+| Power in lock at 504 MHz, typical | 4.59 mW | 4.546 mW | ≤ 1 mW |
+| Cell area | 134 209 µm² | 131 230 µm² | none |
+
+The second column comes from `signoff sim signoff/mastip.toml flow` on commit 3c5dbb3, with the
+flow bench then in the configuration. That bench is kept out of sign-off for now, because its
+run of 42 minutes on three threads would not fit beside the analog benches in CI's time.
 
 ## Cause
 Two paths are longer than their clock at the slow corner (ss, 100 °C, 1.60 V, with the 5 %
@@ -71,7 +75,7 @@ they were.
 | Run | Configuration | Wall | CPU |
 |---|---|---|---|
 | 1 (commit 843e014) | die 480 × 480 µm (about 60 % used), two threads, stock repair effort | 80 min | 144 min |
-| 2 (commit 3c5dbb3) | die 560 × 560 µm (36 % after synthesis, 42 % after placement repair), three threads, `TNS_END_PERCENT = 5`, `SKIP_LAST_GASP = 1` | over 38 min | over 98 min |
+| 2 (commit 3c5dbb3) | die 560 × 560 µm (36 % after synthesis, 42 % after placement repair), three threads, `TNS_END_PERCENT = 5`, `SKIP_LAST_GASP = 1` | 41.8 min | 106.3 min |
 
 Run 2, started by `signoff sim signoff/mastip.toml flow`, spent its time per stage as follows.
 
@@ -82,6 +86,7 @@ Run 2, started by `signoff sim signoff/mastip.toml flow`, spent its time per sta
 | Placement | 3.0 min | 4.7 min |
 | Clock tree and its repair | 1.8 min | 4.5 min |
 | Global routing and its repair | 7.9 min | 19.8 min |
+| Detailed routing | 25.2 min | 71.8 min |
 
 Global routing is slow for two steps, pin access (208 s) and setup repair on the 6 worst of 135
 failing endpoints (172 s, from −5.66 ns to −5.45 ns). Detailed routing then took
