@@ -388,10 +388,16 @@ Sign-off dispatches its runs in the order of the rows, so the whole typical loop
 and set the length of a CI run. Each bench runs one single-threaded ngspice at a time. In commit
 25a98f7 the loop, model and tuning benches each ran a second one beside it, which put up to 11
 simulations on the eight cores and made that CI run overrun its two hours. `.ci/run` prints its
-own duration at the end. For commit 1c0b7bb the project's CI took 3,685 s. A local `.ci/run` of the
-same commit, on a fresh clone with an empty HOME, took 4,697 s after the package install. The spec
-phase of `signoff/mastip.toml` took 3,188 s of that and its faults 1,324 s. The build, the tests and
-`signoff/pfd_cp.toml` took the rest.
+own duration at the end. For commit 9201785 the project's CI took 4,057 s. A local `.ci/run` of the
+same commit, on a fresh clone with an empty HOME, took 3,837 s after the package install. The spec
+phase of `signoff/mastip.toml` took 2,835 s of that, most of it the two whole typical loop runs,
+and its faults 916 s. The build, the tests and `signoff/pfd_cp.toml` took the rest. The
+`bias_startup` bench adds six deck runs of a few seconds each, and the unit tests about 20 s.
+The logic's flow would add 42 minutes on three threads beside the loop runs, so it runs as
+`make flow` outside CI for now (see Logic flow). The block benches at the crossing corners and
+the hops are make targets outside CI as well: `make crossings` takes about an hour on three
+cores, most of it the tuning bench at each corner, and `make hops` about 15 minutes a corner to
+measure the blocks and 7 minutes for the table.
 
 ## Logic flow
 
