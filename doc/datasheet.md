@@ -101,8 +101,9 @@ To start the synthesizer, write N_INT and FRAC, then CTRL with start set (and fr
 fractional target). The sequencer powers the bias and oscillator, counts every band at both hold
 voltages, chooses the band, calibrates the damping code, closes the loop and raises clk_en once
 lock is declared. Every count lasts 1024 reference cycles after 64 cycles of settling, so the
-bias, the search of the eight bands and the calibration take about 19,840 reference cycles
-(397 µs) before the loop closes. Poll STATUS for locked, or for cal_fail where no band holds the target.
+bias, the search of the eight bands and the calibration take about 20,400 reference cycles
+(408 µs) before the loop closes, and lock is declared about 840 cycles later (the RTL around the
+logic bench's plant, `make hops`, commit bdf7707). Poll STATUS for locked, or for cal_fail where no band holds the target.
 
 To hop, write N_INT and FRAC, then CTRL with hop set and the mode bits of the new target. A target
 that the chosen band holds with its margin is loaded with the loop closed and clk_en high. Any
@@ -138,11 +139,12 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | Supply | | 1.71 | 1.80 | 1.89 V | 1.8 V ±5 % | | |
 | Junction temperature | | −40 | 27 | 125 °C | −40 to 125 °C | | |
 | Reference | CMOS, through 50 Ω | | 50 MHz | | | | |
+| Bias start-up | supply ramps of 10 ns and 20 µs, each corner and each process at −40 °C, 1.71 V | starts | starts | starts | starts | schematic | B |
 | Lowest output frequency covered | band 0, vctrl 0.6 V | 220.2 MHz (ss) | 227.8 MHz | 249.6 MHz (ff) | ≤ 300 MHz | schematic | T |
 | Highest output frequency covered | band 7, vctrl 1.2 V | 670.9 MHz (ss) | 714.8 MHz | 789.6 MHz (ff) | ≥ 600 MHz | schematic | T |
 | Overlap of adjacent bands | worst pair, share of the narrower band | 54.5 % (ss) | 69.7 % | 78.7 % (ff) | ≥ 10 % | schematic | T |
 | Divider miscounts | ratios 4 and 15, MASH N = 6.1 and 7.2 | 0 | 0 | 0 | 0 | schematic | T |
-| Output duty cycle | 600 MHz, 200 fF | 49.72 % (ss) | 50.04 % | 49.82 % (ff) | 48 to 52 % | schematic | D |
+| Output duty cycle | 600 MHz, 200 fF | 49.72 % (ss) | 50.04 % | 50.04 % (tt) | 48 to 52 % | schematic | D |
 | Output duty cycle, 20 mismatch samples | 600 MHz, 200 fF | 48.70 % (ss) | 49.35 to 50.92 % | 50.93 % (ss) | 48 to 52 % | schematic | D |
 | UP/DOWN current mismatch | vctrl 0.6 to 1.2 V | 0.56 % (tt) | 0.56 % | 0.98 % (ss) | ≤ 4 % | extracted pfd_cp | P |
 | UP/DOWN mismatch, 20 mismatch samples | worst sample | 1.83 % (ss) | 1.96 % | 2.15 % (ff) | ≤ 4 % | extracted pfd_cp | P |
@@ -158,7 +160,7 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | Lock, fractional N = 10.08 | | | not locked | | locks and holds, **not met** | schematic, extracted pfd_cp (tt); fitted (ss, ff) | L |
 | Static phase error | integer | | no figure | | ≤ 150 ps, **not met** | schematic, extracted pfd_cp | L |
 | Model against transistors | 2 ns phase step | 2.0 % (ff) | 7.5 % | 7.5 % (tt) | ≤ 20 % | model against schematic | L |
-| Damping DAC, UP against DN charge | 300 ps pulses | −0.96 % (ss) | −0.13 % | −0.93 % (ff) | 2 % (plan) | schematic | M |
+| Damping DAC, UP against DN charge | 300 ps pulses | −0.96 % (ss) | −0.13 % | −0.13 % (tt) | 2 % (plan) | schematic | M |
 | Power of the analog core | 600 MHz, lock to end of run | | 3.77 mW | | ≤ 11 mW with the logic | schematic, extracted pfd_cp | L |
 | Power of the control logic | 504 MHz lock case, typical Liberty | | 4.55 mW | | ≤ 1 mW, **not met** | flow | F |
 
@@ -170,6 +172,11 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | M | `signoff sim signoff/mastip.toml model -j 3`, commit a4ce9f1 |
 | L | `signoff sim signoff/mastip.toml loop -j 3` and `loop_frac`, commit a4ce9f1: whole transistor loops of 1.2 µs at tt, two-run form at ss and ff |
 | F | `signoff sim signoff/mastip.toml flow`, commit 3c5dbb3 (the flow bench, since kept out of sign-off) |
+| B | `signoff sim signoff/mastip.toml bias_startup -j 6`, commit 7e0a983 |
+
+The bias cell's start-up was mended after the runs P, M and L. Its working currents and hold
+voltages moved by under 0.001 % at the three corners (`bias_startup` deck, commits ef98d9e and
+9557a18), so those figures stand.
 
 The static phase error has no figure yet. The loop runs stop at 1.2 µs to fit the time of a
 sign-off run, before the 2 ns step has settled to the 5 ps criterion, so no bench prints it. The
@@ -193,7 +200,7 @@ searches, calibrates and raises clk_en at lock.
 | Hops taken in band, of 56 | 17 | 12 | 21 |
 | In-band hops settling within 3 µs (model) | 3 | 1 | 6 |
 | Worst in-band settling with a figure (model) | 5.92 µs | 5.70 µs | 5.97 µs |
-| In-band hops that stop the pulse model (phase error past half a reference period) | 7 | 3 | 12 |
+| In-band hops with no settling figure (pulse model stopped, or still outside 0.1 % at 6 µs) | 7 | 3 | 12 |
 | Worst in-band overshoot past the target, seen by the tile (model) | 1.63 % | 1.54 % | 2.15 % |
 | Worst in-band phase error of the linear loop (model) | 27.1 ns | 30.3 ns | 33.8 ns |
 | clk_en low for a searched hop (logic, plant's lock wait) | 419.4 to 419.5 µs | 413.9 to 419.5 µs | 419.4 to 419.5 µs |
