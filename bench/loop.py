@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -125,12 +126,16 @@ def frequency_error(mode, frequency):
     return frequency / (n_ratio_of(mode) * MODES[mode]["f_ref"]) - 1
 
 
-def step_agreement(setup, mode, point, trace, initial_error):
-    """The model's phase-step response against a run's, in % of the step, with the model built
-    from this corner's measured blocks."""
+def model_loop_beside(pool, setup, mode, point):
+    """The model loop from this corner's measured blocks, measured in a folder of its own while
+    the long run goes on."""
+    return pool.submit(agreement.measured_loop, setup.subfolder("model_loop"), point, n_ratio_of(mode))
+
+
+def step_agreement(model_loop, trace, initial_error):
+    """The model's phase-step response against a run's, in % of the step."""
     stamps, errors = trace[0], trace[1]
     paired = np.isfinite(errors)
-    model_loop = agreement.measured_loop(setup, point, n_ratio_of(mode))
     return agreement.step_error_pct(model_loop, stamps[paired], errors[paired], initial_error)
 
 
@@ -139,13 +144,16 @@ def whole_run(setup, mode, point, plot_path):
     deck = LoopDeck(setup, mode, point)
     first_edge, frequency = quiet_run(setup, deck)
     stop = MODES[mode]["stop"]
-    table = run_table(setup, "loop", deck.text(reference_delay(first_edge, PHASE_STEP), stop, record="loop.txt"))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_loop = model_loop_beside(pool, setup, mode, point)
+        table = run_table(setup, "loop", deck.text(reference_delay(first_edge, PHASE_STEP), stop, record="loop.txt"))
+        model_loop = model_loop.result()
     print(f"cpu_s_per_us = {spice.cpu_seconds(table.log) / (stop * 1e6):.1f}", flush=True)
 
     figures, notes, trace = judge_run(mode, table, setup.vdd)
     initial_error = frequency_error(mode, frequency)
     figures["initial_freq_error_pct"] = initial_error * 100
-    figures["step_error_pct"] = step_agreement(setup, mode, point, trace, initial_error)
+    figures["step_error_pct"] = step_agreement(model_loop, trace, initial_error)
     if "lock_time_us" in figures:
         figures["power_mw"] = measure.mean_power(table["time"], table["i(vdd)"], setup.vdd,
                                                  figures["lock_time_us"] * 1e-6, table["time"][-1]) * 1e3
@@ -161,10 +169,13 @@ def settling_run(setup, mode, point, models):
     notes, end state as a tuning point with vctrl and pole taken mid-cycle at the end)."""
     deck = LoopDeck(setup, mode, point, models=models)
     first_edge, frequency = quiet_run(setup, deck)
-    table = run_table(setup, "settling", deck.text(reference_delay(first_edge, PHASE_STEP),
-                                                   MODES[mode]["stop"], record="settling.txt"))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_loop = model_loop_beside(pool, setup, mode, point)
+        table = run_table(setup, "settling", deck.text(reference_delay(first_edge, PHASE_STEP),
+                                                       MODES[mode]["stop"], record="settling.txt"))
+        model_loop = model_loop.result()
     figures, notes, trace = judge_run(mode, table, setup.vdd)
-    figures["step_error_pct"] = step_agreement(setup, mode, point, trace, frequency_error(mode, frequency))
+    figures["step_error_pct"] = step_agreement(model_loop, trace, frequency_error(mode, frequency))
     reference, _, _ = edges(table, setup.vdd)
     middle = reference[-1] - 0.5 / MODES[mode]["f_ref"]
     time = table["time"]
@@ -182,7 +193,8 @@ def short_run(setup, deck, first_edge, offset):
     name = f"short_{'lead' if offset > 0 else 'lag'}"
     f_ref = MODES[deck.mode]["f_ref"]
     stop = first_edge + (SHORT_CYCLES + 0.5) / f_ref
-    table = run_table(setup, name, deck.text(reference_delay(first_edge, offset), stop, record=f"{name}.txt"))
+    table = run_table(setup.subfolder(name), name,
+                      deck.text(reference_delay(first_edge, offset), stop, record=f"{name}.txt"))
     time = table["time"]
     reference, divider, output = edges(table, setup.vdd)
     counts = measure.divider_counts(output, divider)
@@ -228,8 +240,10 @@ def two_run(setup, mode, point):
 
     deck = LoopDeck(setup, mode, end, reltol=SHORT_RELTOL)
     first_edge, frequency = quiet_run(setup, deck)
-    lead = short_run(setup, deck, first_edge, SHORT_OFFSET)
-    lag = short_run(setup, deck, first_edge, -SHORT_OFFSET)
+    # Run the lead and the lag at once, each in its own folder, since neither needs the other
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lead, lag = pool.map(lambda offset: short_run(setup, deck, first_edge, offset),
+                             (SHORT_OFFSET, -SHORT_OFFSET))
     short_figures, passed = correction_verdict(lead, lag, pump, c1)
     figures.update(short_figures)
     settled = figures["locked"]

@@ -31,11 +31,7 @@ def band_table(setup, points):
 def count_case(setup, table, name, n_int, frac, cycles, band=7, vctrl=1.2):
     """Miscounts of the multi-modulus divider against the ratio that the logic presented. The run's
     length comes from the band table's clk_out frequency at that band and control voltage."""
-    setup_case = spice.Setup(setup.folder / name, setup.header, setup.netlist, setup.corner, setup.vdd, setup.temp)
-    setup_case.folder.mkdir(parents=True, exist_ok=True)
-    settings = setup.folder / ".spiceinit"
-    if settings.exists():
-        (setup_case.folder / ".spiceinit").write_text(settings.read_text())
+    setup_case = setup.subfolder(name)
     f_clock = 0.95 * table[band][vctrl]
     # Step at 50 a cycle of the oscillator at this band, which the slowest band runs three times longer
     f_vco = 2 * table[band][vctrl]

@@ -74,6 +74,15 @@ class Setup:
         netlist.write_text("".join(f".include {cell_netlist(cell)}\n" for cell in CELLS))
         return cls(folder, header, netlist, corner, vdd, temp)
 
+    def subfolder(self, name):
+        """The same setup in a run folder of its own under this one, with the same ngspice settings."""
+        child = Setup(self.folder / name, self.header, self.netlist, self.corner, self.vdd, self.temp)
+        child.folder.mkdir(parents=True, exist_ok=True)
+        settings = self.folder / ".spiceinit"
+        if settings.exists():
+            (child.folder / ".spiceinit").write_text(settings.read_text())
+        return child
+
     def netlist_without(self, cells):
         path = self.folder / "cells_partial.spice"
         path.write_text(netlist_without_cells(self.netlist.read_text(), cells))
