@@ -385,9 +385,13 @@ lock. With its tuning point, each typical run takes longer than the 30 minutes a
 specification allows, so at ss and ff the two-run form stands in for the loop rows.
 
 Sign-off dispatches its runs in the order of the rows, so the whole typical loop runs start first
-and set the length of a CI run. Each bench runs one single-threaded ngspice at a time. In commit
-25a98f7 the loop, model and tuning benches each ran a second one beside it, which put up to 11
-simulations on the eight cores and made that CI run overrun its two hours. `.ci/run` prints its
+and set the length of a CI run. Each bench runs one single-threaded ngspice at a time, with two
+exceptions late in the loop benches, when most of the other benches have finished: the blocks
+that the model loop of the agreement row is built from are measured in a folder of their own
+beside the long run, and the lead and lag short runs of the two-run form run at once, each in its
+own folder. In commit 25a98f7 the loop, model and tuning benches each ran a second simulation
+through the whole bench, which put up to 11 simulations on the eight cores and made that CI run
+overrun its two hours. `.ci/run` prints its
 own duration at the end. For commit 9201785 the project's CI took 4,057 s. A local `.ci/run` of the
 same commit, on a fresh clone with an empty HOME, took 3,837 s after the package install. The spec
 phase of `signoff/mastip.toml` took 2,835 s of that, most of it the two whole typical loop runs,
