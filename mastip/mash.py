@@ -15,8 +15,9 @@ def mash_ratios(n_int, frac, frac_en=True, dither_en=False, cycles=3000, acc1=0,
     """Return the ratio register after each of `cycles` clock edges from the first word loaded.
 
     Matches rtl/mastip_mash.sv bit for bit, including the clamp of the ratio
-    register to the divider's range of 4 to 15. acc1, acc2 and lfsr give another start state, with
-    carry2_last cleared as at reset.
+    register to the divider's range of 4 to 15. The second accumulator adds the registered first,
+    so from reset the sequence is the plain cascade's one edge later, after one edge at n_int.
+    acc1, acc2 and lfsr give another start state, with both delayed carries cleared as at reset.
     """
     if not 0 <= n_int <= 15:
         raise ValueError(f"n_int {n_int} outside 0..15")
@@ -27,28 +28,29 @@ def mash_ratios(n_int, frac, frac_en=True, dither_en=False, cycles=3000, acc1=0,
     if not 0 < lfsr <= LFSR_MASK:
         raise ValueError(f"lfsr start state {lfsr} outside 1..{LFSR_MASK}")
 
-    carry2_last = 0
+    carry1_last = carry2_last = 0
     ratios = []
 
     for _ in range(cycles):
-        # Evaluate the cascade on the current state
+        # Evaluate both stages on the current state, the second on the registered first
         dither = (lfsr >> (LFSR_BITS - 1)) & 1 if dither_en else 0
         sum1 = acc1 + frac + dither
         carry1 = sum1 >> ACC_BITS
-        sum2 = acc2 + (sum1 & ACC_MASK)
+        sum2 = acc2 + acc1
         carry2 = sum2 >> ACC_BITS
 
         # Update every register on the clock edge
         if frac_en:
             feedback = ((lfsr >> (LFSR_BITS - 1)) ^ (lfsr >> (LFSR_TAP - 1))) & 1
             lfsr = ((lfsr << 1) | feedback) & LFSR_MASK
-            ratios.append(min(max(n_int + carry1 + carry2 - carry2_last, RATIO_MIN), RATIO_MAX))
+            ratios.append(min(max(n_int + carry1_last + carry2 - carry2_last, RATIO_MIN), RATIO_MAX))
             acc1 = sum1 & ACC_MASK
             acc2 = sum2 & ACC_MASK
+            carry1_last = carry1
             carry2_last = carry2
         else:
             ratios.append(max(n_int, RATIO_MIN))
-            acc1 = acc2 = carry2_last = 0
+            acc1 = acc2 = carry1_last = carry2_last = 0
 
     return ratios
 

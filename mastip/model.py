@@ -497,29 +497,32 @@ def mash_batch(settings, acc1, acc2, lfsr, dither):
         raise ModelError("accumulator start states must be 16-bit")
     if np.any((lfsr <= 0) | (lfsr > LFSR_MASK)):
         raise ModelError("lfsr start states must be non-zero 23-bit values")
-    carry_last = np.zeros_like(acc1)
+    carry1_last = np.zeros_like(acc1)
+    carry2_last = np.zeros_like(acc1)
     sequences = []
     for setting, cycles in settings:
         n_int, frac = _setting("setting", setting)
         block = np.empty((acc1.size, cycles), dtype=np.int64)
         for k in range(cycles):
-            # Evaluate the cascade, then clock every register
+            # Evaluate both stages, the second on the registered first, then clock every register
             bit = (lfsr >> (LFSR_BITS - 1)) & 1 if dither else 0
             sum1 = acc1 + frac + bit
-            sum2 = acc2 + (sum1 & ACC_MASK)
+            sum2 = acc2 + acc1
             carry = sum2 >> ACC_BITS
             if frac:
                 feedback = ((lfsr >> (LFSR_BITS - 1)) ^ (lfsr >> (LFSR_TAP - 1))) & 1
                 lfsr = ((lfsr << 1) | feedback) & LFSR_MASK
-                block[:, k] = np.clip(n_int + (sum1 >> ACC_BITS) + carry - carry_last, RATIO_MIN, RATIO_MAX)
+                block[:, k] = np.clip(n_int + carry1_last + carry - carry2_last, RATIO_MIN, RATIO_MAX)
                 acc1 = sum1 & ACC_MASK
                 acc2 = sum2 & ACC_MASK
-                carry_last = carry
+                carry1_last = sum1 >> ACC_BITS
+                carry2_last = carry
             else:
                 block[:, k] = max(n_int, RATIO_MIN)
                 acc1[:] = 0
                 acc2[:] = 0
-                carry_last[:] = 0
+                carry1_last[:] = 0
+                carry2_last[:] = 0
         sequences.append(block)
     return np.concatenate(sequences, axis=1)
 

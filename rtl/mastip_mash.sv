@@ -33,6 +33,7 @@ module mastip_mash #(
   logic [22:0] lfsr;
   logic [15:0] acc1;
   logic [15:0] acc2;
+  logic        carry1_last;
   logic        carry2_last;
 
   logic        dither;
@@ -40,7 +41,9 @@ module mastip_mash #(
   logic [16:0] sum2;
   logic        carry1;
   logic        carry2;
-  logic [5:0]  next_sum;
+  logic [5:0]  base_sum;
+  logic [3:0]  ratio_base;
+  logic [3:0]  ratio_up;
   logic [3:0]  next_ratio;
 
   // Synchronise the reset release
@@ -91,32 +94,43 @@ module mastip_mash #(
   // The dither bit averages half an LSB, which raises N by about 7.6e-6.
   assign dither = word_dither_en & lfsr[22];
 
-  // Cascade both accumulators in one cycle
+  // Run the second accumulator on the registered first
+  // The second stage adds acc1 a cycle after the first made it, and carry1 is delayed to match,
+  // so the ratio sequence is that of the plain cascade one edge later with one 16-bit add a cycle.
   assign sum1   = {1'b0, acc1} + {1'b0, word_frac} + {16'd0, dither};
   assign carry1 = sum1[16];
-  assign sum2   = {1'b0, acc2} + {1'b0, sum1[15:0]};
+  assign sum2   = {1'b0, acc2} + {1'b0, acc1};
   assign carry2 = sum2[16];
 
   // Form n_int + c1 + c2 - c2[n-1] and clamp it to the divider's range
-  assign next_sum = {2'b00, word_n_int} + {5'd0, carry1} + {5'd0, carry2} - {5'd0, carry2_last};
+  // Both outcomes of carry2 are formed from registers, so the late carry only selects one.
+  function automatic logic [3:0] clamp_ratio(input logic [5:0] value);
+    clamp_ratio = value[5] || value < {2'b00, RATIO_MIN} ? RATIO_MIN
+                : value > {2'b00, RATIO_MAX}              ? RATIO_MAX
+                : value[3:0];
+  endfunction
 
-  assign next_ratio = next_sum[5] || next_sum < {2'b00, RATIO_MIN} ? RATIO_MIN
-                    : next_sum > {2'b00, RATIO_MAX}              ? RATIO_MAX
-                    : next_sum[3:0];
+  assign base_sum   = {2'b00, word_n_int} + {5'd0, carry1_last} - {5'd0, carry2_last};
+  assign ratio_base = clamp_ratio(base_sum);
+  assign ratio_up   = clamp_ratio(base_sum + 6'd1);
+  assign next_ratio = carry2 ? ratio_up : ratio_base;
 
   // Hold the accumulators cleared while the fraction is off
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       acc1        <= '0;
       acc2        <= '0;
+      carry1_last <= 1'b0;
       carry2_last <= 1'b0;
     end else if (!word_frac_en) begin
       acc1        <= '0;
       acc2        <= '0;
+      carry1_last <= 1'b0;
       carry2_last <= 1'b0;
     end else begin
       acc1        <= sum1[15:0];
       acc2        <= sum2[15:0];
+      carry1_last <= carry1;
       carry2_last <= carry2;
     end
   end
