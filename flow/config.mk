@@ -10,6 +10,8 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/mastip_mash.sv $(PROJECT_DIR)/rtl/mastip_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
+# The RTL's clock gates map to the kit's latch-based gate through the flow's own OPENROAD_CLKGATE.
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(FLOW_DIR)/mastip_ctrl.sdc
 
 # Repair both corners
@@ -22,17 +24,18 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
 # Fixed floorplan
-# The core holds the routed cells at about 46 % utilisation, which keeps detailed routing short.
-export DIE_AREA = 0 0 560 560
-export CORE_AREA = 10 10 550 550
+# The synthesized cells take about 94 000 um2, so a 460 um core holds them at about 44 % before
+# placement repair, and a placement density of 0.5 spreads them evenly over it. Local density
+# rather than the die's size set the first pass of detailed routing.
+export DIE_AREA = 0 0 480 480
+export CORE_AREA = 10 10 470 470
+export PLACE_DENSITY = 0.50
 
-export NUM_CORES = 3
+export NUM_CORES = 2
 
 # Timing repair effort
-# Slow-corner setup misses by about 5 ns on the modulator and band choice, which no sizing or
-# buffering closes, so repair stops after the worst 5 % of failing endpoints and skips its last
-# gasp. Hold repair and the margins are unchanged.
-export TNS_END_PERCENT = 5
+# Repair runs over every failing endpoint but skips its last gasp, which only trades run time for
+# picoseconds. Hold repair and the margins are unchanged.
 export SKIP_LAST_GASP = 1
 
 # Synthesis

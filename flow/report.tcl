@@ -53,6 +53,10 @@ foreach cell [get_cells *] {
   if {![dict exists $registers [get_property $cell ref_name]]} {
     continue
   }
+  # Clock gates take their enable's activity from the logic in front of them
+  if {[string match {*dlclkp*} [get_property $cell ref_name]]} {
+    continue
+  }
   set name [string map {\\ {}} [get_full_name $cell]]
   # Registers keep their RTL name ahead of Yosys's $_DFF suffix
   set register [regsub {\$_[A-Z0-9_]+_$} $name {}]

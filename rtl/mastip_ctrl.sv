@@ -80,6 +80,13 @@ module mastip_ctrl #(
 
   assign ref_reset_n = ref_reset_sync[1];
 
+  // Gated reference clocks, enabled at the end of the module
+  logic host_clock;
+  logic sequencer_clock;
+  logic divider_clock;
+  logic first_clock;
+  logic value_clock;
+
   // Cycle counter and modulator on div_out
 
   logic        window_open;
@@ -200,9 +207,11 @@ module mastip_ctrl #(
   logic [3:0]  n_int_write;
   logic        n_int_bad;
   logic        write_frac_en;
+  logic        hop_write;
   logic [3:0]  write_nibble;
 
   assign write_frac_en = write_data[1];
+  assign hop_write     = write_strobe && address == ADDR_CTRL && write_data[5];
   assign write_nibble  = write_data[3:0];
 
   // Clamp N_INT against the setting in force
@@ -228,7 +237,7 @@ module mastip_ctrl #(
     end
   end
 
-  always_ff @(posedge ref_in or negedge ref_reset_n) begin
+  always_ff @(posedge host_clock or negedge ref_reset_n) begin
     if (!ref_reset_n) begin
       start          <= 1'b0;
       frac_en        <= 1'b0;
@@ -366,8 +375,6 @@ module mastip_ctrl #(
     if (!ref_reset_n) begin
       count_phase <= C_IDLE;
       count_timer <= '0;
-      count_first <= '0;
-      count_value <= '0;
       window_open <= 1'b0;
     end else begin
       case (count_phase)
@@ -378,7 +385,6 @@ module mastip_ctrl #(
           end
         C_SETTLE:
           if (count_timer == 14'd0) begin
-            count_first <= count_now;
             window_open <= 1'b1;
             count_timer <= (count_long ? WINDOW : lock_length) - 14'd1;
             count_phase <= C_OPEN;
@@ -392,15 +398,29 @@ module mastip_ctrl #(
           end else
             count_timer <= count_timer - 14'd1;
         C_DRAIN:
-          if (count_timer == 14'd0) begin
-            count_value <= count_now - count_first;
+          if (count_timer == 14'd0)
             count_phase <= C_DONE;
-          end else
+          else
             count_timer <= count_timer - 14'd1;
         default:
           count_phase <= C_IDLE;
       endcase
     end
+  end
+
+  // Take the count at the window's open and close
+  always_ff @(posedge first_clock or negedge ref_reset_n) begin
+    if (!ref_reset_n)
+      count_first <= '0;
+    else
+      count_first <= count_now;
+  end
+
+  always_ff @(posedge value_clock or negedge ref_reset_n) begin
+    if (!ref_reset_n)
+      count_value <= '0;
+    else
+      count_value <= count_now - count_first;
   end
 
   // Shared divider
@@ -419,7 +439,7 @@ module mastip_ctrl #(
   assign divide_difference = divide_trial[23:0] - divide_denominator;
 
   // Divide one bit a cycle
-  always_ff @(posedge ref_in or negedge ref_reset_n) begin
+  always_ff @(posedge divider_clock or negedge ref_reset_n) begin
     if (!ref_reset_n) begin
       divide_quotient  <= '0;
       divide_remainder <= '0;
@@ -486,18 +506,17 @@ module mastip_ctrl #(
     band_frequency = ({12'd0, word[11:0]} * {20'd0, word[15:12]}) << WORD_SHIFT;
   endfunction
 
-  logic [23:0] scan_low;
-  logic [23:0] scan_high;
-  logic [23:0] chosen_low;
-  logic [23:0] chosen_high;
-  logic        scan_holds;
-  logic        hop_holds;
-  logic [25:0] scan_distance;
+  logic [2:0]  pick_band;
+  logic [19:0] test_frequency;
+  logic [23:0] band_low;
+  logic [23:0] band_high;
+  logic        band_fits;
+  logic [25:0] band_distance;
+  logic        hop_ready;
 
-  assign scan_low    = band_frequency(range_word[{scan_band, 1'b0}]);
-  assign scan_high   = band_frequency(range_word[{scan_band, 1'b1}]);
-  assign chosen_low  = band_frequency(range_word[{band_use, 1'b0}]);
-  assign chosen_high = band_frequency(range_word[{band_use, 1'b1}]);
+  // Read one band at a time, the scanned one while choosing and the chosen one otherwise
+  assign pick_band      = state == S_CHOOSE ? scan_band : band_use;
+  assign test_frequency = state == S_CHOOSE ? target : hop_target;
 
   // Test a band against a target with the margin at 0.6 and 1.2 V
   // The counts at 0.7 and 1.1 V extend by a quarter of their span to 0.6 and 1.2 V, so the
@@ -514,11 +533,25 @@ module mastip_ctrl #(
                  (36'sd21 * $signed({16'd0, frequency}) <= upper_end);
   endfunction
 
-  assign scan_holds    = band_holds(scan_low, scan_high, target);
-  assign hop_holds     = band_holds(chosen_low, chosen_high, hop_target);
-  assign scan_distance = {2'b00, scan_low} + {2'b00, scan_high} >= {5'd0, target, 1'b0}
-                         ? {2'b00, scan_low} + {2'b00, scan_high} - {5'd0, target, 1'b0}
-                         : {5'd0, target, 1'b0} - {2'b00, scan_low} - {2'b00, scan_high};
+  // Scale the band's counts in one cycle and test them in the next
+  // The band choice waits for both stages, and a hop is taken only once its word has passed them.
+  always_ff @(posedge sequencer_clock or negedge ref_reset_n) begin
+    if (!ref_reset_n) begin
+      band_low      <= '0;
+      band_high     <= '0;
+      band_fits     <= 1'b0;
+      band_distance <= '0;
+      hop_ready     <= 1'b0;
+    end else begin
+      band_low      <= band_frequency(range_word[{pick_band, 1'b0}]);
+      band_high     <= band_frequency(range_word[{pick_band, 1'b1}]);
+      band_fits     <= band_holds(band_low, band_high, test_frequency);
+      band_distance <= {2'b00, band_low} + {2'b00, band_high} >= {5'd0, test_frequency, 1'b0}
+                       ? {2'b00, band_low} + {2'b00, band_high} - {5'd0, test_frequency, 1'b0}
+                       : {5'd0, test_frequency, 1'b0} - {2'b00, band_low} - {2'b00, band_high};
+      hop_ready     <= hop_pending && !hop_write;
+    end
+  end
 
   // Lock window comparison
   logic        window_match;
@@ -541,8 +574,8 @@ module mastip_ctrl #(
   logic        target_below;
   logic [23:0] band_span;
 
-  assign cal_low_frequency  = chosen_low;
-  assign cal_high_frequency = chosen_high;
+  assign cal_low_frequency  = band_low;
+  assign cal_high_frequency = band_high;
   assign step_falls    = step_high < step_low;
   assign step_span     = step_falls ? step_low - step_high : step_high - step_low;
   assign target_below  = {4'd0, target} < cal_low_frequency;
@@ -560,7 +593,7 @@ module mastip_ctrl #(
 
   assign floor_product = {4'd0, step_target} * {18'd0, damp_cal};
 
-  always_ff @(posedge ref_in or negedge ref_reset_n) begin
+  always_ff @(posedge sequencer_clock or negedge ref_reset_n) begin
     if (!ref_reset_n) begin
       state          <= S_IDLE;
       en             <= 1'b0;
@@ -726,35 +759,39 @@ module mastip_ctrl #(
                 scan_found    <= 1'b0;
                 best_distance <= '1;
                 near_distance <= '1;
+                step          <= '0;
                 state         <= S_CHOOSE;
               end
             end
           end
 
-          // Pick the qualifying band whose centre is nearest, one band a cycle
+          // Pick the qualifying band whose centre is nearest, three cycles a band
           S_CHOOSE: begin
+            search_vsel <= 1'b0;
+            counting    <= 1'b0;
             if (!auto_band) begin
               band_use   <= band_reg;
               band_found <= 1'b1;
+              step       <= '0;
               state      <= S_DAMP_CAL;
+            end else if (step != 4'd2) begin
+              step <= step + 4'd1;
             end else begin
-              if (scan_distance < near_distance) begin
-                near_distance <= scan_distance;
+              if (band_distance < near_distance) begin
+                near_distance <= band_distance;
                 near_band     <= scan_band;
               end
-              if (scan_holds && scan_distance < best_distance) begin
-                best_distance <= scan_distance;
+              if (band_fits && band_distance < best_distance) begin
+                best_distance <= band_distance;
                 best_band     <= scan_band;
                 scan_found    <= 1'b1;
               end
+              step <= '0;
               if (scan_band != 3'd7)
                 scan_band <= scan_band + 3'd1;
               else
                 state <= S_DAMP_CAL;
             end
-            search_vsel <= 1'b0;
-            step        <= '0;
-            counting    <= 1'b0;
           end
 
           // Count the chosen band with the cal current on, at both hold voltages
@@ -825,13 +862,19 @@ module mastip_ctrl #(
                   step_high          <= divide_quotient > 40'h1FFFF ? 17'h1FFFF : divide_quotient[16:0];
                   step               <= 4'd3;
                 end
+              // Hold the product's operands a cycle ahead of the multiply
               4'd3: begin
-                divide_numerator   <= {23'd0, step_span} * {16'd0, target_offset};
-                divide_denominator <= band_span == '0 ? 24'd1 : band_span;
-                divide_start       <= 1'b1;
+                divide_numerator   <= {23'd0, step_span};
+                divide_denominator <= target_offset;
                 step               <= 4'd4;
               end
-              4'd4:
+              4'd4: begin
+                divide_numerator   <= {23'd0, divide_numerator[16:0]} * {16'd0, divide_denominator};
+                divide_denominator <= band_span == '0 ? 24'd1 : band_span;
+                divide_start       <= 1'b1;
+                step               <= 4'd5;
+              end
+              4'd5:
                 if (!divide_busy && !divide_start) begin
                   if (band_span == '0 || step_span == '0)
                     step_target <= {1'b0, step_low};
@@ -843,21 +886,21 @@ module mastip_ctrl #(
                     step_target <= {1'b0, step_low} + divide_quotient[17:0];
                   code_trial <= 4'd1;
                   code_best  <= 4'd1;
-                  step       <= 4'd5;
+                  step       <= 4'd6;
                 end
-              4'd5: begin
+              4'd6: begin
                 if (step_target == '0)
                   code_best <= 4'd15;
                 else if (code_product <= {4'd0, damp_k, 1'b0})
                   code_best <= code_trial;
                 if (code_trial == 4'd15) begin
                   damp_cal <= step_target == '0 || code_product <= {4'd0, damp_k, 1'b0} ? 4'd15 : code_best;
-                  step     <= 4'd6;
+                  step     <= 4'd7;
                 end else
                   code_trial <= code_trial + 4'd1;
               end
               // One code up where the rounded code falls under the floor
-              4'd6: begin
+              4'd7: begin
                 if (damp_cal != 4'd15 && floor_product < {4'd0, DAMP_K_FLOOR})
                   damp_cal <= damp_cal + 4'd1;
                 cal_done <= 1'b1;
@@ -882,7 +925,7 @@ module mastip_ctrl #(
               xfer_toggle    <= ~xfer_toggle;
               ack_timer      <= 13'(ACK_TIMEOUT);
               sending        <= 1'b1;
-              vsel           <= {5'd0, target, 1'b0} > {2'b00, chosen_low} + {2'b00, chosen_high};
+              vsel           <= {5'd0, target, 1'b0} > {2'b00, band_low} + {2'b00, band_high};
             end else if (ack_sync[1] == xfer_toggle) begin
               sending      <= 1'b0;
               hold         <= 1'b0;
@@ -905,20 +948,22 @@ module mastip_ctrl #(
           S_LOCK_WAIT, S_LOCKED: begin
             if (!counting) begin
               if (hop_pending && cal_done && !cal_fail) begin
-                work_n_int     <= shadow_n_int;
-                work_frac      <= shadow_frac;
-                work_frac_en   <= shadow_frac_en;
-                work_dither_en <= shadow_dither_en;
-                hop_taken      <= 1'b1;
-                locked         <= 1'b0;
-                if (hop_holds && auto_band) begin
-                  in_band_hop <= 1'b1;
-                  step        <= '0;
-                  state       <= auto_damp ? S_DAMP_CODE : S_CLOSE;
-                end else begin
-                  clk_en <= 1'b0;
-                  timer  <= 14'(GATE_CYCLES);
-                  state  <= S_GATE_OFF;
+                if (hop_ready) begin
+                  work_n_int     <= shadow_n_int;
+                  work_frac      <= shadow_frac;
+                  work_frac_en   <= shadow_frac_en;
+                  work_dither_en <= shadow_dither_en;
+                  hop_taken      <= 1'b1;
+                  locked         <= 1'b0;
+                  if (band_fits && auto_band) begin
+                    in_band_hop <= 1'b1;
+                    step        <= '0;
+                    state       <= auto_damp ? S_DAMP_CODE : S_CLOSE;
+                  end else begin
+                    clk_en <= 1'b0;
+                    timer  <= 14'(GATE_CYCLES);
+                    state  <= S_GATE_OFF;
+                  end
                 end
               end else begin
                 count_long  <= 1'b0;
@@ -996,5 +1041,54 @@ module mastip_ctrl #(
   assign damp     = (state == S_SEARCH || state == S_CHOOSE || state == S_DAMP_CAL ||
                      state == S_LOAD) ? CAL_CODE : damp_use;
   assign band     = state == S_SEARCH ? search_band : band_use;
+
+  // Clock gating
+  // Most registers hold still in lock, so each bank is clocked only on the cycles that can
+  // change it. Every enable below is true whenever its bank's next value differs from its own.
+  logic host_awake;
+  logic sequencer_idle;
+  logic sequencer_awake;
+  logic divider_awake;
+  logic first_taken;
+  logic value_taken;
+
+  assign host_awake = write_strobe || hop_taken || lol_set || n_int_reg > n_int_max;
+
+  // The sequencer sleeps while a lock window counts, and wakes for its end and for a hop's word.
+  assign sequencer_idle  = (state == S_LOCK_WAIT || state == S_LOCKED) && counting && !count_done &&
+                           start && !count_start && !lol_set && !hop_taken && !divide_start && !divide_busy;
+  assign sequencer_awake = !sequencer_idle || hop_write || (hop_pending && !hop_ready);
+  assign divider_awake   = divide_start || divide_busy;
+  assign first_taken     = count_phase == C_SETTLE && count_timer == 14'd0;
+  assign value_taken     = count_phase == C_DRAIN && count_timer == 14'd0;
+
+  mastip_clock_gate host_gate      (.clk(ref_in), .enable(host_awake),      .gated_clk(host_clock));
+  mastip_clock_gate sequencer_gate (.clk(ref_in), .enable(sequencer_awake), .gated_clk(sequencer_clock));
+  mastip_clock_gate divider_gate   (.clk(ref_in), .enable(divider_awake),   .gated_clk(divider_clock));
+  mastip_clock_gate first_gate     (.clk(ref_in), .enable(first_taken),     .gated_clk(first_clock));
+  mastip_clock_gate value_gate     (.clk(ref_in), .enable(value_taken),     .gated_clk(value_clock));
+
+endmodule
+
+// Clock gate
+// Synthesis takes the flow's gate, which maps to the kit's latch-based sky130_fd_sc_hd__dlclkp.
+// The model latches the enable while the clock is low, as that cell does.
+module mastip_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated_clk));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk)
+      enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule

@@ -37,6 +37,7 @@ module mastip_mash #(
   logic        carry2_last;
 
   logic        dither;
+  logic [17:0] dither_sum;
   logic [16:0] sum1;
   logic [16:0] sum2;
   logic        carry1;
@@ -97,8 +98,10 @@ module mastip_mash #(
   // Run the second accumulator on the registered first
   // The second stage adds acc1 a cycle after the first made it, and carry1 is delayed to match,
   // so the ratio sequence is that of the plain cascade one edge later with one 16-bit add a cycle.
-  assign sum1   = {1'b0, acc1} + {1'b0, word_frac} + {16'd0, dither};
-  assign carry1 = sum1[16];
+  // The dither bit enters as the carry into a two-operand add below the LSB.
+  assign dither_sum = {1'b0, acc1, dither} + {1'b0, word_frac, dither};
+  assign sum1       = dither_sum[17:1];
+  assign carry1     = sum1[16];
   assign sum2   = {1'b0, acc2} + {1'b0, acc1};
   assign carry2 = sum2[16];
 
