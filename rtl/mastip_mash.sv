@@ -37,14 +37,16 @@ module mastip_mash #(
   logic        carry2_last;
 
   logic        dither;
-  logic [17:0] dither_sum;
   logic [16:0] sum1;
   logic [16:0] sum2;
   logic        carry1;
   logic        carry2;
-  logic [5:0]  base_sum;
-  logic [3:0]  ratio_base;
-  logic [3:0]  ratio_up;
+  (* keep *) logic [3:0] ratio_down;
+  (* keep *) logic [3:0] ratio_same;
+  (* keep *) logic [3:0] ratio_up;
+  (* keep *) logic [3:0] ratio_up2;
+  (* keep *) logic [3:0] ratio_low;
+  (* keep *) logic [3:0] ratio_high;
   logic [3:0]  next_ratio;
 
   // Synchronise the reset release
@@ -98,25 +100,40 @@ module mastip_mash #(
   // Run the second accumulator on the registered first
   // The second stage adds acc1 a cycle after the first made it, and carry1 is delayed to match,
   // so the ratio sequence is that of the plain cascade one edge later with one 16-bit add a cycle.
-  // The dither bit enters as the carry into a two-operand add below the LSB.
-  assign dither_sum = {1'b0, acc1, dither} + {1'b0, word_frac, dither};
-  assign sum1       = dither_sum[17:1];
-  assign carry1     = sum1[16];
-  assign sum2   = {1'b0, acc2} + {1'b0, acc1};
+  mastip_prefix_add #(.WIDTH(16)) first_add (
+    .a(acc1), .b(word_frac), .carry_in(dither), .sum(sum1[15:0]), .carry_out(sum1[16])
+  );
+  mastip_prefix_add #(.WIDTH(16)) second_add (
+    .a(acc2), .b(acc1), .carry_in(1'b0), .sum(sum2[15:0]), .carry_out(sum2[16])
+  );
+
+  assign carry1 = sum1[16];
   assign carry2 = sum2[16];
 
   // Form n_int + c1 + c2 - c2[n-1] and clamp it to the divider's range
-  // Both outcomes of carry2 are formed from registers, so the late carry only selects one.
+  // The four clamped outcomes come from the word alone, the registered carries pick two of them,
+  // and the late carry2 picks one. Each stage is kept as its own net in synthesis.
   function automatic logic [3:0] clamp_ratio(input logic [5:0] value);
     clamp_ratio = value[5] || value < {2'b00, RATIO_MIN} ? RATIO_MIN
                 : value > {2'b00, RATIO_MAX}              ? RATIO_MAX
                 : value[3:0];
   endfunction
 
-  assign base_sum   = {2'b00, word_n_int} + {5'd0, carry1_last} - {5'd0, carry2_last};
-  assign ratio_base = clamp_ratio(base_sum);
-  assign ratio_up   = clamp_ratio(base_sum + 6'd1);
-  assign next_ratio = carry2 ? ratio_up : ratio_base;
+  assign ratio_down = clamp_ratio({2'b00, word_n_int} - 6'd1);
+  assign ratio_same = clamp_ratio({2'b00, word_n_int});
+  assign ratio_up   = clamp_ratio({2'b00, word_n_int} + 6'd1);
+  assign ratio_up2  = clamp_ratio({2'b00, word_n_int} + 6'd2);
+
+  always_comb begin
+    case ({carry1_last, carry2_last})
+      2'b00:   begin ratio_low = ratio_same; ratio_high = ratio_up;   end
+      2'b10:   begin ratio_low = ratio_up;   ratio_high = ratio_up2;  end
+      2'b01:   begin ratio_low = ratio_down; ratio_high = ratio_same; end
+      default: begin ratio_low = ratio_same; ratio_high = ratio_up;   end
+    endcase
+  end
+
+  assign next_ratio = carry2 ? ratio_high : ratio_low;
 
   // Hold the accumulators cleared while the fraction is off
   always_ff @(posedge clk or negedge reset_n) begin
@@ -146,10 +163,53 @@ module mastip_mash #(
     end else begin
       loaded <= word_valid;
       if (!word_frac_en)
-        ratio <= word_n_int < RATIO_MIN ? RATIO_MIN : word_n_int;
+        ratio <= ratio_same;
       else
         ratio <= next_ratio;
     end
   end
+
+endmodule
+
+// Sklansky prefix adder
+// The kit's full adders ripple at about a nanosecond a bit at the slow corner, so each prefix
+// level is kept as its own net, which stops synthesis from folding the tree back into a chain.
+module mastip_prefix_add #(
+  parameter int WIDTH = 16
+) (
+  input  logic [WIDTH-1:0] a,
+  input  logic [WIDTH-1:0] b,
+  input  logic             carry_in,
+  output logic [WIDTH-1:0] sum,
+  output logic             carry_out
+);
+
+  localparam int LEVELS = $clog2(WIDTH + 1);
+
+  // Bit 0 of each level stands for the carry in
+  (* keep *) logic [WIDTH:0] generate_bits [LEVELS + 1];
+  (* keep *) logic [WIDTH:0] propagate_bits [LEVELS + 1];
+
+  assign generate_bits[0]  = {a & b, carry_in};
+  assign propagate_bits[0] = {a ^ b, 1'b0};
+
+  // Combine each bit with the top of the block below it
+  for (genvar level = 0; level < LEVELS; level++) begin : levels
+    for (genvar bit_index = 0; bit_index <= WIDTH; bit_index++) begin : bits
+      if (bit_index & (1 << level)) begin : combine
+        localparam int FROM = ((bit_index >> level) << level) - 1;
+        assign generate_bits[level + 1][bit_index] = generate_bits[level][bit_index] |
+            (propagate_bits[level][bit_index] & generate_bits[level][FROM]);
+        assign propagate_bits[level + 1][bit_index] = propagate_bits[level][bit_index] &
+            propagate_bits[level][FROM];
+      end else begin : pass
+        assign generate_bits[level + 1][bit_index]  = generate_bits[level][bit_index];
+        assign propagate_bits[level + 1][bit_index] = propagate_bits[level][bit_index];
+      end
+    end
+  end
+
+  assign sum       = propagate_bits[0][WIDTH:1] ^ generate_bits[LEVELS][WIDTH-1:0];
+  assign carry_out = generate_bits[LEVELS][WIDTH];
 
 endmodule
