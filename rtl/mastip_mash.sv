@@ -174,6 +174,7 @@ endmodule
 // Sklansky prefix adder
 // The kit's full adders ripple at about a nanosecond a bit at the slow corner, so each prefix
 // level is kept as its own net, which stops synthesis from folding the tree back into a chain.
+/* verilator lint_off DECLFILENAME */
 module mastip_prefix_add #(
   parameter int WIDTH = 16
 ) (
@@ -196,7 +197,7 @@ module mastip_prefix_add #(
   // Combine each bit with the top of the block below it
   for (genvar level = 0; level < LEVELS; level++) begin : levels
     for (genvar bit_index = 0; bit_index <= WIDTH; bit_index++) begin : bits
-      if (bit_index & (1 << level)) begin : combine
+      if (((bit_index >> level) & 1) != 0) begin : combine
         localparam int FROM = ((bit_index >> level) << level) - 1;
         assign generate_bits[level + 1][bit_index] = generate_bits[level][bit_index] |
             (propagate_bits[level][bit_index] & generate_bits[level][FROM]);
