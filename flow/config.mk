@@ -30,6 +30,11 @@ export SETUP_SLACK_MARGIN = 0.05
 export DIE_AREA = 0 0 480 480
 export CORE_AREA = 10 10 470 470
 export PLACE_DENSITY = 0.50
+# One empty site beside every cell in detailed placement leaves its pins room for their vias.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Global routing keeps met1 for pin access
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 export NUM_CORES = 2
 
