@@ -86,6 +86,7 @@ module mastip_ctrl #(
   logic divider_clock;
   logic first_clock;
   logic value_clock;
+  logic gray_clock;
 
   // Cycle counter and modulator on div_out
 
@@ -153,14 +154,22 @@ module mastip_ctrl #(
   logic [1:0]  ack_sync;
 
   always_ff @(posedge ref_in or negedge ref_reset_n) begin
+    if (!ref_reset_n)
+      ack_sync <= 2'b00;
+    else
+      ack_sync <= {ack_sync[0], load_ack};
+  end
+
+  // Synchronise the Gray count only while a window opens or drains
+  // Both captures read the count two edges after it was sampled, and each phase is at least three
+  // cycles long, so the count taken is the same as with the synchronizer always running.
+  always_ff @(posedge gray_clock or negedge ref_reset_n) begin
     if (!ref_reset_n) begin
       gray_meta <= '0;
       gray_sync <= '0;
-      ack_sync  <= 2'b00;
     end else begin
       gray_meta <= div_gray;
       gray_sync <= gray_meta;
-      ack_sync  <= {ack_sync[0], load_ack};
     end
   end
 
@@ -510,6 +519,9 @@ module mastip_ctrl #(
   logic [19:0] test_frequency;
   logic [23:0] band_low;
   logic [23:0] band_high;
+  logic        band_rises;
+  logic signed [26:0] band_low_margin;
+  logic signed [26:0] band_high_margin;
   logic        band_fits;
   logic [25:0] band_distance;
   logic        hop_ready;
@@ -521,31 +533,38 @@ module mastip_ctrl #(
   // Test a band against a target with the margin at 0.6 and 1.2 V
   // The counts at 0.7 and 1.1 V extend by a quarter of their span to 0.6 and 1.2 V, so the
   // test 1.05 * f(0.6) <= f <= f(1.2) / 1.05 becomes 21 (5 lo - hi) <= 80 f and
-  // 21 f <= 5 (5 hi - lo) in integers.
-  function automatic logic band_holds(input logic [23:0] low, input logic [23:0] high,
-                                      input logic [19:0] frequency);
-    logic signed [35:0] lower_end;
-    logic signed [35:0] upper_end;
-    lower_end  = 36'sd21 * (36'sd5 * $signed({12'd0, low}) - $signed({12'd0, high}));
-    upper_end  = 36'sd5 * (36'sd5 * $signed({12'd0, high}) - $signed({12'd0, low}));
-    band_holds = (high > low) &&
-                 (lower_end <= 36'sd80 * $signed({16'd0, frequency})) &&
-                 (36'sd21 * $signed({16'd0, frequency}) <= upper_end);
+  // 21 f <= 5 (5 hi - lo) in integers. The differences are registered ahead of the products.
+  function automatic logic signed [26:0] band_margin(input logic [23:0] outer, input logic [23:0] inner);
+    band_margin = 27'sd5 * $signed({3'd0, outer}) - $signed({3'd0, inner});
   endfunction
 
-  // Scale the band's counts in one cycle and test them in the next
-  // The band choice waits for both stages, and a hop is taken only once its word has passed them.
+  function automatic logic band_holds(input logic signed [26:0] low_margin,
+                                      input logic signed [26:0] high_margin,
+                                      input logic [19:0] frequency);
+    band_holds = (36'sd21 * 36'(low_margin) <= 36'sd80 * $signed({16'd0, frequency})) &&
+                 (36'sd21 * $signed({16'd0, frequency}) <= 36'sd5 * 36'(high_margin));
+  endfunction
+
+  // Scale the band's counts, form their margins and test them, one stage a cycle
+  // The band choice waits for the three stages, and a hop is taken only once its word has passed
+  // the last one. The first two stages depend on the band alone.
   always_ff @(posedge sequencer_clock or negedge ref_reset_n) begin
     if (!ref_reset_n) begin
       band_low      <= '0;
       band_high     <= '0;
+      band_rises       <= 1'b0;
+      band_low_margin  <= '0;
+      band_high_margin <= '0;
       band_fits     <= 1'b0;
       band_distance <= '0;
       hop_ready     <= 1'b0;
     end else begin
       band_low      <= band_frequency(range_word[{pick_band, 1'b0}]);
       band_high     <= band_frequency(range_word[{pick_band, 1'b1}]);
-      band_fits     <= band_holds(band_low, band_high, test_frequency);
+      band_rises       <= band_high > band_low;
+      band_low_margin  <= band_margin(band_low, band_high);
+      band_high_margin <= band_margin(band_high, band_low);
+      band_fits     <= band_rises && band_holds(band_low_margin, band_high_margin, test_frequency);
       band_distance <= {2'b00, band_low} + {2'b00, band_high} >= {5'd0, test_frequency, 1'b0}
                        ? {2'b00, band_low} + {2'b00, band_high} - {5'd0, test_frequency, 1'b0}
                        : {5'd0, test_frequency, 1'b0} - {2'b00, band_low} - {2'b00, band_high};
@@ -765,7 +784,7 @@ module mastip_ctrl #(
             end
           end
 
-          // Pick the qualifying band whose centre is nearest, three cycles a band
+          // Pick the qualifying band whose centre is nearest, four cycles a band
           S_CHOOSE: begin
             search_vsel <= 1'b0;
             counting    <= 1'b0;
@@ -774,7 +793,7 @@ module mastip_ctrl #(
               band_found <= 1'b1;
               step       <= '0;
               state      <= S_DAMP_CAL;
-            end else if (step != 4'd2) begin
+            end else if (step != 4'd3) begin
               step <= step + 4'd1;
             end else begin
               if (band_distance < near_distance) begin
@@ -1051,6 +1070,7 @@ module mastip_ctrl #(
   logic divider_awake;
   logic first_taken;
   logic value_taken;
+  logic gray_awake;
 
   assign host_awake = write_strobe || hop_taken || lol_set || n_int_reg > n_int_max;
 
@@ -1061,34 +1081,13 @@ module mastip_ctrl #(
   assign divider_awake   = divide_start || divide_busy;
   assign first_taken     = count_phase == C_SETTLE && count_timer == 14'd0;
   assign value_taken     = count_phase == C_DRAIN && count_timer == 14'd0;
+  assign gray_awake      = count_phase == C_SETTLE || count_phase == C_DRAIN;
 
   mastip_clock_gate host_gate      (.clk(ref_in), .enable(host_awake),      .gated_clk(host_clock));
   mastip_clock_gate sequencer_gate (.clk(ref_in), .enable(sequencer_awake), .gated_clk(sequencer_clock));
   mastip_clock_gate divider_gate   (.clk(ref_in), .enable(divider_awake),   .gated_clk(divider_clock));
   mastip_clock_gate first_gate     (.clk(ref_in), .enable(first_taken),     .gated_clk(first_clock));
   mastip_clock_gate value_gate     (.clk(ref_in), .enable(value_taken),     .gated_clk(value_clock));
-
-endmodule
-
-// Clock gate
-// Synthesis takes the flow's gate, which maps to the kit's latch-based sky130_fd_sc_hd__dlclkp.
-// The model latches the enable while the clock is low, as that cell does.
-module mastip_clock_gate (
-  input  logic clk,
-  input  logic enable,
-  output logic gated_clk
-);
-
-`ifdef SYNTHESIS
-  OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated_clk));
-`else
-  logic enable_latched;
-
-  always_latch
-    if (!clk)
-      enable_latched = enable;
-
-  assign gated_clk = clk & enable_latched;
-`endif
+  mastip_clock_gate gray_gate      (.clk(ref_in), .enable(gray_awake),      .gated_clk(gray_clock));
 
 endmodule

@@ -64,23 +64,34 @@ module mastip_mash #(
   // sampled here only after the toggle itself has passed two flops.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      toggle_sync    <= 2'b00;
-      toggle_seen    <= 1'b0;
-      word_valid     <= 1'b0;
+      toggle_sync <= 2'b00;
+      toggle_seen <= 1'b0;
+      word_valid  <= 1'b0;
+    end else begin
+      toggle_sync <= {toggle_sync[0], load_toggle};
+      if (toggle_sync[1] != toggle_seen) begin
+        toggle_seen <= toggle_sync[1];
+        word_valid  <= 1'b1;
+      end
+    end
+  end
+
+  // Clock the word's registers only at a toggle
+  logic word_clock;
+
+  mastip_clock_gate word_gate (.clk(clk), .enable(toggle_sync[1] != toggle_seen), .gated_clk(word_clock));
+
+  always_ff @(posedge word_clock or negedge reset_n) begin
+    if (!reset_n) begin
       word_n_int     <= RESET_RATIO;
       word_frac      <= '0;
       word_frac_en   <= 1'b0;
       word_dither_en <= 1'b0;
     end else begin
-      toggle_sync <= {toggle_sync[0], load_toggle};
-      if (toggle_sync[1] != toggle_seen) begin
-        toggle_seen    <= toggle_sync[1];
-        word_valid     <= 1'b1;
-        word_n_int     <= n_int;
-        word_frac      <= frac;
-        word_frac_en   <= frac_en;
-        word_dither_en <= dither_en;
-      end
+      word_n_int     <= n_int;
+      word_frac      <= frac;
+      word_frac_en   <= frac_en;
+      word_dither_en <= dither_en;
     end
   end
 
@@ -212,5 +223,29 @@ module mastip_prefix_add #(
 
   assign sum       = propagate_bits[0][WIDTH:1] ^ generate_bits[LEVELS][WIDTH-1:0];
   assign carry_out = generate_bits[LEVELS][WIDTH];
+
+endmodule
+
+// Clock gate
+/* verilator lint_off DECLFILENAME */
+// Synthesis takes the flow's gate, which maps to the kit's latch-based sky130_fd_sc_hd__dlclkp.
+// The model latches the enable while the clock is low, as that cell does.
+module mastip_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated_clk));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk)
+      enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
