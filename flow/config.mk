@@ -36,7 +36,7 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # Global routing keeps met1 for pin access
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-export NUM_CORES = 2
+export NUM_CORES = 3
 
 # Timing repair effort
 # Repair runs over every failing endpoint but skips its last gasp, which only trades run time for
