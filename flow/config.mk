@@ -24,9 +24,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
 # Fixed floorplan
-# The synthesized cells take about 94 000 um2, so a 460 um core holds them at about 44 % before
-# placement repair, and a placement density of 0.5 spreads them evenly over it. Local density
-# rather than the die's size set the first pass of detailed routing.
+# The synthesized cells take about 96 000 um2, so a 460 um core holds them at about 46 % before
+# placement repair, and a placement density of 0.5 spreads them evenly over it. A smaller die
+# would shorten the clock trees, which draw half the power in lock, but was not tried.
 export DIE_AREA = 0 0 480 480
 export CORE_AREA = 10 10 470 470
 export PLACE_DENSITY = 0.50
@@ -36,6 +36,7 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # Global routing keeps met1 for pin access
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
+# Three threads, the most this machine gives a flow run beside the analog benches
 export NUM_CORES = 3
 
 # Timing repair effort
