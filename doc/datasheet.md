@@ -162,7 +162,7 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | Model against transistors | 2 ns phase step | 2.0 % (ff) | 7.5 % | 7.5 % (tt) | ≤ 20 % | model against schematic | L |
 | Damping DAC, UP against DN charge | 300 ps pulses | −0.96 % (ss) | −0.13 % | −0.13 % (tt) | 2 % (plan) | schematic | M |
 | Power of the analog core | 600 MHz, lock to end of run | | 3.77 mW | | ≤ 11 mW with the logic | schematic, extracted pfd_cp | L |
-| Power of the control logic | 504 MHz lock case, typical Liberty | | 4.55 mW | | ≤ 1 mW, **not met** | flow | F |
+| Power of the control logic | 504 MHz lock case, typical Liberty | | 1.228 mW | | ≤ 1 mW, **not met** | flow | F |
 
 | Run | Command and commit |
 |---|---|
@@ -171,7 +171,7 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | P | `signoff sim signoff/mastip.toml pump -j 3`, commit a4ce9f1 (the pfd_cp of this revision); the 20 samples in the same run |
 | M | `signoff sim signoff/mastip.toml model -j 3`, commit a4ce9f1 |
 | L | `signoff sim signoff/mastip.toml loop -j 3` and `loop_frac`, commit a4ce9f1: whole transistor loops of 1.2 µs at tt, two-run form at ss and ff |
-| F | `signoff sim signoff/mastip.toml flow`, commit 3c5dbb3 (the flow bench, since kept out of sign-off) |
+| F | `python3 bench/flow.py --out build/flow`, commit 6d5136f (the `flow` bench of sign-off) |
 | B | `signoff sim signoff/mastip.toml bias_startup -j 6`, commit 7e0a983 |
 
 The bias cell's start-up was mended after the runs P, M and L. Its working currents and hold
@@ -193,7 +193,9 @@ measured) and the phase-domain model (`make hops`, commit bdf7707, blocks measur
 schematic cells with the extracted pfd_cp). The whole table, hop by hop, is in
 [hops.md](hops.md). A hop whose target lies in the usable range of the band in use is taken with
 the loop closed and clk_en high, so the tile sees its transient. Any other hop gates clk_en,
-searches, calibrates and raises clk_en at lock.
+searches, calibrates and raises clk_en at lock. These runs predate the pipelined modulator and
+band choice (commit 6d5136f), which add one div_out cycle before the new ratio and one reference
+cycle before an in-band hop is taken. The table was not run again on that logic.
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -228,12 +230,12 @@ the extracted pfd_cp). The plan's budget per block is 3.5 mW for the vco with it
 bias. Only the total is measured. At ss and ff the loop runs in the two-run form, whose settling
 run has a behavioural oscillator, so no power figure is made there.
 
-The control logic draws 4.55 mW at typical in the 504 MHz lock case, far over its 1 mW row
-(`signoff sim signoff/mastip.toml flow`, commit 3c5dbb3, the stock OpenROAD flow on
-sky130_fd_sc_hd with typical Liberty, each register's toggle rate taken from the logic bench's
-lock case). About 940 flip-flops take every reference edge, ungated, and their clock pins and
-the clock tree draw most of it. With the analog core that makes about 8.3 mW at 600 MHz against
-the specification's 11 mW, since the logic's clock power hardly depends on the output frequency.
+The control logic draws 1.228 mW at typical in the 504 MHz lock case, over its 1 mW row
+(`python3 bench/flow.py`, commit 6d5136f, the stock OpenROAD flow on sky130_fd_sc_hd with
+typical Liberty, each register's toggle rate taken from the logic bench's lock case). Clock gates
+stop the banks that hold still in lock. Of what is left, the clock network draws 0.617 mW, the
+registers 0.354 mW and the logic between them 0.257 mW. With the analog core that makes about
+5.0 mW at 600 MHz against the specification's 11 mW.
 
 The same run gives the logic's timing at the kit's slow (ss, 100 °C, 1.60 V) and fast
 (ff, −40 °C, 1.95 V) Liberty with a 5 % derate, ref_in at 50 MHz and div_out at its shortest
@@ -241,13 +243,13 @@ period of 6.33 ns (the top band at 1.2 V at ff, 789.7 MHz, over the smallest rat
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| Worst setup slack | **−4.934 ns** | 2.632 ns | ≥ 0 |
-| Worst hold slack | 0.254 ns | 0.088 ns | ≥ 0 |
+| Worst setup slack | 0.376 ns | 3.174 ns | ≥ 0 |
+| Worst hold slack | 0.365 ns | 0.132 ns | ≥ 0 |
 | Detailed-route violations | 0 | | 0 |
 
-The slow setup misses in both clock domains. The modulator forms the next ratio from both 16-bit
-accumulators in one div_out cycle, and the band choice's 36-bit products fit no reference cycle.
-The flow takes 42 minutes, so it runs as `make flow` and not yet in sign-off.
+The modulator's second accumulator adds the registered first one, so its ratio sequence comes
+one div_out cycle later than a single-cycle MASH 1-1 would give it, and the band choice tests a
+band in three registered stages. The flow takes about 20 minutes and runs in sign-off.
 
 ## Jitter and phase noise
 
@@ -291,7 +293,7 @@ lower bound. The drawn pfd_cp is 5.2 times its own device sum of 4,470 µm².
 | mmd | 184 | 135 | device sum, schematic |
 | div2 | 92 | 125 | device sum, schematic |
 | analog cells, total | | 69,243 | |
-| control logic (cells, flow) | about 940 flip-flops | 131,230 | placed cells, die 560 × 560 µm |
+| control logic (cells, flow) | | 105,460 | placed cells, die 480 × 480 µm, commit 6d5136f |
 
 The MIM capacitors of lf and vco take 42,400 µm², most of the device sum.
 
@@ -348,8 +350,7 @@ These figures miss the specification's limits or the plan's budgets today. Each 
 | Static phase error | no figure | ≤ 150 ps | the loop runs stop before the phase step has settled to 5 ps |
 | Jitter, worst fractional setting (stretch) | 71.4 ps (ff), model estimate | ≤ 60 ps | MASH quantisation at the lowest output frequencies |
 | Fractional spur (stretch) | −20.9 dBc (ff), model | ≤ −35 dBc | the same edge error, dither off |
-| Logic setup slack, slow corner | −4.934 ns (flow) | ≥ 0 ns | the modulator's two 16-bit accumulators feed the ratio in one div_out cycle, and the band choice's 36-bit products fit no reference cycle |
-| Logic power | 4.55 mW (flow) | ≤ 1 mW | about 950 flip-flops take every reference edge, ungated |
+| Logic power | 1.228 mW (flow) | ≤ 1 mW | the modulator, the div_out cycle counter and its Gray copy, the window timer and the read port run in lock, with their clock trees |
 | Cancellation of the modulator's phase error | not built | charge per code within 10 %, centroid within 3 ns | the cell that cancels the MASH edge error through the pole node comes next, and with it the settling, fractional lock and spur rows |
 | Range at ss, −40 °C, 1.71 V | top band 530.9 MHz | ≥ 600 MHz | the ring's current falls and its inverters slow down at cold |
 | Range at ff, 125 °C, 1.71 V | band 0 from 359.5 MHz | ≤ 300 MHz | the bias current and the fixed pole current double from cold to hot |
