@@ -189,7 +189,7 @@ reference.
 | Bias start-up from a supply ramp of 10 ns and 20 µs | starts at nine corners, among them ss and tt at −40 °C and 1.71 V, where the cell stayed off before its start-up was mended; working currents unchanged within 0.001 % | starts | `signoff sim bench/bias_corners.toml bias_startup -j 2`, commit 9557a18 | schematic |
 | Hops between the scaling points | in band 17 (tt), 12 (ss), 21 (ff) of 56; in-band settling within 3 µs on 3, 1 and 6 of them; up to 8.5 µs from the CTRL write to the new ratio; clk_en low 414 to 420 µs for a searched hop | none; settling ≤ 3 µs is held on 480 to 504 MHz only | `make hops`, commit bdf7707, table in `doc/hops.md` | model, and RTL in Icarus around the logic bench's plant |
 | Block benches at the crossing corners | range missed at ss −40 °C 1.71 V (top 530.9 MHz) and ff 125 °C 1.71 V (bottom 359.5 MHz); damping DAC −111 % at ss −40 °C and −14.8 % at ff 125 °C; every other figure met | the rows of each block | `make crossings`, commits 169e6f8 and f52155b, ss at −40 °C again on commit 67bb948 with the mended bias; table in `doc/crossings.md` | schematic, extracted pfd_cp |
-| Logic slack, slow / fast corner, 5 % derate | setup 0.376 / 3.174 ns, hold 0.365 / 0.132 ns | ≥ 0 | `python3 bench/flow.py`, commit 6d5136f (the `flow` bench of sign-off) | flow, routed |
+| Logic slack, slow / fast corner, 5 % derate | setup 0.376 / 3.174 ns, hold 0.365 / 0.132 ns | ≥ 0 | `python3 bench/flow.py`, commit 6d5136f (the flow bench, kept out of sign-off, see Run time) | flow, routed |
 | Logic routing | 0 detailed-route violations | 0 | as above | flow |
 | Logic power, 504 MHz lock case | 1.228 mW | ≤ 1 mW | as above, typical Liberty, toggle rates from the logic bench's lock case | flow, **not met** |
 | Logic bench | 0 failures in 207 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
@@ -397,8 +397,9 @@ same commit, on a fresh clone with an empty HOME, took 3,837 s after the package
 phase of `signoff/mastip.toml` took 2,835 s of that, most of it the two whole typical loop runs,
 and its faults 916 s. The build, the tests and `signoff/pfd_cp.toml` took the rest. The
 `bias_startup` bench adds six deck runs of a few seconds each, and the unit tests about 20 s.
-The logic's flow took 19.6 minutes on three threads on its own (commit 6d5136f), and sign-off
-runs it beside the loop runs. The block benches at the crossing corners and
+The logic's flow took 19.6 minutes on three threads on its own (commit 6d5136f). Its rows come
+last, so sign-off would dispatch it after every other bench and add its time to the end of the
+run, and it runs as `make flow` outside CI for now. The block benches at the crossing corners and
 the hops are make targets outside CI as well: `make crossings` takes about an hour on three
 cores, most of it the tuning bench at each corner, and `make hops` about 15 minutes a corner to
 measure the blocks and 7 minutes for the table.
@@ -416,7 +417,8 @@ is bounded by one destination period, and the ratio outputs carry the mmd regist
 as an output delay.
 
 The flow takes about 20 minutes on three threads, 12 of them in detailed routing of about
-105,000 µm² of cells, and runs in sign-off as the bench `flow`. The modulator's second accumulator
+105,000 µm² of cells. It is kept out of `signoff/mastip.toml` for CI's time (see Run time), so
+the flow rows stand in the pending list with these figures. The modulator's second accumulator
 adds the registered first one, so the ratio sequence comes one div_out cycle later, and the band
 choice tests a band in three registered stages. Clock gates hold the banks that stay still in
 lock. Timing and routing meet, and power misses at 1.228 mW. The causes and the attempts are in
