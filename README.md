@@ -397,6 +397,10 @@ same commit, on a fresh clone with an empty HOME, took 3,837 s after the package
 phase of `signoff/mastip.toml` took 2,835 s of that, most of it the two whole typical loop runs,
 and its faults 916 s. The build, the tests and `signoff/pfd_cp.toml` took the rest. The
 `bias_startup` bench adds six deck runs of a few seconds each, and the unit tests about 20 s.
+For commit a9f37a9 the project's CI did not finish within its 7,200 s. Its spec phase took
+6,276 s, in which the fractional loop bench at ff reached its 100-minute time-out, so that commit
+did not land. The lead and lag short runs and the model loop's block measurements have gone
+beside the long runs since then.
 The logic's flow took 19.6 minutes on three threads on its own (commit 6d5136f). Its rows come
 last, so sign-off would dispatch it after every other bench and add its time to the end of the
 run, and it runs as `make flow` outside CI for now. The block benches at the crossing corners and
