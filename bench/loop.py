@@ -11,8 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from mastip import agreement, mash, measure, spice
-from mastip.decks import (MODES, LoopDeck, divider_delays, fitted_models, loop_capacitance,
-                           pump_current, tuning_point)
+from mastip.decks import MODES, LoopDeck, divider_delays, fitted_models, tuning_point
 
 TYPICAL = "tt_27C_1v80"
 PHASE_STEP = 2e-9
@@ -126,10 +125,15 @@ def frequency_error(mode, frequency):
     return frequency / (n_ratio_of(mode) * MODES[mode]["f_ref"]) - 1
 
 
-def model_loop_beside(pool, setup, mode, point):
-    """The model loop from this corner's measured blocks, measured in a folder of its own while
-    the long run goes on."""
-    return pool.submit(agreement.measured_loop, setup.subfolder("model_loop"), point, n_ratio_of(mode))
+def long_run(setup, mode, point, deck, name, first_edge):
+    """(table, (model loop, pump currents, C1)) of the loop run from the preset with the 2 ns
+    step. The blocks that the model loop is built from are measured at this corner in a folder
+    of their own while the long run goes on."""
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(agreement.measured_blocks, setup.subfolder("model_loop"), point, n_ratio_of(mode))
+        table = run_table(setup, name, deck.text(reference_delay(first_edge, PHASE_STEP), MODES[mode]["stop"],
+                                                 record=f"{name}.txt"))
+        return table, blocks.result()
 
 
 def step_agreement(model_loop, trace, initial_error):
@@ -143,12 +147,8 @@ def whole_run(setup, mode, point, plot_path):
     """The whole transistor loop from the preset, with a 2 ns phase step."""
     deck = LoopDeck(setup, mode, point)
     first_edge, frequency = quiet_run(setup, deck)
-    stop = MODES[mode]["stop"]
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        model_loop = model_loop_beside(pool, setup, mode, point)
-        table = run_table(setup, "loop", deck.text(reference_delay(first_edge, PHASE_STEP), stop, record="loop.txt"))
-        model_loop = model_loop.result()
-    print(f"cpu_s_per_us = {spice.cpu_seconds(table.log) / (stop * 1e6):.1f}", flush=True)
+    table, (model_loop, _, _) = long_run(setup, mode, point, deck, "loop", first_edge)
+    print(f"cpu_s_per_us = {spice.cpu_seconds(table.log) / (MODES[mode]['stop'] * 1e6):.1f}", flush=True)
 
     figures, notes, trace = judge_run(mode, table, setup.vdd)
     initial_error = frequency_error(mode, frequency)
@@ -166,14 +166,11 @@ def whole_run(setup, mode, point, plot_path):
 
 def settling_run(setup, mode, point, models):
     """The loop with the oscillator and dividers behavioural, fitted at this corner: (figures,
-    notes, end state as a tuning point with vctrl and pole taken mid-cycle at the end)."""
+    notes, end state as a tuning point with vctrl and pole taken mid-cycle at the end, pump
+    currents, C1), the last two measured on transistors at this corner beside the run."""
     deck = LoopDeck(setup, mode, point, models=models)
     first_edge, frequency = quiet_run(setup, deck)
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        model_loop = model_loop_beside(pool, setup, mode, point)
-        table = run_table(setup, "settling", deck.text(reference_delay(first_edge, PHASE_STEP),
-                                                       MODES[mode]["stop"], record="settling.txt"))
-        model_loop = model_loop.result()
+    table, (model_loop, pump, c1) = long_run(setup, mode, point, deck, "settling", first_edge)
     figures, notes, trace = judge_run(mode, table, setup.vdd)
     figures["step_error_pct"] = step_agreement(model_loop, trace, frequency_error(mode, frequency))
     reference, _, _ = edges(table, setup.vdd)
@@ -184,7 +181,7 @@ def settling_run(setup, mode, point, models):
     print(f"settling run ends with vctrl {end['vctrl']:.5f} V and pole node {end['pole']:.5f} V", flush=True)
     plot(setup.folder / "settling.png", mode, table, trace, f"behavioural oscillator and dividers, {setup.corner}",
          figures.get("lock_time_us"))
-    return figures, notes, end
+    return figures, notes, end, pump, c1
 
 
 def short_run(setup, deck, first_edge, offset):
@@ -213,7 +210,7 @@ def short_run(setup, deck, first_edge, offset):
     vctrl = table["v(xcore.vctrl)"]
     drift = float(np.interp(after, time, vctrl) - np.interp(before, time, vctrl))
     print(f"{name}: counts {counts}, presented {expected}, phase errors (ps) {np.round(errors * 1e12, 1).tolist()}, "
-          f"vctrl moved {drift * 1e3:+.4f} mV", flush=True)
+          f"vctrl moved {drift * 1e3:+.4f} mV\n", end="", flush=True)
     return miscounts, drift, errors
 
 
@@ -235,8 +232,7 @@ def two_run(setup, mode, point):
     """The two-run form: settling with the behavioural oscillator and dividers fitted here, then
     short runs on transistors from its end state with the reference ahead and behind."""
     delays = divider_delays(setup, point["band"], point["vctrl"], MODES[mode]["n_int"])
-    figures, notes, end = settling_run(setup, mode, point, fitted_models(setup, point, delays))
-    pump, c1 = pump_current(setup), loop_capacitance(setup)
+    figures, notes, end, pump, c1 = settling_run(setup, mode, point, fitted_models(setup, point, delays))
 
     deck = LoopDeck(setup, mode, end, reltol=SHORT_RELTOL)
     first_edge, frequency = quiet_run(setup, deck)

@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -20,11 +21,18 @@ COUNT_CASES = (("static_4", 4, 0, 20), ("static_15", 15, 0, 12), ("static_15_slo
 
 
 def band_table(setup, points):
+    """clk_out frequency of every band at each control voltage. The lower and the upper four
+    bands run as two decks at once, since neither needs the other."""
+    halves = {name: [(band, vctrl) for band in bands for vctrl in points]
+              for name, bands in (("bands_low", range(4)), ("bands_high", range(4, 8)))}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        measured = dict(zip(halves, pool.map(lambda name: measure_points(setup, name, halves[name], quick=True),
+                                             halves)))
     table = {}
-    grid = [(band, vctrl) for band in range(8) for vctrl in points]
-    for (band, vctrl), point in zip(grid, measure_points(setup, "bands", grid, quick=True)):
-        table.setdefault(band, {})[vctrl] = point["f"] / 2
-        print(f"band {band} vctrl {vctrl:.2f} V: f_out {point['f'] / 2e6:.1f} MHz", flush=True)
+    for name, grid in halves.items():
+        for (band, vctrl), point in zip(grid, measured[name]):
+            table.setdefault(band, {})[vctrl] = point["f"] / 2
+            print(f"band {band} vctrl {vctrl:.2f} V: f_out {point['f'] / 2e6:.1f} MHz", flush=True)
     return table
 
 
@@ -49,7 +57,7 @@ def count_case(setup, table, name, n_int, frac, cycles, band=7, vctrl=1.2):
     # two intervals are the dividers' start-up and are not judged
     expected = measure.presented_ratios(time, [table[f"v(ratio{bit})"] for bit in range(4)], divider[:-1], level)
     errors = measure.count_errors(counts[2:], expected[2:], latency_search=False)
-    print(f"{name}: band {band} at {vctrl} V, {len(counts)} cycles, {errors} miscounts", flush=True)
+    print(f"{name}: band {band} at {vctrl} V, {len(counts)} cycles, {errors} miscounts\n", end="", flush=True)
     return errors
 
 
@@ -114,8 +122,9 @@ def main():
                "overlap_pct": min(tuning.overlaps(spans)) * 100,
                "band_step_max": max(tuning.steps(spans))}
 
-    # Count the divider
-    figures["count_error"] = sum(count_case(setup, table, *case) for case in COUNT_CASES)
+    # Count the divider, every case at once, each in its own folder
+    with ThreadPoolExecutor(max_workers=len(COUNT_CASES)) as pool:
+        figures["count_error"] = sum(pool.map(lambda case: count_case(setup, table, *case), COUNT_CASES))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

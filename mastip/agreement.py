@@ -77,6 +77,12 @@ def tuning_point_loop(point, n_ratio, i_cp, c1, i_d, f_ref=blocks.F_REF):
 def measured_loop(setup, point, n_ratio, code=decks.DAMP_CODE):
     """The model loop at a corner's tuning point, with the pump, C1 and the damping DAC at `code`
     measured at the same corner. The DAC's pulse current follows the replica current of the point."""
+    return measured_blocks(setup, point, n_ratio, code)[0]
+
+
+def measured_blocks(setup, point, n_ratio, code=decks.DAMP_CODE):
+    """(model loop, pump currents, C1) of measured_loop, for a bench that also judges charge
+    against the pump current and C1 of the same corner."""
     pump = decks.pump_current(setup)
     c1 = decks.loop_capacitance(setup)
     dac = damp.measure_damp(setup, code=code)
@@ -85,4 +91,4 @@ def measured_loop(setup, point, n_ratio, code=decks.DAMP_CODE):
     print(f"model loop at the tuning point: f_c {loop.crossover_hz / 1e6:.3f} MHz, f_z {loop.zero_hz / 1e6:.3f} MHz, "
           f"f_p {loop.f_pole / 1e6:.3f} MHz, I_d {i_d * 1e6:.3f} uA, I_cp {loop.i_cp * 1e6:.2f} uA, "
           f"C1 {c1 * 1e12:.2f} pF", flush=True)
-    return loop
+    return loop, pump, c1

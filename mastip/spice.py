@@ -144,7 +144,8 @@ def run(setup, name, deck):
     path = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
     path.write_text(deck)
-    print(f"running {name}", flush=True)
+    # One write, so that the line stays whole when runs of one bench go on at once
+    print(f"running {name}\n", end="", flush=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
@@ -174,8 +175,12 @@ def bits(value, count):
 
 
 def control(*lines):
-    """A .control block that runs on one thread."""
-    return ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    """A .control block that runs on one thread. With any XSPICE 'A' device in a deck (the
+    modulator's d_cosim, its bridges, the behavioural oscillator and dividers) ngspice lowers
+    trtol from 7 to 1 for the whole circuit unless xtrtol is set, which cut the time steps of
+    those decks to about 5 ps where the transistor decks take 12 to 17 ps; every deck keeps
+    ngspice's usual trtol of 7 (design note on the XSPICE time step)."""
+    return ".control\nset num_threads=1\nset xtrtol=7\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
 def cpu_seconds(log):

@@ -115,13 +115,14 @@ echo "net_charge_fc_1v2 = $&qfc"
 end
 
 * up forced on, then dn forced on, over the staircase
+* The forced currents are steady between the staircase's edges, so the step may grow to 0.5 ns there.
 alterparam vc=0.9
 alterparam kstair=1
 alterparam kref=0
 alterparam kdiv=1
 reset
 echo "running forced up over 0.6-1.2 V"
-tran 0.05n 270n
+tran 0.05n 270n 0 0.5n
 meas tran iu0a find v(charge) at=80n
 meas tran iu0b find v(charge) at=90n
 let iu0 = (iu0b - iu0a) * 1e-12 / 10n
@@ -155,7 +156,7 @@ alterparam kref=1
 alterparam kdiv=0
 reset
 echo "running forced dn over 0.6-1.2 V"
-tran 0.05n 270n
+tran 0.05n 270n 0 0.5n
 meas tran id0a find v(charge) at=80n
 meas tran id0b find v(charge) at=90n
 let id0 = (id0b - id0a) * 1e-12 / 10n

@@ -181,7 +181,7 @@ reference.
 | Detector gain at ±0.3 ns (charge against held-on current) | 1.123 (tt), 1.066 (ss), 1.088 (ff) | none; the two-run form allows ±20 % plus 5 fC | as above | extracted pfd_cp, schematic bias |
 | Closed-loop bandwidth, eight scaling points | 1.59 to 1.70 MHz (tt), 1.61 to 1.78 MHz (ss), 1.60 to 1.75 MHz (ff) | 1.5 to 3 MHz | `model` at each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml model -j 3`) | model, extracted pfd_cp |
 | Peaking, eight scaling points | 1.07 to 1.10 dB (tt), 0.83 to 0.86 dB (ss), 1.23 to 1.57 dB (ff) | ≤ 2.5 dB | as above | model, extracted pfd_cp |
-| Settling, 480 to 504 MHz in one band | 5.08 µs (tt), 5.36 µs (ss), 5.97 µs (ff); ripple peak 0.135 / 0.153 / 0.131 %, transient alone 2.34 / 2.53 / 1.93 µs | ≤ 3 µs | as above | model, **not met** |
+| Settling, 480 to 504 MHz in one band | 4.26 µs (tt), 4.98 µs (ss), no figure at ff, where a seed is still outside 0.1 % at the run's end of 6 µs; ripple peak 0.136 / 0.150 / 0.131 %, transient alone 2.33 / 2.52 / 1.93 µs | ≤ 3 µs | `model` at each corner in the local CI run of commit 3deae9f (clean clone) | model, extracted pfd_cp, **not met** |
 | Integrated jitter, 504 MHz fractional | 43.7 ps (tt), 38.9 ps (ss), 48.0 ps (ff); at tt MASH 35.2, pole node 25.6, ring 3.7, pump 0.3 | ≤ 60 ps | as above | model estimate |
 | Jitter, worst fractional setting (stretch) | 64.1 ps (tt), 59.9 ps (ss), 71.4 ps (ff) | ≤ 60 ps | as above | model estimate, not met at tt and ff |
 | Worst fractional spur, dither off (stretch) | −22.9 dBc (tt), −24.3 dBc (ss), −20.9 dBc (ff) | ≤ −35 dBc | as above | model, not met |
@@ -385,22 +385,27 @@ lock. With its tuning point, each typical run takes longer than the 30 minutes a
 specification allows, so at ss and ff the two-run form stands in for the loop rows.
 
 Sign-off dispatches its runs in the order of the rows, so the whole typical loop runs start first
-and set the length of a CI run. Each bench runs one single-threaded ngspice at a time, with two
-exceptions late in the loop benches, when most of the other benches have finished: the blocks
-that the model loop of the agreement row is built from are measured in a folder of their own
-beside the long run, and the lead and lag short runs of the two-run form run at once, each in its
-own folder. In commit 25a98f7 the loop, model and tuning benches each ran a second simulation
-through the whole bench, which put up to 11 simulations on the eight cores and made that CI run
-overrun its two hours. `.ci/run` prints its
-own duration at the end. For commit 9201785 the project's CI took 4,057 s. A local `.ci/run` of the
-same commit, on a fresh clone with an empty HOME, took 3,837 s after the package install. The spec
-phase of `signoff/mastip.toml` took 2,835 s of that, most of it the two whole typical loop runs,
-and its faults 916 s. The build, the tests and `signoff/pfd_cp.toml` took the rest. The
-`bias_startup` bench adds six deck runs of a few seconds each, and the unit tests about 20 s.
-For commit a9f37a9 the project's CI did not finish within its 7,200 s. Its spec phase took
-6,276 s, in which the fractional loop bench at ff reached its 100-minute time-out, so that commit
-did not land. The lead and lag short runs and the model loop's block measurements have gone
-beside the long runs since then.
+and set the length of a CI run. Each bench runs one single-threaded ngspice at a time, with
+three exceptions: the blocks that the model loop of the agreement row is built from are measured
+in a folder of their own beside the long run of a loop bench, the lead and lag short runs of the
+two-run form run at once, and the tuning bench runs its lower and upper four bands as two decks
+and its five divider count cases at once, each in its own folder, since the tuning benches are
+dispatched late, when the loop benches are finishing. `.ci/run` prints its own duration at the
+end. For commit 9201785 the project's CI took 4,057 s. A local `.ci/run` of the same commit, on a
+fresh clone with an empty HOME, took 3,837 s after the package install. The spec phase of
+`signoff/mastip.toml` took 2,835 s of that and its faults 916 s.
+
+The CI runs of commits a9f37a9 and 3deae9f did not finish within their 7,200 s, and neither
+landed. In a local run of 3deae9f the spec phase alone took 7,418 s, and the fractional loop
+bench at ff reached its 100-minute time-out in its short transistor runs. Every deck with an
+XSPICE device in it (the modulator's d_cosim and bridges, the behavioural oscillator and dividers)
+had run with ngspice's trtol lowered from 7 to 1, at two to three times the time points of the
+transistor decks (design note on the XSPICE time step). Every deck now keeps trtol at 7.
+The pump deck's forced runs, which each of its 60 mismatch samples makes, now let the time step
+grow to 0.5 ns between the staircase's edges, where the currents are steady. On the deck of tt
+sample 1 of that run, two decks at once, the sample took 21.8 s against 71.5 s, and its mismatch
+read 0.7231 % against 0.7227 %.
+
 The logic's flow took 19.6 minutes on three threads on its own (commit 6d5136f). Its rows come
 last, so sign-off would dispatch it after every other bench and add its time to the end of the
 run, and it runs as `make flow` outside CI for now. The block benches at the crossing corners and
