@@ -5,6 +5,7 @@ import argparse
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -76,14 +77,17 @@ def measure_blocks(setup, record):
     """Every block figure that the model takes, at this corner."""
     print(f"model bench at {setup.corner}: measuring the blocks (schematic)", flush=True)
 
-    # Damping DAC, whose steady cal current probes the oscillator in the band table
-    dac = damp.measure_damp(setup, code=blocks.CAL_CODE)
+    # Damping DAC, whose steady cal current probes the oscillator in the band table, measured
+    # beside the band table's runs, which need nothing from it
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measured_dac = pool.submit(damp.measure_damp, setup, code=blocks.CAL_CODE)
+        table, runs = blocks.measure_band_runs(setup)
+        dac = measured_dac.result()
     per_code = blocks.pulse_per_code(dac)
     damp.print_figures(dac)
     print(f"damp_pulse_per_code = {per_code:.4g}", flush=True)
 
     # Band table at both hold voltages, cal off and on, kept in the run folder
-    table, runs = blocks.measure_band_runs(setup)
     holds = blocks.hold_gains(runs, dac["unit_ratio"])
     for row in table:
         low, high = calibration.usable_range(row)

@@ -21,15 +21,15 @@ COUNT_CASES = (("static_4", 4, 0, 20), ("static_15", 15, 0, 12), ("static_15_slo
 
 
 def band_table(setup, points):
-    """clk_out frequency of every band at each control voltage. The lower and the upper four
-    bands run as two decks at once, since neither needs the other."""
-    halves = {name: [(band, vctrl) for band in bands for vctrl in points]
-              for name, bands in (("bands_low", range(4)), ("bands_high", range(4, 8)))}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        measured = dict(zip(halves, pool.map(lambda name: measure_points(setup, name, halves[name], quick=True),
-                                             halves)))
+    """clk_out frequency of every band at each control voltage. Each pair of bands runs as a deck
+    of its own, all four at once, since none needs another."""
+    pairs = {f"bands_{first}": [(band, vctrl) for band in (first, first + 1) for vctrl in points]
+             for first in range(0, 8, 2)}
+    with ThreadPoolExecutor(max_workers=len(pairs)) as pool:
+        measured = dict(zip(pairs, pool.map(lambda name: measure_points(setup, name, pairs[name], quick=True),
+                                            pairs)))
     table = {}
-    for name, grid in halves.items():
+    for name, grid in pairs.items():
         for (band, vctrl), point in zip(grid, measured[name]):
             table.setdefault(band, {})[vctrl] = point["f"] / 2
             print(f"band {band} vctrl {vctrl:.2f} V: f_out {point['f'] / 2e6:.1f} MHz", flush=True)

@@ -2,6 +2,7 @@
 
 import csv
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -187,15 +188,26 @@ def _band_points(setup, name, points, timing):
     return found
 
 
+def band_points_in_halves(setup, name, points):
+    """measure_band_points with the lower and the upper four bands as two decks at once, in the
+    order of points."""
+    halves = {"low": [point for point in points if point[0] < 4], "high": [point for point in points if point[0] >= 4]}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = dict(zip(halves, pool.map(lambda half: measure_band_points(setup, f"{name}_{half}", halves[half]),
+                                          halves)))
+    by_point = dict(zip(halves["low"] + halves["high"], found["low"] + found["high"]))
+    return [by_point[point] for point in points]
+
+
 def measure_band_runs(setup):
     """(rows, runs): band-table rows, every band at both hold voltages with cal off and on, and
     each run's {f, pole, irep, cpole} by (band, vctrl, cal)."""
     off_grid = [(band, vctrl, 0, ceiling(band)) for band in range(8) for vctrl in (HOLD_LOW, HOLD_HIGH)]
-    runs = {point[:3]: found for point, found in zip(off_grid, measure_band_points(setup, "bands_off", off_grid))}
+    runs = {point[:3]: found for point, found in zip(off_grid, band_points_in_halves(setup, "bands_off", off_grid))}
 
     # Cal raises the frequency by some 10 to 15 %, so the step allows 25 %
     on_grid = [(band, vctrl, 1, 1.25 * runs[(band, vctrl, 0)]["f"]) for band, vctrl, _, _ in off_grid]
-    runs.update({point[:3]: found for point, found in zip(on_grid, measure_band_points(setup, "bands_on", on_grid))})
+    runs.update({point[:3]: found for point, found in zip(on_grid, band_points_in_halves(setup, "bands_on", on_grid))})
     rows = [{"band": band,
              **{f"f_{end}{kind}_hz": runs[(band, vctrl, cal)]["f"] / 2
                 for vctrl, end in ((HOLD_LOW, "lo"), (HOLD_HIGH, "hi")) for cal, kind in ((0, ""), (1, "_cal"))}}

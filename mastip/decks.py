@@ -2,6 +2,7 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -205,8 +206,10 @@ def tuning_point(setup, f_vco, bands=range(8)):
     if not 0.55 <= vctrl <= 1.25:
         raise spice.SimulationError(f"target {f_vco / 1e6:.1f} MHz needs vctrl {vctrl:.3f} V in band {band}")
 
-    # Measure the preset itself, then with a small current drawn from the pole node
-    preset, probed = measure_points(setup, "preset", [(band, vctrl), (band, vctrl, PROBE_CURRENT)])
+    # Measure the preset itself, and beside it with a small current drawn from the pole node
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (preset,), (probed,) = pool.map(lambda named: measure_points(setup, *named),
+                                        (("preset", [(band, vctrl)]), ("probed", [(band, vctrl, PROBE_CURRENT)])))
     return {"band": band, "vctrl": vctrl, "pole": preset["pole"], "slope_hz_per_v": slope,
             "f_preset": preset["f"], "initial_freq_error": preset["f"] / f_vco - 1,
             "replica_a": preset["irep"],

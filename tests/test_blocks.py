@@ -40,8 +40,12 @@ def test_band_runs_give_clk_out_frequencies(simulated):
 
 def test_band_runs_step_each_run_for_its_own_top(simulated):
     blocks.measure_band_runs(None)
-    (off_name, off_points), (on_name, on_points) = simulated
-    assert off_name == "bands_off" and on_name == "bands_on"
+    decks_run = dict(simulated)
+    assert sorted(decks_run) == ["bands_off_high", "bands_off_low", "bands_on_high", "bands_on_low"]
+    assert {band for band, *_ in decks_run["bands_off_low"] + decks_run["bands_on_low"]} == set(range(4))
+    assert {band for band, *_ in decks_run["bands_off_high"] + decks_run["bands_on_high"]} == set(range(4, 8))
+    off_points = decks_run["bands_off_low"] + decks_run["bands_off_high"]
+    on_points = decks_run["bands_on_low"] + decks_run["bands_on_high"]
     assert {(band, vctrl, cal) for band, vctrl, cal, _ in off_points} == {
         (band, vctrl, 0) for band in range(8) for vctrl in (0.7, 1.1)}
     for band, vctrl, cal, f_max in off_points:

@@ -385,13 +385,14 @@ lock. With its tuning point, each typical run takes longer than the 30 minutes a
 specification allows, so at ss and ff the two-run form stands in for the loop rows.
 
 Sign-off dispatches its runs in the order of the rows, so the whole typical loop runs start first
-and set the length of a CI run. Each bench runs one single-threaded ngspice at a time, with
-three exceptions: the blocks that the model loop of the agreement row is built from are measured
-in a folder of their own beside the long run of a loop bench, the lead and lag short runs of the
-two-run form run at once, and the tuning bench runs its lower and upper four bands as two decks
-and its five divider count cases at once, each in its own folder, since the tuning benches are
-dispatched late, when the loop benches are finishing. `.ci/run` prints its own duration at the
-end. For commit 9201785 the project's CI took 4,057 s. A local `.ci/run` of the same commit, on a
+and set the length of a CI run. A bench runs its independent decks side by side, each
+single-threaded: the preset and the probed point of a loop bench's tuning
+point, the model loop's block measurements beside a loop bench's long run, the lead and lag short
+runs of the two-run form, the damping DAC beside the model bench's band table, whose lower and
+upper four bands run as two decks, and the tuning bench's four band decks and five divider count
+cases. The tuning benches are dispatched late, when the loop benches are finishing, and the
+model bench runs again in the faults, with few other runs beside it. `.ci/run` prints its own
+duration at the end. For commit 9201785 the project's CI took 4,057 s. A local `.ci/run` of the same commit, on a
 fresh clone with an empty HOME, took 3,837 s after the package install. The spec phase of
 `signoff/mastip.toml` took 2,835 s of that and its faults 916 s.
 
@@ -401,6 +402,10 @@ bench at ff reached its 100-minute time-out in its short transistor runs. Every 
 XSPICE device in it (the modulator's d_cosim and bridges, the behavioural oscillator and dividers)
 had run with ngspice's trtol lowered from 7 to 1, at two to three times the time points of the
 transistor decks (design note on the XSPICE time step). Every deck now keeps trtol at 7.
+A local run of commit 08ae756, with trtol kept at 7 but the model bench's band table and the
+loop benches' tuning points still one deck each, was stopped after 70 minutes of sign-off: the
+typical loop runs were still going, and the tuning bench at ff, dispatched after 57 minutes, was
+still in its band decks, so that run would have ended near the two hours with its faults.
 The pump deck's forced runs, which each of its 60 mismatch samples makes, now let the time step
 grow to 0.5 ns between the staircase's edges, where the currents are steady. On the deck of tt
 sample 1 of that run, two decks at once, the sample took 21.8 s against 71.5 s, and its mismatch
