@@ -77,12 +77,14 @@ def measure_blocks(setup, record):
     """Every block figure that the model takes, at this corner."""
     print(f"model bench at {setup.corner}: measuring the blocks (schematic)", flush=True)
 
-    # Damping DAC, whose steady cal current probes the oscillator in the band table, measured
-    # beside the band table's runs, which need nothing from it
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # Measure the damping DAC, the pump and C1 beside the band table's runs, since none needs
+    # another
+    with ThreadPoolExecutor(max_workers=3) as pool:
         measured_dac = pool.submit(damp.measure_damp, setup, code=blocks.CAL_CODE)
+        measured_pump = pool.submit(decks.pump_current, setup)
+        measured_c1 = pool.submit(decks.loop_capacitance, setup)
         table, runs = blocks.measure_band_runs(setup)
-        dac = measured_dac.result()
+        dac, pump, c1 = measured_dac.result(), measured_pump.result(), measured_c1.result()
     per_code = blocks.pulse_per_code(dac)
     damp.print_figures(dac)
     print(f"damp_pulse_per_code = {per_code:.4g}", flush=True)
@@ -103,8 +105,6 @@ def measure_blocks(setup, record):
     print(f"band table written to {path}", flush=True)
 
     # Pump and C1
-    pump = decks.pump_current(setup)
-    c1 = decks.loop_capacitance(setup)
     print(f"pump_up_ua = {pump['up'] * 1e6:.4g}")
     print(f"pump_dn_ua = {pump['down'] * 1e6:.4g}")
     print(f"c1_pf = {c1 * 1e12:.4g}", flush=True)

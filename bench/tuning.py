@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mastip import blocks, measure, spice, tuning
-from mastip.decks import count_deck, measure_points
+from mastip.decks import band_ceiling, count_deck
 
 CONTROL_POINTS = (0.6, 1.2)
 PLOT_POINTS = (0.6, 0.75, 0.9, 1.05, 1.2)
@@ -21,18 +21,13 @@ COUNT_CASES = (("static_4", 4, 0, 20), ("static_15", 15, 0, 12), ("static_15_slo
 
 
 def band_table(setup, points):
-    """clk_out frequency of every band at each control voltage. Each pair of bands runs as a deck
-    of its own, all four at once, since none needs another."""
-    pairs = {f"bands_{first}": [(band, vctrl) for band in (first, first + 1) for vctrl in points]
-             for first in range(0, 8, 2)}
-    with ThreadPoolExecutor(max_workers=len(pairs)) as pool:
-        measured = dict(zip(pairs, pool.map(lambda name: measure_points(setup, name, pairs[name], quick=True),
-                                            pairs)))
+    """clk_out frequency of every band at each control voltage, each pair of bands as a deck of
+    its own, all at once."""
+    grid = [(band, vctrl, 0, band_ceiling(band)) for band in range(8) for vctrl in points]
     table = {}
-    for name, grid in pairs.items():
-        for (band, vctrl), point in zip(grid, measured[name]):
-            table.setdefault(band, {})[vctrl] = point["f"] / 2
-            print(f"band {band} vctrl {vctrl:.2f} V: f_out {point['f'] / 2e6:.1f} MHz", flush=True)
+    for (band, vctrl, _, _), point in zip(grid, blocks.band_points_in_decks(setup, "bands", grid)):
+        table.setdefault(band, {})[vctrl] = point["f"] / 2
+        print(f"band {band} vctrl {vctrl:.2f} V: f_out {point['f'] / 2e6:.1f} MHz", flush=True)
     return table
 
 

@@ -150,12 +150,6 @@ LONG = (130e-9, 50e-9)
 BAND_TOLERANCE = 1e-3
 
 
-def ceiling(band):
-    """An f_vco above any that the band reaches at 1.1 V with cal on, at any corner. The runs
-    check it, since the time step of each run comes from it."""
-    return 1.75e9 / 1.08 ** (7 - band)
-
-
 def measure_band_points(setup, name, points):
     """[{f, pole, irep, cpole}] for each (band, vctrl, cal, f_max). A short run that still moves
     is run again over the long window, and one above its f_max, which had fewer steps a cycle
@@ -188,26 +182,25 @@ def _band_points(setup, name, points, timing):
     return found
 
 
-def band_points_in_halves(setup, name, points):
-    """measure_band_points with the lower and the upper four bands as two decks at once, in the
-    order of points."""
-    halves = {"low": [point for point in points if point[0] < 4], "high": [point for point in points if point[0] >= 4]}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        found = dict(zip(halves, pool.map(lambda half: measure_band_points(setup, f"{name}_{half}", halves[half]),
-                                          halves)))
-    by_point = dict(zip(halves["low"] + halves["high"], found["low"] + found["high"]))
+def band_points_in_decks(setup, name, points):
+    """measure_band_points with each pair of bands, cal off and on apart, as a deck of its own,
+    every deck at once, in the order of points."""
+    grouped = {}
+    for point in points:
+        band, _, cal, _ = point
+        grouped.setdefault(f"{name}_{band // 2 * 2}{'_cal' if cal else ''}", []).append(point)
+    with ThreadPoolExecutor(max_workers=len(grouped)) as pool:
+        found = dict(zip(grouped, pool.map(lambda deck: measure_band_points(setup, deck, grouped[deck]), grouped)))
+    by_point = {point: result for deck, group in grouped.items() for point, result in zip(group, found[deck])}
     return [by_point[point] for point in points]
 
 
 def measure_band_runs(setup):
     """(rows, runs): band-table rows, every band at both hold voltages with cal off and on, and
     each run's {f, pole, irep, cpole} by (band, vctrl, cal)."""
-    off_grid = [(band, vctrl, 0, ceiling(band)) for band in range(8) for vctrl in (HOLD_LOW, HOLD_HIGH)]
-    runs = {point[:3]: found for point, found in zip(off_grid, band_points_in_halves(setup, "bands_off", off_grid))}
-
-    # Cal raises the frequency by some 10 to 15 %, so the step allows 25 %
-    on_grid = [(band, vctrl, 1, 1.25 * runs[(band, vctrl, 0)]["f"]) for band, vctrl, _, _ in off_grid]
-    runs.update({point[:3]: found for point, found in zip(on_grid, band_points_in_halves(setup, "bands_on", on_grid))})
+    grid = [(band, vctrl, cal, decks.band_ceiling(band)) for cal in (0, 1) for band in range(8)
+            for vctrl in (HOLD_LOW, HOLD_HIGH)]
+    runs = {point[:3]: found for point, found in zip(grid, band_points_in_decks(setup, "bands", grid))}
     rows = [{"band": band,
              **{f"f_{end}{kind}_hz": runs[(band, vctrl, cal)]["f"] / 2
                 for vctrl, end in ((HOLD_LOW, "lo"), (HOLD_HIGH, "hi")) for cal, kind in ((0, ""), (1, "_cal"))}}

@@ -101,6 +101,10 @@ TUNING_RECORDED = "v(vco_out) v(idamp) i(vreplica)"
 STEPS_PER_CYCLE = 50
 F_MAX = 1.68e9
 
+# The tuning point's runs near the target step for 1.2 times its frequency, which leaves room
+# for the probe's 4 uA and a first guess of the control voltage a few per cent off
+TARGET_MARGIN = 1.2
+
 
 def tuning_deck(setup, points, name="point", stop=SETTLE_TIME + WINDOW):
     """Oscillator with its real neighbours, vctrl and cal forced, and a current drawn from the
@@ -163,16 +167,26 @@ def run_points(setup, name, points, settle, window, tolerance):
     return found
 
 
-def measure_points(setup, name, points, quick=False):
+def band_ceiling(band):
+    """An f_vco above any that the band reaches at 1.1 V with cal on, at any corner. The runs
+    check it, since the time step of each run comes from it."""
+    return 1.75e9 / 1.08 ** (7 - band)
+
+
+def measure_points(setup, name, points, quick=False, f_max=F_MAX):
     """[{f, pole, irep, cpole}] for each (band, vctrl) or (band, vctrl, probe current), with f that
-    of vco_out and cpole the pole node's capacitance. quick measures over the short window."""
-    points = [(*point, 0.0)[:3] + (0, F_MAX) for point in points]
+    of vco_out and cpole the pole node's capacitance. quick measures over the short window, and
+    f_max, an f_vco that no point reaches, sets the time step."""
+    points = [(*point, 0.0)[:3] + (0, f_max) for point in points]
     settle, window, tolerance = ((QUICK_SETTLE_TIME, QUICK_WINDOW, QUICK_TOLERANCE) if quick
                                  else (SETTLE_TIME, WINDOW, SETTLED_TOLERANCE))
     found = run_points(setup, name, points, settle, window, tolerance)
     for point in found:
         if isinstance(point, measure.MeasureError):
             raise point
+        if point["f"] > f_max:
+            raise spice.SimulationError(f"{name}: {point['f'] / 1e6:.1f} MHz is above the {f_max / 1e6:.1f} MHz "
+                                        f"that its time step was set for")
     return found
 
 
@@ -181,9 +195,13 @@ def tuning_point(setup, f_vco, bands=range(8)):
     oscillator's gains there."""
     centres = {}
 
+    def step_bound(band):
+        return min(F_MAX, band_ceiling(band))
+
     def centre(band):
         if band not in centres:
-            centres[band] = measure_points(setup, f"band{band}", [(band, 0.9)], quick=True)[0]["f"]
+            centres[band] = measure_points(setup, f"band{band}", [(band, 0.9)], quick=True,
+                                           f_max=step_bound(band))[0]["f"]
             print(f"band {band} at 0.9 V: {centres[band] / 1e6:.1f} MHz", flush=True)
         return centres[band]
 
@@ -196,19 +214,22 @@ def tuning_point(setup, f_vco, bands=range(8)):
     band = min(candidates, key=lambda one: abs(math.log(centre(one) / f_vco)))
 
     # Interpolate between two points around the centre, then correct once
-    first, second = measure_points(setup, "slope", [(band, 0.75), (band, 1.05)], quick=True)
+    first, second = measure_points(setup, "slope", [(band, 0.75), (band, 1.05)], quick=True, f_max=step_bound(band))
     slope = (second["f"] - first["f"]) / 0.3
     if slope <= 0:
         raise spice.SimulationError(f"band {band} does not tune upwards ({slope:.3g} Hz/V)")
     vctrl = 0.75 + (f_vco - first["f"]) / slope
-    check, = measure_points(setup, "check", [(band, vctrl)])
+
+    # Correct once over the short window, which the preset's own run then measures to 0.01 %
+    near = min(F_MAX, TARGET_MARGIN * f_vco)
+    check, = measure_points(setup, "check", [(band, vctrl)], quick=True, f_max=near)
     vctrl += (f_vco - check["f"]) / slope
     if not 0.55 <= vctrl <= 1.25:
         raise spice.SimulationError(f"target {f_vco / 1e6:.1f} MHz needs vctrl {vctrl:.3f} V in band {band}")
 
     # Measure the preset itself, and beside it with a small current drawn from the pole node
     with ThreadPoolExecutor(max_workers=2) as pool:
-        (preset,), (probed,) = pool.map(lambda named: measure_points(setup, *named),
+        (preset,), (probed,) = pool.map(lambda named: measure_points(setup, *named, f_max=near),
                                         (("preset", [(band, vctrl)]), ("probed", [(band, vctrl, PROBE_CURRENT)])))
     return {"band": band, "vctrl": vctrl, "pole": preset["pole"], "slope_hz_per_v": slope,
             "f_preset": preset["f"], "initial_freq_error": preset["f"] / f_vco - 1,
@@ -352,7 +373,8 @@ clogic div_out 0 10f
         deck += start_conditions("xcore.", setup.vdd, {"vctrl": point["vctrl"], "idamp": point["pole"]}, cells)
         # 50 steps a cycle of the oscillator on transistors. The behavioural one places its edges
         # as breakpoints, so its step is left to the simulator.
-        step = 2e-10 if self.models else 1 / (50 * 2 * 12 * self.settings["f_ref"])
+        f_vco = 2 * (self.settings["n_int"] + self.settings["frac"] / 65536) * self.settings["f_ref"]
+        step = 2e-10 if self.models else 1 / (50 * f_vco)
         return deck + f".save {self.RECORDED}\n" + spice.control(
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
             "set wr_singlescale", "set wr_vecnames", "set numdgt=15",

@@ -1,8 +1,11 @@
 """ngspice runs for the Mastip benches."""
 
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -139,6 +142,51 @@ def netlist_without_cells(text, cells):
     return "\n".join(kept) + "\n"
 
 
+# Sign-off runs eight benches at once, and the block benches run several decks each, so that
+# up to 17 simulations shared eight cores and every run slowed down. The loop benches set the
+# sign-off's length, so their runs start at once, and every other run waits for a free core.
+WAITS_FOR_CORE = True
+START_LOCK = Path(tempfile.gettempdir()) / "mastip-ngspice-start.lock"
+CORE_POLL = 0.5
+
+
+def running_simulations():
+    """ngspice processes running on this machine, sign-off's own runs included."""
+    count = 0
+    for entry in os.listdir("/proc"):
+        if not entry.isdigit():
+            continue
+        try:
+            with open(f"/proc/{entry}/stat") as handle:
+                fields = handle.read().rsplit(")", 1)
+            name = fields[0].split("(", 1)[1]
+            state = fields[1].split()[0]
+        except (OSError, IndexError):
+            continue
+        if name == "ngspice" and state not in ("Z", "X"):
+            count += 1
+    return count
+
+
+def start(command, folder):
+    """Start ngspice, once a core is free unless the run is a loop bench's."""
+    def launch():
+        return subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    if not WAITS_FOR_CORE:
+        return launch()
+    cores = os.cpu_count() or 1
+    # Check and start under one lock, so that two waiting runs never take the same core
+    with open(START_LOCK, "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            while running_simulations() >= cores:
+                time.sleep(CORE_POLL)
+            return launch()
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
 def run(setup, name, deck):
     """Run one deck in the bench's folder and return its log; any ngspice error raises."""
     path = setup.folder / f"{name}.sp"
@@ -146,14 +194,14 @@ def run(setup, name, deck):
     path.write_text(deck)
     # One write, so that the line stays whole when runs of one bench go on at once
     print(f"running {name}\n", end="", flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {name}; see {log}")
-    if match := ERROR_LINE.search(result.stdout):
+    process = start(["ngspice", "-b", path.name], setup.folder)
+    output, _ = process.communicate()
+    log.write_text(output)
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {name}; see {log}")
+    if match := ERROR_LINE.search(output):
         raise SimulationError(f"ngspice reported '{match.group(0).strip()}' on {name}; see {log}")
-    return result.stdout
+    return output
 
 
 def values(log, names):

@@ -41,17 +41,24 @@ def test_band_runs_give_clk_out_frequencies(simulated):
 def test_band_runs_step_each_run_for_its_own_top(simulated):
     blocks.measure_band_runs(None)
     decks_run = dict(simulated)
-    assert sorted(decks_run) == ["bands_off_high", "bands_off_low", "bands_on_high", "bands_on_low"]
-    assert {band for band, *_ in decks_run["bands_off_low"] + decks_run["bands_on_low"]} == set(range(4))
-    assert {band for band, *_ in decks_run["bands_off_high"] + decks_run["bands_on_high"]} == set(range(4, 8))
-    off_points = decks_run["bands_off_low"] + decks_run["bands_off_high"]
-    on_points = decks_run["bands_on_low"] + decks_run["bands_on_high"]
-    assert {(band, vctrl, cal) for band, vctrl, cal, _ in off_points} == {
-        (band, vctrl, 0) for band in range(8) for vctrl in (0.7, 1.1)}
-    for band, vctrl, cal, f_max in off_points:
-        assert f_max == blocks.ceiling(band)
-    for band, vctrl, cal, f_max in on_points:
-        assert cal == 1 and f_max == pytest.approx(1.25 * measured(band, vctrl, 0))
+    assert sorted(decks_run) == sorted(f"bands_{first}{kind}" for first in (0, 2, 4, 6) for kind in ("", "_cal"))
+    for name, points in decks_run.items():
+        first = int(name.split("_")[1])
+        assert {band for band, *_ in points} == {first, first + 1}
+        assert {cal for _, _, cal, _ in points} == {1 if name.endswith("_cal") else 0}
+    every = [point for points in decks_run.values() for point in points]
+    assert sorted((band, vctrl, cal) for band, vctrl, cal, _ in every) == sorted(
+        (band, vctrl, cal) for band in range(8) for vctrl in (0.7, 1.1) for cal in (0, 1))
+    for band, vctrl, cal, f_max in every:
+        assert f_max == decks.band_ceiling(band)
+
+
+def test_band_decks_keep_the_order_of_points(monkeypatch):
+    monkeypatch.setattr(blocks, "measure_band_points", lambda setup, name, points: [
+        {"f": band * 1e9 + vctrl + cal * 1e-3} for band, vctrl, cal, _ in points])
+    points = [(band, vctrl, cal, 1e9) for vctrl in (0.6, 1.2) for cal in (1, 0) for band in (7, 0, 3)]
+    found = blocks.band_points_in_decks(None, "bands", points)
+    assert [one["f"] for one in found] == [band * 1e9 + vctrl + cal * 1e-3 for band, vctrl, cal, _ in points]
 
 
 def test_band_that_tunes_downwards_fails(monkeypatch):

@@ -219,7 +219,7 @@ def synthetic_oscillator(centres, gain=2e13, conductance=0.3e-3):
     and rise by `gain` for the current drawn from the pole node."""
     calls = []
 
-    def measure_points(setup, name, points, quick=False):
+    def measure_points(setup, name, points, quick=False, f_max=None):
         calls.append(name)
         found = []
         for band, vctrl, *probe in points:
