@@ -278,13 +278,27 @@ async def cold_start_at_scaling_points(dut):
                              Oscillator(table), f_target)
 
 
-@cocotb.test()
-async def target_sweep(dut):
+async def sweep(dut, corner):
     bench = Bench(dut)
-    for corner in CORNERS:
-        table, _ = TABLES[corner]
-        for f_target in SWEEP:
-            await cold_start(bench, f"sweep_{short(corner)}_{f_target / 1e6:.0f}", Oscillator(table), f_target)
+    table, _ = TABLES[corner]
+    for f_target in SWEEP:
+        await cold_start(bench, f"sweep_{short(corner)}_{f_target / 1e6:.0f}", Oscillator(table), f_target)
+
+
+# One test a corner, so that the bench can run the corners in separate processes
+@cocotb.test()
+async def target_sweep_tt(dut):
+    await sweep(dut, "tt_27C_1v80")
+
+
+@cocotb.test()
+async def target_sweep_ss(dut):
+    await sweep(dut, "ss_125C_1v71")
+
+
+@cocotb.test()
+async def target_sweep_ff(dut):
+    await sweep(dut, "ff_m40C_1v89")
 
 
 @cocotb.test()
