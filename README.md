@@ -411,6 +411,15 @@ grow to 0.5 ns between the staircase's edges, where the currents are steady. On 
 sample 1 of that run, two decks at once, the sample took 21.8 s against 71.5 s, and its mismatch
 read 0.7231 % against 0.7227 %.
 
+The logic bench runs its cocotb tests as four Icarus processes on one build. The tests are grouped
+by a fixed table of their seconds in one process, kept in `bench/logic.py`, and a test missing from
+that table still runs, in the lightest group. Run on its own, `python3 bench/logic.py` took 112 s
+at commit b723860, against 313 s as one process at commit 8c4df95, and both runs gave 0 failures
+in the same 207 cases. Other simulations shared the eight cores during both runs (a load average
+of 2 to 11), so an idle machine will be somewhat faster. The longest group holds 67 of the 245 s
+that the tests took in one process (`python3 bench/logic.py --jobs 1`, same commit), and it sets
+the bench's time.
+
 The logic's flow took 19.6 minutes on three threads on its own (commit 6d5136f). Its rows come
 last, so sign-off would dispatch it after every other bench and add its time to the end of the
 run, and it runs as `make flow` outside CI for now. The block benches at the crossing corners and
