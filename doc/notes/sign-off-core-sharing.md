@@ -1,0 +1,44 @@
+# Sign-off within seconds of CI's limit
+
+## Failure
+The CI run of commit 8c4df95 passed in 7,083 s of its 7,200. In the local run of the same
+commit (clean clone, empty HOME) the spec phase of `signoff/mastip.toml` took 5,291 s and its
+faults 1,064 s. The typical whole loop runs ended last, after about 81 minutes, and the integer
+one took 3,631 s for its 1.2 µs, where the same deck alone runs at about 1,400 s.
+
+## Cause
+The simulations far outnumbered the cores. Sign-off runs eight benches at once, and the loop,
+model and tuning benches each ran several decks side by side, so that up to 17 ngspice runs
+shared the eight cores. The wall times of all the runs of the spec phase add up to about
+62,000 s, 11.7 runs at once on average. A run slows down 1.7 times from alone to eight at once,
+since the runs share the caches and memory, and the machine's throughput falls by another 17 %
+from eight to sixteen (band 3's quick run: 18.6 s alone, 31.5 s eight at once, 75 s for sixteen
+at once). The loop benches, which set the length of the run, got no more of the machine than
+the block benches beside them.
+
+The faults took 17 minutes because the model bench ran its band table in two steps, cal off
+and then cal on, each waiting for the first, and sign-off ran its model bench at ff only after
+the other two had ended. The logic bench, dispatched after every other bench by the order of
+the rows, ran alone for about 280 s at the end of the spec phase.
+
+Some runs also did more work than their figures need. The tuning point measured its first
+correction over the long window, every tuning run stepped for 1.68 GHz whatever its band, the
+tuning bench's band table used a longer window than the model bench's, and the fractional
+loop runs stepped at 50 a cycle of a 1.2 GHz oscillator that runs at 1.008 GHz.
+
+## Fix
+- The block benches' runs (model, tuning and every other bench that runs through
+  `mastip/spice.py`) start only while fewer ngspice runs than cores are going, counted over the
+  whole machine. The loop benches' runs start at once.
+- The model bench measures its whole band table (cal off and on, a deck for each pair of bands)
+  at once, beside the damping DAC, the pump and C1. The tuning bench takes its band table from
+  the same helper, over the model bench's short window, each run stepped for its band's ceiling.
+- The tuning point corrects over the short window, and its preset and probed runs step for 1.2
+  times the target. The fractional loop steps at 50 a cycle of its own oscillator.
+- The logic bench runs its cocotb tests as four Icarus processes.
+
+On the machine alone, the model bench at tt took 6.2 minutes (10.9 minutes in the CI run of
+8c4df95) and printed the same figures to the fourth digit. Its band table moved by at most 0.01 %
+in the cal steps, since the cal-on runs now step for the band's ceiling. The tuning bench's
+band table at tt moved by at most 0.06 % against the CI run of 8c4df95. The logic bench took
+112 s against 313 s, with the same 207 cases.
