@@ -9,7 +9,7 @@ CELLS := bias pfd_cp damp lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim layout layout-plot extract test loop tuning crossings logic reset flow hops area programming signoff clean
+.PHONY: all netlist cosim layout layout-plot extract test loop tuning crossings logic reset flow logic-layout hops area programming signoff clean
 
 all: $(VENV)/.installed netlist cosim layout extract
 
@@ -99,6 +99,10 @@ hops: all
 # Run the control logic through the stock flow, timed at slow and fast, with its power in lock
 flow: $(VENV)/.installed
 	TMPDIR=/tmp $(PYTHON) bench/flow.py --out build/flow
+
+# Route the control logic into build/flow/orfs, which the flow bench then takes as it is
+logic-layout: $(VENV)/.installed
+	TMPDIR=/tmp $(PYTHON) bench/flow.py --out build/flow --flow-only
 
 # Run sign-off on every configuration
 signoff: all

@@ -1,6 +1,8 @@
 """Flow bench: the control logic through the stock flow, timed at two corners, with its power in lock."""
 
 import argparse
+import contextlib
+import fcntl
 import hashlib
 import os
 import resource
@@ -17,6 +19,7 @@ from mastip import flow  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "mastip_ctrl.sdc"
+FASTROUTE = ROOT / "flow" / "fastroute.tcl"
 REPORT = ROOT / "flow" / "report.tcl"
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {
@@ -44,7 +47,9 @@ def run_flow(work):
     """The stock flow from RTL to the routed database, in work.
 
     A finished run is taken as it is while its RTL, SDC and configuration are unchanged, and
-    started afresh otherwise, since the flow's make rules do not follow the configuration.
+    started afresh otherwise, since the flow's make rules do not follow the configuration. The
+    whole sequence holds a lock beside work, so a second caller waits for a run in progress and
+    then takes it.
     """
     home = os.environ.get("FLOW_HOME")
     if not home or not Path(home, "Makefile").is_file():
@@ -52,24 +57,45 @@ def run_flow(work):
     for tool in ("make", "yosys", "openroad"):
         if shutil.which(tool) is None:
             raise flow.FlowError(f"{tool} is not on PATH")
-    stamp, stamp_file = input_stamp(home), work / "inputs.txt"
-    if not stamp_file.is_file() or stamp_file.read_text() != stamp:
-        shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, TMPDIR="/tmp")
-    run(["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"], work / "flow.log", env)
     final = work / "results" / STAGE / "6_final.odb"
     spef = work / "results" / STAGE / "6_final.spef"
-    for path in (final, spef):
-        if not path.is_file():
-            raise flow.FlowError(f"the flow wrote no {path}")
-    stamp_file.write_text(stamp)
+    with work_lock(work):
+        stamp, stamp_file = input_stamp(home), work / "inputs.txt"
+        if stamp_file.is_file() and stamp_file.read_text() == stamp and final.is_file() and spef.is_file():
+            print(f"taking the finished flow run in {work}", flush=True)
+            return final, spef
+
+        # Build afresh
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
+        env = dict(os.environ, TMPDIR="/tmp")
+        run(["make", "-C", home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"], work / "flow.log", env)
+        for path in (final, spef):
+            if not path.is_file():
+                raise flow.FlowError(f"the flow wrote no {path}")
+        stamp_file.write_text(stamp)
     return final, spef
+
+
+@contextlib.contextmanager
+def work_lock(work):
+    """An exclusive lock on the file beside work, waiting while another run holds it."""
+    work.parent.mkdir(parents=True, exist_ok=True)
+    path = work.parent / f"{work.name}.lock"
+    with open(path, "a") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            print(f"waiting for the flow run that holds {path}", flush=True)
+            began = time.monotonic()
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            print(f"lock taken after {(time.monotonic() - began) / 60:.1f} min", flush=True)
+        yield
 
 
 def input_stamp(home):
     """Digests of the flow's inputs, one line each."""
-    inputs = [CONFIG, SDC] + [ROOT / "rtl" / name for name in ("mastip_mash.sv", "mastip_ctrl.sv")]
+    inputs = [CONFIG, SDC, FASTROUTE] + [ROOT / "rtl" / name for name in ("mastip_mash.sv", "mastip_ctrl.sv")]
     lines = [f"flow {home}"] + [f"{path.relative_to(ROOT)} {hashlib.sha256(path.read_bytes()).hexdigest()}"
                                 for path in inputs]
     return "\n".join(lines) + "\n"
@@ -140,6 +166,8 @@ def report(corner, final, spef, out, extra=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "flow")
+    parser.add_argument("--flow-only", action="store_true",
+                        help="build the routed database in OUT/orfs and stop, printing no figures")
     args = parser.parse_args()
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -152,6 +180,9 @@ def main():
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime
         print(f"flow done in {(time.monotonic() - began) / 60:.1f} wall min, {cpu / 60:.1f} CPU min", flush=True)
+        if args.flow_only:
+            print(f"routed database: {final}", flush=True)
+            return 0
         violations = flow.read_route_violations((out / "orfs" / "logs" / STAGE / "5_2_route.log").read_text())
 
         # Dump the lock case and derive its activity
