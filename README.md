@@ -60,7 +60,8 @@ OPEN means that every failure stands on the pending list, `signoff/pending`.
 | `make layout` | draws `pfd_cp` with Magic from `layout/pfd_cp.tcl` into `build/layout/` (`.mag` files and `pfd_cp.gds`); `make all` includes it |
 | `make extract` | extracts the drawn `pfd_cp` into `build/extracted/pfd_cp.spice` with `signoff extract`, which local bench runs use; `make all` includes it |
 | `make layout-plot` | redraws `doc/plots/pfd_cp_layout.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
-| `make flow` | takes the control logic through the stock OpenROAD flow into `build/flow` and prints its slack, routing, power and area |
+| `make logic-layout` | takes the control logic through the stock OpenROAD flow into `build/flow/orfs`, the routed database that the flow bench reads (`bench/flow.py --flow-only`) |
+| `make flow` | runs the flow bench: builds that database unless a finished one with the same inputs is there, then prints the logic's slack, routing, power and area |
 | `make hops` | runs every hop between the scaling points at tt, ss and ff with the logic and the model, and writes `doc/hops.md` and `doc/plots/hops.png` |
 | `make crossings` | runs the block benches at the crossing corners (`bench/crossings.toml`) and writes `doc/crossings.md` |
 | `make area` | sums the device areas of the schematic cells |
@@ -69,7 +70,9 @@ OPEN means that every failure stands on the pending list, `signoff/pending`.
 `make loop` runs the two whole transistor loop runs one after the other, about 50 minutes on an
 idle machine (see Run time), so start it in the background. `python3 bench/model.py --plot
 doc/plots/phase_noise.png` runs the model bench at typical and draws the phase noise by source.
-`.ci/run` installs the packages, builds, tests and signs off.
+`.ci/run` installs the packages, builds, starts `make logic-layout` in the background (log in
+`build/logic-layout.log`), tests and signs off, and then waits for the logic layout and fails if
+it failed.
 
 ## Ports
 
@@ -189,7 +192,7 @@ reference.
 | Bias start-up from a supply ramp of 10 ns and 20 µs | starts at nine corners, among them ss and tt at −40 °C and 1.71 V, where the cell stayed off before its start-up was mended; working currents unchanged within 0.001 % | starts | `signoff sim bench/bias_corners.toml bias_startup -j 2`, commit 9557a18 | schematic |
 | Hops between the scaling points | in band 17 (tt), 12 (ss), 21 (ff) of 56; in-band settling within 3 µs on 3, 1 and 6 of them; up to 8.5 µs from the CTRL write to the new ratio; clk_en low 414 to 420 µs for a searched hop | none; settling ≤ 3 µs is held on 480 to 504 MHz only | `make hops`, commit bdf7707, table in `doc/hops.md` | model, and RTL in Icarus around the logic bench's plant |
 | Block benches at the crossing corners | range missed at ss −40 °C 1.71 V (top 530.9 MHz) and ff 125 °C 1.71 V (bottom 359.5 MHz); damping DAC −111 % at ss −40 °C and −14.8 % at ff 125 °C; every other figure met | the rows of each block | `make crossings`, commits 169e6f8 and f52155b, ss at −40 °C again on commit 67bb948 with the mended bias; table in `doc/crossings.md` | schematic, extracted pfd_cp |
-| Logic slack, slow / fast corner, 5 % derate | setup 0.376 / 3.174 ns, hold 0.365 / 0.132 ns | ≥ 0 | `python3 bench/flow.py`, commit 6d5136f (the flow bench, kept out of sign-off, see Run time) | flow, routed |
+| Logic slack, slow / fast corner, 5 % derate | setup 0.376 / 3.174 ns, hold 0.365 / 0.132 ns | ≥ 0 | `python3 bench/flow.py` and `signoff sim signoff/mastip.toml flow`, commit 9576d2e (the same figures as commit 6d5136f) | flow, routed |
 | Logic routing | 0 detailed-route violations | 0 | as above | flow |
 | Logic power, 504 MHz lock case | 1.228 mW | ≤ 1 mW | as above, typical Liberty, toggle rates from the logic bench's lock case | flow, **not met** |
 | Logic bench | 0 failures in 207 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
@@ -411,18 +414,33 @@ grow to 0.5 ns between the staircase's edges, where the currents are steady. On 
 sample 1 of that run, two decks at once, the sample took 21.8 s against 71.5 s, and its mismatch
 read 0.7231 % against 0.7227 %.
 
-The logic's flow took 19.6 minutes on three threads on its own (commit 6d5136f). Its rows come
-last, so sign-off would dispatch it after every other bench and add its time to the end of the
-run, and it runs as `make flow` outside CI for now. The block benches at the crossing corners and
+The logic's flow is a build product, so that its 20 minutes are not added to the end of
+sign-off. Its rows come last in the locked file, so sign-off dispatches the flow bench after
+every other bench. `.ci/run` therefore starts `make logic-layout` right after `make all`, beside
+the tests and the analog benches, and the flow bench then takes the finished database. The
+bench holds a lock beside `build/flow/orfs` while it checks, builds and stamps the run, so a
+bench that starts while the build is still going waits for it. On commit 9576d2e, `make
+logic-layout` took 19.5 minutes and 45.0 CPU minutes on three threads, 11.4 of them in detailed
+routing, on a machine that other jobs shared. A flow bench that was started 25 s later waited
+19.1 minutes for the lock and then took 29 s more. Run again on the finished database, `python3
+bench/flow.py` took 27 s: about 7 s for the lock case in Icarus and its activity, and about 7 s
+for each of the three OpenSTA sessions at slow, fast and typical. `signoff sim
+signoff/mastip.toml flow` on the same database took 22 s. The bench's 60 minutes in
+`signoff/mastip.toml` cover its wait, or a whole build where none was started beforehand. No
+whole `.ci/run` with the background build has been made yet, so its length in CI, where the flow
+shares the cores with the analog benches, is not known. The block benches at the crossing corners and
 the hops are make targets outside CI as well: `make crossings` takes about an hour on three
 cores, most of it the tuning bench at each corner, and `make hops` about 15 minutes a corner to
 measure the blocks and 7 minutes for the table.
 
 ## Logic flow
 
-`make flow` (`bench/flow.py`) takes `rtl/mastip_ctrl.sv` and `rtl/mastip_mash.sv` through the
+`make logic-layout` takes `rtl/mastip_ctrl.sv` and `rtl/mastip_mash.sv` through the
 stock OpenROAD-flow-scripts flow at `$FLOW_HOME` on sky130_fd_sc_hd, with `flow/config.mk` and
-`flow/mastip_ctrl.sdc`. It times the routed database at the kit's slow and fast Liberty with a
+`flow/mastip_ctrl.sdc`, into `build/flow/orfs`. The flow bench (`make flow`, `bench/flow.py`, the
+bench `flow` of sign-off) takes that database while the RTL, the SDC and the flow configuration
+keep the digests stamped in `build/flow/orfs/inputs.txt`, and builds it afresh otherwise. It
+times the routed database at the kit's slow and fast Liberty with a
 5 % derate, each corner in its own OpenSTA session (`flow/report.tcl`), and estimates power at
 typical with each register's toggle rate from the logic bench's lock case. ref_in is clocked at
 50 MHz and div_out at 6.33 ns, its shortest period over every search and hop (the top band at
@@ -430,9 +448,9 @@ typical with each register's toggle rate from the logic bench's lock case. ref_i
 is bounded by one destination period, and the ratio outputs carry the mmd register's capture
 as an output delay.
 
-The flow takes about 20 minutes on three threads, 12 of them in detailed routing of about
-105,000 µm² of cells. It is kept out of `signoff/mastip.toml` for CI's time (see Run time), so
-the flow rows stand in the pending list with these figures. The modulator's second accumulator
+The flow takes about 20 minutes on three threads, 11 to 12 of them in detailed routing of about
+105,000 µm² of cells. The bench itself takes under half a minute on a finished database, and
+`.ci/run` builds that database in the background (see Run time). The modulator's second accumulator
 adds the registered first one, so the ratio sequence comes one div_out cycle later, and the band
 choice tests a band in three registered stages. Clock gates hold the banks that stay still in
 lock. Timing and routing meet, and power misses at 1.228 mW. The causes and the attempts are in

@@ -171,7 +171,7 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | P | `signoff sim signoff/mastip.toml pump -j 3`, commit a4ce9f1 (the pfd_cp of this revision); the 20 samples in the same run |
 | M | `signoff sim signoff/mastip.toml model -j 3`, commit a4ce9f1 |
 | L | `signoff sim signoff/mastip.toml loop -j 3` and `loop_frac`, commit a4ce9f1: whole transistor loops of 1.2 µs at tt, two-run form at ss and ff |
-| F | `python3 bench/flow.py --out build/flow`, commit 6d5136f (the flow bench, kept out of sign-off for CI's time) |
+| F | `python3 bench/flow.py` and `signoff sim signoff/mastip.toml flow`, commit 9576d2e (the flow bench of sign-off; the same figures as commit 6d5136f) |
 | B | `signoff sim signoff/mastip.toml bias_startup -j 6`, commit 7e0a983 |
 
 The bias cell's start-up was mended after the runs P, M and L. Its working currents and hold
@@ -249,7 +249,7 @@ period of 6.33 ns (the top band at 1.2 V at ff, 789.7 MHz, over the smallest rat
 
 The modulator's second accumulator adds the registered first one, so its ratio sequence comes
 one div_out cycle later than a single-cycle MASH 1-1 would give it, and the band choice tests a
-band in three registered stages. The flow takes about 20 minutes and runs as `make flow`, not yet in sign-off.
+band in three registered stages. The flow takes about 20 minutes and is built as `make logic-layout`, which CI starts beside the tests and sign-off, so that the flow bench of sign-off finds the routed database finished.
 
 ## Jitter and phase noise
 

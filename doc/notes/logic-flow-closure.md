@@ -22,8 +22,9 @@ ninth). The run time and its attempts are under Run time below.
 | Cell area | 134 209 µm² | 131 230 µm² | none |
 
 The second column comes from `signoff sim signoff/mastip.toml flow` on commit 3c5dbb3, with the
-flow bench then in the configuration. That bench is kept out of sign-off for now, because its
-run of 42 minutes on three threads would not fit beside the analog benches in CI's time.
+flow bench then in the configuration. The bench was later taken out of sign-off for CI's time,
+and it is back now that `make logic-layout` builds the routed database beside the tests and
+sign-off (see Run time).
 
 ## Cause
 Two paths are longer than their clock at the slow corner (ss, 100 °C, 1.60 V, with the 5 %
@@ -157,3 +158,24 @@ Detailed routing took 476 s with 2248, 232, 183 and 0 violations after its four 
 then about 4 minutes more, because one antenna violation sent it through antenna repair and a
 second routing run. Each pin-access pass now takes about 1.5 minutes instead of 4. The whole
 bench still takes about 20 minutes on three threads, so the target of 15 minutes is missed.
+
+The flow is therefore built ahead of the bench. `make logic-layout` runs it alone
+(`bench/flow.py --flow-only`), and CI starts that target in the background right after `make
+all`. The bench holds a lock beside the run folder while it checks the inputs' digests, builds
+and stamps the run, so a bench started during the build waits and then takes the finished
+database. On commit 9576d2e, with the inputs of attempt 7, the build took 19.5 minutes and
+45.0 CPU minutes on a machine that other jobs shared, and gave the same six figures. Its stages
+took the following times, from the flow's own logs.
+
+| Stage | Wall |
+|---|---|
+| Synthesis | 1.1 min |
+| Floorplan | 0.3 min |
+| Placement | 1.9 min |
+| Clock tree and its repair | 0.6 min |
+| Global routing and its repair | 2.7 min |
+| Detailed routing | 11.4 min |
+| Fill and final report | 0.9 min |
+
+On the finished database the bench took 27 s, for the lock case and the three OpenSTA sessions,
+and `signoff sim signoff/mastip.toml flow` took 22 s.
