@@ -54,3 +54,25 @@ def test_cpu_seconds_needs_rusage():
     assert spice.cpu_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
     with pytest.raises(spice.SimulationError):
         spice.cpu_seconds("no timing here")
+
+
+# Core sharing
+
+def test_block_run_waits_until_a_core_is_free(monkeypatch, tmp_path):
+    counts = iter([8, 8, 7])
+    sleeps = []
+    monkeypatch.setattr(spice, "START_LOCK", tmp_path / "start.lock")
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(spice, "running_simulations", lambda: next(counts))
+    monkeypatch.setattr(spice.time, "sleep", sleeps.append)
+    process = spice.start(["true"], tmp_path)
+    process.communicate()
+    assert len(sleeps) == 2 and process.returncode == 0
+
+
+def test_loop_run_starts_at_once(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "WAITS_FOR_CORE", False)
+    monkeypatch.setattr(spice, "running_simulations", lambda: pytest.fail("a loop run counted the cores"))
+    process = spice.start(["true"], tmp_path)
+    process.communicate()
+    assert process.returncode == 0

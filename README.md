@@ -376,52 +376,46 @@ pulses delivered more charge per unit of phase error than the held-on current (d
 
 ## Run time
 
-A whole transistor run of the loop simulates about 600 kit transistors at 50 time steps a cycle
-of the oscillator. With six loop benches at once on eight cores (commit 78522c5) it cost 801 CPU
-seconds per simulated microsecond for the integer run and 1,040 for the fractional run at tt. In
-the CI run of commit 25a98f7, which put up to 11 simulations on the eight cores, it cost 1,800 to
-2,400, since the runs share the machine's caches and memory. With the extracted pfd_cp, the integer
-run at tt cost 669 CPU seconds per simulated microsecond (commit a4ce9f1). The ss and ff runs of
-`loop`, the fractional run at tt and the `model` bench ran beside it on the eight cores. The
-integer and fractional runs last 1.2 µs, about 0.7 µs after
-lock. With its tuning point, each typical run takes longer than the 30 minutes a corner that the
-specification allows, so at ss and ff the two-run form stands in for the loop rows.
+A whole transistor run of the loop simulates about 600 kit transistors, and the extracted pfd_cp
+with its 1,634 wire capacitors, at 50 time steps a cycle of the oscillator. The integer run at tt
+cost 669 CPU seconds per simulated microsecond with four other loop runs beside it (commit
+a4ce9f1), and 3,026 in the CI run of commit 8c4df95, where it shared the eight cores with up to
+16 other simulations. The
+integer and fractional runs last 1.2 µs, about 0.7 µs after lock. With its tuning point, each
+typical run takes longer than the 30 minutes a corner that the specification allows, so at ss
+and ff the two-run form stands in for the loop rows.
 
-Sign-off dispatches its runs in the order of the rows, so the whole typical loop runs start first
-and set the length of a CI run. A bench runs its independent decks side by side, each
-single-threaded: the preset and the probed point of a loop bench's tuning
-point, the model loop's block measurements beside a loop bench's long run, the lead and lag short
-runs of the two-run form, the damping DAC beside the model bench's band table, whose lower and
-upper four bands run as two decks, and the tuning bench's four band decks and five divider count
-cases. The tuning benches are dispatched late, when the loop benches are finishing, and the
-model bench runs again in the faults, with few other runs beside it. `.ci/run` prints its own
-duration at the end. For commit 9201785 the project's CI took 4,057 s. A local `.ci/run` of the same commit, on a
-fresh clone with an empty HOME, took 3,837 s after the package install. The spec phase of
-`signoff/mastip.toml` took 2,835 s of that and its faults 916 s.
+Sign-off runs eight benches at once and dispatches them in the order of the rows, so the loop
+benches start first and set the length of a CI run. Their runs start at once. Every other
+bench's runs through `mastip/spice.py` start only while fewer ngspice runs than cores are going
+on the machine, so that the loop runs keep their cores and no core runs two simulations. A bench
+runs its independent decks side by side: the preset and the probed point of a tuning point, the
+model loop's block measurements beside a loop bench's long run, the lead and lag short runs of
+the two-run form, the model bench's whole band table (a deck for each pair of bands, cal off and
+on apart) beside its damping DAC, pump and C1, the tuning bench's four band decks and five
+divider count cases, and the logic bench's four Icarus processes. The model bench runs again in
+the faults.
 
-The CI runs of commits a9f37a9 and 3deae9f did not finish within their 7,200 s, and neither
-landed. In a local run of 3deae9f the spec phase alone took 7,418 s, and the fractional loop
-bench at ff reached its 100-minute time-out in its short transistor runs. Every deck with an
-XSPICE device in it (the modulator's d_cosim and bridges, the behavioural oscillator and dividers)
-had run with ngspice's trtol lowered from 7 to 1, at two to three times the time points of the
-transistor decks (design note on the XSPICE time step). Every deck now keeps trtol at 7.
-A local run of commit 08ae756, with trtol kept at 7 but the model bench's band table and the
-loop benches' tuning points still one deck each, was stopped after 70 minutes of sign-off: the
-typical loop runs were still going, and the tuning bench at ff, dispatched after 57 minutes, was
-still in its band decks, so that run would have ended near the two hours with its faults.
-The pump deck's forced runs, which each of its 60 mismatch samples makes, now let the time step
-grow to 0.5 ns between the staircase's edges, where the currents are steady. On the deck of tt
-sample 1 of that run, two decks at once, the sample took 21.8 s against 71.5 s, and its mismatch
-read 0.7231 % against 0.7227 %.
+The CI run of commit 8c4df95 took 7,083 s of its 7,200, and a local `.ci/run` of the same commit
+(fresh clone, empty HOME) about 6,540 s, of which the spec phase of `signoff/mastip.toml` took
+5,291 s and its faults 1,064 s. The design note on sign-off's core sharing gives the causes and
+the changes made since. On the machine alone, at tt, the model bench now takes 6.2 minutes (10.9
+in that CI run), the tuning bench 11.0 minutes (18.8), and the logic bench 112 s (282 s at the end
+of that run). No whole `.ci/run` of this revision has been made before its CI, and `.ci/run`
+prints its own length at its end.
 
-The logic bench runs its cocotb tests as four Icarus processes on one build. The tests are grouped
-by a fixed table of their seconds in one process, kept in `bench/logic.py`, and a test missing from
-that table still runs, in the lightest group. Run on its own, `python3 bench/logic.py` took 112 s
-at commit b723860, against 313 s as one process at commit 8c4df95, and both runs gave 0 failures
-in the same 207 cases. Other simulations shared the eight cores during both runs (a load average
-of 2 to 11), so an idle machine will be somewhat faster. The longest group holds 67 of the 245 s
-that the tests took in one process (`python3 bench/logic.py --jobs 1`, same commit), and it sets
-the bench's time.
+Earlier CI runs of commits a9f37a9 and 3deae9f overran their 7,200 s and did not land. Every deck
+with an XSPICE device in it (the modulator's d_cosim and bridges, the behavioural oscillator and
+dividers) had run with ngspice's trtol lowered from 7 to 1, at two to three times the time points
+of the transistor decks, and every deck now keeps trtol at 7 (design note on the XSPICE time
+step). The pump deck's forced runs, which each of its 60 mismatch samples makes, let the time step
+grow to 0.5 ns between the staircase's edges, where the currents are steady (tt sample 1: 21.8 s
+against 71.5 s, mismatch 0.7231 % against 0.7227 %, commit 08ae756).
+
+The logic bench groups its cocotb tests by a fixed table of their seconds in one process, kept in
+`bench/logic.py`, and a test missing from that table still runs, in the lightest group. Run on
+its own, `python3 bench/logic.py` took 112 s at commit b723860, against 313 s as one process at
+commit 8c4df95, with 0 failures in the same 207 cases.
 
 The logic's flow is a build product, so that its 20 minutes are not added to the end of
 sign-off. Its rows come last in the locked file, so sign-off dispatches the flow bench after
@@ -430,17 +424,14 @@ the tests and the analog benches, and the flow bench then takes the finished dat
 bench holds a lock beside `build/flow/orfs` while it checks, builds and stamps the run, so a
 bench that starts while the build is still going waits for it. On commit 9576d2e, `make
 logic-layout` took 19.5 minutes and 45.0 CPU minutes on three threads, 11.4 of them in detailed
-routing, on a machine that other jobs shared. A flow bench that was started 25 s later waited
-19.1 minutes for the lock and then took 29 s more. Run again on the finished database, `python3
+routing, on a machine that other jobs shared. Run again on the finished database, `python3
 bench/flow.py` took 27 s: about 7 s for the lock case in Icarus and its activity, and about 7 s
-for each of the three OpenSTA sessions at slow, fast and typical. `signoff sim
-signoff/mastip.toml flow` on the same database took 22 s. The bench's 60 minutes in
-`signoff/mastip.toml` cover its wait, or a whole build where none was started beforehand. No
-whole `.ci/run` with the background build has been made yet, so its length in CI, where the flow
-shares the cores with the analog benches, is not known. The block benches at the crossing corners and
-the hops are make targets outside CI as well: `make crossings` takes about an hour on three
-cores, most of it the tuning bench at each corner, and `make hops` about 15 minutes a corner to
-measure the blocks and 7 minutes for the table.
+for each of the three OpenSTA sessions at slow, fast and typical. The bench's 60 minutes in
+`signoff/mastip.toml` cover its wait, or a whole build where none was started beforehand.
+
+The block benches at the crossing corners and the hops are make targets outside CI: `make
+crossings` takes about an hour on three cores, most of it the tuning bench at each corner, and
+`make hops` about 15 minutes a corner to measure the blocks and 7 minutes for the table.
 
 ## Logic flow
 
