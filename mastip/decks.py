@@ -220,9 +220,9 @@ def tuning_point(setup, f_vco, bands=range(8)):
         raise spice.SimulationError(f"band {band} does not tune upwards ({slope:.3g} Hz/V)")
     vctrl = 0.75 + (f_vco - first["f"]) / slope
 
-    # Correct once over the short window, which the preset's own run then measures to 0.01 %
+    # Correct once over the late window, since the short one reads the ring's start 0.1 % off
     near = min(F_MAX, TARGET_MARGIN * f_vco)
-    check, = measure_points(setup, "check", [(band, vctrl)], quick=True, f_max=near)
+    check, = measure_points(setup, "check", [(band, vctrl)], f_max=near)
     vctrl += (f_vco - check["f"]) / slope
     if not 0.55 <= vctrl <= 1.25:
         raise spice.SimulationError(f"target {f_vco / 1e6:.1f} MHz needs vctrl {vctrl:.3f} V in band {band}")

@@ -21,8 +21,8 @@ and then cal on, each waiting for the first, and sign-off ran its model bench at
 the other two had ended. The logic bench, dispatched after every other bench by the order of
 the rows, ran alone for about 280 s at the end of the spec phase.
 
-Some runs also did more work than their figures need. The tuning point measured its first
-correction over the long window, every tuning run stepped for 1.68 GHz whatever its band, the
+Some runs also did more work than their figures need. Every tuning run stepped for 1.68 GHz
+whatever its band, the
 tuning bench's band table used a longer window than the model bench's, and the fractional
 loop runs stepped at 50 a cycle of a 1.2 GHz oscillator that runs at 1.008 GHz.
 
@@ -33,8 +33,11 @@ loop runs stepped at 50 a cycle of a 1.2 GHz oscillator that runs at 1.008 GHz.
 - The model bench measures its whole band table (cal off and on, a deck for each pair of bands)
   at once, beside the damping DAC, the pump and C1. The tuning bench takes its band table from
   the same helper, over the model bench's short window, each run stepped for its band's ceiling.
-- The tuning point corrects over the short window, and its preset and probed runs step for 1.2
-  times the target. The fractional loop steps at 50 a cycle of its own oscillator.
+- The tuning point's runs near the target step for 1.2 times the target, and its band search and
+  slope for the band's ceiling. The fractional loop steps at 50 a cycle of its own oscillator.
+  A check over the short window was tried as well, but it put the preset 0.09 % off at ff (vctrl
+  0.9779 V against 0.9768 V), since the ring's start still moves the frequency then, so the check
+  keeps the late window.
 - The logic bench runs its cocotb tests as four Icarus processes.
 
 On the machine alone, the model bench at tt took 6.2 minutes (10.9 minutes in the CI run of
