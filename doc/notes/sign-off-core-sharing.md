@@ -35,9 +35,9 @@ loop runs stepped at 50 a cycle of a 1.2 GHz oscillator that runs at 1.008 GHz.
   the same helper, over the model bench's short window, each run stepped for its band's ceiling.
 - The tuning point's runs near the target step for 1.2 times the target, and its band search and
   slope for the band's ceiling. The fractional loop steps at 50 a cycle of its own oscillator.
-  A check over the short window was tried as well, but it put the preset 0.09 % off at ff (vctrl
-  0.9779 V against 0.9768 V), since the ring's start still moves the frequency then, so the check
-  keeps the late window.
+  A check over the short window was tried as well, but it left the fractional preset at tt
+  0.117 % off its target (0.0002 % with the late window), since the ring's start still moves the
+  frequency then, so the check keeps the late window.
 - The logic bench runs its cocotb tests as four Icarus processes.
 
 On the machine alone, the model bench at tt took 6.2 minutes (10.9 minutes in the CI run of
@@ -45,3 +45,8 @@ On the machine alone, the model bench at tt took 6.2 minutes (10.9 minutes in th
 in the cal steps, since the cal-on runs now step for the band's ceiling. The tuning bench's
 band table at tt moved by at most 0.06 % against the CI run of 8c4df95. The logic bench took
 112 s against 313 s, with the same 207 cases.
+
+The fractional whole run at tt, with its oscillator stepped at 50 a cycle of 1.008 GHz, took
+61,755 time points and 1,614 s with one to eight other simulations beside it (72,942 points and
+3,804 s in the CI run of 8c4df95, where up to 16 ran at once). It still did not lock, through the
+MASH ripple, as before (`python3 bench/loop.py fractional`, tt, commit 985e8dc).
