@@ -78,7 +78,7 @@ def measure(out, corner_name):
     """Measure the blocks of one corner once and keep them as blocks.json."""
     folder = Path(out) / corner_name
     setup = spice.Setup.local(folder / "spice", corner_name)
-    corner = model_bench.measure_blocks(setup, folder)
+    corner, _ = model_bench.measure_blocks(setup, folder, noise_setting=None)
     save_corner(folder / "blocks.json", corner)
     print(f"blocks of {corner_name} written to {folder / 'blocks.json'}", flush=True)
 

@@ -73,18 +73,21 @@ class Corner:
                                  f_pole=point.f_pole)
 
 
-def measure_blocks(setup, record):
-    """Every block figure that the model takes, at this corner."""
+def measure_blocks(setup, record, noise_setting=JITTER_SETTING):
+    """(Corner, noise sources): every block figure that the model takes at this corner, and the
+    device noise at a setting (none without one)."""
     print(f"model bench at {setup.corner}: measuring the blocks (schematic)", flush=True)
 
     # Measure the damping DAC, the pump and C1 beside the band table's runs, since none needs
-    # another
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # another, and the device noise once the table gives its operating point
+    with ThreadPoolExecutor(max_workers=4) as pool:
         measured_dac = pool.submit(damp.measure_damp, setup, code=blocks.CAL_CODE)
         measured_pump = pool.submit(decks.pump_current, setup)
         measured_c1 = pool.submit(decks.loop_capacitance, setup)
         table, runs = blocks.measure_band_runs(setup)
+        measured_noise = pool.submit(noise_at, setup, table, *noise_setting) if noise_setting else None
         dac, pump, c1 = measured_dac.result(), measured_pump.result(), measured_c1.result()
+        sources = measured_noise.result() if measured_noise else None
     per_code = blocks.pulse_per_code(dac)
     damp.print_figures(dac)
     print(f"damp_pulse_per_code = {per_code:.4g}", flush=True)
@@ -108,14 +111,14 @@ def measure_blocks(setup, record):
     print(f"pump_up_ua = {pump['up'] * 1e6:.4g}")
     print(f"pump_dn_ua = {pump['down'] * 1e6:.4g}")
     print(f"c1_pf = {c1 * 1e12:.4g}", flush=True)
-    return Corner(table, holds, (pump["up"] + pump["down"]) / 2, c1, per_code)
+    return Corner(table, holds, (pump["up"] + pump["down"]) / 2, c1, per_code), sources
 
 
-def noise_at(setup, corner, n_int, frac):
-    """Device noise measured at the oscillator's operating point for a setting."""
-    band, _ = corner.choose(n_int, frac)
-    point = corner.point(band, ratio_of(n_int, frac) * F_REF)
-    found = noise.noise_sources(setup, band, point.vctrl)
+def noise_at(setup, table, n_int, frac):
+    """Device noise measured at the oscillator's operating point for a setting, in the band that
+    the calibration chooses from the band table."""
+    band = choose_band(table, n_int, frac)
+    found = noise.noise_sources(setup, band, blocks.control_voltage(table[band], ratio_of(n_int, frac) * F_REF))
     return model.NoiseSources(**{name: found[name] for name in model.NoiseSources.__dataclass_fields__})
 
 
@@ -220,8 +223,7 @@ def main():
     setup = spice.Setup.from_environment(Path(args.out).resolve(), args.corner)
 
     # Measure the blocks and the device noise
-    corner = measure_blocks(setup, args.record)
-    sources = noise_at(setup, corner, *JITTER_SETTING)
+    corner, sources = measure_blocks(setup, args.record)
 
     # Run the model with the calibration's choices
     print("note: every figure below comes from the phase-domain model with the parameters measured above",

@@ -145,13 +145,16 @@ def netlist_without_cells(text, cells):
 # Sign-off runs eight benches at once, and the block benches run several decks each, so that
 # up to 17 simulations shared eight cores and every run slowed down. The loop benches set the
 # sign-off's length, so their runs start at once, and every other run waits for a free core.
+# Only the benches' own runs are counted, since sign-off's deck samples, dispatched after the
+# block benches, would otherwise hold a block bench's remaining runs back one at a time.
 WAITS_FOR_CORE = True
 START_LOCK = Path(tempfile.gettempdir()) / "mastip-ngspice-start.lock"
 CORE_POLL = 0.5
+RUN_MARK = "MASTIP_BENCH_RUN=1"
 
 
 def running_simulations():
-    """ngspice processes running on this machine, sign-off's own runs included."""
+    """ngspice processes of these benches running on this machine."""
     count = 0
     for entry in os.listdir("/proc"):
         if not entry.isdigit():
@@ -161,9 +164,13 @@ def running_simulations():
                 fields = handle.read().rsplit(")", 1)
             name = fields[0].split("(", 1)[1]
             state = fields[1].split()[0]
+            if name != "ngspice" or state in ("Z", "X"):
+                continue
+            with open(f"/proc/{entry}/environ", "rb") as handle:
+                marked = RUN_MARK.encode() in handle.read().split(b"\0")
         except (OSError, IndexError):
             continue
-        if name == "ngspice" and state not in ("Z", "X"):
+        if marked:
             count += 1
     return count
 
@@ -171,7 +178,9 @@ def running_simulations():
 def start(command, folder):
     """Start ngspice, once a core is free unless the run is a loop bench's."""
     def launch():
-        return subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        name, _, value = RUN_MARK.partition("=")
+        return subprocess.Popen(command, cwd=folder, env=dict(os.environ, **{name: value}),
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
     if not WAITS_FOR_CORE:
         return launch()

@@ -1,5 +1,8 @@
 """Tests of the bench helpers that build and read decks."""
 
+import subprocess
+import time
+
 import pytest
 
 from mastip import spice
@@ -76,3 +79,20 @@ def test_loop_run_starts_at_once(monkeypatch, tmp_path):
     process = spice.start(["true"], tmp_path)
     process.communicate()
     assert process.returncode == 0
+
+
+def test_only_the_benches_own_runs_are_counted(monkeypatch, tmp_path):
+    (tmp_path / "long.sp").write_text("long run\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a 0 1k\n"
+                                      ".control\ntran 1p 10u\n.endc\n.end\n")
+    before = spice.running_simulations()
+    monkeypatch.setattr(spice, "WAITS_FOR_CORE", False)
+    ours = spice.start(["ngspice", "-b", "long.sp"], tmp_path)
+    theirs = subprocess.Popen(["ngspice", "-b", "long.sp"], cwd=tmp_path, stdout=subprocess.DEVNULL,
+                              stderr=subprocess.DEVNULL)
+    try:
+        time.sleep(0.5)
+        assert spice.running_simulations() == before + 1
+    finally:
+        for process in (ours, theirs):
+            process.kill()
+            process.communicate()

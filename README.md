@@ -387,12 +387,15 @@ and ff the two-run form stands in for the loop rows.
 
 Sign-off runs eight benches at once and dispatches them in the order of the rows, so the loop
 benches start first and set the length of a CI run. Their runs start at once. Every other
-bench's runs through `mastip/spice.py` start only while fewer ngspice runs than cores are going
-on the machine, so that the loop runs keep their cores and no core runs two simulations. A bench
+bench's runs through `mastip/spice.py` start only while fewer of these benches' ngspice runs than
+cores are going on the machine, so that the loop runs keep their cores. Sign-off's own deck runs
+(the pump and divider samples) are not counted, so that they never hold back the runs of a bench
+dispatched before them. A bench
 runs its independent decks side by side: the preset and the probed point of a tuning point, the
 model loop's block measurements beside a loop bench's long run, the lead and lag short runs of
 the two-run form, the model bench's whole band table (a deck for each pair of bands, cal off and
-on apart) beside its damping DAC, pump and C1, the tuning bench's four band decks and five
+on apart) beside its damping DAC, pump and C1, with its noise runs started as soon as the band
+table is in, the tuning bench's four band decks and five
 divider count cases, and the logic bench's four Icarus processes. The model bench runs again in
 the faults.
 

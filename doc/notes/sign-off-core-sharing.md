@@ -28,10 +28,11 @@ loop runs stepped at 50 a cycle of a 1.2 GHz oscillator that runs at 1.008 GHz.
 
 ## Fix
 - The block benches' runs (model, tuning and every other bench that runs through
-  `mastip/spice.py`) start only while fewer ngspice runs than cores are going, counted over the
-  whole machine. The loop benches' runs start at once.
+  `mastip/spice.py`) start only while fewer of the benches' own ngspice runs than cores are going
+  on the machine. The loop benches' runs start at once.
 - The model bench measures its whole band table (cal off and on, a deck for each pair of bands)
-  at once, beside the damping DAC, the pump and C1. The tuning bench takes its band table from
+  at once, beside the damping DAC, the pump and C1, and starts its noise runs as soon as the
+  band table is in, while the damping DAC, its longest run, goes on. The tuning bench takes its band table from
   the same helper, over the model bench's short window, each run stepped for its band's ceiling.
 - The tuning point's runs near the target step for 1.2 times the target, and its band search and
   slope for the band's ceiling. The fractional loop steps at 50 a cycle of its own oscillator.
@@ -50,3 +51,17 @@ The fractional whole run at tt, with its oscillator stepped at 50 a cycle of 1.0
 61,755 time points and 1,614 s with one to eight other simulations beside it (72,942 points and
 3,804 s in the CI run of 8c4df95, where up to 16 ran at once). It still did not lock, through the
 MASH ripple, as before (`python3 bench/loop.py fractional`, tt, commit 985e8dc).
+
+## The first whole CI run with these changes
+A local `.ci/run` of commit 589642a (fresh clone, empty HOME) took 6,638 s after its package
+install, about as long as the run of 8c4df95, although its benches did less work and the flow was built beside them (45 CPU
+minutes). Its spec phase took 5,376 s and its faults 1,024 s. The loop benches were done after
+62 minutes (81 before), but the block benches' runs had waited for them, so that the tuning
+benches, the pump and divider samples and the rest ran in the last 28 minutes. The machine was
+busy throughout, so the order of the runs moved no time. Two waits were mended after it. The
+tuning bench at ff ran its five divider count cases one at a time, because each waited behind
+sign-off's own deck samples, which held seven of the eight cores, and the faults ran the model
+bench twice in turn (tt and ss, then ff), each time ending with its noise runs after its damping
+DAC. The block benches now count only their own runs, and the model bench starts its noise runs
+beside the damping DAC. Less work is the remaining way to a shorter CI run: the loop benches' runs
+took 26,700 s of the 38,600 s that the loop, model and tuning benches simulated in that run.
