@@ -67,6 +67,12 @@ def presented(table, divider, vdd):
     return measure.presented_ratios(table["time"], bits, divider[:-1], vdd / 2)
 
 
+def presented_codes(table, divider, vdd):
+    """The cancellation code that the cancel cell captures at each div_out edge but the last."""
+    bits = [table[f"v(cancel{bit})"] for bit in range(5)]
+    return measure.presented_codes(table["time"], bits, divider[:-1], vdd / 2)
+
+
 def modulator_phase(mode, ratios):
     """The modulator's own phase at each div_out edge, from the ratios presented and the
     modulator's sequence from reset; zero in the integer setting."""
@@ -80,9 +86,9 @@ def modulator_phase(mode, ratios):
     return measure.modulator_phase(ratios, n_ratio, 1 / (n_ratio * settings["f_ref"]), start)
 
 
-def judge(mode, reference, divider, output, ratios):
-    """Lock and static phase error from the edges of a run and the ratios presented to the
-    divider: (figures, notes, trace)."""
+def judge(mode, reference, divider, output, ratios, codes=None):
+    """Lock, static phase error and ripple from the edges of a run and the ratios and codes
+    presented to the divider and the cancel cell: (figures, notes, trace)."""
     f_ref = MODES[mode]["f_ref"]
     f_target = n_ratio_of(mode) * f_ref
 
@@ -106,6 +112,18 @@ def judge(mode, reference, divider, output, ratios):
 
     figures = {"locked": 0 if index is None else 1, "first_phase_error_ps": errors[0] * 1e12}
     notes = []
+
+    # Ripple of the eight-cycle average over the run's second half
+    half = reference[0] + (reference[-1] - reference[0]) / 2
+    figures["ripple_peak_pct"], figures["ripple_rms_pct"] = (
+        100 * value for value in measure.ripple(windows, frequency_errors, half))
+
+    # Correlate each edge's correction (-c) with the detector's phase error at that edge and its neighbours
+    if codes is not None and MODES[mode]["frac"]:
+        kept = stamps >= half
+        correction = -np.asarray(codes, dtype=float)[np.clip(edge_index, 0, len(codes) - 1)]
+        for lag, value in measure.lag_correlations(correction[kept], errors[kept]).items():
+            figures[f"cancel_corr_{'m1' if lag < 0 else 'p1' if lag > 0 else '0'}"] = value
     if static is None:
         notes.append(f"no static_phase_error_ps: {reason}")
     else:
@@ -118,7 +136,8 @@ def judge(mode, reference, divider, output, ratios):
 def judge_run(mode, table, vdd):
     """Judge a recorded run."""
     reference, divider, output = edges(table, vdd)
-    return judge(mode, reference, divider, output, presented(table, divider, vdd))
+    return judge(mode, reference, divider, output, presented(table, divider, vdd),
+                 presented_codes(table, divider, vdd))
 
 
 def frequency_error(mode, frequency):

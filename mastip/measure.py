@@ -374,6 +374,47 @@ def presented_ratios(t, bits, edges, level):
     return [sum(int(wave[index] > level) << bit for bit, wave in enumerate(waves)) for index in indices]
 
 
+def presented_codes(t, bits, edges, level):
+    """Return the signed cancellation code that sign-magnitude bits (magnitude LSB first, the
+    sign last, set for a negative code) present at the last sample before each edge."""
+    if len(bits) < 2:
+        raise MeasureError("a code needs magnitude bits and a sign bit")
+    magnitudes = presented_ratios(t, bits[:-1], edges, level)
+    signs = presented_ratios(t, bits[-1:], edges, level)
+    return [-magnitude if sign else magnitude for magnitude, sign in zip(magnitudes, signs)]
+
+
+def lag_correlations(first, second, lags=(-1, 0, 1)):
+    """Return {lag: Pearson correlation of first[k] with second[k + lag]} over the pairs that
+    both hold. A constant series has no correlation and raises MeasureError."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape:
+        raise MeasureError(f"series of shapes {first.shape} and {second.shape} can't be paired")
+    result = {}
+    for lag in lags:
+        if lag >= 0:
+            a, b = first[:first.size - lag], second[lag:]
+        else:
+            a, b = first[-lag:], second[:second.size + lag]
+        kept = np.isfinite(a) & np.isfinite(b)
+        a, b = a[kept], b[kept]
+        if a.size < 3 or np.std(a) == 0 or np.std(b) == 0:
+            raise MeasureError(f"lag {lag}: {a.size} pairs, or a constant series, give no correlation")
+        result[lag] = float(np.corrcoef(a, b)[0, 1])
+    return result
+
+
+def ripple(times, frequency_errors, start):
+    """Return (peak, rms) of the relative frequency errors timed at or after start."""
+    times, frequency_errors = np.asarray(times, dtype=float), np.asarray(frequency_errors, dtype=float)
+    kept = frequency_errors[times >= start]
+    if kept.size == 0:
+        raise MeasureError(f"no frequency window ends after {start * 1e6:.3f} us")
+    if not np.all(np.isfinite(kept)):
+        raise MeasureError("a frequency window after the start holds too few edges")
+    return float(np.max(np.abs(kept))), float(np.sqrt(np.mean(kept ** 2)))
+
+
 def mean(t, y, start, stop):
     """Return the time average of y between start and stop."""
     t, y = _series(t, y)

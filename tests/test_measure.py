@@ -678,3 +678,36 @@ def test_correction_matches_needs_a_positive_prediction():
         measure.correction_matches(-37e-15, -37e-15)
     with pytest.raises(MeasureError):
         measure.correction_matches(np.nan, 37e-15)
+
+
+# presented_codes, lag_correlations and ripple
+def test_presented_codes_reads_sign_and_magnitude():
+    t = np.array([0, 4e-9, 6e-9, 14e-9, 16e-9, 20e-9])
+    magnitude = [np.array([1.8, 1.8, 0, 0, 1.8, 1.8]), np.array([0, 0, 1.8, 1.8, 0, 0]),
+                 np.zeros(6), np.array([0, 0, 0, 0, 1.8, 1.8])]
+    sign = np.array([0, 0, 1.8, 1.8, 0, 0])
+    assert measure.presented_codes(t, magnitude + [sign], [5e-9, 15e-9, 19e-9], 0.9) == [1, -2, 9]
+
+
+def test_lag_correlations_find_the_lag_of_a_delayed_copy():
+    rng = np.random.default_rng(3)
+    first = rng.normal(size=400)
+    second = np.roll(-first, 1)
+    result = measure.lag_correlations(first, second)
+    assert result[1] == pytest.approx(-1, abs=1e-9)
+    assert abs(result[0]) < 0.2 and abs(result[-1]) < 0.2
+
+
+def test_lag_correlations_of_a_constant_series_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.lag_correlations(np.ones(10), np.arange(10.0))
+
+
+def test_ripple_keeps_the_windows_after_start():
+    times = np.array([0.1, 0.5, 0.7, 0.9])
+    errors = np.array([0.05, 0.01, -0.002, 0.001])
+    peak, rms = measure.ripple(times, errors, 0.6)
+    assert peak == pytest.approx(0.002)
+    assert rms == pytest.approx(np.sqrt((0.002 ** 2 + 0.001 ** 2) / 2))
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(times, np.array([0, 0, np.nan, 0]), 0.6)
