@@ -7,13 +7,17 @@ from functools import lru_cache
 import numpy as np
 from scipy import interpolate, optimize, signal
 
-from mastip.mash import ACC_BITS, ACC_MASK, LFSR_BITS, LFSR_MASK, LFSR_TAP, RATIO_MAX, RATIO_MIN, mash_offsets
+from mastip.mash import (ACC_BITS, ACC_MASK, DITHER_SEED, LFSR_BITS, LFSR_MASK, LFSR_TAP, RATIO_MAX, RATIO_MIN,
+                         mash_offsets)
 
 FRAC_SCALE = 1 << ACC_BITS
 SETTLE_TOLERANCE = 1e-3
 AVERAGE_CYCLES = 8
 RIPPLE_WINDOW = (3e-6, 6e-6)
 MASH_CYCLES = 1 << 18
+CANCEL_STEPS = 16
+CANCEL_CODE_MAX = 15
+LOCKED_CYCLES = (100, 400)
 WELCH_SEGMENT = 1 << 14
 PADE_ORDER = 4
 
@@ -64,7 +68,9 @@ def _setting(name, setting):
 @dataclass(frozen=True)
 class Loop:
     """Loop parameters. k_cco is in Hz of f_vco per A into the pole node, g_vi in A/V from vctrl
-    to the pole node, i_cp and i_d are the pump and damping currents during a pulse."""
+    to the pole node, i_cp and i_d are the pump and damping currents during a pulse. The cancel
+    cell puts −cancel_gain · I_d · T_out · c/16 into the pole node at each divider edge, with its
+    centroid cancel_centroid (s) after the edge; a gain of 0 leaves it out."""
 
     f_ref: float
     n_ratio: float
@@ -74,10 +80,13 @@ class Loop:
     c1: float
     i_d: float
     f_pole: float
+    cancel_gain: float = 0.0
+    cancel_centroid: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
-            object.__setattr__(self, field.name, _positive(field.name, getattr(self, field.name)))
+            check = _not_negative if field.name.startswith("cancel_") else _positive
+            object.__setattr__(self, field.name, check(field.name, getattr(self, field.name)))
 
     @property
     def f_vco(self):
@@ -131,6 +140,16 @@ def open_loop(loop, f):
     pole = 1 + s / (2 * math.pi * loop.f_pole)
     delay = np.exp(-s / (2 * loop.f_ref))
     return loop.k_cco / (2 * loop.n_ratio) * proportional / (s * pole) * delay
+
+
+def cancel_path(loop, f):
+    """Output phase per unit of cancel code (in periods) over 1 + L: the proportional path's share
+    of L, scaled by the cancel gain and delayed by its centroid. Zero with the gain at 0."""
+    s = 2j * math.pi * _frequencies(f)
+    pole = 1 + s / (2 * math.pi * loop.f_pole)
+    delay = np.exp(-s / (2 * loop.f_ref) - s * loop.cancel_centroid)
+    proportional = loop.k_cco / (2 * loop.n_ratio) * loop.i_d / (s * pole) * delay
+    return loop.cancel_gain * proportional / (1 + open_loop(loop, f))
 
 
 def closed_loop(loop, f):
@@ -190,15 +209,63 @@ def unity_gain_hz(loop):
 
 # Noise
 
+def edge_errors(ratios, n_int, words):
+    """Each divider edge's error φ in output periods, positive when late, for the edge that ends
+    each ratio's cycle: the running sum of ratio − n_int − word/2^16, where word is the
+    modulator's input (frac plus the dither bit) of the cycle before, as the ratio takes it.
+
+    The sum fixes φ up to a constant, and since the modulator's own error (e2[k−1] − e2[k])
+    sums to a bounded value, its mean over the sequence is taken as zero.
+    """
+    ratios = np.asarray(ratios, dtype=float)
+    words = np.asarray(words, dtype=float)
+    earlier = np.concatenate((words[..., :1], words[..., :-1]), axis=-1)
+    running = np.cumsum(ratios - n_int - earlier / FRAC_SCALE, axis=-1)
+    return running - running.mean(axis=-1, keepdims=True)
+
+
+def cancel_codes(phi):
+    """c = round(16 φ), clamped to ±15."""
+    return np.clip(np.floor(CANCEL_STEPS * np.asarray(phi) + 0.5), -CANCEL_CODE_MAX, CANCEL_CODE_MAX)
+
+
+def _dither_words(frac, dither, cycles, lfsr=DITHER_SEED):
+    """The modulator's input word of each cycle from reset, as mash_ratios takes it."""
+    words = np.full(cycles, frac, dtype=float)
+    if not dither:
+        return words
+    for k in range(cycles):
+        words[k] += (lfsr >> (LFSR_BITS - 1)) & 1
+        feedback = ((lfsr >> (LFSR_BITS - 1)) ^ (lfsr >> (LFSR_TAP - 1))) & 1
+        lfsr = ((lfsr << 1) | feedback) & LFSR_MASK
+    return words
+
+
 @lru_cache(maxsize=32)
 def _mash_spectrum(n_int, frac, dither, f_ref):
+    """Welch grid, the PSD of the edge error, the PSD of the cancel code c/16 and their
+    cross-spectrum E[conj(edge error) · code]."""
     offsets = np.array(mash_offsets(n_int, frac, dither_en=dither, cycles=MASH_CYCLES), dtype=float)
 
     # Divider edge error in output periods, one MASH step per period
     edge_error = np.cumsum(offsets - offsets.mean())
-    f, density = signal.welch(edge_error, fs=f_ref, window="hann", nperseg=WELCH_SEGMENT,
-                              detrend="linear", scaling="density")
-    return f, density
+    options = dict(fs=f_ref, window="hann", nperseg=WELCH_SEGMENT, detrend="linear", scaling="density")
+    f, density = signal.welch(edge_error, **options)
+
+    # Cancel code of the modulator's own error, which leaves out the dither's slow walk
+    code = cancel_codes(edge_errors(offsets + n_int, n_int, _dither_words(frac, dither, MASH_CYCLES))) / CANCEL_STEPS
+    _, code_density = signal.welch(code, **options)
+    _, cross = signal.csd(edge_error, code, **options)
+    return f, density, code_density, cross
+
+
+def _on_grid(f, grid, density):
+    """Interpolate on the Welch grid, extended below its first bin as f²."""
+    first = grid[1]
+    result = np.interp(f, grid, density.real) + 1j * np.interp(f, grid, density.imag)
+    low = f < first
+    result[low] = density[1] * (f[low] / first) ** 2
+    return result if np.iscomplexobj(density) else result.real
 
 
 def mash_edge_psd(f, f_ref, n_int, frac, dither=False):
@@ -212,24 +279,60 @@ def mash_edge_psd(f, f_ref, n_int, frac, dither=False):
     n_int, frac = _setting("mash setting", (n_int, frac))
     if np.any(f > f_ref / 2 * (1 + 1e-12)):
         raise ModelError("the MASH spectrum ends at f_ref / 2")
-    grid, density = _mash_spectrum(n_int, frac, bool(dither), f_ref)
-
-    # Interpolate on the Welch grid
-    first = grid[1]
-    result = np.interp(f, grid, density)
-    low = f < first
-    result[low] = density[1] * (f[low] / first) ** 2
-    return result
+    grid, density, _, _ = _mash_spectrum(n_int, frac, bool(dither), f_ref)
+    return _on_grid(f, grid, density)
 
 
-def noise_by_source(loop, f, sources, mash=None):
+def mash_output_psd(loop, f, n_int, frac, dither=False):
+    """One-sided PSD (rad²/Hz) of clk_out's phase from the MASH, with the loop's cancellation.
+
+    The integral path sees the edge error φ, the proportional path the residual φ − gain · c/16
+    delayed by the cancel centroid.
+    """
+    f = _frequencies(f)
+    n_int, frac = _setting("mash setting", (n_int, frac))
+    if np.any(f > loop.f_ref / 2 * (1 + 1e-12)):
+        raise ModelError("the MASH spectrum ends at f_ref / 2")
+    grid, density, code_density, cross = _mash_spectrum(n_int, frac, bool(dither), loop.f_ref)
+    through = closed_loop(loop, f)
+    output = np.abs(through) ** 2 * _on_grid(f, grid, density)
+    if loop.cancel_gain:
+        cancel = cancel_path(loop, f)
+        output = (output + np.abs(cancel) ** 2 * _on_grid(f, grid, code_density)
+                  - 2 * np.real(np.conj(through) * cancel * _on_grid(f, grid, cross)))
+    return (2 * math.pi) ** 2 * output
+
+
+def pump_duty(overlap, phase_errors=None, f_ref=None):
+    """(white, flicker) shares of the pump's on-state noise over a reference period.
+
+    Each of UP and DN is on for the reset overlap plus its own pulse, and carries half of the
+    on-state noise. White noise scales with the mean on-time, while flicker, being slow, scales
+    with the square of each source's mean duty. Without phase errors both sources see the overlap
+    alone.
+    """
+    overlap = _not_negative("overlap", overlap)
+    if phase_errors is None:
+        return overlap, overlap ** 2
+    f_ref = _positive("f_ref", f_ref)
+    errors = np.asarray(phase_errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ModelError("phase_errors must be a non-empty array of finite times")
+    up = overlap + np.mean(np.maximum(errors, 0.0)) * f_ref
+    down = overlap + np.mean(np.maximum(-errors, 0.0)) * f_ref
+    return float((up + down) / 2), float((up ** 2 + down ** 2) / 2)
+
+
+def noise_by_source(loop, f, sources, mash=None, phase_errors=None):
     """Phase noise at clk_out per source.
 
     Returns {"pump", "pole", "ring"[, "mash"]: S_φ(f)}, one-sided, in rad²/Hz at clk_out
     (f_out = f_vco / 2). The reference is taken as clean. Pump, pole-node and ring figures are
     estimates from simulated sensitivities and device noise, since the simulator's transient
     devices are silent and it has no periodic noise analysis. mash = (n_int, frac, dither) adds
-    the quantisation of the bit-exact MASH 1-1 sequence, and f must then end at f_ref / 2.
+    the quantisation of the bit-exact MASH 1-1 sequence with the loop's cancellation, and f must
+    then end at f_ref / 2. phase_errors (t_div − t_ref, s) set the pump's duty beside its reset
+    overlap; without them the pump is taken as on for the overlap alone.
     """
     f = _frequencies(f)
     if not isinstance(sources, NoiseSources):
@@ -239,7 +342,8 @@ def noise_by_source(loop, f, sources, mash=None):
     to_output = _vco_path(loop, s) * error
 
     # Pump noise reaches the pole node through C1 and the V-I converter
-    pump = sources.pump_duty * (sources.pump_white + sources.pump_flicker / f)
+    white_share, flicker_share = pump_duty(sources.pump_duty, phase_errors, loop.f_ref)
+    pump = white_share * sources.pump_white + flicker_share * sources.pump_flicker / f
     pole = sources.pole_white + sources.pole_flicker / f
     spectra = {
         "pump": pump * np.abs(loop.g_vi / (loop.c1 * s) * to_output) ** 2,
@@ -256,8 +360,7 @@ def noise_by_source(loop, f, sources, mash=None):
             n_int, frac, dither = mash
         except (TypeError, ValueError):
             raise ModelError(f"mash must be (n_int, frac, dither), not {mash!r}") from None
-        edges = mash_edge_psd(f, loop.f_ref, n_int, frac, dither)
-        spectra["mash"] = (2 * math.pi) ** 2 * edges * np.abs(closed_loop(loop, f)) ** 2
+        spectra["mash"] = mash_output_psd(loop, f, n_int, frac, dither)
     return spectra
 
 
@@ -345,14 +448,16 @@ def _solve_edge(phase, pole_current, drive, slope, f_base, loop, tau, target):
     return u
 
 
-def simulate(loop, ratios, f_start, phase_step=0.0, control_offset=0.0):
+def simulate(loop, ratios, f_start, phase_step=0.0, control_offset=0.0, cancel=None):
     """Run the loop pulse by pulse, one reference cycle at a time.
 
     ratios holds the divider ratio of each cycle, shape (runs, cycles), in clk_out periods. The
     oscillator starts at f_start with the control and pole node at equilibrium plus
     control_offset (V, per run), and the first div edge comes phase_step after the first
-    reference edge. Returns reference edge times, phase errors t_div − t_ref (runs, cycles) and
-    the oscillator phase in cycles at t = 0 and at each reference edge (runs, cycles + 1).
+    reference edge. cancel holds the charge (C) that the cancel cell puts into the pole node at
+    each div edge, shape of ratios, with its centroid loop.cancel_centroid after the edge. Returns
+    reference edge times, phase errors t_div − t_ref (runs, cycles) and the oscillator phase in
+    cycles at t = 0 and at each reference edge (runs, cycles + 1).
     """
     ratios = np.atleast_2d(np.asarray(ratios, dtype=float))
     if ratios.size == 0 or ratios.ndim != 2 or not np.all(np.isfinite(ratios)) or np.any(ratios <= 0):
@@ -364,6 +469,13 @@ def simulate(loop, ratios, f_start, phase_step=0.0, control_offset=0.0):
     runs, cycles = ratios.shape
     tau = 1 / (2 * math.pi * loop.f_pole)
     ramp = loop.i_cp / loop.c1
+    if cancel is not None:
+        cancel = np.broadcast_to(np.asarray(cancel, dtype=float), ratios.shape)
+        if not np.all(np.isfinite(cancel)):
+            raise ModelError("cancel charges must be finite")
+        centroid = loop.cancel_centroid
+        if centroid >= period / 2:
+            raise ModelError(f"cancel centroid {centroid} must lie within half a reference period")
 
     # Start at equilibrium, shifted by the control offset
     control = np.broadcast_to(np.asarray(control_offset, dtype=float), (runs,)).copy()
@@ -396,7 +508,17 @@ def simulate(loop, ratios, f_start, phase_step=0.0, control_offset=0.0):
         lead = np.clip(lead, 0.0, edge - time)
         lead_current, _ = _segment(pole_current, drive, 0.0, lead, tau)
         down_width = edge - time - lead
-        down_current, down_area = _segment(lead_current, drive - loop.i_d, -loop.g_vi * ramp, down_width, tau)
+        if cancel is None:
+            down_current, down_area = _segment(lead_current, drive - loop.i_d, -loop.g_vi * ramp, down_width, tau)
+        else:
+            # Split the DN pulse where the cancel charge lands, a step of the pole current
+            inside = early & (centroid < down_width) & (cancel[:, k] != 0)
+            before = np.where(inside, centroid, down_width)
+            first_current, first_area = _segment(lead_current, drive - loop.i_d, -loop.g_vi * ramp, before, tau)
+            first_current = first_current + np.where(inside, cancel[:, k] / tau, 0.0)
+            down_current, second_area = _segment(first_current, drive - loop.i_d - loop.g_vi * ramp * before,
+                                                 -loop.g_vi * ramp, down_width - before, tau)
+            down_area = first_area + second_area
         down_phase = target + f_start * down_width + loop.k_cco * down_area
 
         # Reference first, an UP pulse until the div edge
@@ -406,6 +528,7 @@ def simulate(loop, ratios, f_start, phase_step=0.0, control_offset=0.0):
         up_current, up_area = _segment(free_current, drive + loop.i_d, loop.g_vi * ramp, up_width, tau)
 
         # Keep the branch that happened
+        division = np.where(early, time + lead, edge + up_width)
         errors[:, k] = np.where(early, lead - (edge - time), up_width)
         phases[:, k + 1] = np.where(early, down_phase, free_phase)
         pole_current = np.where(early, down_current, up_current)
@@ -416,6 +539,19 @@ def simulate(loop, ratios, f_start, phase_step=0.0, control_offset=0.0):
             raise ModelError(f"cycle slip at reference edge {k}: the div edge lags by half a period")
         if k + 1 < cycles:
             target = target + 2 * ratios[:, k]
+
+        # Run free to a cancel charge that lands after the pulse, and add it there
+        if cancel is not None and k + 1 < cycles:
+            pending = (cancel[:, k] != 0) & ~inside
+            landing = division + centroid
+            gap = np.where(pending, landing - time, 0.0)
+            moved_current, moved_area = _segment(pole_current, loop.g_vi * control, 0.0, gap, tau)
+            moved_phase = phase + f_start * gap + loop.k_cco * moved_area
+            if np.any(pending & ((landing >= reference[k + 1]) | (moved_phase >= target))):
+                raise ModelError(f"the cancel charge of div edge {k} lands after the next edge")
+            pole_current = np.where(pending, moved_current + cancel[:, k] / tau, pole_current)
+            phase = np.where(pending, moved_phase, phase)
+            time = np.where(pending, landing, time)
     return reference, errors, phases
 
 
@@ -482,11 +618,13 @@ def step_response(loop, t_stop, phase_step=2e-9, freq_error=0.0, ratios=None):
     return reference, errors[0]
 
 
-def mash_batch(settings, acc1, acc2, lfsr, dither):
+def mash_batch(settings, acc1, acc2, lfsr, dither, words=False):
     """Ratio sequences of many MASH 1-1 runs at once, bit for bit with mash_ratios.
 
     settings is a list of ((n_int, frac), cycles) applied one after another with the state
-    carried across, as the RTL does at a hop. acc1, acc2 and lfsr are start states per run.
+    carried across, as the RTL does at a hop. acc1, acc2 and lfsr are start states per run. With
+    words, the modulator's input word of each cycle (frac plus the dither bit, 0 in the integer
+    setting) comes back too, as (ratios, words).
     """
     acc1 = np.asarray(acc1, dtype=np.int64).copy()
     acc2 = np.asarray(acc2, dtype=np.int64).copy()
@@ -499,10 +637,11 @@ def mash_batch(settings, acc1, acc2, lfsr, dither):
         raise ModelError("lfsr start states must be non-zero 23-bit values")
     carry1_last = np.zeros_like(acc1)
     carry2_last = np.zeros_like(acc1)
-    sequences = []
+    sequences, inputs = [], []
     for setting, cycles in settings:
         n_int, frac = _setting("setting", setting)
         block = np.empty((acc1.size, cycles), dtype=np.int64)
+        taken = np.zeros((acc1.size, cycles), dtype=np.int64)
         for k in range(cycles):
             # Evaluate both stages, the second on the registered first, then clock every register
             bit = (lfsr >> (LFSR_BITS - 1)) & 1 if dither else 0
@@ -513,6 +652,7 @@ def mash_batch(settings, acc1, acc2, lfsr, dither):
                 feedback = ((lfsr >> (LFSR_BITS - 1)) ^ (lfsr >> (LFSR_TAP - 1))) & 1
                 lfsr = ((lfsr << 1) | feedback) & LFSR_MASK
                 block[:, k] = np.clip(n_int + carry1_last + carry - carry2_last, RATIO_MIN, RATIO_MAX)
+                taken[:, k] = frac + bit
                 acc1 = sum1 & ACC_MASK
                 acc2 = sum2 & ACC_MASK
                 carry1_last = sum1 >> ACC_BITS
@@ -524,6 +664,9 @@ def mash_batch(settings, acc1, acc2, lfsr, dither):
                 carry1_last[:] = 0
                 carry2_last[:] = 0
         sequences.append(block)
+        inputs.append(taken)
+    if words:
+        return np.concatenate(sequences, axis=1), np.concatenate(inputs, axis=1)
     return np.concatenate(sequences, axis=1)
 
 
@@ -534,14 +677,44 @@ def _mean_ratio(setting, dither):
     return n_int + (frac + (0.5 if dither else 0.0)) / FRAC_SCALE
 
 
+def _cancel_charges(loop, ratios, n_ints, words, periods):
+    """Charge that the cancel cell puts into the pole node at each div edge, from the edge error
+    of the cycle that the edge ends, at each cycle's n_int and output period."""
+    phi = edge_errors(ratios, n_ints, words)
+    charge = -loop.cancel_gain * loop.i_d * periods * cancel_codes(phi) / CANCEL_STEPS
+    return np.concatenate((np.zeros((ratios.shape[0], 1)), charge[:, :-1]), axis=1)
+
+
+def _start_states(seeds, seed):
+    generator = np.random.default_rng(seed)
+    return (generator.integers(0, FRAC_SCALE, seeds), generator.integers(0, FRAC_SCALE, seeds),
+            generator.integers(1, LFSR_MASK + 1, seeds))
+
+
+def locked_errors(loop, setting, dither=True, seeds=4, seed=1):
+    """Phase errors t_div − t_ref (s) of the loop locked at a setting with the MASH running and the
+    loop's cancellation, after the start from equilibrium has settled, shape (seeds, cycles)."""
+    setting = _setting("setting", setting)
+    settle, keep = LOCKED_CYCLES
+    cycles = settle + keep
+    ratios, words = mash_batch([(setting, cycles)], *_start_states(int(seeds), seed), dither, words=True)
+    mean = _mean_ratio(setting, dither)
+    cancel = None
+    if loop.cancel_gain:
+        cancel = _cancel_charges(loop, ratios.astype(float), setting[0], words, 1 / (mean * loop.f_ref))
+    _, errors, _ = simulate(loop, ratios.astype(float), 2 * mean * loop.f_ref, cancel=cancel)
+    return errors[:, settle:]
+
+
 def hop(loop, start, stop, t_stop=6e-6, seeds=1, dither=True, mash=True, t_before=5e-6, seed=1):
     """Eight-cycle average output frequency after a change of N.
 
     The loop runs t_before at start, locked from equilibrium, and then at stop. With mash the
     divider follows the MASH from random accumulator and dither states (one run per seed), else
-    the mean ratio. A setting with frac 0 is the integer setting. The hop is timed at the div
-    edge that starts the first cycle at stop's ratio. Returns (times after the hop, relative error of the average against stop's
-    N · f_ref, shape (runs, samples)).
+    the mean ratio. A setting with frac 0 is the integer setting. With the MASH the loop's
+    cancellation runs too. The hop is timed at the div edge that starts the first cycle at stop's
+    ratio. Returns (times after the hop, relative error of the average against stop's N · f_ref,
+    shape (runs, samples)).
     """
     start = _setting("start", start)
     stop = _setting("stop", stop)
@@ -556,19 +729,22 @@ def hop(loop, start, stop, t_stop=6e-6, seeds=1, dither=True, mash=True, t_befor
         raise ModelError("t_before must cover the averaging window")
 
     # Draw the start states of the modulator
+    cancel = None
     if mash:
-        generator = np.random.default_rng(seed)
-        acc1 = generator.integers(0, FRAC_SCALE, seeds)
-        acc2 = generator.integers(0, FRAC_SCALE, seeds)
-        lfsr = generator.integers(1, LFSR_MASK + 1, seeds)
-        ratios = mash_batch([(start, before), (stop, after)], acc1, acc2, lfsr, dither).astype(float)
+        ratios, words = mash_batch([(start, before), (stop, after)], *_start_states(seeds, seed), dither, words=True)
+        ratios = ratios.astype(float)
+        if loop.cancel_gain:
+            n_ints = np.repeat([start[0], stop[0]], [before, after])
+            periods = 1 / (np.repeat([_mean_ratio(start, dither), _mean_ratio(stop, dither)], [before, after])
+                           * loop.f_ref)
+            cancel = _cancel_charges(loop, ratios, n_ints, words, periods)
     else:
         ratios = np.concatenate((np.full(before, _mean_ratio(start, dither)),
                                  np.full(after, _mean_ratio(stop, dither))))[None, :]
 
     # Eight-cycle average of the output frequency at each reference edge
     f_lock = 2 * _mean_ratio(start, dither) * loop.f_ref
-    reference, _, phases = simulate(loop, ratios, f_lock)
+    reference, _, phases = simulate(loop, ratios, f_lock, cancel=cancel)
     window = AVERAGE_CYCLES / loop.f_ref
     average = (phases[:, AVERAGE_CYCLES:] - phases[:, :-AVERAGE_CYCLES]) / (2 * window)
     target = (stop[0] + stop[1] / FRAC_SCALE) * loop.f_ref
@@ -596,29 +772,46 @@ def last_exit(times, errors, tolerance=SETTLE_TOLERANCE):
     return float(times[index] + share * (times[index + 1] - times[index]))
 
 
+def ripple(times, errors, transient, window=RIPPLE_WINDOW):
+    """Peak and rms of the ripple in % over the window, after each run's mean transient is taken
+    off. transient is (runs, samples) or one path (samples) that every run shares."""
+    times = np.asarray(times, dtype=float)
+    errors = np.atleast_2d(np.asarray(errors, dtype=float))
+    transient = np.asarray(transient, dtype=float)
+    if errors.shape[-1] != times.size or transient.shape[-1] != times.size:
+        raise ModelError("errors and transient must have one sample per time")
+    stationary = (times >= window[0]) & (times <= window[1])
+    if not np.any(stationary):
+        raise ModelError(f"the run ends at {times[-1]:.3g} s, before the ripple window")
+    rest = (errors - transient)[:, stationary]
+    return float(np.max(np.abs(rest)) * 100), float(np.sqrt(np.mean(rest ** 2)) * 100)
+
+
 def settling(loop, start=(9, 39322), stop=(10, 5243), seeds=100, t_stop=6e-6, dither=True, seed=1):
     """Settling of the eight-cycle average output frequency to ±0.1 % after a hop in one band.
 
-    settle_us is the longest last exit over the seeds with the MASH running, ripple_peak_pct and
-    ripple_rms_pct describe the average from 3 to 6 µs after the hop over every seed, and
-    transient_settle_us is the settling with the MASH replaced by its mean. A run still outside
-    the band at t_stop reads inf.
+    settle_us is the longest last exit over the seeds with the MASH and the loop's cancellation
+    running. A last exit in the second half of the run is ripple rather than settling, so then
+    settle_us reads inf and late_seeds counts the seeds that exit there (a seed still outside at
+    t_stop among them). ripple_peak_pct and ripple_rms_pct describe the average from 3 to 6 µs
+    after the hop less the mean-ratio transient, over every seed, and transient_settle_us is the
+    settling of that transient alone.
     """
     times, errors = hop(loop, start, stop, t_stop, seeds, dither, mash=True, seed=seed)
-    settle = max(last_exit(times, run) for run in errors)
+    exits = np.array([last_exit(times, run) for run in errors])
+    late = int(np.count_nonzero(exits > t_stop / 2))
 
-    # Ripple over the stationary window
-    stationary = (times >= RIPPLE_WINDOW[0]) & (times <= min(RIPPLE_WINDOW[1], t_stop))
-    if not np.any(stationary):
-        raise ModelError(f"t_stop {t_stop} ends before the ripple window")
-    ripple = errors[:, stationary]
-
-    # Transient alone with the mean ratio
+    # Transient alone with the mean ratio, which every seed shares
     mean_times, mean_errors = hop(loop, start, stop, t_stop, 1, dither, mash=False)
+    if not np.array_equal(mean_times, times):
+        raise ModelError("the mean-ratio run has another time grid")
     transient = last_exit(mean_times, mean_errors[0])
-    return {"settle_us": settle * 1e6,
-            "ripple_peak_pct": float(np.max(np.abs(ripple)) * 100),
-            "ripple_rms_pct": float(np.sqrt(np.mean(ripple ** 2)) * 100),
+    peak, rms = ripple(times, errors, mean_errors[0], (RIPPLE_WINDOW[0], min(RIPPLE_WINDOW[1], t_stop)))
+    return {"settle_us": math.inf if late else float(exits.max()) * 1e6,
+            "late_seeds": late,
+            "seeds": int(seeds),
+            "ripple_peak_pct": peak,
+            "ripple_rms_pct": rms,
             "transient_settle_us": transient * 1e6}
 
 
@@ -627,7 +820,7 @@ def spur_dbc(loop, n_int, frac):
 
     Dither spreads the spurs into noise, so this is the worst case of the dither setting. The
     sequence repeats within 2^17 cycles, so one window of that length holds whole periods and
-    every spur falls on a bin.
+    every spur falls on a bin. The loop's cancellation acts on the proportional path.
     """
     n_int, frac = _setting("setting", (n_int, frac))
     if frac == 0:
@@ -635,13 +828,20 @@ def spur_dbc(loop, n_int, frac):
     length = 1 << (ACC_BITS + 1)
     offsets = np.array(mash_offsets(n_int, frac, cycles=2 * length), dtype=float)[length:]
 
-    # Line amplitudes of the edge error in output periods
+    # Lines of the edge error in output periods
     edge_error = np.cumsum(offsets - frac / FRAC_SCALE)
-    lines = np.fft.rfft(edge_error - edge_error.mean())[1:]
+    edge_error = edge_error - edge_error.mean()
+    lines = np.fft.rfft(edge_error)[1:]
     f = np.arange(1, lines.size + 1) * loop.f_ref / length
-    amplitude = 2 * np.abs(lines) / length
+    output = np.abs(lines) * np.abs(closed_loop(loop, f))
+
+    # Take off the cancel code's lines through the proportional path
+    if loop.cancel_gain:
+        codes = np.fft.rfft(cancel_codes(edge_error) / CANCEL_STEPS)[1:]
+        output = np.abs(lines * closed_loop(loop, f) - codes * cancel_path(loop, f))
+    amplitude = 2 * output / length
     amplitude[-1] /= 2
 
     # Each sideband carries half the phase deviation
-    deviation = 2 * math.pi * amplitude * np.abs(closed_loop(loop, f))
+    deviation = 2 * math.pi * amplitude
     return float(20 * np.log10(np.max(deviation) / 2))
