@@ -2,6 +2,7 @@
 """Phase-domain model bench."""
 
 import argparse
+import dataclasses
 import math
 import resource
 import sys
@@ -19,8 +20,13 @@ from mastip.calibration import setting
 HOP_START = (9, 39322)
 HOP_STOP = (10, 5243)
 JITTER_SETTING = (10, 5243)
+SETTLE_SEEDS = 100
+SETTLE_STOP = 6e-6
 GRID_FRACTIONS = (0.1, 0.25, 0.5, 0.75, 0.9)
 OFFSETS = np.geomspace(10e3, 25e6, 400)
+CANCEL_DECK = spice.ROOT / "bench/decks/cancel.sp"
+CANCEL_FIGURES = ("gain_300", "gain_600", "centroid_300_ns", "centroid_600_ns")
+CANCEL_ENDS = (300e6, 600e6)
 
 
 def ratio_of(n_int, frac):
@@ -45,15 +51,46 @@ def choose_band(rows, n_int, frac):
     return band
 
 
-class Corner:
-    """What the blocks measured at one corner, and the loop that the calibration sets up from it."""
+def cancel_deck_text(setup, text):
+    """The cancel bench's deck on this bench's header and cells, as sign-off runs it: the title
+    line replaced by the preamble and the deck's own includes dropped."""
+    lines = text.splitlines()
+    body = [line.replace("$ROOT", str(spice.ROOT)) for line in lines[1:]
+            if not line.strip().lower().startswith((".include", ".lib"))]
+    return setup.preamble(lines[0] if lines else "mastip cancel", standard_cells=True) + "\n".join(body) + "\n"
 
-    def __init__(self, table, holds, pump, c1, per_code):
+
+def cancel_figures(setup):
+    """Gain and centroid of the cancel cell at 300 and 600 MHz, from the cancel bench's deck."""
+    if not CANCEL_DECK.is_file():
+        raise blocks.BlockError(f"{CANCEL_DECK.relative_to(spice.ROOT)} is missing, so the model has no measured "
+                                f"cancel gain or centroid")
+    log = spice.run(setup, "cancel", cancel_deck_text(setup, CANCEL_DECK.read_text()))
+    found = spice.values(log, CANCEL_FIGURES)
+    for name in CANCEL_FIGURES:
+        print(f"cancel {name} = {found[name]:.4g}", flush=True)
+    return found
+
+
+def cancel_at(cancel, f_out):
+    """(gain, centroid in s) at an output frequency, interpolated in T_out between 300 and 600 MHz."""
+    share = (1 / f_out - 1 / CANCEL_ENDS[0]) / (1 / CANCEL_ENDS[1] - 1 / CANCEL_ENDS[0])
+    gain = cancel["gain_300"] + share * (cancel["gain_600"] - cancel["gain_300"])
+    centroid = cancel["centroid_300_ns"] + share * (cancel["centroid_600_ns"] - cancel["centroid_300_ns"])
+    return gain, centroid * 1e-9
+
+
+class Corner:
+    """What the blocks measured at one corner, and the loop that the calibration sets up from it.
+    cancel holds the cancel bench's figures; without them the loop has no cancellation."""
+
+    def __init__(self, table, holds, pump, c1, per_code, cancel=None):
         self.table = table
         self.holds = holds
         self.pump = pump
         self.c1 = c1
         self.per_code = per_code
+        self.cancel = cancel
 
     def choose(self, n_int, frac):
         """Band and damping code of the calibration at a setting."""
@@ -65,17 +102,19 @@ class Corner:
                                       self.holds[(band, HOLD_HIGH)], f_out)
 
     def loop(self, n_int, frac, band, code):
-        """The model loop locked at a setting in a band, with a damping code."""
+        """The model loop locked at a setting in a band, with a damping code, and the cancellation
+        in a fractional setting."""
         ratio = ratio_of(n_int, frac)
         point = self.point(band, ratio * F_REF)
+        gain, centroid = cancel_at(self.cancel, ratio * F_REF) if self.cancel and frac else (0.0, 0.0)
         return point, model.Loop(f_ref=F_REF, n_ratio=ratio, k_cco=point.k_cco, g_vi=point.g_vi,
                                  i_cp=self.pump, c1=self.c1, i_d=blocks.damping_current(point, code, self.per_code),
-                                 f_pole=point.f_pole)
+                                 f_pole=point.f_pole, cancel_gain=gain, cancel_centroid=centroid)
 
 
-def measure_blocks(setup, record, noise_setting=JITTER_SETTING):
+def measure_blocks(setup, record, noise_setting=JITTER_SETTING, with_cancel=False):
     """(Corner, noise sources): every block figure that the model takes at this corner, and the
-    device noise at a setting (none without one)."""
+    device noise at a setting (none without one). with_cancel runs the cancel bench's deck too."""
     print(f"model bench at {setup.corner}: measuring the blocks (schematic)", flush=True)
 
     # Measure the damping DAC, the pump and C1 beside the band table's runs, since none needs
@@ -84,10 +123,12 @@ def measure_blocks(setup, record, noise_setting=JITTER_SETTING):
         measured_dac = pool.submit(damp.measure_damp, setup, code=blocks.CAL_CODE)
         measured_pump = pool.submit(decks.pump_current, setup)
         measured_c1 = pool.submit(decks.loop_capacitance, setup)
+        measured_cancel = pool.submit(cancel_figures, setup) if with_cancel else None
         table, runs = blocks.measure_band_runs(setup)
         measured_noise = pool.submit(noise_at, setup, table, *noise_setting) if noise_setting else None
         dac, pump, c1 = measured_dac.result(), measured_pump.result(), measured_c1.result()
         sources = measured_noise.result() if measured_noise else None
+        cancel = measured_cancel.result() if measured_cancel else None
     per_code = blocks.pulse_per_code(dac)
     damp.print_figures(dac)
     print(f"damp_pulse_per_code = {per_code:.4g}", flush=True)
@@ -111,7 +152,7 @@ def measure_blocks(setup, record, noise_setting=JITTER_SETTING):
     print(f"pump_up_ua = {pump['up'] * 1e6:.4g}")
     print(f"pump_dn_ua = {pump['down'] * 1e6:.4g}")
     print(f"c1_pf = {c1 * 1e12:.4g}", flush=True)
-    return Corner(table, holds, (pump["up"] + pump["down"]) / 2, c1, per_code), sources
+    return Corner(table, holds, (pump["up"] + pump["down"]) / 2, c1, per_code, cancel), sources
 
 
 def noise_at(setup, table, n_int, frac):
@@ -145,50 +186,71 @@ def settling_row(corner):
               f"480 MHz, so the logic would not hop in one band", flush=True)
         return
     _, loop = corner.loop(*HOP_STOP, band, code)
+    print(f"hop 480 to 504 MHz in band {band}, code {code}, over {SETTLE_SEEDS} accumulator states and dither "
+          f"seeds, cancel gain {loop.cancel_gain:.3f} and centroid {loop.cancel_centroid * 1e9:.2f} ns", flush=True)
+    for suffix, each in (("", loop), ("_off", dataclasses.replace(loop, cancel_gain=0.0))):
+        # Report a cycle slip during the hop as a loop that does not settle, not as a failed bench
+        try:
+            settled = model.settling(each, start=HOP_START, stop=HOP_STOP, seeds=SETTLE_SEEDS, t_stop=SETTLE_STOP)
+        except model.ModelError as error:
+            if not str(error).startswith("cycle slip"):
+                raise
+            print(f"settle_us{suffix} not printed: the model's loop slips a cycle during the hop ({error})", flush=True)
+            continue
+        for line in settling_lines(settled, suffix, SETTLE_STOP):
+            print(line, flush=True)
 
-    # Report a cycle slip during the hop as a loop that does not settle, not as a failed bench
-    try:
-        settled = model.settling(loop, start=HOP_START, stop=HOP_STOP)
-    except model.ModelError as error:
-        if not str(error).startswith("cycle slip"):
-            raise
-        print(f"settle_us not printed: the model's loop slips a cycle during the hop ({error})", flush=True)
-        return
-    print(f"hop 480 to 504 MHz in band {band}, code {code}, over 100 accumulator states and dither seeds", flush=True)
+
+def settling_lines(settled, suffix="", t_stop=6e-6):
+    """The settling figures of model.settling as the bench prints them."""
     if math.isfinite(settled["settle_us"]):
-        print(f"settle_us = {settled['settle_us']:.4g}")
+        lines = [f"settle_us{suffix} = {settled['settle_us']:.4g}"]
     else:
-        print("settle_us not printed: at least one seed is still outside 0.1 % at 6 us, the end of the run")
-    print(f"ripple_peak_pct = {settled['ripple_peak_pct']:.4g}")
-    print(f"transient_settle_us = {settled['transient_settle_us']:.4g}", flush=True)
+        lines = [f"settle_us{suffix} not printed: not settled, {settled['late_seeds']} of {settled['seeds']} seeds "
+                 f"last leave 0.1 % in the second half of the {t_stop * 1e6:.3g} us run, which is ripple"]
+    return lines + [f"ripple_peak_pct{suffix} = {settled['ripple_peak_pct']:.4g}",
+                    f"ripple_rms_pct{suffix} = {settled['ripple_rms_pct']:.4g}",
+                    f"transient_settle_us{suffix} = {settled['transient_settle_us']:.4g}"]
 
 
 def jitter_rows(corner, sources, plot_path, corner_name):
     """Jitter at 504 MHz, and the worst jitter and spur over the fractional settings."""
     print("note: jitter and phase noise are estimates from simulated sensitivities (ISF, gains) and device "
           "noise (.noise), since ngspice has no periodic noise analysis; the reference is taken as clean, and "
-          "every setting takes the device noise measured at 504 MHz", flush=True)
-    worst_jitter, worst_spur = [], []
+          "every setting takes the device noise measured at 504 MHz; the pump's duty comes from the model's "
+          "locked phase errors at each setting", flush=True)
+    worst = {"": ([], []), "_off": ([], [])}
     for n_int, frac in grid_settings():
         band, code = corner.choose(n_int, frac)
         _, loop = corner.loop(n_int, frac, band, code)
-        by_source = model.noise_by_source(loop, OFFSETS, sources, mash=(n_int, frac, True))
-        jitter = model.jitter_s(OFFSETS, sum(by_source.values()), loop.f_out)
-        spur = model.spur_dbc(loop, n_int, frac)
+        figures = []
+        for suffix, each in (("", loop), ("_off", dataclasses.replace(loop, cancel_gain=0.0))):
+            errors = model.locked_errors(each, (n_int, frac))
+            by_source = model.noise_by_source(each, OFFSETS, sources, mash=(n_int, frac, True), phase_errors=errors)
+            jitter = model.jitter_s(OFFSETS, sum(by_source.values()), each.f_out)
+            spur = model.spur_dbc(each, n_int, frac)
+            worst[suffix][0].append(jitter)
+            worst[suffix][1].append(spur)
+            figures.append((jitter, spur))
+            if (n_int, frac) != JITTER_SETTING:
+                continue
+            white, flicker = model.pump_duty(sources.pump_duty, errors, each.f_ref)
+            print(f"jitter_ps{suffix} = {jitter * 1e12:.4g}", flush=True)
+            print(f"pump duty{suffix}: white {white:.4f}, flicker {math.sqrt(flicker):.4f} squared, against the "
+                  f"reset overlap {sources.pump_duty:.4f}", flush=True)
+            for name, density in by_source.items():
+                print(f"jitter{suffix} from {name}: {model.jitter_s(OFFSETS, density, each.f_out) * 1e12:.2f} ps",
+                      flush=True)
+            if plot_path and not suffix:
+                plot(plot_path, OFFSETS, by_source, corner_name)
+        (jitter, spur), (jitter_off, spur_off) = figures
         print(f"N {loop.n_ratio:.4f} ({loop.f_out / 1e6:.1f} MHz): band {band}, code {code}, "
-              f"f_c {loop.crossover_hz / 1e6:.3f} MHz, jitter {jitter * 1e12:.2f} ps, spur {spur:.1f} dBc "
-              f"(dither off)", flush=True)
-        worst_jitter.append(jitter)
-        worst_spur.append(spur)
-        if (n_int, frac) != JITTER_SETTING:
-            continue
-        print(f"jitter_ps = {jitter * 1e12:.4g}", flush=True)
-        for name, density in by_source.items():
-            print(f"jitter from {name}: {model.jitter_s(OFFSETS, density, loop.f_out) * 1e12:.2f} ps", flush=True)
-        if plot_path:
-            plot(plot_path, OFFSETS, by_source, corner_name)
-    print(f"jitter_worst_ps = {max(worst_jitter) * 1e12:.4g}")
-    print(f"spur_dbc = {max(worst_spur):.4g}", flush=True)
+              f"f_c {loop.crossover_hz / 1e6:.3f} MHz, cancel gain {loop.cancel_gain:.3f} and centroid "
+              f"{loop.cancel_centroid * 1e9:.2f} ns, jitter {jitter * 1e12:.2f} ps ({jitter_off * 1e12:.2f} off), "
+              f"spur {spur:.1f} dBc ({spur_off:.1f} off, dither off)", flush=True)
+    for suffix, (jitters, spurs) in worst.items():
+        print(f"jitter_worst_ps{suffix} = {max(jitters) * 1e12:.4g}")
+        print(f"spur_dbc{suffix} = {max(spurs):.4g}", flush=True)
 
 
 def plot(path, offsets, by_source, corner_name):
@@ -222,8 +284,8 @@ def main():
     args = parser.parse_args()
     setup = spice.Setup.from_environment(Path(args.out).resolve(), args.corner)
 
-    # Measure the blocks and the device noise
-    corner, sources = measure_blocks(setup, args.record)
+    # Measure the blocks, the cancel cell and the device noise
+    corner, sources = measure_blocks(setup, args.record, with_cancel=True)
 
     # Run the model with the calibration's choices
     print("note: every figure below comes from the phase-domain model with the parameters measured above",

@@ -372,3 +372,156 @@ def test_settling_with_bad_setting_raises():
         model.settling(typical_loop(), start=(9, 70000), seeds=2)
     with pytest.raises(model.ModelError):
         model.settling(typical_loop(), seeds=0)
+
+
+# Settling and ripple metrics
+
+@pytest.mark.parametrize("t_stop", [6e-6, 9e-6, 12e-6])
+def test_ripple_above_the_tolerance_is_not_settled_at_any_length(t_stop):
+    loop = typical_loop(f_c=1.4e6, f_pole=4.5e6)
+    figures = model.settling(loop, seeds=10, t_stop=t_stop)
+    print(f"{t_stop * 1e6:.0f} us: {figures}")
+    assert figures["ripple_peak_pct"] > 0.1
+    assert figures["settle_us"] == math.inf
+    assert 0 < figures["late_seeds"] <= 10
+    assert figures["transient_settle_us"] < t_stop / 2 * 1e6
+
+
+def test_ripple_metric_takes_off_each_transient():
+    times = np.arange(1, 301) * 20e-9
+    transient = 0.004 * np.exp(-times / 1e-6)
+    amplitude = np.array([[0.0005], [0.0008]])
+    wave = amplitude * np.sin(2 * math.pi * times / 0.4e-6)
+    peak, rms = model.ripple(times, transient + wave, transient)
+    print(f"ripple peak {peak:.5f} %, rms {rms:.5f} %")
+    assert peak == pytest.approx(0.08, rel=1e-3)
+    assert rms == pytest.approx(100 * math.sqrt((0.0005 ** 2 + 0.0008 ** 2) / 4), rel=0.02)
+
+    # Check that each run's own transient is taken off
+    shifted = np.vstack((transient, 2 * transient))
+    peak, _ = model.ripple(times, shifted + wave, shifted)
+    assert peak == pytest.approx(0.08, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.ripple(times[:100], (transient + wave)[:, :100], transient[:100])
+
+
+# Pump noise scaling
+
+def test_pump_duty_from_the_phase_errors():
+    assert model.pump_duty(0.02) == pytest.approx((0.02, 0.02 ** 2))
+
+    # One nanosecond late on every cycle puts UP on for 5 % more of the period
+    white, flicker = model.pump_duty(0.02, np.full(50, 1e-9), F_REF)
+    assert white == pytest.approx((0.07 + 0.02) / 2)
+    assert flicker == pytest.approx((0.07 ** 2 + 0.02 ** 2) / 2)
+
+    # Alternating errors share the pulses between UP and DN
+    white, flicker = model.pump_duty(0.0, np.tile([1e-9, -1e-9], 25), F_REF)
+    assert white == pytest.approx(0.025)
+    assert flicker == pytest.approx(0.025 ** 2)
+    with pytest.raises(model.ModelError):
+        model.pump_duty(0.02, [], F_REF)
+
+
+def test_pump_flicker_scales_with_the_duty_squared():
+    loop = typical_loop()
+    f = np.geomspace(1e3, 25e6, 50)
+    spectra = {}
+    for duty in (0.02, 0.04):
+        white = model.NoiseSources(1e-24, 0, duty, 0, 0, 0, 0)
+        flicker = model.NoiseSources(0, 1e-18, duty, 0, 0, 0, 0)
+        spectra[duty] = (model.noise_by_source(loop, f, white)["pump"], model.noise_by_source(loop, f, flicker)["pump"])
+    assert np.allclose(spectra[0.04][0] / spectra[0.02][0], 2, rtol=1e-12)
+    assert np.allclose(spectra[0.04][1] / spectra[0.02][1], 4, rtol=1e-12)
+
+    # Phase errors raise the duty beside the overlap
+    errors = np.full(20, 1e-9)
+    late = model.noise_by_source(loop, f, model.NoiseSources(0, 1e-18, 0.02, 0, 0, 0, 0), phase_errors=errors)["pump"]
+    assert np.allclose(late / spectra[0.02][1], (0.07 ** 2 + 0.02 ** 2) / 2 / 0.02 ** 2, rtol=1e-12)
+
+
+# Cancellation of the modulator's phase error
+
+def cancelled(loop, gain=1.0, centroid=0.0):
+    return model.Loop(**{**loop.__dict__, "cancel_gain": gain, "cancel_centroid": centroid})
+
+
+def test_edge_error_is_the_modulator_state_across_a_hop():
+    generator = np.random.default_rng(3)
+    states = [generator.integers(0, 1 << 16, 8), generator.integers(0, 1 << 16, 8), generator.integers(1, 1 << 23, 8)]
+    ratios, words = model.mash_batch([((9, 39322), 300), ((10, 5243), 300)], *states, True, words=True)
+    n_ints = np.repeat([9, 10], 300)
+    phi = model.edge_errors(ratios, n_ints, words)
+    print(f"edge error from {phi.min():.4f} to {phi.max():.4f} periods")
+    assert np.all(np.abs(phi) < 1)
+    assert np.all(np.abs(phi.mean(axis=1)) < 1e-12)
+    codes = model.cancel_codes(phi)
+    assert np.all(np.abs(codes) <= 15)
+    inside = np.abs(phi) < 15.5 / 16
+    assert np.all(np.abs(codes / 16 - phi)[inside] <= 1 / 32 + 1e-12)
+    assert np.all(np.abs(codes[~inside]) == 15)
+
+
+def test_cancellation_cuts_the_ripple_five_times():
+    loop = typical_loop()
+    off = model.settling(loop, seeds=100)
+    on = model.settling(cancelled(loop), seeds=100)
+    print(f"ripple peak {off['ripple_peak_pct']:.4f} % off, {on['ripple_peak_pct']:.4f} % on; "
+          f"settling {off['settle_us']:.3f} and {on['settle_us']:.3f} us")
+    assert on["ripple_peak_pct"] * 5 <= off["ripple_peak_pct"]
+    assert on["ripple_rms_pct"] * 5 <= off["ripple_rms_pct"]
+    assert on["settle_us"] < off["settle_us"]
+    assert on["transient_settle_us"] == off["transient_settle_us"]
+
+
+def test_cancel_code_one_edge_off_leaves_the_ripple():
+    """The code must meet its own edge: the charges moved one edge either way lose most of the gain."""
+    loop = cancelled(typical_loop(), centroid=1.3e-9)
+    times, errors = model.hop(loop, (9, 39322), (10, 5243), seeds=30)
+    peaks = {0: np.max(np.abs(errors[:, times >= 3e-6]))}
+    original = model._cancel_charges
+    try:
+        for shift in (-1, 1):
+            model._cancel_charges = lambda *parts, shift=shift: np.roll(original(*parts), shift, axis=1)
+            times, errors = model.hop(loop, (9, 39322), (10, 5243), seeds=30)
+            peaks[shift] = np.max(np.abs(errors[:, times >= 3e-6]))
+    finally:
+        model._cancel_charges = original
+    print(f"ripple peak by shift {({shift: round(peak * 100, 4) for shift, peak in peaks.items()})} %")
+    assert peaks[0] * 2.5 < min(peaks[-1], peaks[1])
+
+
+def test_gain_zero_gives_the_uncancelled_figures():
+    """Figures of the model before the cancellation was added, with the typical loop."""
+    loop = typical_loop()
+    silent = cancelled(loop, gain=0.0, centroid=3e-9)
+    figures = model.settling(silent, seeds=100)
+    assert figures["settle_us"] == pytest.approx(2.7042797789875728, rel=1e-12)
+    assert figures["transient_settle_us"] == pytest.approx(1.823067951640066, rel=1e-12)
+    assert model.spur_dbc(silent, 10, 5243) == pytest.approx(-53.33089227881614, rel=1e-12)
+    f = np.geomspace(1e4, 25e6, 400)
+    spectra = model.noise_by_source(silent, f, model.NoiseSources(0, 0, 0, 0, 0, 0, 0), mash=(10, 5243, True))
+    assert model.jitter_s(f, spectra["mash"], loop.f_out) * 1e12 == pytest.approx(32.42195526858118, rel=1e-9)
+
+
+def test_cancellation_lowers_the_mash_jitter_and_delay_costs_some():
+    loop = typical_loop()
+    f = np.geomspace(1e4, 25e6, 400)
+    silent = model.NoiseSources(0, 0, 0, 0, 0, 0, 0)
+    jitter = {}
+    for centroid in (0.0, 5e-9):
+        spectra = model.noise_by_source(cancelled(loop, centroid=centroid), f, silent, mash=(10, 5243, True))
+        jitter[centroid] = model.jitter_s(f, spectra["mash"], loop.f_out)
+    off = model.jitter_s(f, model.noise_by_source(loop, f, silent, mash=(10, 5243, True))["mash"], loop.f_out)
+    print(f"MASH jitter {off * 1e12:.2f} ps off, {jitter[0.0] * 1e12:.2f} ps at 0 ns, {jitter[5e-9] * 1e12:.2f} ps at 5 ns")
+    assert jitter[0.0] * 4 < off
+    assert jitter[0.0] < jitter[5e-9] < off
+
+
+def test_cancel_parameters_are_checked():
+    with pytest.raises(model.ModelError):
+        cancelled(typical_loop(), gain=-1.0)
+    with pytest.raises(model.ModelError):
+        cancelled(typical_loop(), centroid=math.nan)
+    with pytest.raises(model.ModelError):
+        model.hop(cancelled(typical_loop(), centroid=12e-9), (9, 39322), (10, 5243), seeds=2)
