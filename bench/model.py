@@ -60,11 +60,15 @@ def cancel_deck_text(setup, text):
     return setup.preamble(lines[0] if lines else "mastip cancel", standard_cells=True) + "\n".join(body) + "\n"
 
 
-def cancel_figures(setup):
-    """Gain and centroid of the cancel cell at 300 and 600 MHz, from the cancel bench's deck."""
+def check_cancel_deck():
     if not CANCEL_DECK.is_file():
         raise blocks.BlockError(f"{CANCEL_DECK.relative_to(spice.ROOT)} is missing, so the model has no measured "
                                 f"cancel gain or centroid")
+
+
+def cancel_figures(setup):
+    """Gain and centroid of the cancel cell at 300 and 600 MHz, from the cancel bench's deck."""
+    check_cancel_deck()
     log = spice.run(setup, "cancel", cancel_deck_text(setup, CANCEL_DECK.read_text()))
     found = spice.values(log, CANCEL_FIGURES)
     for name in CANCEL_FIGURES:
@@ -116,6 +120,10 @@ def measure_blocks(setup, record, noise_setting=JITTER_SETTING, with_cancel=Fals
     """(Corner, noise sources): every block figure that the model takes at this corner, and the
     device noise at a setting (none without one). with_cancel runs the cancel bench's deck too."""
     print(f"model bench at {setup.corner}: measuring the blocks (schematic)", flush=True)
+
+    # Stop before any run when the cancel bench's deck is missing
+    if with_cancel:
+        check_cancel_deck()
 
     # Measure the damping DAC, the pump and C1 beside the band table's runs, since none needs
     # another, and the device noise once the table gives its operating point
