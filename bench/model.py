@@ -244,8 +244,9 @@ def jitter_rows(corner, sources, plot_path, corner_name):
                 continue
             white, flicker = model.pump_duty(sources.pump_duty, errors, each.f_ref)
             print(f"jitter_ps{suffix} = {jitter * 1e12:.4g}", flush=True)
-            print(f"pump duty{suffix}: white {white:.4f}, flicker {math.sqrt(flicker):.4f} squared, against the "
-                  f"reset overlap {sources.pump_duty:.4f}", flush=True)
+            print(f"pump duty{suffix} from the locked phase errors: {white:.4f} for white noise and "
+                  f"{math.sqrt(flicker):.4f}² for flicker, against a reset overlap of {sources.pump_duty:.4f}",
+                  flush=True)
             for name, density in by_source.items():
                 print(f"jitter{suffix} from {name}: {model.jitter_s(OFFSETS, density, each.f_out) * 1e12:.2f} ps",
                       flush=True)

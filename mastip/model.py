@@ -17,7 +17,7 @@ RIPPLE_WINDOW = (3e-6, 6e-6)
 MASH_CYCLES = 1 << 18
 CANCEL_STEPS = 16
 CANCEL_CODE_MAX = 15
-LOCKED_CYCLES = (100, 400)
+LOCKED_CYCLES = (100, 250)
 WELCH_SEGMENT = 1 << 14
 PADE_ORDER = 4
 
@@ -815,6 +815,17 @@ def settling(loop, start=(9, 39322), stop=(10, 5243), seeds=100, t_stop=6e-6, di
             "transient_settle_us": transient * 1e6}
 
 
+@lru_cache(maxsize=64)
+def _spur_lines(n_int, frac):
+    """Edge error in output periods over one whole period of the dither-free sequence, and its
+    lines above DC."""
+    length = 1 << (ACC_BITS + 1)
+    offsets = np.array(mash_offsets(n_int, frac, cycles=2 * length), dtype=float)[length:]
+    edge_error = np.cumsum(offsets - frac / FRAC_SCALE)
+    edge_error = edge_error - edge_error.mean()
+    return edge_error, np.fft.rfft(edge_error)[1:]
+
+
 def spur_dbc(loop, n_int, frac):
     """Worst fractional spur of clk_out in dBc, from the MASH sequence with dither off.
 
@@ -825,13 +836,8 @@ def spur_dbc(loop, n_int, frac):
     n_int, frac = _setting("setting", (n_int, frac))
     if frac == 0:
         raise ModelError("an integer setting has no fractional spur")
-    length = 1 << (ACC_BITS + 1)
-    offsets = np.array(mash_offsets(n_int, frac, cycles=2 * length), dtype=float)[length:]
-
-    # Lines of the edge error in output periods
-    edge_error = np.cumsum(offsets - frac / FRAC_SCALE)
-    edge_error = edge_error - edge_error.mean()
-    lines = np.fft.rfft(edge_error)[1:]
+    edge_error, lines = _spur_lines(n_int, frac)
+    length = edge_error.size
     f = np.arange(1, lines.size + 1) * loop.f_ref / length
     output = np.abs(lines) * np.abs(closed_loop(loop, f))
 
