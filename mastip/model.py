@@ -109,7 +109,8 @@ class Loop:
 @dataclass(frozen=True)
 class NoiseSources:
     """Device noise. Pump and pole-node noise are current PSDs in A²/Hz (white + flicker / f), the
-    pump's in its on state, and the ring's is L(Δf) = ring_white / Δf² + ring_flicker / Δf³ at f_vco."""
+    pump's with UP and DN both on, and the ring's is L(Δf) = ring_white / Δf² + ring_flicker / Δf³ at
+    f_vco. pump_duty is the reset overlap as a share of the reference period."""
 
     pump_white: float
     pump_flicker: float
