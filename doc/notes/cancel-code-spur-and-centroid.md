@@ -18,7 +18,9 @@ measured on the schematic at tt) and from the unit tests of the model.
 
 ## Cause
 The code is c = round(16 φ), so the proportional path still sees the rounding residual φ − c/16.
-Without dither that residual is periodic, and at 10.08 some of its lines fall in the loop's band.
+Without dither that residual is periodic. With the code left unrounded the spur at 10.08 falls to
+−68 dBc in the plan's typical loop (against −45.7 dBc rounded and −53.3 dBc without the
+cancellation), so the rounding sets it.
 A delayed centroid leaves a residual that grows with frequency, which lifts the spurs near the
 loop's bandwidth first. In the ripple the delay acts against a pole time constant of about 40 ns,
 so a few nanoseconds move the eight-cycle average little. The model places the cancel charge as
