@@ -226,8 +226,8 @@ def edge_errors(ratios, n_int, words):
 
 
 def cancel_codes(phi):
-    """c = round(16 φ), clamped to ±15."""
-    return np.clip(np.floor(CANCEL_STEPS * np.asarray(phi) + 0.5), -CANCEL_CODE_MAX, CANCEL_CODE_MAX)
+    """c = round(16 φ) with ties towards minus, as the RTL rounds, clamped to ±15."""
+    return np.clip(np.ceil(CANCEL_STEPS * np.asarray(phi) - 0.5), -CANCEL_CODE_MAX, CANCEL_CODE_MAX)
 
 
 def _dither_words(frac, dither, cycles, lfsr=DITHER_SEED):

@@ -462,6 +462,11 @@ def test_edge_error_is_the_modulator_state_across_a_hop():
     assert np.all(np.abs(codes[~inside]) == 15)
 
 
+def test_cancel_code_rounds_ties_towards_minus():
+    phi = np.array([2048, -2048, 2047, 2049, -6144, 63488, -65535]) / 65536
+    assert model.cancel_codes(phi).tolist() == [0, -1, 0, 1, -2, 15, -15]
+
+
 def test_cancellation_cuts_the_ripple_five_times():
     loop = typical_loop()
     off = model.settling(loop, seeds=100)
