@@ -284,11 +284,23 @@ combined with `.noise` at the same instants. Jitter and phase noise are estimate
 sensitivities and device noise, with the reference taken as clean. The MASH term comes from its
 bit-exact sequence.
 
+The model runs the cancellation of the modulator's phase error with the gain and centroid that
+the cancel bench's deck (`bench/decks/cancel.sp`) measures at 300 and 600 MHz, interpolated in
+the output period at each setting. The bench stops before its first run when that deck is
+missing. To run the model rows with cancel figures of your own, for example the plan's gain of 1
+and centroid of T_out/2 + 0.3 ns, use `python3 bench/model_cancel_sweep.py`, which says on every
+case that its figures are given by hand.
+
 It prints `bw_mhz` and `peaking_db` at each of the eight scaling points, `settle_us` (the last
 exit of the eight-cycle average frequency from ±0.1 % within 6 µs of a 480 to 504 MHz hop in one
-band, the longest over 100 accumulator states and dither seeds) beside the ripple's peak and the
-transient's own settling, `jitter_ps` at 504 MHz, `jitter_worst_ps` over every fractional setting
-from 300 to 600 MHz, and `spur_dbc` with the dither off.
+band, the longest over 100 accumulator states and dither seeds) beside the ripple's peak and rms
+from 3 to 6 µs after the mean-ratio transient is subtracted and the transient's own settling,
+`jitter_ps` at 504 MHz, `jitter_worst_ps` over every fractional setting from 300 to 600 MHz, and
+`spur_dbc` with the dither off. A last exit after 3 µs is ripple, so `settle_us` is then not
+printed, and the line gives the number of seeds that exit there. Each figure is printed again
+with the cancellation off, under the same name ending in `_off`. The pump's noise takes its duty
+from the model's locked phase errors at each setting, white noise in proportion to it and
+flicker to its square.
 
 ## Drawn detector and pump
 
