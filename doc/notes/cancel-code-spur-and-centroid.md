@@ -16,7 +16,7 @@ one edge early or late gives 0.064 to 0.072 % with the plan's typical loop, whic
 design review's 0.083 % for that case.
 
 All figures come from `python3 bench/model_cancel_sweep.py` on commits a355ffe and 1c1cf2d (model,
-blocks measured on the schematic at tt, the same figures from both), from the same blocks run
+blocks measured at tt on the schematic cells with pfd_cp extracted, the same figures from both), from the same blocks run
 through `mastip.model.hop` for the figures with the tail, and from the unit tests of the model.
 
 ## Cause
@@ -27,8 +27,7 @@ cancellation), so the rounding sets it.
 A delayed centroid leaves a residual that grows with frequency, which lifts the spurs near the
 loop's bandwidth first. In the ripple the delay acts against a pole time constant of about 40 ns,
 so a few nanoseconds move the eight-cycle average little. The model places the cancel charge as
-one impulse at its centroid, while the cell spreads it over M clk_fb periods. Against the 40 ns
-pole that spread is a second-order effect, so it does not account for the difference.
+one impulse at its centroid, while the cell spreads it over M clk_fb periods.
 
 ## Fix
 None needed for the rows at tt with the plan's figures. Keep the centroid within the plan's 3 ns

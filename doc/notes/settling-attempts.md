@@ -22,7 +22,7 @@ the vco's bias filter was added, which leaves the loop's parameters unchanged.
 Attempt 4 comes from the same command on the cells of this revision, one run a corner.
 Up to attempt 4 the ripple column includes the tail of the hop's own transient, and a last exit
 after 3 µs still printed as a settling time. Attempt 5 comes from `python3 bench/model_cancel_sweep.py`
-on commits a355ffe and 1c1cf2d (the same figures), with the blocks measured on the schematic at tt. From that commit on, the ripple
+on commits a355ffe and 1c1cf2d (the same figures), with the blocks measured at tt on the schematic cells and the extracted pfd_cp. From that commit on, the ripple
 is taken after each seed's mean-ratio transient is subtracted, and a last exit in the second half
 of the run prints as not settled with the number of seeds that exit there.
 
