@@ -253,7 +253,7 @@ def _mash_spectrum(n_int, frac, dither, f_ref):
     options = dict(fs=f_ref, window="hann", nperseg=WELCH_SEGMENT, detrend="linear", scaling="density")
     f, density = signal.welch(edge_error, **options)
 
-    # Cancel code of the modulator's own error, which leaves out the dither's slow walk
+    # Round the modulator's own error to the cancel code, which leaves out the dither's slow walk
     code = cancel_codes(edge_errors(offsets + n_int, n_int, _dither_words(frac, dither, MASH_CYCLES))) / CANCEL_STEPS
     _, code_density = signal.welch(code, **options)
     _, cross = signal.csd(edge_error, code, **options)
