@@ -24,7 +24,8 @@ module mastip_ctrl #(
   output logic [3:0]  damp,
   output logic        cal,
   output logic        clk_en,
-  output logic [3:0]  ratio
+  output logic [3:0]  ratio,
+  output logic [4:0]  cancel
 );
 
   // Register addresses
@@ -127,6 +128,7 @@ module mastip_ctrl #(
   logic        xfer_frac_en;
   logic        xfer_dither_en;
   logic        load_ack;
+  logic        cancel_en;
 
   // The ack already tells the sequencer that the word is in.
   /* verilator lint_off UNUSEDSIGNAL */
@@ -141,9 +143,11 @@ module mastip_ctrl #(
     .frac        (xfer_frac),
     .frac_en     (xfer_frac_en),
     .dither_en   (xfer_dither_en),
+    .cancel_en   (cancel_en),
     .load_ack    (load_ack),
     .loaded      (mash_loaded),
-    .ratio       (ratio)
+    .ratio       (ratio),
+    .cancel      (cancel)
   );
 
   // Crossings into the reference domain
@@ -253,6 +257,7 @@ module mastip_ctrl #(
       dither_en      <= 1'b0;
       auto_band      <= 1'b1;
       auto_damp      <= 1'b1;
+      cancel_en      <= 1'b1;
       n_int_reg      <= 4'd8;
       frac_reg       <= '0;
       band_reg       <= '0;
@@ -285,6 +290,7 @@ module mastip_ctrl #(
             dither_en <= write_data[2];
             auto_band <= write_data[3];
             auto_damp <= write_data[4];
+            cancel_en <= write_data[6];
             // Copy the setting as one word at the request, so later writes wait for the next hop
             if (write_data[5]) begin
               hop_pending      <= 1'b1;
@@ -293,7 +299,7 @@ module mastip_ctrl #(
               shadow_frac_en   <= write_data[1];
               shadow_dither_en <= write_data[2];
             end
-            if (write_data[15:6] != '0)
+            if (write_data[15:7] != '0)
               bad_setting <= 1'b1;
           end
           ADDR_FRAC:
@@ -340,7 +346,7 @@ module mastip_ctrl #(
       read_data <= range_word[address[3:0]];
     else begin
       case (address)
-        ADDR_CTRL:     read_data <= {10'd0, hop_pending, auto_damp, auto_band, dither_en, frac_en, start};
+        ADDR_CTRL:     read_data <= {9'd0, cancel_en, hop_pending, auto_damp, auto_band, dither_en, frac_en, start};
         ADDR_N_INT:    read_data <= {12'd0, n_int_reg};
         ADDR_FRAC:     read_data <= frac_reg;
         ADDR_BAND:     read_data <= {12'd0, band_found, band_use};

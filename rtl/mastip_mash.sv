@@ -11,9 +11,11 @@ module mastip_mash #(
   input  logic [15:0] frac,
   input  logic        frac_en,
   input  logic        dither_en,
+  input  logic        cancel_en,
   output logic        load_ack,
   output logic        loaded,
-  output logic [3:0]  ratio
+  output logic [3:0]  ratio,
+  output logic [4:0]  cancel
 );
 
   localparam logic [3:0] RATIO_MIN = 4'd4;
@@ -48,6 +50,13 @@ module mastip_mash #(
   (* keep *) logic [3:0] ratio_low;
   (* keep *) logic [3:0] ratio_high;
   logic [3:0]  next_ratio;
+
+  logic [1:0]  cancel_sync;
+  logic [4:0]  sixteenths;
+  logic [4:0]  code_low;
+  logic [4:0]  code_high;
+  logic [4:0]  code_now;
+  logic [4:0]  code_next;
 
   // Synchronise the reset release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -177,6 +186,38 @@ module mastip_mash #(
         ratio <= ratio_same;
       else
         ratio <= next_ratio;
+    end
+  end
+
+  // Edge error of the ratio being formed, in sign and magnitude
+  // The error is e2 before less e2 after, which is carry2 - acc1 / 2^16. It is rounded to
+  // sixteenths with ties towards minus, so only acc1[15:11] is needed, and clamped to 15.
+  assign sixteenths = {1'b0, acc1[15:12]} + {4'd0, acc1[11]};
+  assign code_low   = {sixteenths != 5'd0, sixteenths[4] ? 4'd15 : sixteenths[3:0]};
+  assign code_high  = {1'b0, sixteenths == 5'd0 ? 4'd15 : 4'd0 - sixteenths[3:0]};
+  assign code_now   = carry2 ? code_high : code_low;
+
+  // Bring cancel_en into this domain
+  // Two flops, so a host write takes effect at a div_out edge without waiting for a hop, and
+  // the code switches between whole codes.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      cancel_sync <= 2'b00;
+    else
+      cancel_sync <= {cancel_sync[0], cancel_en};
+  end
+
+  // Delay the code one edge behind its ratio
+  // The mmd takes the ratio presented after edge k - 1 just before edge k, and that ratio ends
+  // edge k + 1. The cancel cell takes its code at edge k and spends it on edge k, so the code
+  // must trail its ratio by one register to meet its own edge.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      code_next <= '0;
+      cancel    <= '0;
+    end else begin
+      code_next <= word_frac_en ? code_now : 5'd0;
+      cancel    <= cancel_sync[1] ? code_next : 5'd0;
     end
   end
 

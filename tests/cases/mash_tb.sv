@@ -10,10 +10,12 @@ module mash_tb;
   logic [15:0] frac;
   logic        frac_en;
   logic        dither_en;
+  logic        cancel_en;
   logic        load_toggle = 1'b0;
   logic        load_ack;
   logic        loaded;
   logic [3:0]  ratio;
+  logic [4:0]  cancel;
 
   integer cycles;
   integer value;
@@ -28,9 +30,11 @@ module mash_tb;
     .frac        (frac),
     .frac_en     (frac_en),
     .dither_en   (dither_en),
+    .cancel_en   (cancel_en),
     .load_ack    (load_ack),
     .loaded      (loaded),
-    .ratio       (ratio)
+    .ratio       (ratio),
+    .cancel      (cancel)
   );
 
   always #10 clk = ~clk;
@@ -41,12 +45,14 @@ module mash_tb;
     frac = 16'd5243;
     frac_en = 1'b1;
     dither_en = 1'b0;
+    cancel_en = 1'b1;
     cycles = 3000;
     out_path = "ratio.txt";
     if ($value$plusargs("n_int=%d", value)) n_int = value[3:0];
     if ($value$plusargs("frac=%d", value)) frac = value[15:0];
     if ($value$plusargs("frac_en=%d", value)) frac_en = value[0];
     if ($value$plusargs("dither_en=%d", value)) dither_en = value[0];
+    if ($value$plusargs("cancel_en=%d", value)) cancel_en = value[0];
     if ($value$plusargs("cycles=%d", value)) cycles = value;
     if (!$value$plusargs("out=%s", out_path)) out_path = "ratio.txt";
 
@@ -55,8 +61,8 @@ module mash_tb;
       $display("mash_tb: cannot open %s", out_path);
       $finish;
     end
-    $fdisplay(file, "# mash_tb n_int=%0d frac=%0d frac_en=%0d dither_en=%0d cycles=%0d",
-              n_int, frac, frac_en, dither_en, cycles);
+    $fdisplay(file, "# mash_tb n_int=%0d frac=%0d frac_en=%0d dither_en=%0d cancel_en=%0d cycles=%0d",
+              n_int, frac, frac_en, dither_en, cancel_en, cycles);
 
     // Release reset between clock edges and send the word
     #35 rst_n = 1'b1;
@@ -67,17 +73,17 @@ module mash_tb;
       @(posedge clk);
       #1;
     end while (!loaded || load_ack !== load_toggle);
-    $fdisplay(file, "%0d", ratio);
+    $fdisplay(file, "%0d %0d", ratio, cancel);
 
-    // Record the ratio register after every further rising edge
+    // Record the ratio and code registers after every further rising edge
     repeat (cycles - 1) begin
       @(posedge clk);
-      #1 $fdisplay(file, "%0d", ratio);
+      #1 $fdisplay(file, "%0d %0d", ratio, cancel);
     end
 
     $fdisplay(file, "# end %0d", cycles);
     $fclose(file);
-    $display("mash_tb: wrote %0d ratios to %s", cycles, out_path);
+    $display("mash_tb: wrote %0d ratios and codes to %s", cycles, out_path);
     $finish;
   end
 

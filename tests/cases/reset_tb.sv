@@ -19,6 +19,7 @@ module reset_tb;
   logic        cal;
   logic        clk_en;
   logic [3:0]  ratio;
+  logic [4:0]  cancel;
 
   logic        div_running;
   integer      samples;
@@ -50,9 +51,11 @@ module reset_tb;
     check("cal", {15'd0, cal}, 1);
     check("clk_en", {15'd0, clk_en}, 1);
     check("ratio", {12'd0, ratio}, 4);
+    check("cancel", {11'd0, cancel}, 5);
     check("modulator.load_ack", {15'd0, controller.modulator.load_ack}, 1);
     check("modulator.loaded", {15'd0, controller.modulator.loaded}, 1);
     check("modulator.ratio", {12'd0, controller.modulator.ratio}, 4);
+    check("modulator.cancel", {11'd0, controller.modulator.cancel}, 5);
     samples++;
   endtask
 
