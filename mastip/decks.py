@@ -464,20 +464,24 @@ def fitted_models(setup, point, delays):
     return paths
 
 
-def cosim_lines(n_int, frac, dither=True):
-    """The modulator in d_cosim, clocked by div_out, driving the ratio pins through kit buffers.
+def cosim_lines(n_int, frac, dither=True, cancel=True):
+    """The modulator in d_cosim, clocked by div_out, driving the ratio pins through kit buffers and
+    its cancellation code onto the nodes cancel0 to cancel4, sign in cancel4.
 
     The reset falls 10 ps into the run, since d_cosim ignores a reset that is low from the start.
     """
     if not spice.COSIM_LIBRARY.exists():
         raise spice.SimulationError(f"{spice.COSIM_LIBRARY} is missing: run make cosim")
-    levels = ["d_one", "d_one" if dither else "d_zero"]
+    levels = ["d_one", "d_one" if dither else "d_zero", "d_one" if cancel else "d_zero"]
     levels += ["d_one" if bit else "d_zero" for bit in reversed(spice.bits(n_int, 4))]
     levels += ["d_one" if bit else "d_zero" for bit in reversed(spice.bits(frac, 16))]
+    cancel_digital = " ".join(f"d_cancel{bit}" for bit in reversed(range(5)))
+    cancel_nodes = " ".join(f"cancel{bit}" for bit in reversed(range(5)))
     buffers = "\n".join(f"xratio{bit} ratio_a{bit} 0 0 vlogic vlogic ratio{bit} sky130_fd_sc_hd__buf_2"
                          for bit in range(4))
     return f"""
-* Modulator logic: one input vector {{clk, rst_n, frac_en, dither_en, n_int, frac}}, one output vector
+* Modulator logic: one input vector {{clk, rst_n, frac_en, dither_en, cancel_en, n_int, frac}}, one
+* output vector {{ratio, cancel}}
 vlogic vlogic 0 {{vdd}}
 vreset reset_a 0 pwl(0 {{vdd}} 10p {{vdd}} 30p 0 1n 0 1.02n {{vdd}})
 vone one_a 0 {{vdd}}
@@ -485,13 +489,15 @@ vone one_a 0 {{vdd}}
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
 .model mash d_cosim simulation="{spice.COSIM_LIBRARY}" delay=1n
 abridge_in [div_out reset_a one_a 0] [d_div d_reset d_one d_zero] to_digital
-amash [d_div d_reset {' '.join(levels)}] [d_ratio3 d_ratio2 d_ratio1 d_ratio0] mash
+amash [d_div d_reset {' '.join(levels)}] [d_ratio3 d_ratio2 d_ratio1 d_ratio0 {cancel_digital}] mash
 abridge_out [d_ratio3 d_ratio2 d_ratio1 d_ratio0] [ratio_a3 ratio_a2 ratio_a1 ratio_a0] to_analog
+abridge_cancel [{cancel_digital}] [{cancel_nodes}] to_analog
 {buffers}
 """
 
 
 COUNT_RECORDED = "v(clk_fb) v(div_out) v(ratio0) v(ratio1) v(ratio2) v(ratio3)"
+CANCEL_RECORDED = " ".join(f"v(cancel{bit})" for bit in range(5))
 
 
 def count_deck(setup, band, vctrl, n_int, frac, cycles, record="count.txt", vectors=COUNT_RECORDED, f_clock=700e6,

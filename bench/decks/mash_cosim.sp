@@ -20,12 +20,14 @@ abridge_in [div_a rst_a one_a 0] [div_out rst_n one zero] to_digital
 * that runs the deck elsewhere replaces it with $ROOT/build/cosim/mastip_mash_cosim.so.
 .model mash d_cosim simulation="../../build/cosim/mastip_mash_cosim.so" delay=1n
 
-* din = {clk, rst_n, frac_en, dither_en, n_int[3:0], frac[15:0]}
-amash [div_out rst_n one one
+* din = {clk, rst_n, frac_en, dither_en, cancel_en, n_int[3:0], frac[15:0]}
+* dout = {ratio[3:0], cancel[4:0]}
+amash [div_out rst_n one one one
 +      one zero one zero
 +      zero zero zero one zero one zero zero zero one one one one zero one one]
-+     [ratio_d3 ratio_d2 ratio_d1 ratio_d0] mash
++     [ratio_d3 ratio_d2 ratio_d1 ratio_d0 cancel_d4 cancel_d3 cancel_d2 cancel_d1 cancel_d0] mash
 abridge_out [ratio_d3 ratio_d2 ratio_d1 ratio_d0] [ratio_a3 ratio_a2 ratio_a1 ratio_a0] to_analog
+abridge_cancel [cancel_d4 cancel_d3 cancel_d2 cancel_d1 cancel_d0] [cancel4 cancel3 cancel2 cancel1 cancel0] to_analog
 
 * Ratio drivers and the divider's load
 xbuf0 ratio_a0 0 0 vdd vdd ratio0 sky130_fd_sc_hd__buf_2
@@ -44,16 +46,24 @@ tran 20n 4u
 * Sample 15 ns after each rising edge
 let ratio = 8*v(ratio3) + 4*v(ratio2) + 2*v(ratio1) + v(ratio0)
 let ratio = floor(ratio/1.8 + 0.5)
-linearize ratio
+let sign = floor(v(cancel4)/1.8 + 0.5)
+let magnitude = floor((8*v(cancel3) + 4*v(cancel2) + 2*v(cancel1) + v(cancel0))/1.8 + 0.5)
+let code = magnitude * (1 - 2*sign)
+linearize ratio code
 * Skip the samples up to the first edge after reset
 let samples = ratio[3,length(ratio)-1]
 let sample_count = length(samples)
 let mean_ratio = mean(samples)
 let min_ratio = vecmin(samples)
 let max_ratio = vecmax(samples)
+let codes = code[3,length(code)-1]
+let min_code = vecmin(codes)
+let max_code = vecmax(codes)
 echo samples = $&sample_count
 echo mean_ratio = $&mean_ratio
 echo min_ratio = $&min_ratio max_ratio = $&max_ratio
+echo min_code = $&min_code max_code = $&max_code
+print ratio code > mash_cosim_samples.txt
 .endc
 
 .end
