@@ -36,8 +36,9 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # Global routing keeps met1 for pin access
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Three threads, the most this machine gives a flow run beside the analog benches
-export NUM_CORES = 3
+# Three threads, the most this machine gives a flow run beside the analog benches. A run that
+# must share fewer cores sets NUM_CORES in its environment.
+export NUM_CORES ?= 3
 
 # Timing repair effort
 # Repair runs over every failing endpoint but skips its last gasp, which only trades run time for

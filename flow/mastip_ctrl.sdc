@@ -58,6 +58,12 @@ set_output_delay -clock ref_in -min 0.0 $analog_outputs
 set_output_delay -clock div_out -max [expr {$clk_fb_period + 0.73}] [get_ports ratio*]
 set_output_delay -clock div_out -min 0.0 [get_ports ratio*]
 
+# Cancellation code into the cancel cell
+# The cell captures the code on the div_out edge after the one that launched it, so the code has
+# the whole period less the same 0.73 ns of buffers, wire and capture setup.
+set_output_delay -clock div_out -max 0.73 [get_ports cancel*]
+set_output_delay -clock div_out -min 0.0 [get_ports cancel*]
+
 # Crossings between ref_in and div_out
 # The Gray count, the window enable, the toggle handshake with its word, the ack and the reset
 # release into the div_out domain have no common edge. Each is bounded to the shorter period,

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
-from mastip import calibration
+from mastip import calibration, mash
 from plant import F_REF, Oscillator, Plant
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -17,7 +18,7 @@ RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.txt"))
 
 # Registers
 CTRL, N_INT, FRAC, BAND, DAMP, LOCKCFG, STATUS, CAL_LOW, CAL_HIGH, RANGE = 0, 1, 2, 3, 4, 5, 6, 8, 9, 0x10
-START, FRAC_EN, DITHER_EN, AUTO_BAND, AUTO_DAMP, HOP = (1 << bit for bit in range(6))
+START, FRAC_EN, DITHER_EN, AUTO_BAND, AUTO_DAMP, HOP, CANCEL_EN = (1 << bit for bit in range(7))
 AUTO = AUTO_BAND | AUTO_DAMP
 
 # Sequencer states as STATUS reports them
@@ -667,3 +668,259 @@ async def div_out_timing(dut):
                 extra.append("lock lost with div_out aligned to ref_in")
             await bench.check(name, 600e6, status, extra=extra)
         await run_case(bench, name, aligned)
+
+
+# Cancellation codes
+
+CODE_EDGES = 10000
+
+
+class CodeWatch:
+    """Time, word, dither bit, ratio and code of every div_out cycle, read at its falling edge, and
+    the times of div_out's rising edges and of every change of the code."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.samples = []
+        self.rises = set()
+        self.changes = []
+        self.tasks = [cocotb.start_soon(self.sample()), cocotb.start_soon(self.edges()),
+                      cocotb.start_soon(self.code_changes())]
+
+    async def sample(self):
+        dut = self.dut
+        modulator = dut.controller.modulator
+        signals = (modulator.word_frac_en, modulator.word_dither_en, modulator.word_n_int, modulator.word_frac,
+                   modulator.dither, dut.ratio, dut.cancel)
+        while True:
+            await FallingEdge(dut.div_out)
+            values = [signal.value for signal in signals]
+            resolved = all(value.is_resolvable for value in values)
+            self.samples.append((get_sim_time("ns"), *(int(value) if resolved else None for value in values)))
+
+    async def edges(self):
+        while True:
+            await RisingEdge(self.dut.div_out)
+            self.rises.add(get_sim_time("ps"))
+
+    async def code_changes(self):
+        while True:
+            await self.dut.cancel.value_change
+            self.changes.append(get_sim_time("ps"))
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+    async def wait_edges(self, predicate, count, timeout_us=2000):
+        """Wait until count samples satisfy predicate; False on time-out."""
+        waited = 0
+        while sum(1 for sample in self.samples if predicate(sample)) < count:
+            if waited > timeout_us:
+                return False
+            await Timer(20, "us")
+            waited += 20
+        return True
+
+
+def code_checks(samples):
+    """(time, dither_en, expected, got) for every fractional div_out cycle of the samples.
+
+    The expected code comes from the ratio sequence alone (mastip.mash.expected_codes), with the
+    word and the dither bit of each cycle; None marks a word that changed within a run of
+    fractional cycles or an unknown value. The sample read after edge k - 1 holds the ratio and
+    code loaded on that edge with the dither bit of the cycle that edge k ends, so a ratio pairs
+    with the dither bit read one sample before it.
+    """
+    checks = []
+    index = 0
+    while index < len(samples):
+        if samples[index][1] != 1:
+            index += 1
+            continue
+        end = index
+        while end < len(samples) and samples[end][1] == 1:
+            end += 1
+        run = samples[index:end]
+        words = {(sample[3], sample[4]) for sample in run}
+        if len(words) != 1 or any(None in sample for sample in run):
+            checks += [(sample[0], sample[2], None, sample[7]) for sample in run[1:]]
+        else:
+            (n_int, frac), = words
+            ratios = [sample[6] for sample in run[1:]]
+            dithers = [sample[5] for sample in run[:-1]]
+            expected = mash.expected_codes(ratios, n_int, frac, dithers)
+            checks += [(sample[0], sample[2], code, word_value(sample[7]))
+                       for sample, code in zip(run[1:], expected)]
+        index = end
+    return checks
+
+
+def word_value(word):
+    try:
+        return mash.code_value(word)
+    except (TypeError, ValueError):
+        return None
+
+
+def shifted_mismatches(checks, shift):
+    """Mismatches with the codes moved by shift edges, to show that the alignment is seen."""
+    expected = [check[2] for check in checks]
+    got = [check[3] for check in checks]
+    if shift > 0:
+        pairs = zip(expected[:-shift], got[shift:])
+    else:
+        pairs = zip(expected[-shift:], got[:shift])
+    return sum(1 for a, b in pairs if a != b)
+
+
+async def cancel_code_case(bench, f_target):
+    """Lock with dither, hop to the same word without it, and judge every code against the edge
+    error of the ratio sequence; at 504 MHz also clear and set cancel_en while locked."""
+    label = f"{f_target / 1e6:.0f}"
+    names = [f"cancel_code_{label}_dither_on", f"cancel_code_{label}_dither_off"]
+
+    async def body():
+        dut = bench.dut
+        await bench.begin(Oscillator(TABLES["tt_27C_1v80"][0]))
+        watch = CodeWatch(dut)
+        n_int, frac, _ = setting(f_target)
+        control = START | AUTO | CANCEL_EN
+        await bench.program(n_int, frac, True, control=control)
+        status = await bench.settled()
+        if status is None or not status["locked"]:
+            watch.stop()
+            for name in names:
+                report(name, False, f"no lock at {f_target / 1e6:.0f} MHz")
+            return
+
+        # Run with dither, then hop to the same word without it
+        ready = await watch.wait_edges(lambda sample: sample[1] == 1 and sample[2] == 1, CODE_EDGES + 2)
+        await bench.write(CTRL, control | FRAC_EN)
+        await bench.write(CTRL, control | FRAC_EN | HOP)
+        ready &= await watch.wait_edges(lambda sample: sample[1] == 1 and sample[2] == 0, CODE_EDGES + 2)
+        status = await bench.status()
+        if f_target != 504e6:
+            watch.stop()
+
+        checks = code_checks(watch.samples)
+        for name, dither_en in zip(names, (1, 0)):
+            mine = [check for check in checks if check[1] == dither_en]
+            wrong = [check for check in mine if check[2] is None or check[2] != check[3]]
+            codes = [check[3] for check in mine if check[3] is not None]
+            extra = [] if ready and status["locked"] else ["lock lost or too few edges"]
+            detail = (f"N = {n_int + frac / 65536:.5f}, {len(mine)} edges, {len(wrong)} codes off, "
+                      f"codes {min(codes, default=0)} to {max(codes, default=0)}")
+            if wrong:
+                first = wrong[0]
+                detail += f", first at {first[0]:.0f} ns: {first[3]} against {first[2]}"
+            ok = not wrong and len(mine) >= CODE_EDGES and not extra
+            report(name, ok, "; ".join([detail] + extra))
+        mismatched = [shifted_mismatches(checks, shift) for shift in (-1, 1)]
+        print(f"codes one edge early and late against the same ratios: {mismatched[0]} and {mismatched[1]} "
+              f"of {len(checks)} off", flush=True)
+
+        if f_target == 504e6:
+            await cancel_enable_case(bench, control | FRAC_EN, watch)
+
+    try:
+        await body()
+    except Exception as error:
+        for name in names:
+            await bench.fail(name, error)
+
+
+async def cancel_enable_case(bench, control, watch):
+    """Clear cancel_en while locked, then set it again, with the watch running since reset; the
+    code may change only at div_out's rising edges, is zero from the third edge after the clearing
+    write and correct again from the third edge after the setting write."""
+    name = "cancel_en_written_while_locked"
+    extra = []
+
+    # Clear it
+    await bench.write(CTRL, control & ~CANCEL_EN)
+    cleared_ns = get_sim_time("ns")
+    if (await bench.read(CTRL)) & CANCEL_EN:
+        extra.append("CTRL reads cancel_en set after clearing it")
+    await watch.wait_edges(lambda sample: sample[0] > cleared_ns, 1000)
+
+    # Set it again
+    await bench.write(CTRL, control)
+    set_ns = get_sim_time("ns")
+    if not (await bench.read(CTRL)) & CANCEL_EN:
+        extra.append("CTRL reads cancel_en clear after setting it")
+    await watch.wait_edges(lambda sample: sample[0] > set_ns, 1000)
+    status = await bench.status()
+    watch.stop()
+
+    # Judge every code against the windows of the two writes
+    checks = code_checks(watch.samples)
+    times = [check[0] for check in checks]
+    off_from = next((i for i, time in enumerate(times) if time > cleared_ns), len(times)) + 2
+    on_at = next((i for i, time in enumerate(times) if time > set_ns), len(times))
+    on_from = on_at + 2
+    before = [check for check in checks[:off_from - 2] if check[2] != check[3]]
+    while_off = [check for check in checks[off_from:on_at] if check[3] != 0]
+    after = [check for check in checks[on_from:] if check[2] != check[3]]
+    nonzero_after = sum(1 for check in checks[on_from:] if check[3])
+    off_edge = [time for time in watch.changes if time not in watch.rises]
+    if before:
+        extra.append(f"{len(before)} codes off before the clearing write")
+    if while_off:
+        extra.append(f"{len(while_off)} nonzero codes from the third edge after clearing")
+    if after or not nonzero_after:
+        extra.append(f"{len(after)} codes off after setting it again, {nonzero_after} nonzero")
+    if off_edge:
+        extra.append(f"{len(off_edge)} code changes away from a div_out rising edge, first at {off_edge[0]} ps")
+    if not 900 < on_at - off_from < 1100:
+        extra.append("the writes were not taken where expected")
+    if not status["locked"]:
+        extra.append("lock lost")
+    detail = f"{len(watch.changes)} code changes since reset" + (", all at div_out rising edges" if not off_edge else "")
+    detail += f"; {on_at - off_from} edges with the code off, {len(checks) - on_from} after it came back"
+    report(name, not extra, "; ".join([detail] + extra))
+
+
+@cocotb.test()
+async def cancel_codes_305(dut):
+    await cancel_code_case(Bench(dut), 305e6)
+
+
+@cocotb.test()
+async def cancel_codes_480(dut):
+    await cancel_code_case(Bench(dut), 480e6)
+
+
+@cocotb.test()
+async def cancel_codes_504(dut):
+    await cancel_code_case(Bench(dut), 504e6)
+
+
+@cocotb.test()
+async def cancel_code_integer(dut):
+    bench = Bench(dut)
+    name = "cancel_code_integer_500"
+
+    async def body():
+        await bench.begin(Oscillator(TABLES["tt_27C_1v80"][0]))
+        extra = []
+        if not (await bench.read(CTRL)) & CANCEL_EN:
+            extra.append("cancel_en reads clear after reset")
+        watch = CodeWatch(bench.dut)
+        await bench.program(10, 0, False, control=START | AUTO | CANCEL_EN)
+        status = await bench.settled()
+        if status is None or not status["locked"]:
+            watch.stop()
+            report(name, False, "no lock at 500 MHz")
+            return
+        await watch.wait_edges(lambda sample: True, CODE_EDGES)
+        watch.stop()
+        nonzero = [sample for sample in watch.samples if sample[7] != 0]
+        fractional = sum(1 for sample in watch.samples if sample[1] != 0)
+        if nonzero:
+            extra.append(f"{len(nonzero)} nonzero codes, first {nonzero[0][7]} at {nonzero[0][0]:.0f} ns")
+        if fractional:
+            extra.append(f"{fractional} cycles with frac_en set")
+        report(name, not extra, "; ".join([f"{len(watch.samples)} edges from reset, every code 0"
+                                           if not nonzero else f"{len(watch.samples)} edges from reset"] + extra))
+    await run_case(bench, name, body)

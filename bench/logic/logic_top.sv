@@ -20,6 +20,7 @@ module logic_top;
   logic        cal;
   logic        clk_en;
   logic [3:0]  ratio;
+  logic [4:0]  cancel;
 
   // Divider driven by the plant: 0 stopped, 1 running, 2 following ref_in
   logic [1:0]  div_mode = 2'd0;
@@ -49,7 +50,8 @@ module logic_top;
     .damp         (damp),
     .cal          (cal),
     .clk_en       (clk_en),
-    .ratio        (ratio)
+    .ratio        (ratio),
+    .cancel       (cancel)
   );
 
   // Reference at 50 MHz
