@@ -8,8 +8,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mastip import blocks, measure, spice, tuning
-from mastip.decks import band_ceiling, count_deck
+import numpy as np
+
+from mastip import blocks, mash, measure, spice, tuning
+from mastip.decks import CANCEL_RECORDED, COUNT_RECORDED, band_ceiling, count_deck
 
 CONTROL_POINTS = (0.6, 1.2)
 PLOT_POINTS = (0.6, 0.75, 0.9, 1.05, 1.2)
@@ -19,11 +21,16 @@ PLOT_POINTS = (0.6, 0.75, 0.9, 1.05, 1.2)
 COUNT_CASES = (("static_4", 4, 0, 20), ("static_15", 15, 0, 12), ("static_15_slow", 15, 0, 12, 0, 0.6),
                ("mash_6p1", 6, 6554, 30), ("mash_7p2", 7, 13107, 30))
 
+# Edges of a MASH run left out of the code's correlation: the dividers' start-up and the
+# modulator's load after its reset
+CODE_SKIP = 8
+LAGS = (-1, 0, 1)
 
-def band_table(setup, points):
+
+def band_table(setup, points, bands=range(8)):
     """clk_out frequency of every band at each control voltage, each pair of bands as a deck of
     its own, all at once."""
-    grid = [(band, vctrl, 0, band_ceiling(band)) for band in range(8) for vctrl in points]
+    grid = [(band, vctrl, 0, band_ceiling(band)) for band in bands for vctrl in points]
     table = {}
     for (band, vctrl, _, _), point in zip(grid, blocks.band_points_in_decks(setup, "bands", grid)):
         table.setdefault(band, {})[vctrl] = point["f"] / 2
@@ -32,14 +39,17 @@ def band_table(setup, points):
 
 
 def count_case(setup, table, name, n_int, frac, cycles, band=7, vctrl=1.2):
-    """Miscounts of the multi-modulus divider against the ratio that the logic presented. The run's
-    length comes from the band table's clk_out frequency at that band and control voltage."""
+    """(miscounts, lag pairs) of the multi-modulus divider against the ratio that the logic
+    presented. The run's length comes from the band table's clk_out frequency at that band and
+    control voltage. A MASH case also gives, for each lag, the pairs of each edge's correction and
+    measured edge error (code_lags), once from the transistor run and once from the ratio pins."""
     setup_case = setup.subfolder(name)
     f_clock = 0.95 * table[band][vctrl]
     # Step at 50 a cycle of the oscillator at this band, which the slowest band runs three times longer
     f_vco = 2 * table[band][vctrl]
+    vectors = COUNT_RECORDED + (" " + CANCEL_RECORDED if frac else "")
     spice.run(setup_case, "count", count_deck(setup_case, band, vctrl, n_int, frac, cycles, f_clock=f_clock,
-                                              f_vco=f_vco))
+                                              f_vco=f_vco, vectors=vectors))
     table = measure.read_table(setup_case.folder / "count.txt", repeated_times="keep_last")
     time, level = table["time"], setup.vdd / 2
     clock = measure.crossings(time, table["v(clk_fb)"], level, "rise")
@@ -53,7 +63,38 @@ def count_case(setup, table, name, n_int, frac, cycles, band=7, vctrl=1.2):
     expected = measure.presented_ratios(time, [table[f"v(ratio{bit})"] for bit in range(4)], divider[:-1], level)
     errors = measure.count_errors(counts[2:], expected[2:], latency_search=False)
     print(f"{name}: band {band} at {vctrl} V, {len(counts)} cycles, {errors} miscounts\n", end="", flush=True)
-    return errors
+    if not frac:
+        return errors, None
+    return errors, code_lags(name, time, table, clock, divider, expected, n_int + frac / 65536, level)
+
+
+def code_lags(name, time, table, clock, divider, expected, ratio, level):
+    """{"run": pairs, "ratios": pairs}, each {lag: (corrections, errors)}, for the edges after CODE_SKIP.
+
+    The cancel cell takes a code at div_out's rising edge and spends it on that edge, so each edge
+    pairs with the code on the pins just before it. Its correction is -code, the sign of its
+    charge in UP units. The run's edge error is the measured edge time less the ideal at the mean
+    ratio, in clk_fb periods; the ratio pins' own is the running sum of ratio - N of the intervals
+    before the edge.
+    """
+    words = measure.presented_ratios(time, [table[f"v(cancel{bit})"] for bit in range(5)], divider, level)
+    try:
+        codes = np.array([mash.code_value(word) for word in words])
+    except ValueError as error:
+        raise measure.MeasureError(f"{name}: {error}") from error
+    edges = divider[CODE_SKIP:]
+    inside = clock[(clock >= edges[0]) & (clock <= edges[-1])]
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    corrections = -codes[CODE_SKIP:]
+    run = tuning.edge_errors(edges, period, ratio)
+    from_ratios = np.concatenate([[0.0], np.cumsum(np.asarray(expected, dtype=float) - ratio)])[CODE_SKIP:]
+    lags = {"run": tuning.lag_pairs(corrections, run, LAGS), "ratios": tuning.lag_pairs(corrections, from_ratios, LAGS)}
+    for source, pairs in lags.items():
+        values = ", ".join(f"{lag:+d}: {tuning.correlation([pairs[lag]]):.3f}" for lag in LAGS)
+        print(f"{name}: correction against edge error ({source}), {corrections.size} edges, lags {values}", flush=True)
+    print(f"{name}: codes {codes[CODE_SKIP:].min()} to {codes[CODE_SKIP:].max()}, edge error "
+          f"{run.min():.3f} to {run.max():.3f} periods", flush=True)
+    return lags
 
 
 # The logic counts div_out over this many reference cycles at the ratio in force
@@ -74,6 +115,31 @@ def record_bands(setup, folder):
     path = Path(folder) / f"bands_{setup.corner}.csv"
     blocks.write_band_table(path, setup.corner, rows)
     print(f"band table written to {path}", flush=True)
+    return 0
+
+
+def code_figures(cases):
+    """Correlation of correction and edge error at each lag over every MASH case's edges, from the
+    run and from the ratio pins."""
+    figures = {}
+    for source, suffix in (("run", ""), ("ratios", "_ratios")):
+        for lag in LAGS:
+            key = f"cancel_corr_{'m' if lag < 0 else 'p' if lag > 0 else ''}{abs(lag)}{suffix}"
+            figures[key] = tuning.correlation([case[source][lag] for case in cases])
+    return figures
+
+
+def count_only(setup, cases):
+    """Run some count cases alone, each after the last, with only the band points they use."""
+    points = sorted({(case[5] if len(case) > 5 else 1.2) for case in cases})
+    bands = sorted({(case[4] if len(case) > 4 else 7) for case in cases})
+    table = band_table(setup, points, bands)
+    results = [count_case(setup, table, *case) for case in cases]
+    figures = {"count_error": sum(errors for errors, _ in results)}
+    if any(lags for _, lags in results):
+        figures.update(code_figures([lags for _, lags in results if lags]))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
@@ -104,10 +170,14 @@ def main():
     parser.add_argument("--plot", default=None)
     parser.add_argument("--record", nargs="?", const="tests/cases", default=None,
                         help="measure and write only the band table that the calibration reads")
+    parser.add_argument("--count", action="append", choices=[case[0] for case in COUNT_CASES],
+                        help="run only this divider count case, one after another (repeatable)")
     args = parser.parse_args()
     setup = spice.Setup.from_environment(args.out, args.corner)
     if args.record:
         return record_bands(setup, args.record)
+    if args.count:
+        return count_only(setup, [case for case in COUNT_CASES if case[0] in args.count])
 
     # Measure every band at the control range ends
     table = band_table(setup, PLOT_POINTS if args.plot else CONTROL_POINTS)
@@ -119,7 +189,9 @@ def main():
 
     # Count the divider, every case at once, each in its own folder
     with ThreadPoolExecutor(max_workers=len(COUNT_CASES)) as pool:
-        figures["count_error"] = sum(pool.map(lambda case: count_case(setup, table, *case), COUNT_CASES))
+        results = list(pool.map(lambda case: count_case(setup, table, *case), COUNT_CASES))
+    figures["count_error"] = sum(errors for errors, _ in results)
+    figures.update(code_figures([lags for _, lags in results if lags]))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

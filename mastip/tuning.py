@@ -1,4 +1,6 @@
-"""Band-table figures of the oscillator and dividers."""
+"""Band-table and divider-edge figures of the oscillator and dividers."""
+
+import numpy as np
 
 
 class TuningError(ValueError):
@@ -45,3 +47,36 @@ def steps(spans):
     """Ratio of each band's centre (geometric mean of its ends) to the centre of the band below."""
     centres = [(spans[band][0] * spans[band][1]) ** 0.5 for band in range(len(spans))]
     return [upper / lower for lower, upper in zip(centres, centres[1:])]
+
+
+def edge_errors(edges, period, ratio):
+    """Error of each divider edge in output periods: its time from the first edge less ratio
+    periods a cycle, with the mean taken out. Positive is a late edge."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.diff(edges) > 0):
+        raise TuningError("edges must be three or more increasing times")
+    if not period > 0:
+        raise TuningError(f"output period must be positive, not {period}")
+    errors = (edges - edges[0]) / period - ratio * np.arange(edges.size)
+    return errors - errors.mean()
+
+
+def lag_pairs(corrections, errors, lags=(-1, 0, 1)):
+    """{lag: (corrections[k], errors[k + lag]) arrays}, every lag over the same k."""
+    corrections, errors = np.asarray(corrections, dtype=float), np.asarray(errors, dtype=float)
+    if corrections.shape != errors.shape or corrections.ndim != 1:
+        raise TuningError("corrections and errors must be 1-D and of one length")
+    first, last = max(0, -min(lags)), corrections.size - max(0, max(lags))
+    if last - first < 3:
+        raise TuningError(f"{corrections.size} edges are too few for lags {lags}")
+    return {lag: (corrections[first:last], errors[first + lag:last + lag]) for lag in lags}
+
+
+def correlation(pairs):
+    """Correlation coefficient over (x, y) array pairs pooled, each pair with its own mean removed."""
+    x = np.concatenate([a - np.mean(a) for a, _ in pairs])
+    y = np.concatenate([b - np.mean(b) for _, b in pairs])
+    scale = np.sqrt(np.sum(x * x) * np.sum(y * y))
+    if not scale > 0:
+        raise TuningError("a sequence without variation has no correlation")
+    return float(np.sum(x * y) / scale)
