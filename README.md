@@ -114,12 +114,26 @@ asynchronously and releases on two edges of that domain's clock. The counter is 
 through two flops, and its window opens and closes through a synchronized enable. The setting
 crosses to the div_out domain as one word by a toggle handshake.
 
+With each ratio the modulator gives the cancellation code `cancel` (bit 4 the sign, bits 3:0 the
+magnitude). The code is c = round(16 · φ), clamped to ±15 with ties rounded towards minus, where
+φ is the divider's edge error in output periods, positive for a late edge. φ is e2 before the
+cycle less e2 after it, the second accumulator's state as a fraction, which equals the running
+sum of ratio − N_INT − (FRAC + dither) / 65536. The code is zero in the integer setting and while
+cancel_en is clear. The mmd takes the ratio presented after div_out edge k − 1 just before edge k,
+and that ratio ends edge k + 1, while the cancel cell captures its code at edge k and uses it for
+edge k. The code therefore comes one register after its ratio, so the code presented after edge
+k − 1 is the error of edge k. cancel_en reaches the div_out domain through a two-flop synchronizer
+rather than with the hop word, so a write takes effect at the third div_out edge after it,
+between whole codes and without a hop. `mastip/mash.py` gives the same codes (`mash_ratios` with
+`codes=True`) and the edge error of any ratio sequence (`edge_errors`, `expected_codes`), which the
+logic bench uses to check the RTL edge by edge.
+
 The host port is synchronous to ref_in. A write takes effect on the rising edge where
 write_strobe is high. read_data shows the register at `address` one rising edge later.
 
 | Address | Register | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 start, 1 frac_en, 2 dither_en, 3 auto_band, 4 auto_damp, 5 hop | 0x0018 | Clearing start powers the core down. Writing hop = 1 copies N_INT, FRAC, frac_en and dither_en into the shadow word and requests a hop. Bit 5 reads 1 while a hop is pending. |
+| 0x00 | CTRL | 0 start, 1 frac_en, 2 dither_en, 3 auto_band, 4 auto_damp, 5 hop, 6 cancel_en | 0x0058 | Clearing start powers the core down. Writing hop = 1 copies N_INT, FRAC, frac_en and dither_en into the shadow word and requests a hop. Bit 5 reads 1 while a hop is pending. cancel_en enables the cancellation code in the fractional setting and needs no hop. |
 | 0x01 | N_INT | 3:0 | 8 | Integer ratio, 6 to 12, or 6 to 11 with frac_en. Other values are clamped and set bad_setting. |
 | 0x02 | FRAC | 15:0 | 0 | Fraction in 1/65536. It is ignored when frac_en is clear. |
 | 0x03 | BAND | 2:0 band, 3 found (read) | 0 | Writes set the manual band, used when auto_band is clear. Reads give the band in use and whether a search has chosen it. |
@@ -448,8 +462,8 @@ times the routed database at the kit's slow and fast Liberty with a
 typical with each register's toggle rate from the logic bench's lock case. ref_in is clocked at
 50 MHz and div_out at 6.33 ns, its shortest period over every search and hop (the top band at
 1.2 V at ff over the smallest ratio the modulator gives). Every crossing between the two domains
-is bounded by one destination period, and the ratio outputs carry the mmd register's capture
-as an output delay.
+is bounded by one destination period, the ratio outputs carry the mmd register's capture
+as an output delay, and the cancel outputs the cancel cell's capture on the next div_out edge.
 
 The flow takes about 20 minutes on three threads, 11 to 12 of them in detailed routing of about
 105,000 µm² of cells. The bench itself takes under half a minute on a finished database, and

@@ -78,7 +78,7 @@ A write takes effect on the ref_in rising edge where write_strobe is high.
 
 | Address | Register | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 start, 1 frac_en, 2 dither_en, 3 auto_band, 4 auto_damp, 5 hop | 0x0018 | Clearing start powers the core down. Writing hop = 1 copies N_INT, FRAC, frac_en and dither_en into the shadow word and requests a hop. Bit 5 reads 1 while a hop is pending. |
+| 0x00 | CTRL | 0 start, 1 frac_en, 2 dither_en, 3 auto_band, 4 auto_damp, 5 hop, 6 cancel_en | 0x0058 | Clearing start powers the core down. Writing hop = 1 copies N_INT, FRAC, frac_en and dither_en into the shadow word and requests a hop. Bit 5 reads 1 while a hop is pending. cancel_en enables the cancellation code in the fractional setting and needs no hop. |
 | 0x01 | N_INT | 3:0 | 8 | Integer ratio, 6 to 12, or 6 to 11 with frac_en. Other values are clamped and set bad_setting. |
 | 0x02 | FRAC | 15:0 | 0 | Fraction in 1/65536, ignored when frac_en is clear. |
 | 0x03 | BAND | 2:0 band, 3 found (read) | 0 | Manual band, used when auto_band is clear. Reads give the band in use and whether a search chose it. |
@@ -104,6 +104,8 @@ lock is declared. Every count lasts 1024 reference cycles after 64 cycles of set
 bias, the search of the eight bands and the calibration take about 20,400 reference cycles
 (408 µs) before the loop closes, and lock is declared about 840 cycles later (the RTL around the
 logic bench's plant, `make hops`, commit bdf7707). Poll STATUS for locked, or for cal_fail where no band holds the target.
+Every CTRL write also writes cancel_en, so keep bit 6 set in each one unless you want the
+cancellation off.
 
 To hop, write N_INT and FRAC, then CTRL with hop set and the mode bits of the new target. A target
 that the chosen band holds with its margin is loaded with the loop closed and clk_en high. Any
