@@ -248,3 +248,23 @@ def test_model_codes_off_with_cancel_en_clear():
     pairs = mash_ratios(9, 39322, True, True, 2000, codes=True, cancel_en=False)
     assert {code for _, code in pairs} == {0}
     assert [ratio for ratio, _ in pairs] == mash_ratios(9, 39322, True, True, 2000)
+
+
+def test_code_register_bypass_is_caught(tmp_path):
+    # Apply the planted bug to a copy of the RTL
+    fault = ROOT / "tests" / "faults" / "cancel_code_early.patch"
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(RTL, tmp_path / "rtl" / RTL.name)
+    print(f"applying {fault.name} to a copy in {tmp_path}")
+    subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(fault)], check=True)
+    image, out = tmp_path / "mash_tb.vvp", tmp_path / "ratio.txt"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(tmp_path / "rtl" / RTL.name), str(TESTBENCH)],
+                   check=True)
+    subprocess.run(["vvp", "-n", str(image), "+n_int=10", "+frac=5243", "+frac_en=1", "+dither_en=1",
+                    f"+cycles={CYCLES}", f"+out={out}"], check=True, capture_output=True, text=True)
+
+    pairs = read_output(out, CYCLES)
+    ratios = [ratio for ratio, _ in pairs]
+    assert ratios == mash_ratios(10, 5243, True, True, CYCLES)
+    assert signed_codes(pairs) != expected_codes(ratios, 10, 5243, dither_bits(CYCLES))
+    assert signed_codes(pairs)[:-1] == expected_codes(ratios, 10, 5243, dither_bits(CYCLES))[1:]
