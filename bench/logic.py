@@ -34,6 +34,10 @@ WEIGHTS = {
     "bad_settings": 2,
     "damping_spread": 36,
     "div_out_timing": 6,
+    "cancel_codes_305": 6,
+    "cancel_codes_480": 6,
+    "cancel_codes_504": 7,
+    "cancel_code_integer": 2,
 }
 
 # A test missing from the table is counted as long as the longest, to avoid stacking new tests

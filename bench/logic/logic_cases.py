@@ -806,19 +806,18 @@ async def cancel_code_case(bench, f_target):
         checks = code_checks(watch.samples)
         for name, dither_en in zip(names, (1, 0)):
             mine = [check for check in checks if check[1] == dither_en]
+            shifted = [shifted_mismatches(mine, shift) for shift in (-1, 1)]
             wrong = [check for check in mine if check[2] is None or check[2] != check[3]]
             codes = [check[3] for check in mine if check[3] is not None]
             extra = [] if ready and status["locked"] else ["lock lost or too few edges"]
             detail = (f"N = {n_int + frac / 65536:.5f}, {len(mine)} edges, {len(wrong)} codes off, "
-                      f"codes {min(codes, default=0)} to {max(codes, default=0)}")
+                      f"codes {min(codes, default=0)} to {max(codes, default=0)}, "
+                      f"{shifted[0]} and {shifted[1]} off a code one edge early and late")
             if wrong:
                 first = wrong[0]
                 detail += f", first at {first[0]:.0f} ns: {first[3]} against {first[2]}"
             ok = not wrong and len(mine) >= CODE_EDGES and not extra
             report(name, ok, "; ".join([detail] + extra))
-        mismatched = [shifted_mismatches(checks, shift) for shift in (-1, 1)]
-        print(f"codes one edge early and late against the same ratios: {mismatched[0]} and {mismatched[1]} "
-              f"of {len(checks)} off", flush=True)
 
         if f_target == 504e6:
             await cancel_enable_case(bench, control | FRAC_EN, watch)
