@@ -191,6 +191,7 @@ reference.
 | Output range covered | 227.8 to 714.8 MHz (tt), 220.2 to 670.9 MHz (ss), 249.6 to 789.6 MHz (ff) | 300 to 600 MHz | `make tuning` at tt (commit 907eabf), `signoff sim signoff/mastip.toml tuning --corner NAME` at ss and ff (commit 46c328f) | schematic |
 | Overlap of adjacent bands, worst pair | 69.7 % (tt), 54.5 % (ss), 78.7 % (ff) | ≥ 10 % | as above | schematic |
 | Divider miscounts | 0 at tt, ss and ff for ratio 4, ratio 15 at the top band and at band 0 and 0.6 V, and MASH N = 6.1 and 7.2 | 0 | as above | schematic, modulator in d_cosim |
+| Cancellation code alignment | correlation of each edge's correction (−c) with its measured edge error −0.999 at lag 0, +0.48 at lag −1 and +0.51 at lag +1 over MASH N = 6.1 and 7.2 (72 edges), where the ratio pins alone give −0.999, +0.48 and +0.51 | none; lag 0 near −1 and lags ±1 as the ratio pins give | `python bench/tuning.py --count mash_6p1 --count mash_7p2`, tt, commit a1d9fa0 | schematic, modulator in d_cosim |
 | Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, previous revision (div2 and mmd unchanged), clk_en gate in the path | schematic |
 | Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, previous revision | schematic |
 | UP/DOWN mismatch, 0.6 to 1.2 V | 0.56 % (tt), 0.98 % (ss), 0.60 % (ff) | ≤ 4 % | `pump`, each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml pump -j 3`) | extracted pfd_cp, schematic bias |

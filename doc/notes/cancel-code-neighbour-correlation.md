@@ -3,12 +3,13 @@
 ## Failure
 The plan expects the correlation of each cycle's correction (−c) with the measured div_out edge
 error to be near −1 at lag 0 and near 0 at lags ±1. The tuning bench's MASH run at N = 6.1 (tt,
-schematic dividers, modulator in d_cosim) reads −0.999 at lag 0 but +0.70 and +0.71 at −1 and +1.
+schematic dividers, modulator in d_cosim) reads −0.999 at lag 0 but +0.702 and +0.715 at −1 and +1.
+At N = 7.2 the same run reads −1.000, 0.00 and +0.03.
 
 ## Cause
 The edge error of MASH 1-1 is the first difference of e2, so neighbouring edges are not
 independent. The same correlations computed from the ratio pins alone, with no transistor timing
-in them, read +0.70 and +0.72 as well. The model gives about +0.5 at N = 9.6 and 10.08 over 5000
+in them, read +0.703 and +0.715. The model gives about +0.5 at N = 9.6 and 10.08 over 5000
 edges, and about 0 at N = 7.2. So the lags ±1 measure the modulator's own sequence, and a code one
 edge off would show as about −1 at lag −1 or +1 with lag 0 near the neighbour value.
 
