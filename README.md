@@ -210,7 +210,7 @@ reference.
 | Logic slack, slow / fast corner, 5 % derate | setup 0.376 / 3.174 ns, hold 0.365 / 0.132 ns | ≥ 0 | `python3 bench/flow.py` and `signoff sim signoff/mastip.toml flow`, commit 9576d2e (the same figures as commit 6d5136f) | flow, routed |
 | Logic routing | 0 detailed-route violations | 0 | as above | flow |
 | Logic power, 504 MHz lock case | 1.228 mW | ≤ 1 mW | as above, typical Liberty, toggle rates from the logic bench's lock case | flow, **not met** |
-| Logic bench | 0 failures in 207 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
+| Logic bench | 0 failures in 215 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
 | Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.24 ns after 0.6 µs, but the eight-cycle average frequency reaches −0.107 % at 0.83 µs (0.049 % rms after 0.8 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (`signoff sim`, beside the `loop` runs), 798 CPU s per µs, judged by the bench's own functions | schematic, extracted pfd_cp, **not met** |
 | Lock, fractional, two-run form at ss and ff | not locked: the settling runs leave 0.1 % at −0.133 % (ss) and −0.177 % (ff) after 0.8 µs; the short transistor runs count right and correct by 95.7 fC against 92.8 fC predicted (ss) and 74.7 against 72.1 fC (ff) | locks and holds | `loop_frac` at ss and ff, commit a4ce9f1 (`signoff sim`, one corner a run) | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp, **not met** |
