@@ -207,9 +207,9 @@ reference.
 | Bias start-up from a supply ramp of 10 ns and 20 µs | starts at nine corners, among them ss and tt at −40 °C and 1.71 V, where the cell stayed off before its start-up was mended; working currents unchanged within 0.001 % | starts | `signoff sim bench/bias_corners.toml bias_startup -j 2`, commit 9557a18 | schematic |
 | Hops between the scaling points | in band 17 (tt), 12 (ss), 21 (ff) of 56; in-band settling within 3 µs on 3, 1 and 6 of them; up to 8.5 µs from the CTRL write to the new ratio; clk_en low 414 to 420 µs for a searched hop | none; settling ≤ 3 µs is held on 480 to 504 MHz only | `make hops`, commit bdf7707, table in `doc/hops.md` | model, and RTL in Icarus around the logic bench's plant |
 | Block benches at the crossing corners | range missed at ss −40 °C 1.71 V (top 530.9 MHz) and ff 125 °C 1.71 V (bottom 359.5 MHz); damping DAC −111 % at ss −40 °C and −14.8 % at ff 125 °C; every other figure met | the rows of each block | `make crossings`, commits 169e6f8 and f52155b, ss at −40 °C again on commit 67bb948 with the mended bias; table in `doc/crossings.md` | schematic, extracted pfd_cp |
-| Logic slack, slow / fast corner, 5 % derate | setup 0.376 / 3.174 ns, hold 0.365 / 0.132 ns | ≥ 0 | `python3 bench/flow.py` and `signoff sim signoff/mastip.toml flow`, commit 9576d2e (the same figures as commit 6d5136f) | flow, routed |
+| Logic slack, slow / fast corner, 5 % derate | setup 0.368 / 3.139 ns, hold 0.283 / 0.098 ns | ≥ 0 | `python3 bench/flow.py` with NUM_CORES=1, commit 31a5610 | flow, routed |
 | Logic routing | 0 detailed-route violations | 0 | as above | flow |
-| Logic power, 504 MHz lock case | 1.228 mW | ≤ 1 mW | as above, typical Liberty, toggle rates from the logic bench's lock case | flow, **not met** |
+| Logic power, 504 MHz lock case | 1.267 mW with cancel_en set | ≤ 1 mW | as above, typical Liberty, toggle rates from the logic bench's lock case | flow, **not met** |
 | Logic bench | 0 failures in 215 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
 | Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.24 ns after 0.6 µs, but the eight-cycle average frequency reaches −0.107 % at 0.83 µs (0.049 % rms after 0.8 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (`signoff sim`, beside the `loop` runs), 798 CPU s per µs, judged by the bench's own functions | schematic, extracted pfd_cp, **not met** |
@@ -467,11 +467,12 @@ is bounded by one destination period, the ratio outputs carry the mmd register's
 as an output delay, and the cancel outputs the cancel cell's capture on the next div_out edge.
 
 The flow takes about 20 minutes on three threads, 11 to 12 of them in detailed routing of about
-105,000 µm² of cells. The bench itself takes under half a minute on a finished database, and
+105,000 µm² of cells. With NUM_CORES=1 in the environment it runs on one thread, which took
+19.8 minutes for commit 31a5610. The bench itself takes under half a minute on a finished database, and
 `.ci/run` builds that database in the background (see Run time). The modulator's second accumulator
 adds the registered first one, so the ratio sequence comes one div_out cycle later, and the band
 choice tests a band in three registered stages. Clock gates hold the banks that stay still in
-lock. Timing and routing meet, and power misses at 1.228 mW. The causes and the attempts are in
+lock. Timing and routing meet, and power misses at 1.267 mW. The causes and the attempts are in
 the note "Control logic misses timing and power in the stock flow".
 
 ## Layout of the project
