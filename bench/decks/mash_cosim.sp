@@ -63,7 +63,6 @@ echo samples = $&sample_count
 echo mean_ratio = $&mean_ratio
 echo min_ratio = $&min_ratio max_ratio = $&max_ratio
 echo min_code = $&min_code max_code = $&max_code
-print ratio code > mash_cosim_samples.txt
 .endc
 
 .end
