@@ -114,12 +114,26 @@ asynchronously and releases on two edges of that domain's clock. The counter is 
 through two flops, and its window opens and closes through a synchronized enable. The setting
 crosses to the div_out domain as one word by a toggle handshake.
 
+With each ratio the modulator gives the cancellation code `cancel` (bit 4 the sign, bits 3:0 the
+magnitude). The code is c = round(16 · φ), clamped to ±15 with ties rounded towards minus, where
+φ is the divider's edge error in output periods, positive for a late edge. φ is e2 before the
+cycle less e2 after it, the second accumulator's state as a fraction, which equals the running
+sum of ratio − N_INT − (FRAC + dither) / 65536. The code is zero in the integer setting and while
+cancel_en is clear. The mmd takes the ratio presented after div_out edge k − 1 just before edge k,
+and that ratio ends edge k + 1, while the cancel cell captures its code at edge k and uses it for
+edge k. The code therefore comes one register after its ratio, so the code presented after edge
+k − 1 is the error of edge k. cancel_en reaches the div_out domain through a two-flop synchronizer
+rather than with the hop word, so a write takes effect at the third div_out edge after it,
+between whole codes and without a hop. `mastip/mash.py` gives the same codes (`mash_ratios` with
+`codes=True`) and the edge error of any ratio sequence (`edge_errors`, `expected_codes`), which the
+logic bench uses to check the RTL edge by edge.
+
 The host port is synchronous to ref_in. A write takes effect on the rising edge where
 write_strobe is high. read_data shows the register at `address` one rising edge later.
 
 | Address | Register | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | 0 start, 1 frac_en, 2 dither_en, 3 auto_band, 4 auto_damp, 5 hop | 0x0018 | Clearing start powers the core down. Writing hop = 1 copies N_INT, FRAC, frac_en and dither_en into the shadow word and requests a hop. Bit 5 reads 1 while a hop is pending. |
+| 0x00 | CTRL | 0 start, 1 frac_en, 2 dither_en, 3 auto_band, 4 auto_damp, 5 hop, 6 cancel_en | 0x0058 | Clearing start powers the core down. Writing hop = 1 copies N_INT, FRAC, frac_en and dither_en into the shadow word and requests a hop. Bit 5 reads 1 while a hop is pending. cancel_en enables the cancellation code in the fractional setting and needs no hop. |
 | 0x01 | N_INT | 3:0 | 8 | Integer ratio, 6 to 12, or 6 to 11 with frac_en. Other values are clamped and set bad_setting. |
 | 0x02 | FRAC | 15:0 | 0 | Fraction in 1/65536. It is ignored when frac_en is clear. |
 | 0x03 | BAND | 2:0 band, 3 found (read) | 0 | Writes set the manual band, used when auto_band is clear. Reads give the band in use and whether a search has chosen it. |
@@ -177,6 +191,7 @@ reference.
 | Output range covered | 227.8 to 714.8 MHz (tt), 220.2 to 670.9 MHz (ss), 249.6 to 789.6 MHz (ff) | 300 to 600 MHz | `make tuning` at tt (commit 907eabf), `signoff sim signoff/mastip.toml tuning --corner NAME` at ss and ff (commit 46c328f) | schematic |
 | Overlap of adjacent bands, worst pair | 69.7 % (tt), 54.5 % (ss), 78.7 % (ff) | ≥ 10 % | as above | schematic |
 | Divider miscounts | 0 at tt, ss and ff for ratio 4, ratio 15 at the top band and at band 0 and 0.6 V, and MASH N = 6.1 and 7.2 | 0 | as above | schematic, modulator in d_cosim |
+| Cancellation code alignment | correlation of each edge's correction (−c) with its measured edge error −0.999 at lag 0, +0.48 at lag −1 and +0.51 at lag +1 over MASH N = 6.1 and 7.2 (72 edges), where the ratio pins alone give −0.999, +0.48 and +0.51 | none; lag 0 near −1 and lags ±1 as the ratio pins give | `python bench/tuning.py --count mash_6p1 --count mash_7p2`, tt, commit a1d9fa0 | schematic, modulator in d_cosim |
 | Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, previous revision (div2 and mmd unchanged), clk_en gate in the path | schematic |
 | Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, previous revision | schematic |
 | UP/DOWN mismatch, 0.6 to 1.2 V | 0.56 % (tt), 0.98 % (ss), 0.60 % (ff) | ≤ 4 % | `pump`, each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml pump -j 3`) | extracted pfd_cp, schematic bias |
@@ -192,10 +207,10 @@ reference.
 | Bias start-up from a supply ramp of 10 ns and 20 µs | starts at nine corners, among them ss and tt at −40 °C and 1.71 V, where the cell stayed off before its start-up was mended; working currents unchanged within 0.001 % | starts | `signoff sim bench/bias_corners.toml bias_startup -j 2`, commit 9557a18 | schematic |
 | Hops between the scaling points | in band 17 (tt), 12 (ss), 21 (ff) of 56; in-band settling within 3 µs on 3, 1 and 6 of them; up to 8.5 µs from the CTRL write to the new ratio; clk_en low 414 to 420 µs for a searched hop | none; settling ≤ 3 µs is held on 480 to 504 MHz only | `make hops`, commit bdf7707, table in `doc/hops.md` | model, and RTL in Icarus around the logic bench's plant |
 | Block benches at the crossing corners | range missed at ss −40 °C 1.71 V (top 530.9 MHz) and ff 125 °C 1.71 V (bottom 359.5 MHz); damping DAC −111 % at ss −40 °C and −14.8 % at ff 125 °C; every other figure met | the rows of each block | `make crossings`, commits 169e6f8 and f52155b, ss at −40 °C again on commit 67bb948 with the mended bias; table in `doc/crossings.md` | schematic, extracted pfd_cp |
-| Logic slack, slow / fast corner, 5 % derate | setup 0.376 / 3.174 ns, hold 0.365 / 0.132 ns | ≥ 0 | `python3 bench/flow.py` and `signoff sim signoff/mastip.toml flow`, commit 9576d2e (the same figures as commit 6d5136f) | flow, routed |
+| Logic slack, slow / fast corner, 5 % derate | setup 0.368 / 3.139 ns, hold 0.283 / 0.098 ns | ≥ 0 | `python3 bench/flow.py` with NUM_CORES=1, commit 31a5610 | flow, routed |
 | Logic routing | 0 detailed-route violations | 0 | as above | flow |
-| Logic power, 504 MHz lock case | 1.228 mW | ≤ 1 mW | as above, typical Liberty, toggle rates from the logic bench's lock case | flow, **not met** |
-| Logic bench | 0 failures in 207 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
+| Logic power, 504 MHz lock case | 1.267 mW with cancel_en set | ≤ 1 mW | as above, typical Liberty, toggle rates from the logic bench's lock case | flow, **not met** |
+| Logic bench | 0 failures in 215 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
 | Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.24 ns after 0.6 µs, but the eight-cycle average frequency reaches −0.107 % at 0.83 µs (0.049 % rms after 0.8 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (`signoff sim`, beside the `loop` runs), 798 CPU s per µs, judged by the bench's own functions | schematic, extracted pfd_cp, **not met** |
 | Lock, fractional, two-run form at ss and ff | not locked: the settling runs leave 0.1 % at −0.133 % (ss) and −0.177 % (ff) after 0.8 µs; the short transistor runs count right and correct by 95.7 fC against 92.8 fC predicted (ss) and 74.7 against 72.1 fC (ff) | locks and holds | `loop_frac` at ss and ff, commit a4ce9f1 (`signoff sim`, one corner a run) | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp, **not met** |
@@ -460,15 +475,16 @@ times the routed database at the kit's slow and fast Liberty with a
 typical with each register's toggle rate from the logic bench's lock case. ref_in is clocked at
 50 MHz and div_out at 6.33 ns, its shortest period over every search and hop (the top band at
 1.2 V at ff over the smallest ratio the modulator gives). Every crossing between the two domains
-is bounded by one destination period, and the ratio outputs carry the mmd register's capture
-as an output delay.
+is bounded by one destination period, the ratio outputs carry the mmd register's capture
+as an output delay, and the cancel outputs the cancel cell's capture on the next div_out edge.
 
 The flow takes about 20 minutes on three threads, 11 to 12 of them in detailed routing of about
-105,000 µm² of cells. The bench itself takes under half a minute on a finished database, and
+105,000 µm² of cells. With NUM_CORES=1 in the environment it runs on one thread, which took
+19.8 minutes for commit 31a5610. The bench itself takes under half a minute on a finished database, and
 `.ci/run` builds that database in the background (see Run time). The modulator's second accumulator
 adds the registered first one, so the ratio sequence comes one div_out cycle later, and the band
 choice tests a band in three registered stages. Clock gates hold the banks that stay still in
-lock. Timing and routing meet, and power misses at 1.228 mW. The causes and the attempts are in
+lock. Timing and routing meet, and power misses at 1.267 mW. The causes and the attempts are in
 the note "Control logic misses timing and power in the stock flow".
 
 ## Layout of the project
