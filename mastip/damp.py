@@ -87,7 +87,8 @@ cpump_up up 0 3f
 cpump_upb upb 0 3f
 cpump_dn dn 0 3f
 cpump_dnb dnb 0 3f
-xdamp vdd 0 up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica damp_out damp
+xdamp vdd 0 up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica damp_out idref damp
+vidref idref 0 {vdd*0.7}
 vout damp_out idamp 0
 vreplica ireplica ireplica_vco 0
 cw_idamp idamp 0 6f

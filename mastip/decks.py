@@ -72,7 +72,8 @@ vidle_dnb dnb 0 {vdd}
 vcal cal 0 0
 vclk_en clk_en 0 {vdd}
 xbias vdd 0 en ibias_cp ibias_vco vhold_lo vhold_hi bias
-xdamp vdd 0 up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp damp
+xdamp vdd 0 up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp idref damp
+vidref idref 0 {vdd*0.7}
 vreplica ireplica ireplica_vco 0
 iprobe idamp 0 0
 xvco vdd 0 en ibias_vco vctrl idamp band0 band1 band2 ireplica_vco vco_out vco
@@ -361,7 +362,12 @@ vclk_en clk_en 0 {{vdd}}
 {reference}
 rref ref_source ref_in 50
 xcore vdd 0 en ref_in hold vsel band0 band1 band2 damp0 damp1 damp2 damp3 cal clk_en
-+ ratio0 ratio1 ratio2 ratio3 clk_out div_out mastip_core
++ ratio0 ratio1 ratio2 ratio3 cancel0 cancel1 cancel2 cancel3 cancel4 clk_out div_out mastip_core
+vcancel0 cancel0 0 0
+vcancel1 cancel1 0 0
+vcancel2 cancel2 0 0
+vcancel3 cancel3 0 0
+vcancel4 cancel4 0 0
 ctile clk_out 0 200f
 clogic div_out 0 10f
 """

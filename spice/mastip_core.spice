@@ -1,7 +1,8 @@
 * Mastip synthesizer core
 
 .subckt mastip_core vdd vss en ref_in hold vsel band0 band1 band2
-+ damp0 damp1 damp2 damp3 cal clk_en ratio0 ratio1 ratio2 ratio3 clk_out div_out
++ damp0 damp1 damp2 damp3 cal clk_en ratio0 ratio1 ratio2 ratio3 cancel0 cancel1 cancel2 cancel3 cancel4
++ clk_out div_out
 
 * Bias and hold voltages
 xbias vdd vss en ibias_cp ibias_vco vhold_lo vhold_hi bias
@@ -11,7 +12,10 @@ xpfd vdd vss ref_in div_out ibias_cp hold vsel vhold_lo vhold_hi vctrl up upb dn
 xlf vctrl vss lf
 
 * Damping current into the V-I mirror node
-xdamp vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp damp
+xdamp vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp idref damp
+
+* Cancellation of the modulator's edge error, into the same node
+xcancel vdd vss idref cancel0 cancel1 cancel2 cancel3 cancel4 div_out clk_fb idamp cancel
 
 * Oscillator and dividers
 xvco vdd vss en ibias_vco vctrl idamp band0 band1 band2 ireplica vco_out vco
@@ -51,5 +55,11 @@ cw_ratio0 ratio0 vss 5f
 cw_ratio1 ratio1 vss 5f
 cw_ratio2 ratio2 vss 5f
 cw_ratio3 ratio3 vss 5f
+cw_idref idref vss 6f
+cw_cancel0 cancel0 vss 5f
+cw_cancel1 cancel1 vss 5f
+cw_cancel2 cancel2 vss 5f
+cw_cancel3 cancel3 vss 5f
+cw_cancel4 cancel4 vss 5f
 
 .ends mastip_core

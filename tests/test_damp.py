@@ -97,6 +97,6 @@ def test_deck_drives_both_sides_like_the_pump(tmp_path):
         assert f"xinv_{side}_n {side}b {side}buf 0 0 sky130_fd_pr__nfet_01v8" in deck
         assert f"xpass_{side}_n {side} vdd {side}buf 0 sky130_fd_pr__nfet_01v8" in deck
     assert "xdrive_cal src_cal 0 0 vdd vdd cal sky130_fd_sc_hd__inv_1" in deck
-    assert "xdamp vdd 0 up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica damp_out damp" in deck
+    assert "xdamp vdd 0 up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica damp_out idref damp" in deck
     assert "vout damp_out idamp 0" in deck and "xvco vdd 0 en ibias_vco vctrl idamp" in deck
     assert "vdamp3 damp3 0 {vdd}" in deck and "vdamp0 damp0 0 0" in deck

@@ -17,6 +17,7 @@ C {ipin.sym} -700 -220 0 0 {name=p10 lab=damp3}
 C {ipin.sym} -700 -140 0 0 {name=p13 lab=cal}
 C {iopin.sym} -700 -200 0 0 {name=p11 lab=ireplica}
 C {iopin.sym} -700 -180 0 0 {name=p12 lab=idamp}
+C {iopin.sym} -700 -160 0 0 {name=p14 lab=idref}
 T {Replica mirror, unit W 2 L 6 lvt, long L for output resistance} -560 -200 0 0 0.2 0.2 {}
 T {lvt keeps ireplica near 1.0 V, 0.83 V at ss 25 uA} -560 -170 0 0 0.2 0.2 {}
 T {16 units} -640 -80 0 0 0.2 0.2 {}
@@ -511,3 +512,66 @@ C {lab_pin.sym} 960 1370 0 0 {name=l183 lab=damp3}
 C {lab_pin.sym} 960 1430 0 1 {name=l184 lab=vss}
 C {lab_pin.sym} 1080 1370 0 0 {name=l185 lab=cal}
 C {lab_pin.sym} 1080 1430 0 1 {name=l186 lab=vss}
+T {Reference copy for cancel, I_d/2 sunk on idref} 40 1520 0 0 0.2 0.2 {}
+T {half units of the binary sinks, so each bit sinks half its DAC current} 40 1545 0 0 0.2 0.2 {}
+T {bit 0: two units in series for half a unit} 40 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1600 0 0 {name=MNF0 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1720 0 0 {name=MNH0_0 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 1630 220 1690 {lab=nref0}
+C {lab_pin.sym} 220 1570 0 1 {name=lr0a lab=idref}
+C {lab_pin.sym} 180 1600 0 0 {name=lr0b lab=damp0}
+C {lab_pin.sym} 220 1600 0 1 {name=lr0c lab=vss}
+C {lab_wire.sym} 220 1660 3 0 {name=lr0d lab=nref0}
+C {lab_pin.sym} 180 1720 0 0 {name=lr0e lab=nbias}
+C {lab_pin.sym} 220 1720 0 1 {name=lr0f lab=vss}
+C {capa.sym} 320 1690 0 0 {name=cw_nref0 m=1 value=1f}
+N 220 1660 320 1660 {lab=nref0}
+C {lab_pin.sym} 320 1720 0 1 {name=lr0g lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1840 0 0 {name=MNH0_1 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 1750 220 1810 {lab=nstk0}
+C {lab_wire.sym} 220 1780 3 0 {name=lr0h lab=nstk0}
+C {lab_pin.sym} 180 1840 0 0 {name=lr0i lab=nbias}
+C {lab_pin.sym} 220 1840 0 1 {name=lr0j lab=vss}
+C {lab_pin.sym} 220 1870 0 1 {name=lr0k lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1600 0 0 {name=MNF1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1720 0 0 {name=MNH1_0 L=8 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 700 1630 700 1690 {lab=nref1}
+C {lab_pin.sym} 700 1570 0 1 {name=lr1a lab=idref}
+C {lab_pin.sym} 660 1600 0 0 {name=lr1b lab=damp1}
+C {lab_pin.sym} 700 1600 0 1 {name=lr1c lab=vss}
+C {lab_wire.sym} 700 1660 3 0 {name=lr1d lab=nref1}
+C {lab_pin.sym} 660 1720 0 0 {name=lr1e lab=nbias}
+C {lab_pin.sym} 700 1720 0 1 {name=lr1f lab=vss}
+C {capa.sym} 800 1690 0 0 {name=cw_nref1 m=1 value=1f}
+N 700 1660 800 1660 {lab=nref1}
+C {lab_pin.sym} 800 1720 0 1 {name=lr1g lab=vss}
+C {lab_pin.sym} 700 1750 0 1 {name=lr1h lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 1600 0 0 {name=MNF2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1720 0 0 {name=MNH2_0 L=8 W=1 nf=1 mult=2 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1180 1630 1180 1690 {lab=nref2}
+C {lab_pin.sym} 1180 1570 0 1 {name=lr2a lab=idref}
+C {lab_pin.sym} 1140 1600 0 0 {name=lr2b lab=damp2}
+C {lab_pin.sym} 1180 1600 0 1 {name=lr2c lab=vss}
+C {lab_wire.sym} 1180 1660 3 0 {name=lr2d lab=nref2}
+C {lab_pin.sym} 1140 1720 0 0 {name=lr2e lab=nbias}
+C {lab_pin.sym} 1180 1720 0 1 {name=lr2f lab=vss}
+C {capa.sym} 1280 1690 0 0 {name=cw_nref2 m=1 value=1f}
+N 1180 1660 1280 1660 {lab=nref2}
+C {lab_pin.sym} 1280 1720 0 1 {name=lr2g lab=vss}
+C {lab_pin.sym} 1180 1750 0 1 {name=lr2h lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 1600 0 0 {name=MNF3 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 1720 0 0 {name=MNH3_0 L=8 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1660 1630 1660 1690 {lab=nref3}
+C {lab_pin.sym} 1660 1570 0 1 {name=lr3a lab=idref}
+C {lab_pin.sym} 1620 1600 0 0 {name=lr3b lab=damp3}
+C {lab_pin.sym} 1660 1600 0 1 {name=lr3c lab=vss}
+C {lab_wire.sym} 1660 1660 3 0 {name=lr3d lab=nref3}
+C {lab_pin.sym} 1620 1720 0 0 {name=lr3e lab=nbias}
+C {lab_pin.sym} 1660 1720 0 1 {name=lr3f lab=vss}
+C {capa.sym} 1760 1690 0 0 {name=cw_nref3 m=1 value=1f}
+N 1660 1660 1760 1660 {lab=nref3}
+C {lab_pin.sym} 1760 1720 0 1 {name=lr3g lab=vss}
+C {lab_pin.sym} 1660 1750 0 1 {name=lr3h lab=vss}
+C {capa.sym} 1200 1400 0 0 {name=cw_idref m=1 value=6f}
+C {lab_pin.sym} 1200 1370 0 0 {name=l187 lab=idref}
+C {lab_pin.sym} 1200 1430 0 1 {name=l188 lab=vss}

@@ -1,6 +1,6 @@
 * Damping injector behavioural model
 
-.subckt damp vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp
+.subckt damp vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp idref
 + params: damp_vdd=1.8 damp_irep=25u damp_vsg=0.70 damp_vth=0.45 damp_steps=16
 + damp_vsat=0.15 damp_cin=10f
 
@@ -34,5 +34,8 @@ bsw_dn sw_dn vss v=min(max(0.5+0.5*v(dn,dnb)/{damp_vdd},0),1)
 * sink on UP, source on DOWN
 bsink idamp vss i=1e-6*v(unit,vss)*min(v(sw_up,vss)+v(sw_cal,vss),1)*tanh(max(v(idamp,vss),0)/{damp_vsat})
 bsource vdd idamp i=1e-6*v(unit,vss)*v(sw_dn,vss)*tanh(max(v(vdd,idamp),0)/{damp_vsat})
+
+* steady copy of half the DAC current for cancel
+bref idref vss i=0.5e-6*v(unit,vss)*tanh(max(v(idref,vss),0)/{damp_vsat})
 
 .ends damp

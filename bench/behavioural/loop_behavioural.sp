@@ -23,7 +23,8 @@ rref ref_src ref 100
 * Band 7, damping code 8 (1000b), ratio 12 (1100b), hold released, cal low, clk_en high.
 xbias vdd vss vdd ibias_cp ibias_vco vhold_lo vhold_hi bias
 xpfd vdd vss ref div ibias_cp vss vss vhold_lo vhold_hi vctrl up upb dn dnb pfd_cp
-xdamp vdd vss up upb dn dnb vss vss vss vdd vss ireplica idamp damp
+xdamp vdd vss up upb dn dnb vss vss vss vdd vss ireplica idamp idref damp
+vidref idref vss {0.7*vsup}
 xlf vctrl vss lf
 xvco vdd vss vdd ibias_vco vctrl idamp vdd vdd vdd ireplica vco_out vco
 xdiv2 vdd vss vco_out vdd clk_out clk_fb div2
