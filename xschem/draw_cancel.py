@@ -132,8 +132,8 @@ def build(report=print):
     sheet.mos("MPNR", x=x + COLUMN, y=y, d="nbias", g="idref", s="vdd", mult=2, **UNIT_P)
     sheet.mos("MNR", x=x + COLUMN, y=y + 2 * ROW, d="nbias", g="nbias", s="vss", mult=2, **UNIT_N)
     sheet.text(x + COLUMN + 60, y + 2 * ROW - 80, "sink reference, 2 units each side to save power")
-    sheet.mos("MNT", x=x + 2 * COLUMN, y=y + 2 * ROW, d="ftail", g="nbias", s="vss", mult=2, **UNIT_N)
-    sheet.text(x + 2 * COLUMN + 60, y + 2 * ROW + 60, "follower tail, 2 units")
+    sheet.mos("MNT", x=x + 2 * COLUMN, y=y + 2 * ROW, d="ftail", g="nbias", s="vss", mult=6, **UNIT_N)
+    sheet.text(x + 2 * COLUMN + 60, y + 2 * ROW + 60, "follower tail, 6 units, so dummy recovers within a div_out cycle")
 
     # Draw the binary source and sink arrays with their code switches
     x0 = 4 * COLUMN
@@ -167,7 +167,7 @@ def build(report=print):
     sheet.mos("MPLB", "plvt", 2, 2, xf + COLUMN, y, d="dummy", g="fmir", s="vdd")
     sheet.mos("MNIA", "nlvt", 4, 1, xf, y + 2 * ROW, d="fmir", g="idamp", s="ftail")
     sheet.mos("MNIB", "nlvt", 4, 1, xf + COLUMN, y + 2 * ROW, d="dummy", g="dummy", s="ftail")
-    sheet.mim("CD", "dummy", xf + 2 * COLUMN + 40, y + 2 * ROW, 30)
+    sheet.mim("CD", "dummy", xf + 2 * COLUMN + 40, y + 2 * ROW, 40)
 
     # Draw the window flop, a copy of the mmd's output flop with its second input tied high
     report("drawing the window flop and the delay lines")

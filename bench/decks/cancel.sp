@@ -92,6 +92,14 @@ let centroid_worst = -1
 let zero_worst = 0
 let idref_error = 0
 let cancel_power = 0
+let gain_300 = 0
+let gain_600 = 0
+let centroid_300_ns = 0
+let centroid_600_ns = 0
+let id_300_ua = 0
+let power_300_uw = 0
+let power_600_uw = 0
+let id_600_ua = 0
 let pass = 0
 while pass < 2
   if pass = 0
@@ -114,7 +122,7 @@ while pass < 2
   let lsb_charge = id * period / 16
   let error_idref = abs(m_idref / (id / 2) - 1) * 100
   let idref_error = max(idref_error, error_idref)
-  let cancel_power = max(cancel_power, -m_supply * v(vddc)[0])
+  let cancel_power = -m_supply * v(vddc)[0]
 
   * Charge and its centroid in each div_out cycle, from a little before its rise to the next
   let charges = vector(14)
@@ -183,10 +191,12 @@ while pass < 2
     let gain_300 = mean_gain
     let centroid_300_ns = mean_centroid * 1e9
     let id_300_ua = id * 1e6
+    let power_300_uw = cancel_power * 1e6
   else
     let gain_600 = mean_gain
     let centroid_600_ns = mean_centroid * 1e9
     let id_600_ua = id * 1e6
+    let power_600_uw = cancel_power * 1e6
   end
   let pass = pass + 1
 end
@@ -196,9 +206,18 @@ let step_error_lsb = step_error
 let centroid_ns = centroid_worst * 1e9
 let zero_charge_pct = zero_worst
 let idref_error_pct = idref_error
-let power_uw = cancel_power * 1e6
-print gain_error_pct step_error_lsb centroid_ns zero_charge_pct
-print gain_300 gain_600 centroid_300_ns centroid_600_ns
-print idref_error_pct power_uw id_300_ua id_600_ua
+echo "gain_error_pct = $&gain_error_pct"
+echo "step_error_lsb = $&step_error_lsb"
+echo "centroid_ns = $&centroid_ns"
+echo "zero_charge_pct = $&zero_charge_pct"
+echo "gain_300 = $&gain_300"
+echo "gain_600 = $&gain_600"
+echo "centroid_300_ns = $&centroid_300_ns"
+echo "centroid_600_ns = $&centroid_600_ns"
+echo "idref_error_pct = $&idref_error_pct"
+echo "power_300_uw = $&power_300_uw"
+echo "power_600_uw = $&power_600_uw"
+echo "id_300_ua = $&id_300_ua"
+echo "id_600_ua = $&id_600_ua"
 .endc
 .end

@@ -89,6 +89,7 @@ it failed.
 | cal | in | steers the damping DAC's UP current steadily into the pole node, for the gain count |
 | clk_en | in | low holds clk_out low, glitch-free; synchronized in the output domain inside div2 |
 | ratio0..ratio3 | in | divider ratio 4 to 15, from the modulator in the div_out domain |
+| cancel0..cancel4 | in | cancel code c = round(16 φ) of the edge that ends the ratio, sign and magnitude (cancel4 set for c < 0); tied low until the modulator drives them |
 | clk_out | out | tile clock, f_vco / 2, into 200 fF |
 | div_out | out | divided clock, rising edge compared at the detector |
 
@@ -96,7 +97,8 @@ it failed.
 |---|---|---|
 | bias | vdd vss en ibias_cp ibias_vco vhold_lo vhold_hi | beta multiplier with start-up, two 10 µA sinks, resistor divider and two followers |
 | pfd_cp | vdd vss ref div ibias_cp hold vsel vhold_lo vhold_hi vctrl up upb dn dnb | NOR tri-state PFD with reset delay, steering pump with stacked mirrors, vctrl-following dummy node, hold switches |
-| damp | vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp | 4-bit steering current DAC from the V-I replica, make-before-break switch drivers, off branch held at idamp by a follower, cal steering |
+| damp | vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp idref | 4-bit steering current DAC from the V-I replica, make-before-break switch drivers, off branch held at idamp by a follower, cal steering, and a steady copy of half the DAC current sunk on idref |
+| cancel | vdd vss idref cancel0 cancel1 cancel2 cancel3 cancel4 div_out clk_fb idamp | sign-magnitude 4-bit DAC of I_d/16 units mirrored from idref, steered into idamp for one clk_fb period from div_out's rise; the window closes through a copy of the mmd's output flop, and the code is held in a register clocked by div_out |
 | lf | vctrl vss | 106 pF of stacked MIM (30 pairs) |
 | vco | vdd vss en ibias_vco vctrl idamp band0 band1 band2 ireplica vco_out | V-I converter, 1:16 pole node with 12.3 pF of MIM, bias filter at 26 kHz with a start-up bypass, 3-stage starved ring, MIM bands, level shifter |
 | div2 | vdd vss vco_out clk_en clk_out clk_fb | master-slave ÷2 clocked from one edge, two-flop clk_en synchronizer and gate latch, buffers to the tile and to mmd |
