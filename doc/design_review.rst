@@ -6,6 +6,9 @@ plan was changed where a finding held. A second reading of the plan added the ca
 row gives the failing case, how bad it is, the fix, and the test or run that covers it now. Where
 nothing covers a finding yet, the row says so, and the item stands in ``signoff/pending``. The
 review of the first transistor loop added B1 to B10, and a review of the revised plan D1 to D5.
+The review of the calibrated loop and of the cancellation plan added E1 to E14 and G1 to G5, of
+which E1 to E3 and G1 are built so far. The rest stand in ``signoff/pending`` until the issues
+that build them.
 
 Findings of the first review
 ----------------------------
@@ -289,3 +292,58 @@ Review of the revised plan
      - the every-corner lock check had no signal
      - ±0.3 ns offsets at reltol 1e-4, with the charge held to the prediction.
      - Loop bench at ss and ff; ``tests/test_loop.py``.
+
+Review of the calibrated loop and the cancellation
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The proportional path turns each detector pulse straight into a frequency kick, so the
+       MASH's edge error reaches the oscillator almost unfiltered. After the 480 to 504 MHz hop
+       the eight-cycle average frequency rippled by 0.134, 0.153 and 0.130 % at its peak in the
+       model (tt, ss, ff), and by −0.107 % in the whole transistor run at tt, against 0.1 %.
+     - breaks the settling row and both fractional lock rows
+     - The cancel cell puts −I_d · φ · T_out into the pole node at each divider edge, from the
+       modulator's code c = round(16 · φ), through a window of one clk_fb period opened by
+       div_out.
+     - Cancel bench rows ``cancel_gain``, ``cancel_gain_mc`` and ``cancel_centroid``; model
+       bench ``settle_us`` and the ripple with the cancellation on and off; ``loop_frac`` on
+       transistors with the cancel cell and the modulator's code in d_cosim
+       (``ripple_peak_pct``); the planted fault ``cancel_sign``.
+   * - E2
+     - With a ripple above 0.1 %, ``settle_us`` was the ripple's last excursion before the run's
+       end and grew with the run's length.
+     - misreports the settling row
+     - A last exit in the second half of the window prints as not settled, with the number of
+       seeds that exit there.
+     - ``tests/test_model.py``: a rippling loop prints not settled at 6, 9 and 12 µs, and a late
+       exit prints not settled.
+   * - E3
+     - The ripple's peak and rms held the hop transient's tail, and the pump's flicker was scaled
+       by the duty instead of its square, with a fixed duty.
+     - misleads loop sizing
+     - Each seed's mean-ratio transient is subtracted before the ripple is taken. Flicker scales
+       with the duty squared, and the duty comes from the phase errors of a locked run.
+     - ``tests/test_model.py``: the ripple metric on a synthetic transient with a known ripple,
+       and the pump duty and its scaling.
+   * - G1
+     - If the code were presented with the ratio it belongs to, it would meet the edge before its
+       own, since the mmd's register takes the ratio one clk_fb cycle before div_out rises and
+       that ratio governs the next cycle. The ripple would then stay near 0.08 %.
+     - breaks the settling row
+     - The code passes one more register than the ratio, so the code that the cancel cell takes
+       at div_out edge k is that of edge k.
+     - Logic bench code checks over at least 10,000 edges at N = 6.1, 9.6 and 10.08 with dither
+       on and off; ``tests/test_logic.py`` applies a patch that bypasses the extra register and
+       checks that the comparison catches it; the tuning bench's MASH runs print the correlation
+       of each edge's correction with its measured edge error (−0.999 at lag 0 at tt, schematic,
+       commit a1d9fa0); ``loop_frac`` prints the same correlation against the detector's phase
+       error.

@@ -324,7 +324,7 @@ class LoopDeck:
     # The reference pulse rises in 100 ps, so it crosses vdd/2 50 ps after its delay
     REFERENCE_EDGE_TO_MIDPOINT = 50e-12
     RECORDED = ("v(ref_in) v(div_out) v(clk_out) v(xcore.clk_fb) i(vdd) v(xcore.vctrl) v(xcore.idamp) "
-                "v(ratio0) v(ratio1) v(ratio2) v(ratio3)")
+                "v(ratio0) v(ratio1) v(ratio2) v(ratio3) v(cancel0) v(cancel1) v(cancel2) v(cancel3) v(cancel4)")
 
     def __init__(self, setup, mode, point, models=(), reltol=None):
         self.setup = setup
@@ -337,7 +337,8 @@ class LoopDeck:
     def ratio_logic(self):
         settings = self.settings
         if settings["frac"] == 0:
-            return setting_sources(None, None, settings["n_int"])
+            ties = "".join(f"vcancel{bit} cancel{bit} 0 0\n" for bit in range(5))
+            return setting_sources(None, None, settings["n_int"]) + ties
         return cosim_lines(settings["n_int"], settings["frac"])
 
     def text(self, reference_delay, stop, record):
@@ -363,11 +364,6 @@ vclk_en clk_en 0 {{vdd}}
 rref ref_source ref_in 50
 xcore vdd 0 en ref_in hold vsel band0 band1 band2 damp0 damp1 damp2 damp3 cal clk_en
 + ratio0 ratio1 ratio2 ratio3 cancel0 cancel1 cancel2 cancel3 cancel4 clk_out div_out mastip_core
-vcancel0 cancel0 0 0
-vcancel1 cancel1 0 0
-vcancel2 cancel2 0 0
-vcancel3 cancel3 0 0
-vcancel4 cancel4 0 0
 ctile clk_out 0 200f
 clogic div_out 0 10f
 """

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-CELLS = ["bias", "pfd_cp", "damp", "lf", "vco", "div2", "mmd"]
+CELLS = ["bias", "pfd_cp", "damp", "cancel", "lf", "vco", "div2", "mmd"]
 
 # Cells with a layout, simulated from their extracted netlists as sign-off does
 DRAWN = ["pfd_cp"]
