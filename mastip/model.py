@@ -7,6 +7,7 @@ from functools import lru_cache
 import numpy as np
 from scipy import interpolate, optimize, signal
 
+from mastip import mash
 from mastip.mash import (ACC_BITS, ACC_MASK, DITHER_SEED, LFSR_BITS, LFSR_MASK, LFSR_TAP, RATIO_MAX, RATIO_MIN,
                          mash_offsets)
 
@@ -230,16 +231,9 @@ def cancel_codes(phi):
     return np.clip(np.ceil(CANCEL_STEPS * np.asarray(phi) - 0.5), -CANCEL_CODE_MAX, CANCEL_CODE_MAX)
 
 
-def _dither_words(frac, dither, cycles, lfsr=DITHER_SEED):
+def _dither_words(frac, dither, cycles):
     """The modulator's input word of each cycle from reset, as mash_ratios takes it."""
-    words = np.full(cycles, frac, dtype=float)
-    if not dither:
-        return words
-    for k in range(cycles):
-        words[k] += (lfsr >> (LFSR_BITS - 1)) & 1
-        feedback = ((lfsr >> (LFSR_BITS - 1)) ^ (lfsr >> (LFSR_TAP - 1))) & 1
-        lfsr = ((lfsr << 1) | feedback) & LFSR_MASK
-    return words
+    return frac + np.asarray(mash.dither_bits(cycles, dither), dtype=float)
 
 
 @lru_cache(maxsize=32)

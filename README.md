@@ -89,7 +89,7 @@ it failed.
 | cal | in | steers the damping DAC's UP current steadily into the pole node, for the gain count |
 | clk_en | in | low holds clk_out low, glitch-free; synchronized in the output domain inside div2 |
 | ratio0..ratio3 | in | divider ratio 4 to 15, from the modulator in the div_out domain |
-| cancel0..cancel4 | in | cancel code c = round(16 φ) of the edge that ends the ratio, sign and magnitude (cancel4 set for c < 0); tied low until the modulator drives them |
+| cancel0..cancel4 | in | cancel code c = round(16 φ) of the edge that ends the ratio, sign and magnitude (cancel4 set for c < 0), from the modulator in the div_out domain; zero in the integer setting |
 | clk_out | out | tile clock, f_vco / 2, into 200 fF |
 | div_out | out | divided clock, rising edge compared at the detector |
 
