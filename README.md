@@ -201,10 +201,10 @@ reference.
 | Detector gain at ±0.3 ns (charge against held-on current) | 1.123 (tt), 1.066 (ss), 1.088 (ff) | none; the two-run form allows ±20 % plus 5 fC | as above | extracted pfd_cp, schematic bias |
 | Closed-loop bandwidth, eight scaling points | 1.59 to 1.70 MHz (tt), 1.61 to 1.78 MHz (ss), 1.60 to 1.75 MHz (ff) | 1.5 to 3 MHz | `model` at each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml model -j 3`) | model, extracted pfd_cp |
 | Peaking, eight scaling points | 1.07 to 1.10 dB (tt), 0.83 to 0.86 dB (ss), 1.23 to 1.57 dB (ff) | ≤ 2.5 dB | as above | model, extracted pfd_cp |
-| Settling, 480 to 504 MHz in one band | 4.26 µs (tt), 4.98 µs (ss), no figure at ff, where a seed is still outside 0.1 % at the run's end of 6 µs; ripple peak 0.136 / 0.150 / 0.131 %, transient alone 2.33 / 2.52 / 1.93 µs | ≤ 3 µs | `model` at each corner in the local CI run of commit 3deae9f (clean clone) | model, extracted pfd_cp, **not met** |
-| Integrated jitter, 504 MHz fractional | 43.7 ps (tt), 38.9 ps (ss), 48.0 ps (ff); at tt MASH 35.2, pole node 25.6, ring 3.7, pump 0.3 | ≤ 60 ps | as above | model estimate |
-| Jitter, worst fractional setting (stretch) | 64.1 ps (tt), 59.9 ps (ss), 71.4 ps (ff) | ≤ 60 ps | as above | model estimate, not met at tt and ff |
-| Worst fractional spur, dither off (stretch) | −22.9 dBc (tt), −24.3 dBc (ss), −20.9 dBc (ff) | ≤ −35 dBc | as above | model, not met |
+| Settling, 480 to 504 MHz in one band | 2.38 µs (tt), 2.60 µs (ss), 1.96 µs (ff) with the cancellation on; ripple peak 0.014 % at tt (0.097 % off), transient alone 2.33 µs at tt; with the cancellation off not settled at tt (36 of 100 seeds leave 0.1 % after 3 µs) | ≤ 3 µs | `signoff sim signoff/mastip.toml model --corner NAME`, one corner a run, commit c92c3c6, with the cancel cell of commit 92e9001 | model, extracted pfd_cp |
+| Integrated jitter, 504 MHz fractional | 26.2 ps (tt), 21.6 ps (ss), 26.3 ps (ff) with the cancellation on; at tt pole node 25.6, MASH 3.9, ring 3.7, pump 0.25; 43.8 ps at tt with it off (MASH 35.3) | ≤ 60 ps | as above | model estimate |
+| Jitter, worst fractional setting (stretch) | 28.0 ps (tt), 24.3 ps (ss), 32.3 ps (ff) with the cancellation on; 64.1 ps at tt with it off | ≤ 60 ps | as above | model estimate |
+| Worst fractional spur, dither off (stretch) | −43.6 dBc (tt), −44.2 dBc (ss), −42.1 dBc (ff) with the cancellation on; −22.9 dBc at tt with it off | ≤ −35 dBc | as above | model |
 | Damping DAC, UP and DN charge per 300 ps pulse | −0.13 % (tt), −0.96 % (ss), −0.93 % (ff); pulsed current per code within 2.4 % of the steady one | 2 % (plan budget) | `model` block measurement at each corner, this revision | schematic |
 | Bias start-up from a supply ramp of 10 ns and 20 µs | starts at nine corners, among them ss and tt at −40 °C and 1.71 V, where the cell stayed off before its start-up was mended; working currents unchanged within 0.001 % | starts | `signoff sim bench/bias_corners.toml bias_startup -j 2`, commit 9557a18 | schematic |
 | Hops between the scaling points | in band 17 (tt), 12 (ss), 21 (ff) of 56; in-band settling within 3 µs on 3, 1 and 6 of them; up to 8.5 µs from the CTRL write to the new ratio; clk_en low 414 to 420 µs for a searched hop | none; settling ≤ 3 µs is held on 480 to 504 MHz only | `make hops`, commit bdf7707, table in `doc/hops.md` | model, and RTL in Icarus around the logic bench's plant |
@@ -214,7 +214,7 @@ reference.
 | Logic power, 504 MHz lock case | 1.267 mW with cancel_en set | ≤ 1 mW | as above, typical Liberty, toggle rates from the logic bench's lock case | flow, **not met** |
 | Logic bench | 0 failures in 215 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
-| Lock, fractional N = 10.08 | not locked at tt: phase less the modulator within 0.24 ns after 0.6 µs, but the eight-cycle average frequency reaches −0.107 % at 0.83 µs (0.049 % rms after 0.8 µs) through the MASH ripple | locks and holds | `loop_frac`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (`signoff sim`, beside the `loop` runs), 798 CPU s per µs, judged by the bench's own functions | schematic, extracted pfd_cp, **not met** |
+| Lock, fractional N = 10.08 | locked at tt at 0.35 µs with the cancellation on; eight-cycle ripple in the run's second half 0.036 % peak, 0.020 % rms; correlation of each edge's correction (−c) with the detector's phase error −0.997 at lag 0, +0.61 and +0.60 at lags −1 and +1 | locks and holds | `python3 bench/loop.py fractional`, tt, commit 367ebb3, whole transistor loop of 1.2 µs with the cancel cell of commit 92e9001 and the modulator's code in d_cosim | schematic, extracted pfd_cp |
 | Lock, fractional, two-run form at ss and ff | not locked: the settling runs leave 0.1 % at −0.133 % (ss) and −0.177 % (ff) after 0.8 µs; the short transistor runs count right and correct by 95.7 fC against 92.8 fC predicted (ss) and 74.7 against 72.1 fC (ff) | locks and holds | `loop_frac` at ss and ff, commit a4ce9f1 (`signoff sim`, one corner a run) | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp, **not met** |
 | Lock, integer, two-run form at ss and ff | ss: locked at 0.56 µs, short runs 0 miscounts, charge 102.6 fC against 94.4 fC predicted. ff: locked at 0.52 µs, short runs 0 miscounts, charge 84.9 fC against 73.1 fC | locks and holds | `loop` at ss and ff, commit a4ce9f1 (`signoff sim signoff/mastip.toml loop -j 3`, with `loop_frac` at tt and `model` beside it), judged by the bench's own functions | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp |
 | Lock, integer N = 12, tt | locked at 0.52 µs after the 2 ns step; the mean phase error still moved 64 ps between the last two 20-cycle spans (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (as above), 669 CPU s per µs | schematic, extracted pfd_cp |

@@ -154,17 +154,19 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | UP/DOWN overlap | | 206 ps (ff) | 281 ps | 365 ps (ss) | 150 to 400 ps (plan) | extracted pfd_cp | P |
 | Closed-loop −3 dB bandwidth | eight scaling points | 1.59 MHz (tt) | 1.59 to 1.70 MHz | 1.78 MHz (ss) | 1.5 to 3 MHz | model | M |
 | Peaking | eight scaling points | 0.83 dB (ss) | 1.07 to 1.10 dB | 1.57 dB (ff) | ≤ 2.5 dB | model | M |
-| Settling, 480 to 504 MHz in one band | to 0.1 %, eight-cycle average | 5.08 µs (tt) | 5.08 µs | 5.97 µs (ff) | ≤ 3 µs, **not met** | model | M |
-| Integrated jitter, 100 kHz to 25 MHz | 504 MHz fractional | 38.9 ps (ss) | 43.7 ps | 48.0 ps (ff) | ≤ 60 ps | model estimate | M |
-| Integrated jitter, worst fractional setting | 300 to 600 MHz | 59.9 ps (ss) | 64.1 ps | 71.4 ps (ff) | ≤ 60 ps (stretch), **not met** | model estimate | M |
-| Worst fractional spur | dither off | −24.3 dBc (ss) | −22.9 dBc | −20.9 dBc (ff) | ≤ −35 dBc (stretch), **not met** | model | M |
+| Settling, 480 to 504 MHz in one band | to 0.1 %, eight-cycle average, cancellation on | 1.96 µs (ff) | 2.38 µs | 2.60 µs (ss) | ≤ 3 µs | model | C |
+| Settling with the cancellation off | as above | | not settled (36 of 100 seeds leave 0.1 % after 3 µs) | | | model | C |
+| Ripple of the eight-cycle average, 3 to 6 µs after the hop | peak, cancellation on / off | | 0.014 % / 0.097 % | | well under 0.1 % (plan) | model | C |
+| Integrated jitter, 100 kHz to 25 MHz | 504 MHz fractional, cancellation on | 21.6 ps (ss) | 26.2 ps | 26.3 ps (ff) | ≤ 60 ps | model estimate | C |
+| Integrated jitter, worst fractional setting | 300 to 600 MHz, cancellation on | 24.3 ps (ss) | 28.0 ps | 32.3 ps (ff) | ≤ 60 ps (stretch) | model estimate | M |
+| Worst fractional spur | dither off, cancellation on | −42.1 dBc (ff) | −43.6 dBc | −44.2 dBc (ss) | ≤ −35 dBc (stretch) | model | C |
 | Lock time, integer N = 12 | from a 2 ns phase step, preset band and vctrl | 0.52 µs (ff) | 0.52 µs | 0.56 µs (ss) | | schematic, extracted pfd_cp (tt); fitted (ss, ff) | L |
-| Lock, fractional N = 10.08 | | | not locked | | locks and holds, **not met** | schematic, extracted pfd_cp (tt); fitted (ss, ff) | L |
+| Lock, fractional N = 10.08 | cancellation on, from a 2 ns phase step | | 0.35 µs (tt) | | locks and holds | schematic with the extracted pfd_cp (tt) | C |
 | Static phase error | integer | | no figure | | ≤ 150 ps, **not met** | schematic, extracted pfd_cp | L |
 | Model against transistors | 2 ns phase step | 2.0 % (ff) | 7.5 % | 7.5 % (tt) | ≤ 20 % | model against schematic | L |
 | Damping DAC, UP against DN charge | 300 ps pulses | −0.96 % (ss) | −0.13 % | −0.13 % (tt) | 2 % (plan) | schematic | M |
 | Power of the analog core | 600 MHz, lock to end of run | | 3.77 mW | | ≤ 11 mW with the logic | schematic, extracted pfd_cp | L |
-| Power of the control logic | 504 MHz lock case, typical Liberty | | 1.228 mW | | ≤ 1 mW, **not met** | flow | F |
+| Power of the control logic | 504 MHz lock case, typical Liberty, cancel_en set | | 1.267 mW | | ≤ 1 mW, **not met** | flow | F |
 
 | Run | Command and commit |
 |---|---|
@@ -172,8 +174,9 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | D | `divider` at each corner with 20 samples, in the sign-off run of commit 5c15861 (div2 as committed here, unchanged since 9897b36) |
 | P | `signoff sim signoff/mastip.toml pump -j 3`, commit a4ce9f1 (the pfd_cp of this revision); the 20 samples in the same run |
 | M | `signoff sim signoff/mastip.toml model -j 3`, commit a4ce9f1 |
+| C | `signoff sim signoff/mastip.toml model --corner NAME`, one corner a run, commit c92c3c6 (cancel cell of commit 92e9001, gain 0.997 and 0.992, centroid 2.56 and 1.73 ns at 300 and 600 MHz at tt); `python3 bench/loop.py fractional`, tt, commit 367ebb3: the whole transistor loop of 1.2 µs with the cancel cell and the modulator's code in d_cosim |
 | L | `signoff sim signoff/mastip.toml loop -j 3` and `loop_frac`, commit a4ce9f1: whole transistor loops of 1.2 µs at tt, two-run form at ss and ff |
-| F | `python3 bench/flow.py` and `signoff sim signoff/mastip.toml flow`, commit 9576d2e (the flow bench of sign-off; the same figures as commit 6d5136f) |
+| F | `python3 bench/flow.py` with NUM_CORES=1, commit 31a5610, with the cancellation code registers in the logic (1.228 mW without them, commit 9576d2e) |
 | B | `signoff sim signoff/mastip.toml bias_startup -j 6`, commit 7e0a983 |
 
 The bias cell's start-up was mended after the runs P, M and L. Its working currents and hold
@@ -232,11 +235,11 @@ the extracted pfd_cp). The plan's budget per block is 3.5 mW for the vco with it
 bias. Only the total is measured. At ss and ff the loop runs in the two-run form, whose settling
 run has a behavioural oscillator, so no power figure is made there.
 
-The control logic draws 1.228 mW at typical in the 504 MHz lock case, over its 1 mW row
-(`python3 bench/flow.py`, commit 6d5136f, the stock OpenROAD flow on sky130_fd_sc_hd with
+The control logic draws 1.267 mW at typical in the 504 MHz lock case with cancel_en set, over
+its 1 mW row (`python3 bench/flow.py`, commit 31a5610; 1.228 mW before the code registers, commit 6d5136f, the stock OpenROAD flow on sky130_fd_sc_hd with
 typical Liberty, each register's toggle rate taken from the logic bench's lock case). Clock gates
-stop the banks that hold still in lock. Of what is left, the clock network draws 0.617 mW, the
-registers 0.354 mW and the logic between them 0.257 mW. With the analog core that makes about
+stop the banks that hold still in lock. Before the code registers, of what was left, the clock
+network drew 0.617 mW, the registers 0.354 mW and the logic between them 0.257 mW. With the analog core that makes about
 5.0 mW at 600 MHz against the specification's 11 mW.
 
 The same run gives the logic's timing at the kit's slow (ss, 100 °C, 1.60 V) and fast
@@ -261,20 +264,20 @@ The plot shows the phase noise at clk_out by source at 504 MHz fractional at tt 
 bench/model.py --plot doc/plots/phase_noise.png`, commit 62debb7, model estimate from measured
 sources, with the pump then simulated from its schematic; the extracted pfd_cp gives the same
 43.73 ps at tt in commit a4ce9f1). The
-integrated jitter from 100 kHz to 25 MHz at tt splits as below (`signoff sim signoff/mastip.toml
-model -j 3`, commit a4ce9f1, model estimate).
+integrated jitter from 100 kHz to 25 MHz at tt splits as below (run C, model estimate). With
+the cancellation on, the pole node's current noise sets the jitter.
 
-| Source | Jitter at 504 MHz, tt (ps rms) |
-|---|---|
-| MASH 1-1 quantisation, dither on | 35.2 |
-| current noise into the pole node (V-I converter, its fixed sink, bias) | 25.6 |
-| ring oscillator | 3.7 |
-| charge pump | 0.3 |
-| total, root sum of squares | 43.7 |
+| Source | Jitter at 504 MHz, tt (ps rms), cancellation on | off |
+|---|---|---|
+| MASH 1-1 quantisation, dither on | 3.9 | 35.3 |
+| current noise into the pole node (V-I converter, its fixed sink, bias) | 25.6 | 25.6 |
+| ring oscillator | 3.7 | 3.7 |
+| charge pump | 0.25 | 0.25 |
+| total, root sum of squares | 26.2 | 43.8 |
 
 The MASH term grows as 1/f_out, so the fractional settings below about 400 MHz take the lower
-crossover target of 1.0 MHz. The worst fractional setting gives 64.1 ps at tt, 59.9 ps at ss and
-71.4 ps at ff, against the stretch row's 60 ps.
+crossover target of 1.0 MHz. The worst fractional setting gives 28.0 ps at tt, 24.3 ps at ss and
+32.3 ps at ff with the cancellation on (run C), and 64.1, 60.0 and 71.4 ps with it off.
 
 ## Area
 
@@ -347,12 +350,9 @@ These figures miss the specification's limits or the plan's budgets today. Each 
 
 | Row | Best figure | Limit | Cause |
 |---|---|---|---|
-| Settling, 480 to 504 MHz | 5.08 µs (tt), 5.36 µs (ss), 5.97 µs (ff), model | ≤ 3 µs | the MASH 1-1's edge error reaches the oscillator through the proportional path almost unfiltered, and the eight-cycle average frequency ripples by 0.135 to 0.153 % at its peak |
 | Lock, fractional | not locked at any corner | locks and holds | the same ripple: −0.107 % in the whole transistor run at tt against the 0.1 % window |
 | Static phase error | no figure | ≤ 150 ps | the loop runs stop before the phase step has settled to 5 ps |
-| Jitter, worst fractional setting (stretch) | 71.4 ps (ff), model estimate | ≤ 60 ps | MASH quantisation at the lowest output frequencies |
-| Fractional spur (stretch) | −20.9 dBc (ff), model | ≤ −35 dBc | the same edge error, dither off |
-| Logic power | 1.228 mW (flow) | ≤ 1 mW | the modulator, the div_out cycle counter and its Gray copy, the window timer and the read port run in lock, with their clock trees |
+| Logic power | 1.267 mW (flow, with cancel_en set) | ≤ 1 mW | the modulator, the div_out cycle counter and its Gray copy, the window timer and the read port run in lock, with their clock trees |
 | Cancellation of the modulator's phase error | not built | charge per code within 10 %, centroid within 3 ns | the cell that cancels the MASH edge error through the pole node comes next, and with it the settling, fractional lock and spur rows |
 | Range at ss, −40 °C, 1.71 V | top band 530.9 MHz | ≥ 600 MHz | the ring's current falls and its inverters slow down at cold |
 | Range at ff, 125 °C, 1.71 V | band 0 from 359.5 MHz | ≤ 300 MHz | the bias current and the fixed pole current double from cold to hot |
