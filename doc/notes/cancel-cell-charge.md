@@ -26,6 +26,10 @@ code 8 with the bias cell's two 10 µA sinks as the replica current.
 | ss_125C_1v71 | 17.61 | 2.78 | 3.38 | 3.11 | 1.002 | 1.003 | 2.80 | 1.97 | 0.50 | 73.4 | 111.3 |
 | ff_m40C_1v89 | 16.41 | 2.29 | 3.33 | 2.30 | 0.995 | 0.982 | 2.40 | 1.60 | 0.31 | 80.3 | 124.1 |
 
+Two mismatch samples at tt (`--samples 2`) read gain_error_pct 15.41 and 16.15 %, centroid_ns
+3.28 and 3.29 ns, idref_error_pct 0.43 and 0.46 %, gain_300 0.978 and 0.993 and gain_600 0.960
+and 0.990.
+
 The mean gains are within 2 %, but the source array reads about 5 % low and the sink array about
 5 % high at every code, and each cycle carries a switching residue of up to 0.5 fC. At 600 MHz one
 LSB is only 1.07 fC, so codes ±1 set the worst gain error and the worst centroid. The power is
@@ -47,8 +51,16 @@ Steering pairs of W 2 and W 0.84 raised the residue at code 0 to 0.55 fC and the
 The idref port added to damp leaves its balance as it was: UP 2.006 fC, DN 2.009 fC, −0.141 %
 at code 8 against −0.134 % before (`bench/damp.py` at tt, schematic).
 
+The bench's own step (a 200th of a clk_fb period, 8.3 ps at 600 MHz) is not fine enough for these
+charges. The 2 ps run at 600 MHz (tt) reads 15.09 fC at code 15 against the bench's 13.65 fC,
+−17.56 against −17.60 fC at −15, 1.32 against 0.98 fC at 1, −0.94 against −1.09 fC at −1 and
+0.37 against 0.13 fC at 0, so its errors at 600 MHz are −6.3 %, +9.0 %, +22.9 %, −12.6 % and
+2.1 % of I_d · T_out. Both runs miss the 10 % row. A finer step doubles the bench's run time,
+which is already 2.1 to 2.3 minutes a corner, so the code list and the ratio must be trimmed
+before the step is.
+
 ## Open
 
-The cancel_gain and cancel_centroid rows are missed at every corner, and the mismatch row has not
-been run. The planted sign fault reads 215 % at tt (gain_300 −1.02), but it can't show a catch
+The cancel_gain and cancel_centroid rows are missed at every corner, and cancel_gain_mc in both
+samples that were run. The planted sign fault reads 215 % at tt (gain_300 −1.02), but it can't show a catch
 while the design fails the same row.
