@@ -59,6 +59,16 @@ charges. The 2 ps run at 600 MHz (tt) reads 15.09 fC at code 15 against the benc
 which is already 2.1 to 2.3 minutes a corner, so the code list and the ratio must be trimmed
 before the step is.
 
+A likely cause of the source array's shortfall is the code register itself. It takes the new code
+at div_out's rise, 0.2 ns before the window opens, so the number of units in psum changes just as
+psum is switched to idamp. psum then has to settle to a new drop across its switch (25 mV for the
+seven units added between −8 and 15) and takes that charge from the window. In the bench's code
+order every positive code follows a negative one of another magnitude, while every negative code
+follows the positive code of the same magnitude, which fits the source side's larger errors
+(−6.3 % at 15 after −8, +4.1 % at 8 after −7, where one unit is added). The sink side's excess is
+not explained by it. Steering each bit's units straight into idamp or dummy, with no shared sum
+node, would remove the dependence and is the next change to try.
+
 ## Open
 
 The cancel_gain and cancel_centroid rows are missed at every corner, and cancel_gain_mc in both
