@@ -24,13 +24,12 @@ STUB = 20
 
 COLUMN, ROW = 260, 200
 
-# Unit devices: the DAC's current units, the code switches and the steering pair
+# Unit devices: the DAC's current units and the steering pairs
 UNIT_P = dict(kind="plvt", w=2, l=6)
 UNIT_N = dict(kind="n", w=1, l=8)
-ENABLE_P = dict(kind="plvt", w=1, l=0.35)
-ENABLE_N = dict(kind="nlvt", w=1, l=0.15)
 STEER_P = dict(kind="plvt", w=1, l=0.35)
 STEER_N = dict(kind="nlvt", w=0.42, l=0.15)
+STEER_P_SMALL = dict(kind="plvt", w=0.42, l=0.35)
 
 # Output flop of the mmd (its cell c0b) and the two inverters of its output buffer
 FLOP_P, FLOP_N, FLOP_OUT_P = 1, 0.65, 1.3
@@ -135,32 +134,25 @@ def build(report=print):
     sheet.mos("MNT", x=x + 2 * COLUMN, y=y + 2 * ROW, d="ftail", g="nbias", s="vss", mult=6, **UNIT_N)
     sheet.text(x + 2 * COLUMN + 60, y + 2 * ROW + 60, "follower tail, 6 units, so dummy recovers within a div_out cycle")
 
-    # Draw the binary source and sink arrays with their code switches
+    # Draw the binary source and sink arrays, each bit with its own steering pair
     x0 = 4 * COLUMN
-    sheet.text(x0 - 40, y - 120, "Binary sources and sinks, 1 2 4 8 units, steered by the captured magnitude;")
-    sheet.text(x0 - 40, y - 100, "an unused unit flows into dummy, never stops, so no drain charge reaches idamp,")
-    sheet.text(x0 - 40, y - 80, "and the source and sink arrays cancel in dummy outside the window")
+    sheet.text(x0 - 40, y - 140, "Binary sources and sinks, 1 2 4 8 units. Each bit has its own pair into idamp or dummy,")
+    sheet.text(x0 - 40, y - 120, "so no node is shared by a changing number of units and nothing settles in the window;")
+    sheet.text(x0 - 40, y - 100, "a unit that is not in use flows into dummy, and the two arrays cancel there")
     for bit in range(4):
         xb = x0 + 2 * COLUMN * bit
+        steer_p = STEER_P if bit >= 2 else STEER_P_SMALL
         sheet.mos(f"MPS{bit}", x=xb, y=y, d=f"psrc{bit}", g="idref", s="vdd", mult=2 ** bit, **UNIT_P)
-        sheet.mos(f"MPE{bit}", x=xb, y=y + ROW, d="psum", g=f"qb{bit}", s=f"psrc{bit}", **ENABLE_P)
-        sheet.mos(f"MPX{bit}", x=xb + COLUMN, y=y + ROW, d="dummy", g=f"q{bit}", s=f"psrc{bit}", **ENABLE_P)
-        sheet.mos(f"MNE{bit}", x=xb, y=y + 3 * ROW, d="nsum", g=f"q{bit}", s=f"nsnk{bit}", **ENABLE_N)
-        sheet.mos(f"MNX{bit}", x=xb + COLUMN, y=y + 3 * ROW, d="dummy", g=f"qb{bit}", s=f"nsnk{bit}", **ENABLE_N)
+        sheet.mos(f"MPA{bit}", x=xb, y=y + ROW, d="idamp", g=f"gpa{bit}", s=f"psrc{bit}", **steer_p)
+        sheet.mos(f"MPD{bit}", x=xb + COLUMN, y=y + ROW, d="dummy", g=f"gpd{bit}", s=f"psrc{bit}", **steer_p)
+        sheet.mos(f"MNA{bit}", x=xb, y=y + 3 * ROW, d="idamp", g=f"gsa{bit}", s=f"nsnk{bit}", **STEER_N)
+        sheet.mos(f"MND{bit}", x=xb + COLUMN, y=y + 3 * ROW, d="dummy", g=f"gsd{bit}", s=f"nsnk{bit}", **STEER_N)
         sheet.mos(f"MNS{bit}", x=xb, y=y + 4 * ROW, d=f"nsnk{bit}", g="nbias", s="vss", mult=2 ** bit, **UNIT_N)
-    sheet.text(x0 - 40, y + ROW + 60, "code switches W 1, L 0.35 on the PMOS side")
-
-    # Draw the steering pairs
-    report("drawing the steering pairs and the follower")
-    xs = x0 + 8 * COLUMN
-    sheet.text(xs - 40, y - 120, "Steering pairs, W 1 L 0.35 lvt and W 0.42 L 0.15 lvt: 0.2 V or less at full scale, little channel charge")
-    sheet.mos("MPSA", x=xs, y=y + ROW, d="idamp", g="gpa", s="psum", **STEER_P)
-    sheet.mos("MPSD", x=xs + COLUMN, y=y + ROW, d="dummy", g="gpd", s="psum", **STEER_P)
-    sheet.mos("MNSA", x=xs, y=y + 3 * ROW, d="idamp", g="gsa", s="nsum", **STEER_N)
-    sheet.mos("MNSD", x=xs + COLUMN, y=y + 3 * ROW, d="dummy", g="gsd", s="nsum", **STEER_N)
+    sheet.text(x0 - 40, y + ROW + 60, "steering W 1 L 0.35 lvt for bits 2 and 3, W 0.42 for bits 0 and 1, and W 0.42 L 0.15 lvt on the sink side")
 
     # Draw the follower that holds the dummy node at idamp
-    xf = xs + 3 * COLUMN
+    report("drawing the follower")
+    xf = x0 + 9 * COLUMN
     sheet.text(xf - 40, y - 120, "Follower: dummy held at idamp, W 4 L 1 lvt pair for a few mV of offset;")
     sheet.text(xf - 40, y - 100, "the MIM holds dummy while the idle array's current flows in a window")
     sheet.mos("MPLA", "plvt", 2, 2, xf, y, d="fmir", g="fmir", s="vdd")
@@ -211,25 +203,33 @@ def build(report=print):
     sheet.nand("MGN", 6 * COLUMN, yg, "win", "q4", "wnb")
     sheet.inverter("MGNI", 8 * COLUMN, yg, "wnb", "wn", 0.84, 0.42)
 
-    # Draw the switch drivers
+    # Draw the switch drivers of each bit
     xk = 10 * COLUMN
-    sheet.text(xk - 40, yg - 140, "Switch drivers: the idamp switch turns on at once and off one delay late, the dummy switch")
+    sheet.text(xk - 40, yg - 140, "Switch drivers: a bit's idamp switch turns on at once and off one delay late, its dummy switch")
     sheet.text(xk - 40, yg - 120, "the other way round, so each pair makes before it breaks. Every edge is fast, so the idamp")
     sheet.text(xk - 40, yg - 100, "switch gives back at turn-off the channel charge that it took at turn-on")
-    sheet.inverter("MKP1", xk, yg, "wp", "wp1", 0.84, 0.42)
-    sheet.inverter("MKP2", xk + COLUMN, yg, "wp1", "wpd", 0.84, 0.42)
-    sheet.nor("MKPA", xk + 2 * COLUMN, yg, "wp", "wpd", "gpa")
-    sheet.nand("MKPD", xk + 4 * COLUMN, yg, "wp", "wpd", "gpdb")
-    sheet.inverter("MKPDI", xk + 6 * COLUMN, yg, "gpdb", "gpd", 0.84, 0.42)
-    sheet.inverter("MKN1", xk, yg + 3 * ROW, "wn", "wn1", 0.84, 0.42)
-    sheet.inverter("MKN2", xk + COLUMN, yg + 3 * ROW, "wn1", "wnd", 0.84, 0.42)
-    sheet.nor("MKNA", xk + 2 * COLUMN, yg + 3 * ROW, "wn", "wnd", "gsab")
-    sheet.inverter("MKNAI", xk + 4 * COLUMN, yg + 3 * ROW, "gsab", "gsa", 0.84, 0.42)
-    sheet.nand("MKND", xk + 5 * COLUMN, yg + 3 * ROW, "wn", "wnd", "gsd")
+    for bit in range(4):
+        yp = yg + 6 * ROW * bit
+        q = f"q{bit}"
+        sheet.nand(f"MBP{bit}", xk, yp, "wp", q, f"wpb{bit}")
+        sheet.inverter(f"MBPI{bit}", xk + 2 * COLUMN, yp, f"wpb{bit}", f"wp{bit}", 0.84, 0.42)
+        sheet.inverter(f"MKP1_{bit}", xk + 3 * COLUMN, yp, f"wp{bit}", f"wpm{bit}", 0.84, 0.42)
+        sheet.inverter(f"MKP2_{bit}", xk + 4 * COLUMN, yp, f"wpm{bit}", f"wpd{bit}", 0.84, 0.42)
+        sheet.nor(f"MKPA{bit}", xk + 5 * COLUMN, yp, f"wp{bit}", f"wpd{bit}", f"gpa{bit}")
+        sheet.nand(f"MKPD{bit}", xk + 7 * COLUMN, yp, f"wp{bit}", f"wpd{bit}", f"gpdb{bit}")
+        sheet.inverter(f"MKPDI{bit}", xk + 9 * COLUMN, yp, f"gpdb{bit}", f"gpd{bit}", 0.84, 0.42)
+        yn = yp + 3 * ROW
+        sheet.nand(f"MBN{bit}", xk, yn, "wn", q, f"wnb{bit}")
+        sheet.inverter(f"MBNI{bit}", xk + 2 * COLUMN, yn, f"wnb{bit}", f"wn{bit}", 0.84, 0.42)
+        sheet.inverter(f"MKN1_{bit}", xk + 3 * COLUMN, yn, f"wn{bit}", f"wnm{bit}", 0.84, 0.42)
+        sheet.inverter(f"MKN2_{bit}", xk + 4 * COLUMN, yn, f"wnm{bit}", f"wnd{bit}", 0.84, 0.42)
+        sheet.nor(f"MKNA{bit}", xk + 5 * COLUMN, yn, f"wn{bit}", f"wnd{bit}", f"gsab{bit}")
+        sheet.inverter(f"MKNAI{bit}", xk + 7 * COLUMN, yn, f"gsab{bit}", f"gsa{bit}", 0.84, 0.42)
+        sheet.nand(f"MKND{bit}", xk + 8 * COLUMN, yn, f"wn{bit}", f"wnd{bit}", f"gsd{bit}")
 
     # Draw the code register, five static flops that take the code on div_out's rise
     report("drawing the code register")
-    yr = yg + 7 * ROW
+    yr = yg + 24 * ROW
     sheet.text(-40, yr - 120, "Code register, static master-slave flops as the mmd's ratio register, clocked on div_out's rise")
     sheet.text(-40, yr - 100, "and held for the whole div_out cycle, so the code never changes while current flows")
     sheet.inverter("MCKB", 0, yr, "div_out", "ckb", 0.84, 0.42)
@@ -246,13 +246,13 @@ def build(report=print):
 
     # Hang the wire loads
     report("hanging the wire loads")
-    loads = {"idref": 8, "idamp": 10, "div_out": 8, "clk_fb": 6, "psum": 6, "nsum": 6, "dummy": 4, "nbias": 4,
-             "fmir": 1, "ftail": 1, "gpa": 2, "gpd": 2, "gsa": 2, "gsd": 2, "wpd": 1, "wnd": 1, "gpdb": 1, "gsab": 1, "win": 3, "winb": 1, "wp": 2, "wpb": 2,
-             "wn": 2, "wnb": 2, "open_d": 2, "close_d": 2, "closeb_d": 1, "f_qd": 2, "f_qm": 1, "f_q": 1,
-             "ck": 6, "ckb": 6, "q4": 3, "qb4": 3}
+    loads = {"idref": 8, "idamp": 10, "div_out": 8, "clk_fb": 6, "dummy": 4, "nbias": 4, "fmir": 1, "ftail": 1,
+             "win": 3, "winb": 1, "wp": 4, "wpb": 1, "wn": 4, "wnb": 1, "open_d": 2, "close_d": 2, "closeb_d": 1,
+             "f_qd": 2, "f_qm": 1, "f_q": 1, "ck": 6, "ckb": 6, "q4": 3, "qb4": 3}
     loads |= {f"cancel{bit}": 4 for bit in range(5)}
-    loads |= {f"psrc{bit}": 1 for bit in range(4)} | {f"nsnk{bit}": 1 for bit in range(4)}
-    loads |= {f"q{bit}": 2 for bit in range(4)} | {f"qb{bit}": 2 for bit in range(4)}
+    for bit in range(4):
+        loads |= {f"psrc{bit}": 2, f"nsnk{bit}": 2, f"gpa{bit}": 2, f"gpd{bit}": 2, f"gsa{bit}": 2, f"gsd{bit}": 2,
+                  f"wp{bit}": 1, f"wn{bit}": 1, f"wpd{bit}": 1, f"wnd{bit}": 1, f"q{bit}": 2, f"qb{bit}": 1}
     yl = yr + 5 * ROW
     sheet.text(-40, yl - 100, "Wire loads, 0.1 fF/um of estimated route")
     for index, (net, femto) in enumerate(loads.items()):
