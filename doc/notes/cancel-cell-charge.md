@@ -46,7 +46,12 @@ sim signoff/mastip.toml cancel --corner NAME --samples 0`).
 
 Two mismatch samples of that revision at tt (`--samples 2`) read gain_error_pct 15.41 and 16.15 %,
 centroid_ns 3.28 and 3.29 ns and idref_error_pct 0.43 and 0.46 %. No mismatch sample of the present
-revision has been run.
+revision had been run then.
+
+Two mismatch samples of the present revision at tt (`signoff sim signoff/mastip.toml cancel
+--corner tt_27C_1v80 --samples 2`) read gain_error_pct 8.75 and 11.08 %, step_error_lsb 0.34 and
+0.37, centroid_ns 2.72 in both and idref_error_pct 0.43 and 0.46 %, and the nominal run through
+sign-off matches the table above (9.64 %, 2.77 ns).
 
 A follower tail of 6 units with 3.2 pF on dummy, in place of 2 units and 1.8 pF, changed no code
 by more than 0.02 fC at tt; it is kept because it holds dummy closer after a full-scale window.
@@ -66,7 +71,7 @@ at code 8 against −0.134 % before (`bench/damp.py` at tt, schematic).
 ## Open
 
 cancel_gain is met at tt only (9.64 %, with little margin) and missed at ss and ff,
-cancel_gain_mc has not been run on this revision, and cancel_centroid is met at every corner
+cancel_gain_mc is missed in one of two samples at tt (11.08 %), and cancel_centroid is met at every corner
 (3.00 ns at ss is on the limit). The power and the bench's run time are over their budgets. The
 planted sign fault reads 210.9 % at tt (gain_300 −1.03, gain_600 −1.05) against 9.64 % without it,
 but it can't show a catch at ss and ff while the design misses the same row there.
