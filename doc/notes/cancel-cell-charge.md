@@ -55,6 +55,10 @@ sign-off matches the table above (9.64 %, 2.77 ns).
 
 A follower tail of 6 units with 3.2 pF on dummy, in place of 2 units and 1.8 pF, changed no code
 by more than 0.02 fC at tt; it is kept because it holds dummy closer after a full-scale window.
+Break-before-make steering, with each bit's dummy switch turning off one delay before its idamp
+switch turns on, was tried so that the charge would be set by the two turn-off edges alone. It
+failed at every corner (gain_error_pct 645 % at tt, 570 % at ss and 1364 % at ff) and was taken
+back; the cause was not traced in the time available.
 Steering pairs of W 2 and W 0.84 raised the residue at code 0 to 0.55 fC and the gain error to
 25 % at tt, and were left out.
 
