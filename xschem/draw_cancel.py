@@ -205,9 +205,10 @@ def build(report=print):
 
     # Draw the switch drivers of each bit
     xk = 10 * COLUMN
-    sheet.text(xk - 40, yg - 140, "Switch drivers: a bit's idamp switch turns on at once and off one delay late, its dummy switch")
-    sheet.text(xk - 40, yg - 120, "the other way round, so each pair makes before it breaks. Every edge is fast, so the idamp")
-    sheet.text(xk - 40, yg - 100, "switch gives back at turn-off the channel charge that it took at turn-on")
+    sheet.text(xk - 40, yg - 160, "Switch drivers: a bit's idamp switch follows its window delayed by d on both edges, so it conducts")
+    sheet.text(xk - 40, yg - 140, "for exactly the window. Its dummy switch turns off at the window delayed by 2d and back on as the")
+    sheet.text(xk - 40, yg - 120, "window closes, so each pair makes before it breaks. d is two inverters. Every edge is fast, so the")
+    sheet.text(xk - 40, yg - 100, "idamp switch gives back at turn-off the channel charge that it took at turn-on")
     for bit in range(4):
         yp = yg + 6 * ROW * bit
         q = f"q{bit}"
@@ -215,17 +216,21 @@ def build(report=print):
         sheet.inverter(f"MBPI{bit}", xk + 2 * COLUMN, yp, f"wpb{bit}", f"wp{bit}", 0.84, 0.42)
         sheet.inverter(f"MKP1_{bit}", xk + 3 * COLUMN, yp, f"wp{bit}", f"wpm{bit}", 0.84, 0.42)
         sheet.inverter(f"MKP2_{bit}", xk + 4 * COLUMN, yp, f"wpm{bit}", f"wpd{bit}", 0.84, 0.42)
-        sheet.nor(f"MKPA{bit}", xk + 5 * COLUMN, yp, f"wp{bit}", f"wpd{bit}", f"gpa{bit}")
-        sheet.nand(f"MKPD{bit}", xk + 7 * COLUMN, yp, f"wp{bit}", f"wpd{bit}", f"gpdb{bit}")
-        sheet.inverter(f"MKPDI{bit}", xk + 9 * COLUMN, yp, f"gpdb{bit}", f"gpd{bit}", 0.84, 0.42)
+        sheet.inverter(f"MKP3_{bit}", xk + 5 * COLUMN, yp, f"wpd{bit}", f"wpn{bit}", 0.84, 0.42)
+        sheet.inverter(f"MKP4_{bit}", xk + 6 * COLUMN, yp, f"wpn{bit}", f"wpe{bit}", 0.84, 0.42)
+        sheet.inverter(f"MKPA{bit}", xk + 7 * COLUMN, yp, f"wpd{bit}", f"gpa{bit}", 0.84, 0.42)
+        sheet.nand(f"MKPD{bit}", xk + 8 * COLUMN, yp, f"wp{bit}", f"wpe{bit}", f"gpdb{bit}")
+        sheet.inverter(f"MKPDI{bit}", xk + 10 * COLUMN, yp, f"gpdb{bit}", f"gpd{bit}", 0.84, 0.42)
         yn = yp + 3 * ROW
         sheet.nand(f"MBN{bit}", xk, yn, "wn", q, f"wnb{bit}")
         sheet.inverter(f"MBNI{bit}", xk + 2 * COLUMN, yn, f"wnb{bit}", f"wn{bit}", 0.84, 0.42)
         sheet.inverter(f"MKN1_{bit}", xk + 3 * COLUMN, yn, f"wn{bit}", f"wnm{bit}", 0.84, 0.42)
         sheet.inverter(f"MKN2_{bit}", xk + 4 * COLUMN, yn, f"wnm{bit}", f"wnd{bit}", 0.84, 0.42)
-        sheet.nor(f"MKNA{bit}", xk + 5 * COLUMN, yn, f"wn{bit}", f"wnd{bit}", f"gsab{bit}")
-        sheet.inverter(f"MKNAI{bit}", xk + 7 * COLUMN, yn, f"gsab{bit}", f"gsa{bit}", 0.84, 0.42)
-        sheet.nand(f"MKND{bit}", xk + 8 * COLUMN, yn, f"wn{bit}", f"wnd{bit}", f"gsd{bit}")
+        sheet.inverter(f"MKN3_{bit}", xk + 5 * COLUMN, yn, f"wnd{bit}", f"wnn{bit}", 0.84, 0.42)
+        sheet.inverter(f"MKN4_{bit}", xk + 6 * COLUMN, yn, f"wnn{bit}", f"wne{bit}", 0.84, 0.42)
+        sheet.inverter(f"MKNA{bit}", xk + 7 * COLUMN, yn, f"wnd{bit}", f"gsab{bit}", 0.84, 0.42)
+        sheet.inverter(f"MKNAI{bit}", xk + 8 * COLUMN, yn, f"gsab{bit}", f"gsa{bit}", 0.84, 0.42)
+        sheet.nand(f"MKND{bit}", xk + 9 * COLUMN, yn, f"wn{bit}", f"wne{bit}", f"gsd{bit}")
 
     # Draw the code register, five static flops that take the code on div_out's rise
     report("drawing the code register")
@@ -252,7 +257,7 @@ def build(report=print):
     loads |= {f"cancel{bit}": 4 for bit in range(5)}
     for bit in range(4):
         loads |= {f"psrc{bit}": 2, f"nsnk{bit}": 2, f"gpa{bit}": 2, f"gpd{bit}": 2, f"gsa{bit}": 2, f"gsd{bit}": 2,
-                  f"wp{bit}": 1, f"wn{bit}": 1, f"wpd{bit}": 1, f"wnd{bit}": 1, f"q{bit}": 2, f"qb{bit}": 1}
+                  f"wp{bit}": 1, f"wn{bit}": 1, f"wpd{bit}": 1, f"wnd{bit}": 1, f"wpe{bit}": 1, f"wne{bit}": 1, f"q{bit}": 2, f"qb{bit}": 1}
     yl = yr + 5 * ROW
     sheet.text(-40, yl - 100, "Wire loads, 0.1 fF/um of estimated route")
     for index, (net, femto) in enumerate(loads.items()):

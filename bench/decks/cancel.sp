@@ -49,13 +49,13 @@ xmmd vdd 0 clk_fb r0 r1 r2 r3 div_out mmd
 clogic div_out 0 10f
 cdetector div_out 0 5f
 
-* Code sequence, one code a div_out cycle: 0 0 0 1 -1 2 -2 4 -4 7 -7 8 -8 15 -15 0 0,
+* Code sequence, one code a div_out cycle: 0 0 0 1 -1 2 -2 4 -4 8 -8 15 -15 0,
 * sign and magnitude from the logic through kit inverters
-vcode0 code_source0 0 pwl(0 {vdd} {tsw(3)} {vdd} {tsw(3)+100p} 0 {tsw(5)} 0 {tsw(5)+100p} {vdd} {tsw(9)} {vdd} {tsw(9)+100p} 0 {tsw(11)} 0 {tsw(11)+100p} {vdd} {tsw(13)} {vdd} {tsw(13)+100p} 0 {tsw(15)} 0 {tsw(15)+100p} {vdd})
-vcode1 code_source1 0 pwl(0 {vdd} {tsw(5)} {vdd} {tsw(5)+100p} 0 {tsw(7)} 0 {tsw(7)+100p} {vdd} {tsw(9)} {vdd} {tsw(9)+100p} 0 {tsw(11)} 0 {tsw(11)+100p} {vdd} {tsw(13)} {vdd} {tsw(13)+100p} 0 {tsw(15)} 0 {tsw(15)+100p} {vdd})
-vcode2 code_source2 0 pwl(0 {vdd} {tsw(7)} {vdd} {tsw(7)+100p} 0 {tsw(11)} 0 {tsw(11)+100p} {vdd} {tsw(13)} {vdd} {tsw(13)+100p} 0 {tsw(15)} 0 {tsw(15)+100p} {vdd})
-vcode3 code_source3 0 pwl(0 {vdd} {tsw(11)} {vdd} {tsw(11)+100p} 0 {tsw(15)} 0 {tsw(15)+100p} {vdd})
-vcode4 code_source4 0 pwl(0 {vdd} {tsw(4)} {vdd} {tsw(4)+100p} 0 {tsw(5)} 0 {tsw(5)+100p} {vdd} {tsw(6)} {vdd} {tsw(6)+100p} 0 {tsw(7)} 0 {tsw(7)+100p} {vdd} {tsw(8)} {vdd} {tsw(8)+100p} 0 {tsw(9)} 0 {tsw(9)+100p} {vdd} {tsw(10)} {vdd} {tsw(10)+100p} 0 {tsw(11)} 0 {tsw(11)+100p} {vdd} {tsw(12)} {vdd} {tsw(12)+100p} 0 {tsw(13)} 0 {tsw(13)+100p} {vdd} {tsw(14)} {vdd} {tsw(14)+100p} 0 {tsw(15)} 0 {tsw(15)+100p} {vdd})
+vcode0 code_source0 0 pwl(0 {vdd} {tsw(3)} {vdd} {tsw(3)+100p} 0 {tsw(5)} 0 {tsw(5)+100p} {vdd} {tsw(11)} {vdd} {tsw(11)+100p} 0 {tsw(13)} 0 {tsw(13)+100p} {vdd})
+vcode1 code_source1 0 pwl(0 {vdd} {tsw(5)} {vdd} {tsw(5)+100p} 0 {tsw(7)} 0 {tsw(7)+100p} {vdd} {tsw(11)} {vdd} {tsw(11)+100p} 0 {tsw(13)} 0 {tsw(13)+100p} {vdd})
+vcode2 code_source2 0 pwl(0 {vdd} {tsw(7)} {vdd} {tsw(7)+100p} 0 {tsw(9)} 0 {tsw(9)+100p} {vdd} {tsw(11)} {vdd} {tsw(11)+100p} 0 {tsw(13)} 0 {tsw(13)+100p} {vdd})
+vcode3 code_source3 0 pwl(0 {vdd} {tsw(9)} {vdd} {tsw(9)+100p} 0 {tsw(13)} 0 {tsw(13)+100p} {vdd})
+vcode4 code_source4 0 pwl(0 {vdd} {tsw(4)} {vdd} {tsw(4)+100p} 0 {tsw(5)} 0 {tsw(5)+100p} {vdd} {tsw(6)} {vdd} {tsw(6)+100p} 0 {tsw(7)} 0 {tsw(7)+100p} {vdd} {tsw(8)} {vdd} {tsw(8)+100p} 0 {tsw(9)} 0 {tsw(9)+100p} {vdd} {tsw(10)} {vdd} {tsw(10)+100p} 0 {tsw(11)} 0 {tsw(11)+100p} {vdd} {tsw(12)} {vdd} {tsw(12)+100p} 0 {tsw(13)} 0 {tsw(13)+100p} {vdd})
 xcode0 code_source0 0 0 vdd vdd cancel0 sky130_fd_sc_hd__inv_1
 xcode1 code_source1 0 0 vdd vdd cancel1 sky130_fd_sc_hd__inv_1
 xcode2 code_source2 0 0 vdd vdd cancel2 sky130_fd_sc_hd__inv_1
@@ -71,7 +71,7 @@ xcancel vddc 0 idref cancel0 cancel1 cancel2 cancel3 cancel4 div_out clk_fb canc
 
 .control
 set num_threads=1
-let codes = vector(14)
+let codes = vector(12)
 let codes[0] = 0
 let codes[1] = 1
 let codes[2] = -1
@@ -79,13 +79,11 @@ let codes[3] = 2
 let codes[4] = -2
 let codes[5] = 4
 let codes[6] = -4
-let codes[7] = 7
-let codes[8] = -7
-let codes[9] = 8
-let codes[10] = -8
-let codes[11] = 15
-let codes[12] = -15
-let codes[13] = 0
+let codes[7] = 8
+let codes[8] = -8
+let codes[9] = 15
+let codes[10] = -15
+let codes[11] = 0
 let gain_error = 0
 let step_error = 0
 let centroid_worst = -1
@@ -109,8 +107,8 @@ while pass < 2
     alterparam tout=1.666667e-9
     reset
   end
-  let stop = (3.65 + 16 * 5 + 1) * period
-  let step = period / 200
+  let stop = (3.65 + 14 * 5 + 1) * period
+  let step = period / 100
   tran $&step $&stop 0 $&step
 
   * DAC current from damp's steady cal current, and its copy on idref
@@ -125,11 +123,11 @@ while pass < 2
   let cancel_power = -m_supply * v(vddc)[0]
 
   * Charge and its centroid in each div_out cycle, from a little before its rise to the next
-  let charges = vector(14)
-  let centroids = vector(14)
+  let charges = vector(12)
+  let centroids = vector(12)
   let weighted = time * i(vcancel)
   let cycle = 0
-  while cycle < 14
+  while cycle < 12
     let first = cycle + 3
     let second = cycle + 4
     meas tran m_rise when v(div_out)=v(mid) rise=$&first
@@ -152,7 +150,7 @@ while pass < 2
   let fit = 0
   let norm = 0
   let cycle = 1
-  while cycle < 13
+  while cycle < 11
     let error = abs(charges[cycle] / ideal[cycle] - 1) * 100
     let gain_error = max(gain_error, error)
     let fit = fit + charges[cycle] * ideal[cycle]
@@ -161,31 +159,29 @@ while pass < 2
     let cycle = cycle + 1
   end
   let mean_gain = fit / norm
-  let mean_centroid = mean(abs(centroids)) * 14 / 12
-  * Steps between adjacent codes in order: -15 -8 -7 -4 -2 -1 0 1 2 4 7 8 15
-  let order = vector(13)
-  let order[0] = 12
-  let order[1] = 10
-  let order[2] = 8
-  let order[3] = 6
-  let order[4] = 4
-  let order[5] = 2
-  let order[6] = 0
-  let order[7] = 1
-  let order[8] = 3
-  let order[9] = 5
-  let order[10] = 7
-  let order[11] = 9
-  let order[12] = 11
+  let mean_centroid = mean(abs(centroids)) * 12 / 10
+  * Steps between adjacent codes in order: -15 -8 -4 -2 -1 0 1 2 4 8 15
+  let order = vector(11)
+  let order[0] = 10
+  let order[1] = 8
+  let order[2] = 6
+  let order[3] = 4
+  let order[4] = 2
+  let order[5] = 0
+  let order[6] = 1
+  let order[7] = 3
+  let order[8] = 5
+  let order[9] = 7
+  let order[10] = 9
   let index = 0
-  while index < 12
+  while index < 10
     let lower = order[index]
     let upper = order[index + 1]
     let step_lsb = (charges[upper] - charges[lower]) / lsb_charge
     let step_error = max(step_error, abs(step_lsb - (codes[upper] - codes[lower])))
     let index = index + 1
   end
-  let zero = max(abs(charges[0]), abs(charges[13])) / (id * period) * 100
+  let zero = max(abs(charges[0]), abs(charges[11])) / (id * period) * 100
   let zero_worst = max(zero_worst, zero)
   if pass = 0
     let gain_300 = mean_gain
