@@ -108,7 +108,7 @@ while pass < 2
     reset
   end
   let stop = (3.65 + 14 * 5 + 1) * period
-  let step = period / 100
+  let step = period / 200
   tran $&step $&stop 0 $&step
 
   * DAC current from damp's steady cal current, and its copy on idref
