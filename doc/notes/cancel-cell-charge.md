@@ -16,7 +16,7 @@ I_d from damp's steady cal current in the same run and integrates the cell's cur
 | Minimum-size PMOS steering (W 0.42 L 0.35) lost 16 % at code 15 | 50 kΩ of switch resistance, 0.5 V of drop at 9.7 µA | W 1 L 0.35 |
 | The source array read about 5 % low and the sink array 5 % high (15.3 % gain error at tt) | The code register takes the new code 0.2 ns before the window opens, so the number of units in the shared psum and nsum nodes changed as they were switched to idamp, and the sum node's new drop was taken from the window | Each bit has its own steering pair into idamp or dummy, driven from its own gate of the window and its captured bit, so no node carries a changing number of units |
 | The mean gain rose with the frequency (1.034 at 300 MHz and 1.047 at 600 MHz at tt, 1.048 and 1.085 at ss), as for a fixed extra time per window | The idamp switch turned on as the window opened and off one delay after it closed, so the current flowed for T_out plus a delay | Both edges of the idamp switch come through the same two-inverter delay d, and the dummy switch turns off at the window delayed by 2d and back on as the window closes, so each edge still makes before it breaks |
-| Matched delay lines of L 0.2 in place of L 0.3, to take back the centroid, gave a mean gain of 0.86 to 0.95 at tt and 7.96 % of residue at code 0 at ss | The window opened before the captured code had settled | Taken back, the lines stay at L 0.3 |
+| Matched delay lines of L 0.2 in place of L 0.3, to take back the centroid, gave a mean gain of 0.86 to 0.95 at tt and 7.96 % of residue at code 0 at ss | Probably the window opened before the captured code had settled (not checked in the waveforms) | Taken back, the lines stay at L 0.3 |
 
 ## Figures
 
@@ -34,9 +34,9 @@ scratch copy whose schematic, netlist and deck were compared equal to that commi
 The run times are on one thread with three of these runs and other ngspice jobs on the machine.
 
 The mean gain no longer climbs with the frequency. What is left is a split between the two arrays:
-every source code reads a few percent low and every sink code as much high, by a charge that
-scales with the code and hardly with T_out (at tt about 80 ps of current either way, about 160 ps
-for the sink at ss). Code +1 is the worst code at every corner. The cause of the split was not
+source codes mostly read a few percent low and sink codes as much high, by a charge that scales
+with the code and hardly with T_out (at code ±8 about 60 ps of current either way at tt and about
+130 ps at ss). Code +1 sets or ties the worst code at every corner. The cause of the split was not
 traced. An ideal source holding dummy at idamp, tried to rule out the follower, stopped the run on
 a time step too small and gave no figure.
 
@@ -131,10 +131,26 @@ shortens the steps around the edges, and the run stays near 3 minutes a corner a
 The idref port added to damp leaves its balance as it was: UP 2.006 fC, DN 2.009 fC, −0.141 %
 at code 8 against −0.134 % before (`bench/damp.py` at tt, schematic).
 
+Four mismatch samples of commit ae2851d at tt (`signoff sim signoff/mastip.toml cancel --corner
+tt_27C_1v80 --samples 4 -j 2`) read as follows, and the nominal run in the same call matches the
+table above (8.22 %, 2.88 ns).
+
+| Sample | gain_error_pct | step_error_lsb | centroid_ns | idref_error_pct |
+|---|---|---|---|---|
+| 1 | 8.50 | 0.34 | 2.64 | 0.43 |
+| 2 | 7.29 | 0.43 | 2.80 | 0.46 |
+| 3 | 10.08 | 0.47 | 2.74 | 0.54 |
+| 4 | 9.62 | 0.28 | 2.78 | 0.55 |
+
+The planted sign fault, applied to a scratch copy of commit ae2851d and netlisted with `make
+netlist`, reads 206.6 % at tt (gain_300 −1.012, gain_600 −1.011), 209.5 % at ss and 206.0 % at ff on
+cancel_gain, against 8.22, 9.63 and 8.20 % without it, so the row catches it at every corner.
+
 ## Open
 
-cancel_gain is met at tt only (9.64 %, with little margin) and missed at ss and ff,
-cancel_gain_mc is missed in one of two samples at tt (11.08 %), and cancel_centroid is met at every corner
-(3.00 ns at ss is on the limit). The power and the bench's run time are over their budgets. The
-planted sign fault reads 210.9 % at tt (gain_300 −1.03, gain_600 −1.05) against 9.64 % without it,
-but it can't show a catch at ss and ff while the design misses the same row there.
+cancel_gain is met at every corner (8.22, 9.63 and 8.20 %), with the bench's step worth about 1.5
+points of it. cancel_gain_mc is missed in one of four samples at tt (10.08 %). cancel_centroid is
+missed at ss by 13 ps (3.01 ns). At tt the 2 ps run puts the centroid 0.14 ns earlier than the
+bench's step does, so the miss may be the step's, but no 2 ps run was made at ss. The split between the source and sink arrays is the next thing to trace, and a bench that
+holds its figures within 0.3 % at a step near a 100th of a period is still to be found. The power
+and the bench's run time are over their budgets.
