@@ -215,7 +215,7 @@ reference.
 | Logic bench | 0 failures in 215 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
 | Lock, fractional N = 10.08 | locked at tt at 0.35 µs with the cancellation on; eight-cycle ripple in the run's second half 0.036 % peak, 0.020 % rms; correlation of each edge's correction (−c) with the detector's phase error −0.997 at lag 0, +0.61 and +0.60 at lags −1 and +1 | locks and holds | `python3 bench/loop.py fractional`, tt, commit 367ebb3, whole transistor loop of 1.2 µs with the cancel cell of commit 92e9001 and the modulator's code in d_cosim | schematic, extracted pfd_cp |
-| Lock, fractional, two-run form at ss and ff | not locked: the settling runs leave 0.1 % at −0.133 % (ss) and −0.177 % (ff) after 0.8 µs; the short transistor runs count right and correct by 95.7 fC against 92.8 fC predicted (ss) and 74.7 against 72.1 fC (ff) | locks and holds | `loop_frac` at ss and ff, commit a4ce9f1 (`signoff sim`, one corner a run) | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp, **not met** |
+| Lock, fractional, two-run form at ss and ff | locked with the cancellation on: settling runs lock at 0.56 µs (ss) and 0.54 µs (ff), eight-cycle ripple in their second half 0.061 % and 0.085 % peak, correlation of the correction with the detector's phase error −0.994 and −0.986 at lag 0; the short transistor runs count right and correct by 95.9 against 92.9 fC predicted (ss) and 75.0 against 72.5 fC (ff) | locks and holds | `python3 bench/loop.py fractional --corner NAME`, commit 367ebb3, with the cancel cell of commit 92e9001 | fitted, extracted pfd_cp |
 | Lock, integer, two-run form at ss and ff | ss: locked at 0.56 µs, short runs 0 miscounts, charge 102.6 fC against 94.4 fC predicted. ff: locked at 0.52 µs, short runs 0 miscounts, charge 84.9 fC against 73.1 fC | locks and holds | `loop` at ss and ff, commit a4ce9f1 (`signoff sim signoff/mastip.toml loop -j 3`, with `loop_frac` at tt and `model` beside it), judged by the bench's own functions | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp |
 | Lock, integer N = 12, tt | locked at 0.52 µs after the 2 ns step; the mean phase error still moved 64 ps between the last two 20-cycle spans (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (as above), 669 CPU s per µs | schematic, extracted pfd_cp |
 | Power at 600 MHz | 3.77 mW from lock to the end of that run | ≤ 11 mW | as above | schematic, extracted pfd_cp |

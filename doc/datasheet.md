@@ -32,9 +32,12 @@ The corners are tt (27 °C, 1.80 V), ss (125 °C, 1.71 V, resistors and capacito
  ref_in 50 MHz ──┬──────────────────────────────────────────────► mastip_ctrl (rtl/)
                  ▼                                                 registers, sequencer, band search,
            ┌──────────┐ up,dn ┌──────┐ idamp (pulses, or steady     damping calibration, lock detect,
- div_out ─►│  pfd_cp  │──────►│ damp │────────┐ with cal)           MASH 1-1 in the div_out domain
-    ▲      └────┬─────┘       └──────┘        │                        │ en hold vsel band[2:0] damp[3:0]
-    │           │ 20 µA    vctrl  ┌───────────▼───────────────┐        │ cal clk_en ratio[3:0]
+ div_out ─►│  pfd_cp  │──────►│ damp │────────┐ with cal)           MASH 1-1 and its cancel code in
+    ▲      └────┬─────┘       └──┬───┘        │                     the div_out domain
+    │           │ 20 µA     idref│ ┌────────┐ │ cancel[4:0]            │ en hold vsel band[2:0] damp[3:0]
+    │           │                └►│ cancel │─┤◄───────────────────────┤ cal clk_en ratio[3:0]
+    │           │                  └────────┘ │ one clk_fb period      │
+    │           │          vctrl  ┌───────────▼───────────────┐        │
     │           └──────────┬─────►│ vco: V-I, pole node,      │ vco_out┌──────┐ clk_out 300-600 MHz
     │                   ┌──┴──┐   │ 3-stage ring, 3-bit bands,│───────►│ div2 │──────────► tile (200 fF)
     │                   │ lf  │   │ bias filter, level shifter│600-1200│+gate │ clk_en gates clk_out only
@@ -47,7 +50,10 @@ The corners are tt (27 °C, 1.80 V), ss (125 °C, 1.71 V, resistors and capacito
 The oscillator runs at twice the output frequency. The ÷2 feeds both the tile and the
 multi-modulus divider, so one step of the divider's ratio moves a divider edge by one output
 period. In the fractional setting a MASH 1-1 modulator in the div_out domain swings the ratio by
-−1 to +2 around N_INT.
+−1 to +2 around N_INT. The modulator knows each divider edge's error φ, and the cancel cell puts
+−I_d · φ · T_out into the pole node in the same reference cycle, from a code c = round(16 · φ)
+and a window of one clk_fb period opened by div_out, so the proportional path no longer passes
+the MASH's edge error to the oscillator.
 
 ## Pins
 
@@ -71,6 +77,7 @@ core's pins of the same names.
 | cal | logic to core | out | steers the damping DAC's UP current steadily into the pole node for the gain count |
 | clk_en | logic to core | out | high passes clk_out; synchronized in the output domain inside div2, so pulses are whole |
 | ratio[3:0] | logic to core | out | divider ratio 4 to 15, from the div_out domain |
+| cancel[4:0] | logic to core | out | cancel code c = round(16 φ) of the next divider edge, sign in bit 4 (set for c < 0); zero in the integer setting or with cancel_en clear |
 
 ## Register map
 
@@ -161,9 +168,13 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | Integrated jitter, worst fractional setting | 300 to 600 MHz, cancellation on | 24.3 ps (ss) | 28.0 ps | 32.3 ps (ff) | ≤ 60 ps (stretch) | model estimate | M |
 | Worst fractional spur | dither off, cancellation on | −42.1 dBc (ff) | −43.6 dBc | −44.2 dBc (ss) | ≤ −35 dBc (stretch) | model | C |
 | Lock time, integer N = 12 | from a 2 ns phase step, preset band and vctrl | 0.52 µs (ff) | 0.52 µs | 0.56 µs (ss) | | schematic, extracted pfd_cp (tt); fitted (ss, ff) | L |
-| Lock, fractional N = 10.08 | cancellation on, from a 2 ns phase step | | 0.35 µs (tt) | | locks and holds | schematic with the extracted pfd_cp (tt) | C |
+| Lock, fractional N = 10.08 | cancellation on, from a 2 ns phase step | 0.35 µs (tt) | 0.35 µs | 0.56 µs (ss) | locks and holds | schematic with the extracted pfd_cp (tt); fitted (ss, ff) | C |
 | Static phase error | integer | | no figure | | ≤ 150 ps, **not met** | schematic, extracted pfd_cp | L |
 | Model against transistors | 2 ns phase step | 2.0 % (ff) | 7.5 % | 7.5 % (tt) | ≤ 20 % | model against schematic | L |
+| Cancel charge per code | against I_d · T_out · c/16, worst code, 300 and 600 MHz | 8.20 % (ff) | 8.22 % | 9.63 % (ss) | ≤ 10 % | schematic | X |
+| Cancel charge per code, mismatch | worst of four samples at tt | | 7.29 to 10.08 % | | ≤ 10 %, **not met** | schematic | X |
+| Cancel charge centroid after div_out's rise | worst code, 300 and 600 MHz | 2.54 ns (ff) | 2.88 ns | 3.01 ns (ss) | ≤ 3 ns, **not met** at ss | schematic | X |
+| Cancel charge at c = 0 | against I_d · T_out | 0.011 % (ss) | 0.014 % | 0.021 % (ff) | 0.5 % (plan) | schematic | X |
 | Damping DAC, UP against DN charge | 300 ps pulses | −0.96 % (ss) | −0.13 % | −0.13 % (tt) | 2 % (plan) | schematic | M |
 | Power of the analog core | 600 MHz, lock to end of run | | 3.77 mW | | ≤ 11 mW with the logic | schematic, extracted pfd_cp | L |
 | Power of the control logic | 504 MHz lock case, typical Liberty, cancel_en set | | 1.267 mW | | ≤ 1 mW, **not met** | flow | F |
@@ -174,7 +185,8 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | D | `divider` at each corner with 20 samples, in the sign-off run of commit 5c15861 (div2 as committed here, unchanged since 9897b36) |
 | P | `signoff sim signoff/mastip.toml pump -j 3`, commit a4ce9f1 (the pfd_cp of this revision); the 20 samples in the same run |
 | M | `signoff sim signoff/mastip.toml model -j 3`, commit a4ce9f1 |
-| C | `signoff sim signoff/mastip.toml model --corner NAME`, one corner a run, commit c92c3c6 (cancel cell of commit 92e9001, gain 0.997 and 0.992, centroid 2.56 and 1.73 ns at 300 and 600 MHz at tt); `python3 bench/loop.py fractional`, tt, commit 367ebb3: the whole transistor loop of 1.2 µs with the cancel cell and the modulator's code in d_cosim |
+| C | `signoff sim signoff/mastip.toml model --corner NAME`, one corner a run, commit c92c3c6 (cancel cell of commit 92e9001, gain 0.997 and 0.992, centroid 2.56 and 1.73 ns at 300 and 600 MHz at tt); `python3 bench/loop.py fractional --corner NAME`, commit 367ebb3: the whole transistor loop of 1.2 µs at tt and the two-run form at ss and ff, with the cancel cell and the modulator's code in d_cosim |
+| X | `signoff sim signoff/mastip.toml cancel --corner NAME --samples 0`, and `--samples 4` at tt, commit ae2851d |
 | L | `signoff sim signoff/mastip.toml loop -j 3` and `loop_frac`, commit a4ce9f1: whole transistor loops of 1.2 µs at tt, two-run form at ss and ff |
 | F | `python3 bench/flow.py` with NUM_CORES=1, commit 31a5610, with the cancellation code registers in the logic (1.228 mW without them, commit 9576d2e) |
 | B | `signoff sim signoff/mastip.toml bias_startup -j 6`, commit 7e0a983 |
@@ -350,10 +362,11 @@ These figures miss the specification's limits or the plan's budgets today. Each 
 
 | Row | Best figure | Limit | Cause |
 |---|---|---|---|
-| Lock, fractional | not locked at any corner | locks and holds | the same ripple: −0.107 % in the whole transistor run at tt against the 0.1 % window |
 | Static phase error | no figure | ≤ 150 ps | the loop runs stop before the phase step has settled to 5 ps |
 | Logic power | 1.267 mW (flow, with cancel_en set) | ≤ 1 mW | the modulator, the div_out cycle counter and its Gray copy, the window timer and the read port run in lock, with their clock trees |
-| Cancellation of the modulator's phase error | not built | charge per code within 10 %, centroid within 3 ns | the cell that cancels the MASH edge error through the pole node comes next, and with it the settling, fractional lock and spur rows |
+| Cancel charge per code, mismatch | 10.08 % in one of four samples at tt (schematic, commit ae2851d) | ≤ 10 % | a split between the source and sink arrays, a few percent each way, not traced |
+| Cancel charge centroid | 3.01 ns (ss, schematic, commit ae2851d) | ≤ 3 ns | the delay from div_out through the code register and the matched switch delays |
+| Cancel cell power | 77 to 135 µW (schematic, commit ae2851d) | 50 µW (plan) | standing current of about 36 µW, and the window flop at the clk_fb rate |
 | Range at ss, −40 °C, 1.71 V | top band 530.9 MHz | ≥ 600 MHz | the ring's current falls and its inverters slow down at cold |
 | Range at ff, 125 °C, 1.71 V | band 0 from 359.5 MHz | ≤ 300 MHz | the bias current and the fixed pole current double from cold to hot |
 | Damping DAC balance at the crossings | −14.84 % (ff, 125 °C, 1.71 V), −111 % (ss, −40 °C, 1.71 V) | 2 % (plan) | at ff hot, leakage of the switched-off steering devices in part; at ss cold, not traced |
