@@ -89,7 +89,7 @@ it failed.
 | cal | in | steers the damping DAC's UP current steadily into the pole node, for the gain count |
 | clk_en | in | low holds clk_out low, glitch-free; synchronized in the output domain inside div2 |
 | ratio0..ratio3 | in | divider ratio 4 to 15, from the modulator in the div_out domain |
-| cancel0..cancel4 | in | cancel code c = round(16 φ) of the edge that ends the ratio, sign and magnitude (cancel4 set for c < 0), from the modulator in the div_out domain; zero in the integer setting |
+| cancel0..cancel4 | in | cancel code c = round(16 φ) of the next divider edge, captured at div_out's rise, sign and magnitude (cancel4 set for c < 0), from the modulator in the div_out domain; zero in the integer setting |
 | clk_out | out | tile clock, f_vco / 2, into 200 fF |
 | div_out | out | divided clock, rising edge compared at the detector |
 
@@ -194,6 +194,9 @@ reference.
 | Overlap of adjacent bands, worst pair | 69.7 % (tt), 54.5 % (ss), 78.7 % (ff) | ≥ 10 % | as above | schematic |
 | Divider miscounts | 0 at tt, ss and ff for ratio 4, ratio 15 at the top band and at band 0 and 0.6 V, and MASH N = 6.1 and 7.2 | 0 | as above | schematic, modulator in d_cosim |
 | Cancellation code alignment | correlation of each edge's correction (−c) with its measured edge error −0.999 at lag 0, +0.48 at lag −1 and +0.51 at lag +1 over MASH N = 6.1 and 7.2 (72 edges), where the ratio pins alone give −0.999, +0.48 and +0.51 | none; lag 0 near −1 and lags ±1 as the ratio pins give | `python bench/tuning.py --count mash_6p1 --count mash_7p2`, tt, commit a1d9fa0 | schematic, modulator in d_cosim |
+| Cancel charge per code against I_d · T_out · c/16, worst code at 300 and 600 MHz | 8.22 % (tt), 9.63 % (ss), 8.20 % (ff); mean gain 0.994 / 1.012 at tt; charge at c = 0 under 0.03 % of I_d · T_out | ≤ 10 % | `signoff sim signoff/mastip.toml cancel --corner NAME --samples 0`, commit ae2851d | schematic |
+| Cancel charge per code, mismatch samples | 8.50, 7.29, 10.08 and 9.62 % in four samples at tt | ≤ 10 %, **not met** in one | as above, `--samples 4` at tt | schematic |
+| Cancel charge centroid after div_out's rise | 2.88 ns (tt), 3.01 ns (ss), 2.54 ns (ff) | ≤ 3 ns, **not met** at ss | as above | schematic |
 | Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, previous revision (div2 and mmd unchanged), clk_en gate in the path | schematic |
 | Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, previous revision | schematic |
 | UP/DOWN mismatch, 0.6 to 1.2 V | 0.56 % (tt), 0.98 % (ss), 0.60 % (ff) | ≤ 4 % | `pump`, each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml pump -j 3`) | extracted pfd_cp, schematic bias |
@@ -428,7 +431,10 @@ table is in, the tuning bench's four band decks and five
 divider count cases, and the logic bench's four Icarus processes. The model bench runs again in
 the faults.
 
-The CI run of commit 8c4df95 took 7,083 s of its 7,200, and a local `.ci/run` of the same commit
+The CI run of commit f6a1aa0 passed in 5,498 s. The cancel bench adds about 3 minutes of one
+thread a run (182 s at tt, commit ae2851d), 66 runs with its 20 mismatch samples a corner and its
+planted fault, and the model bench runs the same deck at each corner, so this revision's CI is
+expected to be about 1,500 s longer. The CI run of commit 8c4df95 took 7,083 s of its 7,200, and a local `.ci/run` of the same commit
 (fresh clone, empty HOME) about 6,540 s, of which the spec phase of `signoff/mastip.toml` took
 5,291 s and its faults 1,064 s. The design note on sign-off's core sharing gives the causes and
 the changes made since. On the machine alone, at tt, the model bench now takes 6.2 minutes (10.9
