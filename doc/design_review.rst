@@ -7,8 +7,7 @@ row gives the failing case, how bad it is, the fix, and the test or run that cov
 nothing covers a finding yet, the row says so, and the item stands in ``signoff/pending``. The
 review of the first transistor loop added B1 to B10, and a review of the revised plan D1 to D5.
 The review of the calibrated loop and of the cancellation plan added E1 to E14 and G1 to G5, of
-which E1 to E3 and G1 are built so far. The rest stand in ``signoff/pending`` until the issues
-that build them.
+which E1 to E3 and G1 are built so far. The rest come with the issues that build them.
 
 Findings of the first review
 ----------------------------
@@ -146,7 +145,9 @@ Cases of the second reading
      - wrong counts and ratios
      - Constrain div_out at its shortest period over every search and hop, taken from the
        tuning bench at the fast corner, including the ratio path to the divider's register.
-     - Not built. It comes with the flow script.
+     - ``flow/mastip_ctrl.sdc`` times div_out at its shortest period, with the ratio and cancel
+       code outputs constrained to the mmd's and the cancel cell's capture; the flow bench's
+       setup and hold rows at the slow and fast corners.
 
 Review of the first transistor loop
 -----------------------------------
@@ -262,8 +263,9 @@ Review of the revised plan
        with the six-unit pole MIM and the mended DAC), and the model puts it near 0.09 to 0.1 %
        even at the best loop that the zero and peaking rules allow. The same ripple holds the
        transistor fractional run outside the bench's ±0.1 % frequency window.
-     - Model bench ``ripple_peak_pct`` and ``transient_settle_us``. Not met; stands in
-       ``signoff/pending`` with its attempts.
+     - Model bench ``ripple_peak_pct`` and ``transient_settle_us``. Without the cancellation the
+       peak stayed near 0.1 % (attempts in the settling design note); with it the peak is
+       0.014 % at tt (see E1).
    * - D2
      - Calibrating at a hold voltage applies f_hold in place of f_target.
      - breaks bandwidth and peaking
