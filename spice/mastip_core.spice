@@ -9,13 +9,17 @@ xbias vdd vss en ibias_cp ibias_vco vhold_lo vhold_hi bias
 
 * Detector, pump and loop capacitor
 xpfd vdd vss ref_in div_out ibias_cp hold vsel vhold_lo vhold_hi vctrl up upb dn dnb pfd_cp
-xlf vctrl vss lf
+* Zero-volt probes give the charge into C1, from the damping DAC and from the cancel cell
+vc1 vctrl c1_top 0
+xlf c1_top vss lf
 
 * Damping current into the V-I mirror node
-xdamp vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica idamp idref damp
+xdamp vdd vss up upb dn dnb damp0 damp1 damp2 damp3 cal ireplica damp_out idref damp
+vdamp damp_out idamp 0
 
 * Cancellation of the modulator's edge error, into the same node
-xcancel vdd vss idref cancel0 cancel1 cancel2 cancel3 cancel4 div_out clk_fb idamp cancel
+xcancel vdd vss idref cancel0 cancel1 cancel2 cancel3 cancel4 div_out clk_fb cancel_out cancel
+vcancel cancel_out idamp 0
 
 * Oscillator and dividers
 xvco vdd vss en ibias_vco vctrl idamp band0 band1 band2 ireplica vco_out vco
