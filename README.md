@@ -12,14 +12,17 @@ damping code from a measured gain step, detects lock and gates the tile's clock 
  ref_in 50 MHz ──┬──────────────────────────────────────────────► mastip_ctrl (rtl/)
                  ▼                                                 registers, sequencer, band search,
            ┌──────────┐ up,dn ┌──────┐ idamp (pulses, or steady     damping calibration, lock detect,
- div_out ─►│  pfd_cp  │──────►│ damp │ with cal)                    MASH 1-1 in the div_out domain
-    ▲      └────┬─────┘       └──────┘────────┐                        │ en hold vsel band[2:0] damp[3:0]
-    │           │ 20 µA    vctrl  ┌───────────▼───────────────┐        │ cal clk_en ratio[3:0]
+ div_out ─►│  pfd_cp  │──────►│ damp │────────┐ with cal)           MASH 1-1 and its cancel code in
+    ▲      └────┬─────┘       └──┬───┘        │                     the div_out domain
+    │           │ 20 µA     idref│ ┌────────┐ │ cancel[4:0]            │ en hold vsel band[2:0] damp[3:0]
+    │           │                └►│ cancel │─┤◄───────────────────────┤ cal clk_en ratio[3:0]
+    │           │                  └────────┘ │ one clk_fb period      │
+    │           │          vctrl  ┌───────────▼───────────────┐        │
     │           └──────────┬─────►│ vco: V-I, pole node,      │ vco_out┌──────┐ clk_out 300-600 MHz
     │                   ┌──┴──┐   │ 3-stage ring, 3-bit bands,│───────►│ div2 │──────────► tile (200 fF)
     │                   │ lf  │   │ bias filter, level shifter│600-1200│+gate │ clk_en gates clk_out only
     │                   └─────┘   └───────────────────────────┘        └──┬───┘
-    │                   106 pF MIM                                        │ clk_fb, never gated
+    │                 C1 106 pF MIM                                       │ clk_fb, never gated
     └──────────────────────────────── mmd (TSPC 2/3 chain, 4 to 15) ◄─────┘
  bias: beta multiplier with start-up, 10 µA to pfd_cp and vco, buffered hold voltages 0.70 and 1.10 V
 ```

@@ -42,7 +42,7 @@ The corners are tt (27 °C, 1.80 V), ss (125 °C, 1.71 V, resistors and capacito
     │                   ┌──┴──┐   │ 3-stage ring, 3-bit bands,│───────►│ div2 │──────────► tile (200 fF)
     │                   │ lf  │   │ bias filter, level shifter│600-1200│+gate │ clk_en gates clk_out only
     │                   └─────┘   └───────────────────────────┘        └──┬───┘
-    │                   106 pF MIM                                        │ clk_fb, never gated
+    │                 C1 106 pF MIM                                       │ clk_fb, never gated
     └──────────────────────────────── mmd (TSPC 2/3 chain, 4 to 15) ◄─────┘
  bias: beta multiplier with start-up, 10 µA to pfd_cp and vco, buffered hold voltages 0.70 and 1.10 V
 ```

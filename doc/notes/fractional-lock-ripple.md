@@ -31,6 +31,15 @@ tuning slope changes about twofold over the corners, so a C1 that keeps f_z ≤ 
 the zero low elsewhere.
 
 ## Fix
-None within the present loop. The row stays in `signoff/pending` with these attempts. Holding
-f_z near f_c/5 at every corner needs a pump current set from the band's measured slope, and the
-ripple would still sit near 0.1 %, so the settling row (same window) is out of reach as well.
+The ripple is the modulator's edge error passed through the proportional path, and that error is
+known to the logic. The cancel cell puts −I_d · φ · T_out into the pole node in the same reference
+cycle, from the code c = round(16 · φ) that the modulator presents with each ratio (design notes
+"Cancel cell charge per code" and "Settling after the 480 to 504 MHz hop, three attempts",
+attempt 5). No change of the loop's shape was needed.
+
+## Results
+In the CI run of commit 869a721 the whole transistor run at tt (`loop_frac`, schematic with the
+extracted pfd_cp, cancellation on) locked at 0.325 µs, with an eight-cycle ripple in the run's
+second half of 0.0225 % peak and 0.0125 % rms. The two-run form at ss and ff locked as well. The
+model puts the ripple peak after the 480 to 504 MHz hop at 0.014 % (tt) with the cancellation and
+0.097 % without it.

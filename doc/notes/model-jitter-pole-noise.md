@@ -26,6 +26,13 @@ mirror ratio between the pole node and the ring is taken out twice, once, or not
 referral has not been checked, so the cause is not settled.
 
 ## Fix
-None yet. The referral of the pole-node noise is to be checked against a .noise run of the V-I
-converter alone with its output current taken at the pole node. If the figure holds, the V-I
-converter and its bias need less noise, or the pole node more capacitance at the same f_p.
+The referral was right, and the noise came from the bias ahead of the vco's nbias diode, which
+reached the fixed sink on the pole node unfiltered. The sink's gate now comes through an RC
+filter at 26 kHz with a start-up bypass (design note "Bias noise on the oscillator's pole node").
+
+## Results
+In the CI run of commit 869a721 (model bench, extracted pfd_cp with the other cells' schematics,
+model estimates) the jitter at 504 MHz with the cancellation on is 26.2 ps (tt), 21.6 ps (ss) and
+26.3 ps (ff), against 119.4, 95.0 and 121.3 ps above. At tt the pole node gives 25.6 ps of it, the
+MASH 3.9 ps, the ring 3.7 ps and the pump 0.25 ps. The pole node is still the largest source. Most
+of what is left is the flicker of the fixed sink MNfix, which the plan budgets at 15 ps.
