@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench" / "logic")]
 
-from mastip import flow  # noqa: E402
+from mastip import flow, spice  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "mastip_ctrl.sdc"
@@ -164,6 +164,7 @@ def report(corner, final, spef, out, extra=None):
 
 
 def main():
+    spice.report_cpu_at_exit()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "flow")
     parser.add_argument("--flow-only", action="store_true",

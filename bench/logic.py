@@ -13,6 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "bench" / "logic")]
 
+from mastip import spice  # noqa: E402
+
 SOURCES = [ROOT / "rtl" / "mastip_mash.sv", ROOT / "rtl" / "mastip_ctrl.sv",
            ROOT / "bench" / "logic" / "logic_top.sv"]
 CASES_MODULE = ROOT / "bench" / "logic" / "logic_cases.py"
@@ -142,6 +144,7 @@ def run_group(number, tests, build, folder):
 
 
 def main():
+    spice.report_cpu_at_exit()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "logic")
     parser.add_argument("--test", action="append", help="run only this cocotb test (repeatable)")

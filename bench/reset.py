@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mastip import spice  # noqa: E402
+
 SOURCES = [ROOT / "rtl" / "mastip_mash.sv", ROOT / "rtl" / "mastip_ctrl.sv",
            ROOT / "tests" / "cases" / "reset_tb.sv"]
 RUNS = {"stopped": 0, "running": 1}
@@ -31,6 +35,7 @@ def unknown_outputs(log):
 
 
 def main():
+    spice.report_cpu_at_exit()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "reset")
     args = parser.parse_args()

@@ -164,6 +164,7 @@ def plot(path, table, corner):
 
 
 def main():
+    spice.report_cpu_at_exit()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/tuning", help="run folder outside sign-off")
     parser.add_argument("--corner", default="tt_27C_1v80")

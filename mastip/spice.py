@@ -1,8 +1,10 @@
 """ngspice runs for the Mastip benches."""
 
+import atexit
 import fcntl
 import os
 import re
+import resource
 import subprocess
 import tempfile
 import time
@@ -246,3 +248,13 @@ def cpu_seconds(log):
     if not match:
         raise SimulationError("the run printed no analysis time (rusage missing)")
     return float(match.group(1))
+
+
+def report_cpu_at_exit():
+    """Print the CPU time of every simulation that this process ran, as simulation_cpu_s, when it
+    exits, for the CI table; a failed bench prints it too."""
+    def report():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"simulation_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}", flush=True)
+
+    atexit.register(report)

@@ -111,5 +111,8 @@ foreach name 10ns 20us
   set all_ok = $&both
 end
 echo "start_ok = $all_ok"
+
+* Print this run's CPU time for the CI table
+shell sh $ROOT/bench/ngspice_cpu.sh
 .endc
 .end

@@ -40,5 +40,8 @@ meas tran rise_b when v(clk_out)=v(mid) rise=1 td=fall_a
 let duty_pct = 100*(fall_a-rise_a)/(rise_b-rise_a)
 let period_ns = 1e9*(rise_b-rise_a)
 print duty_pct period_ns
+
+* Print this run's CPU time for the CI table
+shell sh $ROOT/bench/ngspice_cpu.sh
 .endc
 .end

@@ -255,5 +255,8 @@ echo "detector_gain = $&gain"
 
 rusage totaltime
 end
+
+* Print this run's CPU time for the CI table
+shell sh $ROOT/bench/ngspice_cpu.sh
 .endc
 .end

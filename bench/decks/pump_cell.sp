@@ -68,5 +68,8 @@ let mism = abs(iup - idn) / ((iup + idn) / 2) * 100
 let mismatch = vecmax(mism)
 echo "mismatch_pct = $&mismatch"
 rusage totaltime
+
+* Print this run's CPU time for the CI table
+shell sh $ROOT/bench/ngspice_cpu.sh
 .endc
 .end
