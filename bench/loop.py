@@ -25,6 +25,10 @@ SHORT_CYCLES = 10
 SHORT_RELTOL = 1e-4
 QUIET_STOP = 80e-9
 
+# Only the integer bench's step_error_pct is judged (the model_agreement row), so the fractional
+# bench leaves out the model loop and its damping DAC run
+AGREEMENT_MODES = ("integer",)
+
 
 def quiet_run(setup, deck):
     """(time of the first div_out rising edge, oscillator frequency from it to the end) with the
@@ -144,35 +148,42 @@ def frequency_error(mode, frequency):
     return frequency / (n_ratio_of(mode) * MODES[mode]["f_ref"]) - 1
 
 
-def long_run(setup, mode, point, deck, name, first_edge):
+def long_run(setup, mode, point, deck, name, first_edge, pump_and_c1=True):
     """(table, (model loop, pump currents, C1)) of the loop run from the preset with the 2 ns
     step. The blocks that the model loop is built from are measured at this corner in a folder
-    of their own while the long run goes on."""
+    of their own while the long run goes on; a part that the bench does not use is None."""
+    with_model = mode in AGREEMENT_MODES
     with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(agreement.measured_blocks, setup.subfolder("model_loop"), point, n_ratio_of(mode))
+        blocks = None
+        if with_model or pump_and_c1:
+            blocks = pool.submit(agreement.measured_blocks, setup.subfolder("model_loop"), point, n_ratio_of(mode),
+                                 with_model=with_model)
         table = run_table(setup, name, deck.text(reference_delay(first_edge, PHASE_STEP), MODES[mode]["stop"],
                                                  record=f"{name}.txt"))
-        return table, blocks.result()
+        return table, blocks.result() if blocks else (None, None, None)
 
 
-def step_agreement(model_loop, trace, initial_error):
-    """The model's phase-step response against a run's, in % of the step."""
+def step_agreement(figures, model_loop, trace, initial_error):
+    """The model's phase-step response against a run's, in % of the step, as step_error_pct;
+    none where the bench leaves the model loop out."""
+    if model_loop is None:
+        return
     stamps, errors = trace[0], trace[1]
     paired = np.isfinite(errors)
-    return agreement.step_error_pct(model_loop, stamps[paired], errors[paired], initial_error)
+    figures["step_error_pct"] = agreement.step_error_pct(model_loop, stamps[paired], errors[paired], initial_error)
 
 
 def whole_run(setup, mode, point, plot_path):
     """The whole transistor loop from the preset, with a 2 ns phase step."""
     deck = LoopDeck(setup, mode, point)
     first_edge, frequency = quiet_run(setup, deck)
-    table, (model_loop, _, _) = long_run(setup, mode, point, deck, "loop", first_edge)
+    table, (model_loop, _, _) = long_run(setup, mode, point, deck, "loop", first_edge, pump_and_c1=False)
     print(f"cpu_s_per_us = {spice.cpu_seconds(table.log) / (MODES[mode]['stop'] * 1e6):.1f}", flush=True)
 
     figures, notes, trace = judge_run(mode, table, setup.vdd)
     initial_error = frequency_error(mode, frequency)
     figures["initial_freq_error_pct"] = initial_error * 100
-    figures["step_error_pct"] = step_agreement(model_loop, trace, initial_error)
+    step_agreement(figures, model_loop, trace, initial_error)
     if "lock_time_us" in figures:
         figures["power_mw"] = measure.mean_power(table["time"], table["i(vdd)"], setup.vdd,
                                                  figures["lock_time_us"] * 1e-6, table["time"][-1]) * 1e3
@@ -191,7 +202,7 @@ def settling_run(setup, mode, point, models):
     first_edge, frequency = quiet_run(setup, deck)
     table, (model_loop, pump, c1) = long_run(setup, mode, point, deck, "settling", first_edge)
     figures, notes, trace = judge_run(mode, table, setup.vdd)
-    figures["step_error_pct"] = step_agreement(model_loop, trace, frequency_error(mode, frequency))
+    step_agreement(figures, model_loop, trace, frequency_error(mode, frequency))
     reference, _, _ = edges(table, setup.vdd)
     middle = reference[-1] - 0.5 / MODES[mode]["f_ref"]
     time = table["time"]
@@ -313,6 +324,7 @@ def plot(path, mode, table, trace, source, lock_time_us=None):
 
 
 def main():
+    spice.report_cpu_at_exit()
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("--out", default=None, help="run folder outside sign-off")

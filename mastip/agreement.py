@@ -80,11 +80,14 @@ def measured_loop(setup, point, n_ratio, code=decks.DAMP_CODE):
     return measured_blocks(setup, point, n_ratio, code)[0]
 
 
-def measured_blocks(setup, point, n_ratio, code=decks.DAMP_CODE):
+def measured_blocks(setup, point, n_ratio, code=decks.DAMP_CODE, with_model=True):
     """(model loop, pump currents, C1) of measured_loop, for a bench that also judges charge
-    against the pump current and C1 of the same corner."""
+    against the pump current and C1 of the same corner. Without the model, the damping DAC
+    is not measured and the model loop is None."""
     pump = decks.pump_current(setup)
     c1 = decks.loop_capacitance(setup)
+    if not with_model:
+        return None, pump, c1
     dac = damp.measure_damp(setup, code=code)
     i_d = point["replica_a"] * blocks.pulse_per_code(dac, code) * code
     loop = tuning_point_loop(point, n_ratio, (pump["up"] + pump["down"]) / 2, c1, i_d)

@@ -2,6 +2,7 @@
 
 import importlib.util
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -251,3 +252,40 @@ def test_tuning_point_out_of_range_fails(monkeypatch):
     monkeypatch.setattr(decks, "measure_points", fake)
     with pytest.raises(spice.SimulationError, match="needs vctrl"):
         decks.tuning_point(None, 2.5e9)
+
+
+def fake_blocks(monkeypatch):
+    """Stand-ins for the model loop's block runs that record which ran."""
+    ran = []
+    monkeypatch.setattr(decks, "pump_current", lambda setup: ran.append("pump") or {"up": 40e-6, "down": 41e-6})
+    monkeypatch.setattr(decks, "loop_capacitance", lambda setup: ran.append("c1") or 20e-12)
+    monkeypatch.setattr(loop.agreement.damp, "measure_damp", lambda setup, code: ran.append("damp") or None)
+    monkeypatch.setattr(loop.agreement.blocks, "pulse_per_code", lambda dac, code: 1e-6)
+    model_loop = SimpleNamespace(crossover_hz=1e6, zero_hz=0.3e6, f_pole=5e6, i_cp=40e-6)
+    monkeypatch.setattr(loop.agreement, "tuning_point_loop", lambda *values: model_loop)
+    return ran
+
+
+def test_fractional_blocks_leave_out_the_damping_dac(monkeypatch):
+    ran = fake_blocks(monkeypatch)
+    model_loop, pump, c1 = loop.agreement.measured_blocks(None, {"replica_a": 1e-6}, 10.08, with_model=False)
+    assert (model_loop, c1, ran) == (None, 20e-12, ["pump", "c1"])
+    assert pump["down"] == 41e-6
+
+
+def test_integer_blocks_build_the_model_loop(monkeypatch):
+    ran = fake_blocks(monkeypatch)
+    model_loop, _, _ = loop.agreement.measured_blocks(None, {"replica_a": 1e-6}, 12)
+    assert model_loop.crossover_hz == 1e6
+    assert ran == ["pump", "c1", "damp"]
+
+
+def test_only_the_integer_bench_judges_the_model():
+    assert "integer" in loop.AGREEMENT_MODES
+    assert "fractional" not in loop.AGREEMENT_MODES
+
+
+def test_no_model_loop_gives_no_step_error():
+    figures = {}
+    loop.step_agreement(figures, None, (np.zeros(3), np.zeros(3)), 0.0)
+    assert figures == {}
