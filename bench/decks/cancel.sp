@@ -38,6 +38,15 @@ rpole pole pole_node 100
 cpole pole_node 0 10p
 vcancel cancel_out pole_node 0
 
+* Integrate the cancel charge and its moment in the circuit, so that each reads the simulator's own
+* trapezoidal sum: meas integ weighs the points as Simpson's rule does and misreads the
+* ringing by up to 3 %. The moment is taken in nanoseconds to keep its node at some volts.
+fcharge 0 charge vcancel 1
+ccharge charge 0 10f
+bmoment 0 moment i=1e9*time*i(vcancel)
+cmoment moment 0 1p
+.ic v(charge)=0 v(moment)=0
+
 * Feedback clock through a kit inverter, and the divider at ratio 5 with its logic load
 vclk clk_source 0 pulse({vdd} 0 {tout/2} 50p 50p {tout/2 - 50p} {tout})
 xclk clk_source 0 0 vdd vdd clk_fb sky130_fd_sc_hd__inv_2
@@ -63,6 +72,15 @@ xcode3 code_source3 0 0 vdd vdd cancel3 sky130_fd_sc_hd__inv_1
 xcode4 code_source4 0 0 vdd vdd cancel4 sky130_fd_sc_hd__inv_1
 
 xcancel vddc 0 idref cancel0 cancel1 cancel2 cancel3 cancel4 div_out clk_fb cancel_out cancel
+
+* Integrate the damping DAC's output, the idref copy and the cancel cell's supply current alike
+fdamp 0 damp_charge vdamp 1
+cdamp damp_charge 0 1p
+fidref 0 idref_charge vidref 1
+cidref idref_charge 0 1p
+fsupply 0 supply_charge vddc 1
+csupply supply_charge 0 1p
+.ic v(damp_charge)=0 v(idref_charge)=0 v(supply_charge)=0
 
 * Start the divider's dynamic nodes as the divider bench does
 .ic v(xmmd.q0)=0 v(xmmd.q1)=0 v(xmmd.q2)=0 v(xmmd.mod0)=0 v(xmmd.mod1)=0 v(xmmd.mod2)=0 v(xmmd.reg0_m)=0
@@ -108,14 +126,25 @@ while pass < 2
     reset
   end
   let stop = (3.65 + 14 * 5 + 1) * period
-  let step = period / 200
+  * Step at most a 100th of a period, and let the truncation error (trtol 1 in place of 7) refine
+  * the switch edges; reset drops the option, so set it for each pass
+  let step = period / 100
+  option trtol=1
   tran $&step $&stop 0 $&step
 
   * DAC current from damp's steady cal current, and its copy on idref
-  meas tran m_idle avg i(vdamp) from=10n to=19n
-  meas tran m_cal avg i(vdamp) from=30n to=$&stop
-  meas tran m_idref avg i(vidref) from=30n to=$&stop
-  meas tran m_supply avg i(vddc) from=30n to=$&stop
+  meas tran m_damp_10 find v(damp_charge) at=10n
+  meas tran m_damp_19 find v(damp_charge) at=19n
+  meas tran m_damp_30 find v(damp_charge) at=30n
+  meas tran m_damp_end find v(damp_charge) at=$&stop
+  meas tran m_idref_30 find v(idref_charge) at=30n
+  meas tran m_idref_end find v(idref_charge) at=$&stop
+  meas tran m_supply_30 find v(supply_charge) at=30n
+  meas tran m_supply_end find v(supply_charge) at=$&stop
+  let m_idle = (m_damp_19 - m_damp_10) * 1e-12 / 9e-9
+  let m_cal = (m_damp_end - m_damp_30) * 1e-12 / (stop - 30e-9)
+  let m_idref = (m_idref_end - m_idref_30) * 1e-12 / (stop - 30e-9)
+  let m_supply = (m_supply_end - m_supply_30) * 1e-12 / (stop - 30e-9)
   let id = m_idle - m_cal
   let lsb_charge = id * period / 16
   let error_idref = abs(m_idref / (id / 2) - 1) * 100
@@ -125,7 +154,6 @@ while pass < 2
   * Charge and its centroid in each div_out cycle, from a little before its rise to the next
   let charges = vector(12)
   let centroids = vector(12)
-  let weighted = time * i(vcancel)
   let cycle = 0
   while cycle < 12
     let first = cycle + 3
@@ -134,8 +162,12 @@ while pass < 2
     meas tran m_next when v(div_out)=v(mid) rise=$&second
     let m_from = m_rise - 0.3e-9
     let m_to = m_next - 0.3e-9
-    meas tran m_charge integ i(vcancel) from=m_from to=m_to
-    meas tran m_moment integ weighted from=m_from to=m_to
+    meas tran m_charge_from find v(charge) at=m_from
+    meas tran m_charge_to find v(charge) at=m_to
+    meas tran m_moment_from find v(moment) at=m_from
+    meas tran m_moment_to find v(moment) at=m_to
+    let m_charge = (m_charge_to - m_charge_from) * 1e-14
+    let m_moment = (m_moment_to - m_moment_from) * 1e-21
     let charges[cycle] = m_charge
     if codes[cycle] = 0
       let centroids[cycle] = 0
@@ -215,5 +247,8 @@ echo "power_300_uw = $&power_300_uw"
 echo "power_600_uw = $&power_600_uw"
 echo "id_300_ua = $&id_300_ua"
 echo "id_600_ua = $&id_600_ua"
+
+* Print this run's CPU time for the CI table
+shell sh $ROOT/bench/ngspice_cpu.sh
 .endc
 .end
