@@ -84,3 +84,25 @@ new deck as committed. At tt, `signoff sim signoff/mastip.toml cancel --corner t
 | ff_m40C_1v89 | 2 ps | 0.3076 | 84.52 | 134.94 | 10.26 | 10.27 |
 | ff_m40C_1v89 | after | 0.3076 | 84.58 | 134.80 | 10.26 | 10.27 |
 
+The new deck moves two verdicts toward the 2 ps run. The centroid at ss reads 2.986 ns, within
+its 3 ns, where the old deck read 3.013 ns (2.979 ns at 2 ps), and the worst gain error at ss
+reads 9.905 % against 9.63 % before (9.987 % at 2 ps), 0.1 point from its 10 % limit. At ff the
+old deck read the worst gain error 0.81 point low.
+
+## Time
+The CPU time of a run depends on what else runs on the machine, so the old and the new deck were
+run side by side at the same corner, with `rusage tranpoints` added after each `tran`:
+
+| Corner | Deck | Time points (300 + 600 MHz) | CPU s |
+|---|---|---|---|
+| tt_27C_1v80 | before | 15,915 + 15,916 | 269.7 |
+| tt_27C_1v80 | after | 10,625 + 8,693 | 190.1 |
+| ff_m40C_1v89 | before | 15,915 + 15,916 | 319.2 |
+| ff_m40C_1v89 | after | 11,731 + 9,329 | 233.0 |
+
+A run takes about 30 % less CPU time. The cancel_sign fault, run once at tt on a patched copy
+with the new deck, read gain_error_pct 207.7 %, gain_300 −1.010 and gain_600 −1.011, so the
+cancel_gain row still catches it.
+
+The code list was kept. Each of its codes needs a div_out cycle of its own, and the step errors
+need every neighbour pair, so no shorter sequence that meets every code was found.
