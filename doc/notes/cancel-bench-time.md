@@ -38,7 +38,8 @@ printed figure must stay within these bounds of it:
 | power_300_uw, power_600_uw | 0.5 % |
 | id_300_ua, id_600_ua | 0.1 % |
 
-Steps tried at tt (schematic, commit ca4d06c with the new deck, one run a setting):
+Steps tried at tt (schematic, commit ca4d06c with the new deck, one run a setting, CPU times
+with other runs on the machine):
 
 | Largest step | trtol | CPU s | gain_error_pct | centroid_ns | gain_300 | Within the bounds |
 |---|---|---|---|---|---|---|
@@ -46,6 +47,7 @@ Steps tried at tt (schematic, commit ca4d06c with the new deck, one run a settin
 | period/150 | 7 | 262.2 | 7.927 | 2.749 | 1.0091 | yes |
 | period/100 | 7 | 153.4 | 8.000 | 2.761 | 1.0063 | no (centroid 0.021 ns, gain_300 0.0024 off) |
 | period/100 | 1 | 188.6 | 7.908 | 2.750 | 1.0087 | yes |
+| period/75 | 1 | 153.9 | 7.846 | 2.748 | 1.0087 | no (gain error 0.15 off; within at ss) |
 | period/50 | 7 | 89.9 | 7.477 | 2.829 | 1.0077 | no |
 | period/50 | 1 | 143.8 | 8.143 | 2.750 | 1.0073 | no (gain error 0.15 off) |
 | period/25 | 7 | 85.2 | 6.232 | 2.886 | 1.0392 | no |
