@@ -61,7 +61,7 @@ def test_corner_from_sample_and_crossing_folders():
 
 def test_deck_script_prints_ngspice_time(tmp_path):
     deck = tmp_path / "tiny.sp"
-    deck.write_text("cpu line\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 10p 1u\n"
+    deck.write_text("cpu line\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 10p 2u\n"
                     f"shell sh {ROOT}/bench/ngspice_cpu.sh\n.endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     (tmp_path / "run.log").write_text(done.stdout + done.stderr)
