@@ -20,12 +20,13 @@ ain [%vd(clk_fb vss) %vd(ratio0 vss) %vd(ratio1 vss) %vd(ratio2 vss) %vd(ratio3 
 * ratio register
 * The register is loaded mmd_tsample after each div_out rising edge and the counter takes it
 * at its next terminal count, so a ratio applies to the cycle after the one it was read in.
-* A start pulse loads it once before the first clock edge.
-vstart start vss pulse(0 {mmd_vdd} 10p 10p 10p 20p 1)
-astart [%vd(start vss)] [start_d] mmd_adc
+* The first load comes at the first clk_fb edge, from the pins as they read then, as in the
+* cell, whose register first loads a clock or two before its first div_out edge. A load at
+* the run's start would read the modulator's pins before it leaves reset.
+afirst [clk_d armed_b] first_clk mmd_and
 asample div_q sample_late mmd_delay
 .model mmd_delay d_buffer(rise_delay={mmd_tsample} fall_delay={mmd_tsample})
-aload [sample_late start_d] load_clk mmd_or
+aload [sample_late first_clk] load_clk mmd_or
 areg0 r0_d load_clk NULL NULL g0 NULL mmd_dff
 areg1 r1_d load_clk NULL NULL g1 NULL mmd_dff
 areg2 r2_d load_clk NULL NULL g2 NULL mmd_dff
@@ -48,10 +49,25 @@ adec3 [s3 borrow2] dec3 mmd_xor
 * terminal count and load select
 aterm [s1 s2 s3] term mmd_nor
 aterm_b term term_b mmd_inv
-aload0 [term g0] load0 mmd_and
-aload1 [term g1] load1 mmd_and
-aload2 [term g2] load2 mmd_and
-aload3 [term g3] load3 mmd_and
+aload0 [term ratio0_now] load0 mmd_and
+aload1 [term ratio1_now] load1 mmd_and
+aload2 [term ratio2_now] load2 mmd_and
+aload3 [term ratio3_now] load3 mmd_and
+
+* take the pins directly on the arming edge
+* The register loads only just after that edge, so the counter's first load reads the pins.
+aheld0 [armed g0] held0 mmd_and
+aheld1 [armed g1] held1 mmd_and
+aheld2 [armed g2] held2 mmd_and
+aheld3 [armed g3] held3 mmd_and
+apins0 [armed_b r0_d] pins0 mmd_and
+apins1 [armed_b r1_d] pins1 mmd_and
+apins2 [armed_b r2_d] pins2 mmd_and
+apins3 [armed_b r3_d] pins3 mmd_and
+anow0 [held0 pins0] ratio0_now mmd_or
+anow1 [held1 pins1] ratio1_now mmd_or
+anow2 [held2 pins2] ratio2_now mmd_or
+anow3 [held3 pins3] ratio3_now mmd_or
 akeep0 [term_b s0_b] keep0 mmd_and
 akeep1 [term_b dec1] keep1 mmd_and
 akeep2 [term_b dec2] keep2 mmd_and
@@ -65,7 +81,7 @@ anext3 [load3 keep3] next3 mmd_or
 * The counter starts at zero, so its first terminal count comes at the first clock edge. That
 * count only loads the ratio, and the first div_out edge closes a whole cycle, as in the cell.
 aarm_next [armed term] arm_next mmd_or
-aarm arm_next clk_d NULL NULL armed NULL mmd_dff
+aarm arm_next clk_d NULL NULL armed armed_b mmd_dff
 agate [term armed] term_out mmd_and
 
 * output pulse, one clk_fb period wide
