@@ -404,6 +404,29 @@ def lag_correlations(first, second, lags=(-1, 0, 1)):
     return result
 
 
+def ripple_after_transient(times, frequency_errors, start, order=2):
+    """Return (peak, rms) of the relative frequency errors timed at or after start, less their
+    mean path: the least-squares polynomial of the given order in time over those samples."""
+    times, frequency_errors = np.asarray(times, dtype=float), np.asarray(frequency_errors, dtype=float)
+    if times.ndim != 1 or times.shape != frequency_errors.shape:
+        raise MeasureError("times and frequency errors must be 1-D arrays of one length")
+    if int(order) != order or order < 0:
+        raise MeasureError(f"order must be a whole number, not {order}")
+    kept = times >= start
+    if np.count_nonzero(kept) < 2 * (order + 1) + 4:
+        raise MeasureError(f"{np.count_nonzero(kept)} frequency windows end after {start * 1e6:.3f} us, "
+                           f"too few to take off a path of order {order}")
+    kept_times, kept_errors = times[kept], frequency_errors[kept]
+    if not (np.all(np.isfinite(kept_errors)) and np.all(np.isfinite(kept_times))):
+        raise MeasureError("a frequency window after the start holds too few edges")
+
+    # Fit the mean path on a scaled time axis
+    scaled = (kept_times - kept_times[0]) / max(kept_times[-1] - kept_times[0], 1e-30)
+    path = np.polyval(np.polyfit(scaled, kept_errors, int(order)), scaled)
+    rest = kept_errors - path
+    return float(np.max(np.abs(rest))), float(np.sqrt(np.mean(rest ** 2)))
+
+
 def ripple(times, frequency_errors, start):
     """Return (peak, rms) of the relative frequency errors timed at or after start."""
     times, frequency_errors = np.asarray(times, dtype=float), np.asarray(frequency_errors, dtype=float)

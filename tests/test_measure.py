@@ -711,3 +711,42 @@ def test_ripple_keeps_the_windows_after_start():
     assert rms == pytest.approx(np.sqrt((0.002 ** 2 + 0.001 ** 2) / 2))
     with pytest.raises(measure.MeasureError):
         measure.ripple(times, np.array([0, 0, np.nan, 0]), 0.6)
+
+
+def decaying_ripple(amplitude, tail=6e-4):
+    """Eight-cycle averages from 0 to 1.2 us: a tail decaying with 0.5 us plus a ripple of the
+    modulator's 12.5-cycle pattern."""
+    times = np.arange(0.16e-6, 1.2e-6, 20e-9)
+    return times, tail * np.exp(-times / 0.5e-6) + amplitude * np.sin(2 * np.pi * times / 250e-9 + 0.3)
+
+
+def test_ripple_after_transient_returns_the_ripple_not_the_tail():
+    times, errors = decaying_ripple(1e-4)
+    assert measure.ripple(times, errors, 0.6e-6)[0] > 2e-4
+    peak, rms = measure.ripple_after_transient(times, errors, 0.6e-6)
+    # The quadratic path takes a little of the ripple's slowest part
+    assert peak == pytest.approx(1e-4, rel=0.2)
+    assert rms == pytest.approx(1e-4 / math.sqrt(2), rel=0.2)
+
+
+def test_ripple_after_transient_scales_with_the_ripple():
+    single = measure.ripple_after_transient(*decaying_ripple(1e-4), 0.6e-6)
+    double = measure.ripple_after_transient(*decaying_ripple(2e-4), 0.6e-6)
+    assert double[0] == pytest.approx(2 * single[0], rel=0.05)
+    assert double[1] == pytest.approx(2 * single[1], rel=0.05)
+
+
+def test_ripple_after_transient_of_a_tail_alone_is_near_zero():
+    peak, rms = measure.ripple_after_transient(*decaying_ripple(0.0), 0.6e-6)
+    assert peak < 2e-6 and rms < 1e-6
+
+
+def test_ripple_after_transient_garbled_input_fails():
+    times, errors = decaying_ripple(1e-4)
+    errors[-3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.ripple_after_transient(times, errors, 0.6e-6)
+    with pytest.raises(MeasureError):
+        measure.ripple_after_transient(times, errors[:-1], 0.6e-6)
+    with pytest.raises(MeasureError):
+        measure.ripple_after_transient(times, errors, 1.15e-6)
