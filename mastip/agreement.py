@@ -27,14 +27,16 @@ def _trajectory(stamps, errors):
     return stamps, errors
 
 
-def step_error_pct(loop, stamps, errors, initial_freq_error, phase_step=PHASE_STEP):
+def step_error_pct(loop, stamps, errors, initial_freq_error, phase_step=PHASE_STEP, ratios=None):
     """Largest difference between the model's and the transistors' phase-error trajectories after
     the step, as a share of the step (%).
 
-    stamps and errors are the transistor run's reference edges and div minus ref errors (s). The
-    model starts from the same phase step (the first div edge that far behind the first reference
-    edge) and the same relative frequency error, positive when fast, and is read at the same
-    reference edges.
+    stamps and errors are the transistor run's reference edges and div minus ref errors (s),
+    from the edge of the step on: time counts from stamps[0]. The model starts from the same
+    phase step (the first div edge that far behind the first reference edge) and the same
+    relative frequency error, positive when fast, and is read at the same reference edges. With
+    ratios (the ratio of each divider cycle from the step's edge on), the model divides by the
+    same sequence while its oscillator locks at n_ratio.
     """
     stamps, errors = _trajectory(stamps, errors)
     step = float(phase_step)
@@ -46,7 +48,17 @@ def step_error_pct(loop, stamps, errors, initial_freq_error, phase_step=PHASE_ST
     # Run the model over the same span from the same start
     elapsed = stamps - stamps[0]
     span = elapsed[-1] + 2 / loop.f_ref
-    times, predicted = model.step_response(loop, span, phase_step=step, freq_error=initial_freq_error)
+    if ratios is None:
+        times, predicted = model.step_response(loop, span, phase_step=step, freq_error=initial_freq_error)
+    else:
+        # Pad past the last compared edge, which no later ratio can move
+        ratios = np.asarray(ratios, dtype=float)
+        if ratios.ndim != 1 or ratios.size < stamps.size - 1 or not np.all(ratios > 0):
+            raise AgreementError(f"{ratios.size} divider ratios for {stamps.size} edges")
+        cycles = int(math.floor(span * loop.f_ref + 1e-9)) + 1
+        padded = np.concatenate([ratios, np.full(max(cycles - ratios.size, 0), loop.n_ratio)])
+        times, predicted = model.step_response(loop, span, phase_step=step, freq_error=initial_freq_error,
+                                               ratios=padded, f_lock=loop.f_vco)
     times, predicted = _trajectory(times, predicted)
 
     # Read it at the transistor run's edges

@@ -589,14 +589,15 @@ def _control_offset(loop, freq_error, f_vco):
     return freq_error * f_vco / (loop.k_cco * loop.g_vi)
 
 
-def step_response(loop, t_stop, phase_step=2e-9, freq_error=0.0, ratios=None):
+def step_response(loop, t_stop, phase_step=2e-9, freq_error=0.0, ratios=None, f_lock=None):
     """Phase error at the detector after a phase step, pulse by pulse.
 
     The first div edge comes phase_step after the first reference edge when the oscillator runs
     free up to it (an UP pulse then takes a little off the first error), and the oscillator starts
     freq_error (relative, positive when fast) off its locked frequency, held by an offset of
-    vctrl. ratios gives the divider ratio of each cycle (default n_ratio throughout). Returns
-    (reference edge times, t_div − t_ref) in s.
+    vctrl. ratios gives the divider ratio of each cycle (default n_ratio throughout). The locked
+    oscillator frequency f_lock defaults to the mean ratio's. Returns (reference edge times,
+    t_div − t_ref) in s.
     """
     t_stop = _positive("t_stop", t_stop)
     cycles = int(math.floor(t_stop * loop.f_ref + 1e-9))
@@ -607,7 +608,7 @@ def step_response(loop, t_stop, phase_step=2e-9, freq_error=0.0, ratios=None):
     ratios = np.asarray(ratios, dtype=float)
     if ratios.ndim != 1 or ratios.size < cycles:
         raise ModelError(f"ratios must give at least {cycles} cycles")
-    f_lock = 2 * ratios[:cycles].mean() * loop.f_ref
+    f_lock = 2 * ratios[:cycles].mean() * loop.f_ref if f_lock is None else _positive("f_lock", f_lock)
     offset = _control_offset(loop, freq_error, f_lock)
     reference, errors, _ = simulate(loop, ratios[None, :cycles], f_lock, phase_step, offset)
     return reference, errors[0]
