@@ -73,6 +73,35 @@ def presented_codes(table, divider, vdd):
     return measure.presented_codes(table["time"], bits, divider[:-1], vdd / 2)
 
 
+def miscounts(name, table, divider, vdd):
+    """(miscounts, notes) of a recorded run: the div_out cycles whose clk_fb count differs from
+    the ratio presented before the edge that opens them, the first cycle included."""
+    feedback = measure.crossings(table["time"], table["v(xcore.clk_fb)"], vdd / 2, "rise")
+    counts = measure.divider_counts(feedback, divider)
+    expected = presented(table, divider, vdd)
+    if len(counts) != len(expected):
+        raise measure.MeasureError(f"{name}: {len(counts)} counts against {len(expected)} presented ratios")
+    wrong = measure.count_errors(counts, expected, latency_search=False)
+    print(f"{name}: {wrong} miscounts in {len(counts)} divider cycles, first counts {counts[:6]}, "
+          f"presented {expected[:6]}", flush=True)
+    notes = []
+    if wrong:
+        first = next(index for index, (count, ratio) in enumerate(zip(counts, expected)) if count != ratio)
+        notes.append(f"{name}: the divider counted {counts[first]} where {expected[first]} was presented in cycle "
+                     f"{first} ({wrong} miscounts in all), so the run is not locked")
+    return wrong, notes
+
+
+def count_check(name, figures, notes, table, divider, vdd):
+    """Add the run's miscount figure; a run that miscounts is not locked, whatever its edges say."""
+    wrong, count_notes = miscounts(name, table, divider, vdd)
+    figures[f"{name.replace(' ', '_')}_miscounts"] = wrong
+    if wrong:
+        figures["locked"] = 0
+        figures.pop("lock_time_us", None)
+        notes += count_notes
+
+
 def modulator_phase(mode, ratios):
     """The modulator's own phase at each div_out edge, from the ratios presented and the
     modulator's sequence from reset; zero in the integer setting."""
@@ -114,9 +143,13 @@ def judge(mode, reference, divider, output, ratios, codes=None):
     notes = []
 
     # Ripple of the eight-cycle average over the run's second half
+    # The loop's own transient is taken off first. Its mean path there is the least-squares
+    # quadratic in time over the half: the tail decays with a time constant near 1/(2 pi f_z),
+    # about a microsecond, so it is smooth on that span, while the modulator's pattern repeats
+    # every 12 or 13 cycles and stays in the ripple.
     half = reference[0] + (reference[-1] - reference[0]) / 2
     figures["ripple_peak_pct"], figures["ripple_rms_pct"] = (
-        100 * value for value in measure.ripple(windows, frequency_errors, half))
+        100 * value for value in measure.ripple_after_transient(windows, frequency_errors, half))
 
     # Correlate each edge's correction (-c) with the detector's phase error at that edge and its neighbours
     if codes is not None and MODES[mode]["frac"]:
@@ -130,6 +163,10 @@ def judge(mode, reference, divider, output, ratios, codes=None):
         figures["static_phase_error_ps"] = static * 1e12
     if index is not None:
         figures["lock_time_us"] = reference[index] * 1e6
+
+        # Report the margins of the held cycles
+        figures["held_freq_error_pct"] = float(np.max(np.abs(aligned_frequency[index:]))) * 100
+        figures["held_phase_error_ps"] = float(np.max(np.abs(aligned_phase[index:]))) * 1e12
     return figures, notes, (stamps, residual, windows, frequency_errors)
 
 
@@ -155,11 +192,14 @@ def long_run(setup, mode, point, deck, name, first_edge):
         return table, blocks.result()
 
 
-def step_agreement(model_loop, trace, initial_error):
-    """The model's phase-step response against a run's, in % of the step."""
-    stamps, errors = trace[0], trace[1]
-    paired = np.isfinite(errors)
-    return agreement.step_error_pct(model_loop, stamps[paired], errors[paired], initial_error)
+def step_agreement(model_loop, mode, reference, divider, ratios, initial_error):
+    """The model's phase-step response against a run's, in % of the step, both from the step's
+    first cycle. In the fractional setting the model divides by the ratios that the run presented
+    from its first div_out edge, so the raw phase errors compare, the modulator's included."""
+    stamps, errors = measure.phase_errors(reference, divider, 1 / MODES[mode]["f_ref"])
+    if not MODES[mode]["frac"]:
+        return agreement.step_error_pct(model_loop, stamps, errors, initial_error)
+    return agreement.step_error_pct(model_loop, stamps, errors, initial_error, ratios=ratios)
 
 
 def whole_run(setup, mode, point, plot_path):
@@ -170,9 +210,12 @@ def whole_run(setup, mode, point, plot_path):
     print(f"cpu_s_per_us = {spice.cpu_seconds(table.log) / (MODES[mode]['stop'] * 1e6):.1f}", flush=True)
 
     figures, notes, trace = judge_run(mode, table, setup.vdd)
+    reference, divider, _ = edges(table, setup.vdd)
+    count_check("loop run", figures, notes, table, divider, setup.vdd)
     initial_error = frequency_error(mode, frequency)
     figures["initial_freq_error_pct"] = initial_error * 100
-    figures["step_error_pct"] = step_agreement(model_loop, trace, initial_error)
+    figures["step_error_pct"] = step_agreement(model_loop, mode, reference, divider,
+                                               presented(table, divider, setup.vdd), initial_error)
     if "lock_time_us" in figures:
         figures["power_mw"] = measure.mean_power(table["time"], table["i(vdd)"], setup.vdd,
                                                  figures["lock_time_us"] * 1e-6, table["time"][-1]) * 1e3
@@ -191,8 +234,11 @@ def settling_run(setup, mode, point, models):
     first_edge, frequency = quiet_run(setup, deck)
     table, (model_loop, pump, c1) = long_run(setup, mode, point, deck, "settling", first_edge)
     figures, notes, trace = judge_run(mode, table, setup.vdd)
-    figures["step_error_pct"] = step_agreement(model_loop, trace, frequency_error(mode, frequency))
-    reference, _, _ = edges(table, setup.vdd)
+    reference, divider, _ = edges(table, setup.vdd)
+    count_check("settling run", figures, notes, table, divider, setup.vdd)
+    figures["initial_freq_error_pct"] = frequency_error(mode, frequency) * 100
+    figures["step_error_pct"] = step_agreement(model_loop, mode, reference, divider,
+                                               presented(table, divider, setup.vdd), frequency_error(mode, frequency))
     middle = reference[-1] - 0.5 / MODES[mode]["f_ref"]
     time = table["time"]
     end = dict(point, vctrl=float(np.interp(middle, time, table["v(xcore.vctrl)"])),
@@ -217,9 +263,11 @@ def short_run(setup, deck, first_edge, offset):
     if len(counts) < SHORT_CYCLES - 1:
         raise measure.MeasureError(f"{name}: the divider made {len(counts)} cycles in {SHORT_CYCLES} reference cycles")
 
-    # A ratio presented before div_out edge k sets the interval from edge k to k + 1
+    # Count clk_fb from the first div_out edge on
     expected = presented(table, divider, setup.vdd)
-    miscounts = measure.count_errors(counts[1:], expected[1:], latency_search=False)
+    wrong, count_notes = miscounts(name, table, divider, setup.vdd)
+    for note in count_notes:
+        print(f"note: {note}", flush=True)
     _, errors = measure.phase_errors(reference, divider, 1 / f_ref)
     before = min(reference[0], divider[0]) - 0.5e-9
     after = max(reference[-1], divider[-1]) + 2e-9
@@ -230,21 +278,21 @@ def short_run(setup, deck, first_edge, offset):
     drift = float(np.interp(after, time, vctrl) - np.interp(before, time, vctrl))
     print(f"{name}: counts {counts}, presented {expected}, phase errors (ps) {np.round(errors * 1e12, 1).tolist()}, "
           f"vctrl moved {drift * 1e3:+.4f} mV\n", end="", flush=True)
-    return miscounts, drift, errors
+    return wrong, drift, errors
 
 
 def correction_verdict(lead, lag, pump, c1):
     """(figures, passed) of the two short runs: each (miscounts, vctrl change, phase errors).
     The charge that the vctrl changes show must match what the measured pump current predicts
     from the phase errors of the same runs."""
-    miscounts = lead[0] + lag[0]
+    wrong = lead[0] + lag[0]
     measured = c1 * (lead[1] - lag[1])
     predicted = (measure.pump_charge(lead[2], pump["up"], pump["down"])
                  - measure.pump_charge(lag[2], pump["up"], pump["down"]))
     matched = measure.correction_matches(measured, predicted)
-    figures = {"short_run_miscounts": miscounts, "short_run_charge_fc": measured * 1e15,
+    figures = {"short_run_miscounts": wrong, "short_run_charge_fc": measured * 1e15,
                "short_run_predicted_fc": predicted * 1e15}
-    return figures, miscounts == 0 and matched
+    return figures, wrong == 0 and matched
 
 
 def two_run(setup, mode, point):
@@ -254,23 +302,23 @@ def two_run(setup, mode, point):
     figures, notes, end, pump, c1 = settling_run(setup, mode, point, fitted_models(setup, point, delays))
 
     deck = LoopDeck(setup, mode, end, reltol=SHORT_RELTOL)
-    first_edge, frequency = quiet_run(setup, deck)
+    first_edge, _ = quiet_run(setup, deck)
     # Run the lead and the lag at once, each in its own folder, since neither needs the other
     with ThreadPoolExecutor(max_workers=2) as pool:
         lead, lag = pool.map(lambda offset: short_run(setup, deck, first_edge, offset),
                              (SHORT_OFFSET, -SHORT_OFFSET))
     short_figures, passed = correction_verdict(lead, lag, pump, c1)
     figures.update(short_figures)
+    figures["short_lead_miscounts"], figures["short_lag_miscounts"] = lead[0], lag[0]
     settled = figures["locked"]
     figures["locked"] = int(settled == 1 and passed)
-    figures["initial_freq_error_pct"] = frequency_error(mode, frequency) * 100
     notes.append(f"figures at {setup.corner} come from the two-run form: lock, lock time, static phase error and "
                  f"the model's agreement from the settling run on the behavioural oscillator and dividers fitted "
                  f"here (locked {settled}); "
                  f"the short-run figures from {SHORT_CYCLES} reference cycles on transistors from its end state with "
                  f"the reference {SHORT_OFFSET * 1e9:.1f} ns ahead and behind, against UP {pump['up'] * 1e6:.2f} uA, "
                  f"DN {pump['down'] * 1e6:.2f} uA and C1 {c1 * 1e12:.2f} pF measured here; the initial frequency "
-                 f"error from the transistor run from that end state with the reference copying div_out")
+                 f"error from the settling deck run from the preset with the reference copying div_out")
     return figures, notes
 
 

@@ -63,6 +63,19 @@ def test_integer_lock_time_is_the_first_cycle_inside():
     assert figures["locked"] == 1
     assert figures["lock_time_us"] == pytest.approx(reference[first_inside] * 1e6, rel=1e-9)
     assert figures["first_phase_error_ps"] == pytest.approx(2000, rel=1e-6)
+    assert figures["held_phase_error_ps"] == pytest.approx(errors[first_inside] * 1e12, rel=1e-9)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_held_margins_are_the_worst_of_the_held_cycles(late):
+    errors = np.full(CYCLES, 0.1e-9)
+    errors[CYCLES - 10 if late else CYCLES - 30] = -0.3e-9
+    errors[CYCLES - 30 if late else CYCLES - 10] = 0.2e-9
+    reference, divider, output = integer_edges(errors)
+    figures, _, _ = loop.judge("integer", reference, divider, output, [12] * (CYCLES - 1))
+    assert figures["locked"] == 1
+    assert figures["held_phase_error_ps"] == pytest.approx(300, rel=1e-6)
+    assert figures["held_freq_error_pct"] < 0.1
 
 
 def test_integer_wrong_frequency_is_not_locked():
@@ -251,3 +264,82 @@ def test_tuning_point_out_of_range_fails(monkeypatch):
     monkeypatch.setattr(decks, "measure_points", fake)
     with pytest.raises(spice.SimulationError, match="needs vctrl"):
         decks.tuning_point(None, 2.5e9)
+
+
+# divider count check
+
+def divider_table(first_count, ratio=10, cycles=8, period=2e-9, vdd=1.8):
+    """A recorded run's clk_fb, div_out and ratio pins at 25 ps steps: div_out rises 250 ps after
+    the clk_fb edge that ends each count, the first count first_count, the pins static at ratio."""
+    marks = [1] + [1 + first_count + k * ratio for k in range(cycles)]
+    rises = 0.5e-9 + np.array(marks) * period + 250e-12
+    time = np.arange(0.0, rises[-1] + 4e-9, 25e-12)
+    clock = np.where((time % period) >= period / 4, vdd, 0.0)
+    divider = np.zeros_like(time)
+    for rise in rises:
+        divider[(time >= rise) & (time < rise + 1e-9)] = vdd
+    table = {"time": time, "v(xcore.clk_fb)": clock, "v(div_out)": divider}
+    for bit in range(4):
+        table[f"v(ratio{bit})"] = np.full_like(time, vdd if (ratio >> bit) & 1 else 0.0)
+    return table
+
+
+def counted(table, name="settling run"):
+    from mastip import measure
+    divider = measure.crossings(table["time"], table["v(div_out)"], 0.9, "rise")
+    figures, notes = {"locked": 1, "lock_time_us": 0.5}, []
+    loop.count_check(name, figures, notes, table, divider, 1.8)
+    return figures, notes
+
+
+def test_count_check_passes_a_divider_that_counts_what_is_presented():
+    figures, notes = counted(divider_table(10))
+    assert figures == {"locked": 1, "lock_time_us": 0.5, "settling_run_miscounts": 0}
+    assert notes == []
+
+
+def test_count_check_fails_a_first_cycle_of_12_where_10_is_presented():
+    figures, notes = counted(divider_table(12))
+    assert figures["locked"] == 0
+    assert figures["settling_run_miscounts"] == 1
+    assert "lock_time_us" not in figures
+    assert "counted 12 where 10 was presented in cycle 0" in notes[0]
+
+
+def test_count_check_fails_a_short_first_cycle_and_names_the_run():
+    figures, notes = counted(divider_table(9), name="loop run")
+    assert figures["locked"] == 0
+    assert figures["loop_run_miscounts"] == 1
+    assert notes[0].startswith("loop run")
+
+
+def test_count_check_without_clk_fb_fails():
+    table = divider_table(10)
+    del table["v(xcore.clk_fb)"]
+    with pytest.raises(KeyError):
+        counted(table)
+
+
+# model agreement from the step's first cycle
+
+def fractional_model_run(late=0):
+    """A run that is the model itself at N = 10.08: the pins show N_INT for eight cycles before
+    the modulator's sequence, as the co-simulated logic does from reset."""
+    from mastip import model
+    settings = loop.MODES["fractional"]
+    model_loop = model.Loop(f_ref=F_REF, n_ratio=loop.n_ratio_of("fractional"), k_cco=2e14, g_vi=5.9e-6,
+                            i_cp=15e-6, c1=85e-12, i_d=0.79e-6, f_pole=2.8e6)
+    ratios = [settings["n_int"]] * 8 + mash.mash_ratios(settings["n_int"], settings["frac"], True, True, 70)
+    times, errors = model.step_response(model_loop, 1.2e-6, 2e-9, 1e-3, ratios=ratios, f_lock=model_loop.f_vco)
+    reference = 40e-9 + times
+    return model_loop, reference[late:], (reference + errors)[late:], ratios[late:]
+
+
+def test_step_error_counts_from_the_steps_first_cycle():
+    model_loop, reference, divider, ratios = fractional_model_run()
+    assert loop.step_agreement(model_loop, "fractional", reference, divider, ratios, 1e-3) == pytest.approx(0, abs=1e-6)
+
+
+def test_step_error_from_eight_cycles_late_is_far_off():
+    model_loop, reference, divider, ratios = fractional_model_run(late=8)
+    assert loop.step_agreement(model_loop, "fractional", reference, divider, ratios, 1e-3) > 20
