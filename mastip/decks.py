@@ -434,7 +434,8 @@ def fitted_values(point, delays, vdd):
             "vco_vth": threshold, "vco_vsg": threshold + 0.2,
             "vco_rep": point["replica_a"] / node_current,
             "div2_vdd": vdd, "div2_tclk2q": div2_clock_to_output,
-            "mmd_vdd": vdd, "mmd_tclk2q": mmd_clock_to_output, "mmd_tsample": 3e-9}
+            "mmd_vdd": vdd, "mmd_tclk2q": mmd_clock_to_output, "mmd_tsample": 3e-9,
+            "mmd_tstart": MODULATOR_READY}
 
 
 def apply_values(texts, values):
@@ -464,6 +465,11 @@ def fitted_models(setup, point, delays):
         paths.append(path)
     print("fitted " + ", ".join(f"{name} = {value:.4g}" for name, value in values.items()), flush=True)
     return paths
+
+
+# The modulator's reset ends at 1.02 ns and d_cosim's outputs follow 1 ns later, so its ratio
+# pins hold their first ratio by this time
+MODULATOR_READY = 2.2e-9
 
 
 def cosim_lines(n_int, frac, dither=True, cancel=True):

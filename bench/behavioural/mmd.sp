@@ -2,7 +2,7 @@
 
 .subckt mmd vdd vss clk_fb ratio0 ratio1 ratio2 ratio3 div_out
 + params: mmd_vdd=1.8 mmd_tgate=5p mmd_tclk2q=60p mmd_tsample=1n mmd_tedge=30p
-+ mmd_rout=200 mmd_cin=2f
++ mmd_rout=200 mmd_cin=2f mmd_tstart=2.2n
 
 * input loads
 cclk clk_fb vss {mmd_cin}
@@ -17,13 +17,20 @@ ain [%vd(clk_fb vss) %vd(ratio0 vss) %vd(ratio1 vss) %vd(ratio2 vss) %vd(ratio3 
 .model mmd_adc adc_bridge(in_low={mmd_vdd/2} in_high={mmd_vdd/2}
 + rise_delay={mmd_tgate} fall_delay={mmd_tgate})
 
+* start after the logic's reset
+* The counter is held at zero until mmd_tstart, by when the logic driving the pins has left
+* reset. This oscillator gives its first clk_fb edge within about 1 ns, while the cell's own
+* first edge comes after 4 ns, so a load at that edge would read the pins still in reset.
+vstart start vss pulse(0 {mmd_vdd} {mmd_tstart} 10p 10p 1 2)
+astart [%vd(start vss)] [start_d] mmd_adc
+
 * ratio register
 * The register is loaded mmd_tsample after each div_out rising edge and the counter takes it
 * at its next terminal count, so a ratio applies to the cycle after the one it was read in.
-* The first load comes at the first clk_fb edge, from the pins as they read then, as in the
-* cell, whose register first loads a clock or two before its first div_out edge. A load at
-* the run's start would read the modulator's pins before it leaves reset.
-afirst [clk_d armed_b] first_clk mmd_and
+* The first load comes at the first clk_fb edge after the start, from the pins as they read
+* then, as in the cell, whose register first loads a clock or two before its first div_out
+* edge.
+afirst [clk_d armed_b start_d] first_clk mmd_and
 asample div_q sample_late mmd_delay
 .model mmd_delay d_buffer(rise_delay={mmd_tsample} fall_delay={mmd_tsample})
 aload [sample_late first_clk] load_clk mmd_or
@@ -49,10 +56,10 @@ adec3 [s3 borrow2] dec3 mmd_xor
 * terminal count and load select
 aterm [s1 s2 s3] term mmd_nor
 aterm_b term term_b mmd_inv
-aload0 [term ratio0_now] load0 mmd_and
-aload1 [term ratio1_now] load1 mmd_and
-aload2 [term ratio2_now] load2 mmd_and
-aload3 [term ratio3_now] load3 mmd_and
+aload0 [term ratio0_now start_d] load0 mmd_and
+aload1 [term ratio1_now start_d] load1 mmd_and
+aload2 [term ratio2_now start_d] load2 mmd_and
+aload3 [term ratio3_now start_d] load3 mmd_and
 
 * take the pins directly on the arming edge
 * The register loads only just after that edge, so the counter's first load reads the pins.
@@ -68,19 +75,21 @@ anow0 [held0 pins0] ratio0_now mmd_or
 anow1 [held1 pins1] ratio1_now mmd_or
 anow2 [held2 pins2] ratio2_now mmd_or
 anow3 [held3 pins3] ratio3_now mmd_or
-akeep0 [term_b s0_b] keep0 mmd_and
-akeep1 [term_b dec1] keep1 mmd_and
-akeep2 [term_b dec2] keep2 mmd_and
-akeep3 [term_b dec3] keep3 mmd_and
+akeep0 [term_b s0_b start_d] keep0 mmd_and
+akeep1 [term_b dec1 start_d] keep1 mmd_and
+akeep2 [term_b dec2 start_d] keep2 mmd_and
+akeep3 [term_b dec3 start_d] keep3 mmd_and
 anext0 [load0 keep0] next0 mmd_or
 anext1 [load1 keep1] next1 mmd_or
 anext2 [load2 keep2] next2 mmd_or
 anext3 [load3 keep3] next3 mmd_or
 
 * arm on the first terminal count
-* The counter starts at zero, so its first terminal count comes at the first clock edge. That
-* count only loads the ratio, and the first div_out edge closes a whole cycle, as in the cell.
-aarm_next [armed term] arm_next mmd_or
+* The counter waits at zero, so its first terminal count comes at the first clock edge after
+* the start. That count only loads the ratio, and the first div_out edge closes a whole cycle,
+* as in the cell.
+aarm_term [term start_d] arm_term mmd_and
+aarm_next [armed arm_term] arm_next mmd_or
 aarm arm_next clk_d NULL NULL armed armed_b mmd_dff
 agate [term armed] term_out mmd_and
 
