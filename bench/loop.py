@@ -199,7 +199,10 @@ def step_agreement(model_loop, mode, reference, divider, ratios, initial_error):
     stamps, errors = measure.phase_errors(reference, divider, 1 / MODES[mode]["f_ref"])
     if not MODES[mode]["frac"]:
         return agreement.step_error_pct(model_loop, stamps, errors, initial_error)
-    return agreement.step_error_pct(model_loop, stamps, errors, initial_error, ratios=ratios)
+
+    # Start the ratios at the div_out edge of the step
+    first = int(np.searchsorted(divider, stamps[0] + errors[0] - 1e-12))
+    return agreement.step_error_pct(model_loop, stamps, errors, initial_error, ratios=ratios[first:])
 
 
 def whole_run(setup, mode, point, plot_path):

@@ -343,3 +343,10 @@ def test_step_error_counts_from_the_steps_first_cycle():
 def test_step_error_from_eight_cycles_late_is_far_off():
     model_loop, reference, divider, ratios = fractional_model_run(late=8)
     assert loop.step_agreement(model_loop, "fractional", reference, divider, ratios, 1e-3) > 20
+
+
+def test_step_error_takes_the_ratios_from_the_steps_divider_edge():
+    model_loop, reference, divider, ratios = fractional_model_run()
+    early = np.concatenate([[divider[0] - ratios[0] / (loop.n_ratio_of("fractional") * F_REF)], divider])
+    figure = loop.step_agreement(model_loop, "fractional", reference, early, [10] + list(ratios), 1e-3)
+    assert figure == pytest.approx(0, abs=1e-6)
