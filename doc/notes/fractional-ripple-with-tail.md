@@ -13,6 +13,6 @@ transient subtracted. The model takes its ripple after each seed's mean-ratio tr
 The bench fits the mean path over the run's second half as the least-squares quadratic in time
 and takes the ripple from what is left. The loop's tail decays with a time constant near
 1/(2π f_z), about a microsecond, so it is smooth over that half, while the modulator's pattern
-repeats every 12 or 13 reference cycles and stays in the ripple. A unit test with a decaying
-tail of 0.06 % and a ripple of 0.01 % returns the ripple within 20 %; the quadratic takes a
-little of the ripple's slowest part. The frequency window and the lock criterion are unchanged.
+repeats every 12 or 13 reference cycles and stays in the ripple. A unit test with a ripple of
+0.01 % on a decaying tail, which together read over 0.02 % peak, returns the ripple within
+20 %, since the quadratic takes a little of the ripple's slowest part. The frequency window and the lock criterion are unchanged.
