@@ -164,9 +164,10 @@ def judge(mode, reference, divider, output, ratios, codes=None):
     if index is not None:
         figures["lock_time_us"] = reference[index] * 1e6
 
-        # Report the margins of the held cycles
-        figures["held_freq_error_pct"] = float(np.max(np.abs(aligned_frequency[index:]))) * 100
-        figures["held_phase_error_ps"] = float(np.max(np.abs(aligned_phase[index:]))) * 1e12
+        # Report the margins from lock on and over the last held cycles
+        for name, start in (("held", index), ("last_hold", aligned_phase.size - HOLD_CYCLES)):
+            figures[f"{name}_freq_error_pct"] = float(np.max(np.abs(aligned_frequency[start:]))) * 100
+            figures[f"{name}_phase_error_ps"] = float(np.max(np.abs(aligned_phase[start:]))) * 1e12
     return figures, notes, (stamps, residual, windows, frequency_errors)
 
 

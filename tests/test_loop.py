@@ -76,6 +76,7 @@ def test_held_margins_are_the_worst_of_the_held_cycles(late):
     assert figures["locked"] == 1
     assert figures["held_phase_error_ps"] == pytest.approx(300, rel=1e-6)
     assert figures["held_freq_error_pct"] < 0.1
+    assert figures["last_hold_phase_error_ps"] == pytest.approx(300 if late else 200, rel=1e-6)
 
 
 def test_integer_wrong_frequency_is_not_locked():
