@@ -543,3 +543,144 @@ def correction_matches(measured, predicted, relative=0.2, floor=5e-15):
     if not predicted > 0:
         raise MeasureError(f"the predicted correction {predicted * 1e15:.2f} fC is not positive")
     return bool(abs(measured - predicted) <= relative * predicted + floor)
+
+
+# Cancellation code fitted jointly on its lags. MASH 1-1's edge error is a first difference, so
+# neighbouring codes correlate about -0.5, and a fit at lag 0 alone reads a code one edge off as
+# a weight of about -0.5, like a reversed sign. Every fit of the code is therefore the joint one.
+CODE_LAGS = (-1, 0, 1)
+CODE_FIT_ROWS = 6
+# Belsley's condition index above which columns count as collinear
+CODE_FIT_CONDITION = 30
+
+
+def lagged_code_fit(values, codes, scale=1.0, lags=CODE_LAGS, min_rows=CODE_FIT_ROWS,
+                    max_condition=CODE_FIT_CONDITION):
+    """Least-squares fit of values[k] = sum of weight[lag] * codes[k + lag] * scale[k] + offset.
+
+    Rows are the k below len(values) for which every lag holds a code; codes may run past the
+    values. scale is one number or one per value. Returns {"weights": {lag: weight}, "errors":
+    {lag: standard error}, "offset", "rows", "condition", "residual_rms"}. Too few rows, codes that
+    are all zero, or columns whose condition index (each scaled to unit length) passes
+    max_condition raise MeasureError, since such a fit can't tell gain from alignment.
+    """
+    fit = pooled_code_fit([(values, codes, scale)], lags, min_rows, max_condition)
+    fit["offset"] = fit.pop("offsets")[0]
+    return fit
+
+
+def _lagged_rows(values, codes, scale, lags):
+    """(code columns times scale, values) of one sequence's rows for lagged_code_fit."""
+    values = np.asarray(values, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if values.ndim != 1 or codes.ndim != 1 or codes.size < values.size:
+        raise MeasureError(f"{values.size} values need as many codes or more, as 1-D arrays (got {codes.size})")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(codes))):
+        raise MeasureError("values and codes must be finite")
+    if np.any(codes != np.round(codes)):
+        raise MeasureError("codes must be whole numbers")
+    scale = np.asarray(scale, dtype=float)
+    scale = np.full(values.shape, float(scale)) if scale.ndim == 0 else scale
+    if scale.shape != values.shape or not np.all(np.isfinite(scale)) or np.any(scale == 0):
+        raise MeasureError("scale must be one finite, non-zero number or one per value")
+    rows = np.arange(max(0, -min(lags)), min(values.size, codes.size - max(0, max(lags))))
+    columns = np.column_stack([codes[rows + lag] * scale[rows] for lag in lags]) if rows.size \
+        else np.zeros((0, len(lags)))
+    return columns, values[rows]
+
+
+def pooled_code_fit(cases, lags=CODE_LAGS, min_rows=CODE_FIT_ROWS, max_condition=CODE_FIT_CONDITION):
+    """lagged_code_fit over several sequences, each a (values, codes, scale) with its own offset:
+    one weight per lag over all their rows, and "offsets", one per sequence."""
+    lags = tuple(lags)
+    if not lags or len(set(lags)) != len(lags):
+        raise MeasureError(f"lags {lags} must be distinct and at least one")
+    if not cases:
+        raise MeasureError("no sequence to fit")
+    parts = [_lagged_rows(values, codes, scale, lags) for values, codes, scale in cases]
+    rows = sum(columns.shape[0] for columns, _ in parts)
+    needed = max(min_rows, len(lags) + len(cases) + 1)
+    if rows < needed:
+        raise MeasureError(f"{rows} cycles hold a code at every lag {lags}, {needed} needed")
+    lagged = np.vstack([columns for columns, _ in parts])
+    if not np.any(lagged):
+        raise MeasureError("every code in the fit is zero")
+    live = int(np.count_nonzero(lagged[:, lags.index(0) if 0 in lags else 0]))
+    if live < min_rows:
+        raise MeasureError(f"{live} of the {rows} cycles fitted have a code other than zero, {min_rows} needed")
+
+    # One offset column for each sequence
+    offsets = np.zeros((rows, len(cases)))
+    first = 0
+    for index, (columns, _) in enumerate(parts):
+        offsets[first:first + columns.shape[0], index] = 1.0
+        first += columns.shape[0]
+    design = np.hstack([lagged, offsets])
+    targets = np.concatenate([values for _, values in parts])
+
+    # Refuse collinear columns before solving
+    lengths = np.linalg.norm(design, axis=0)
+    if np.any(lengths == 0):
+        empty = int(np.argmin(lengths))
+        what = f"the code at lag {lags[empty]} is zero" if empty < len(lags) else "a sequence has no row"
+        raise MeasureError(f"{what} in every cycle fitted")
+    normalised = design / lengths
+    singular = np.linalg.svd(normalised, compute_uv=False)
+    condition = float(singular[0] / singular[-1]) if singular[-1] > 0 else float("inf")
+    if not condition <= max_condition:
+        raise MeasureError(f"the codes at lags {lags} and the offset are collinear over the {rows} "
+                           f"cycles fitted (condition index {condition:.3g}, limit {max_condition})")
+
+    # Solve on columns of unit length, since charges in coulombs sit 15 decades below the offset's
+    solution, _, _, _ = np.linalg.lstsq(normalised, targets, rcond=None)
+    residual = targets - normalised @ solution
+    variance = float(residual @ residual) / (rows - design.shape[1])
+    covariance = np.linalg.inv(normalised.T @ normalised) * variance / np.outer(lengths, lengths)
+    solution = solution / lengths
+    return {"weights": {lag: float(weight) for lag, weight in zip(lags, solution)},
+            "errors": {lag: float(np.sqrt(covariance[index, index])) for index, lag in enumerate(lags)},
+            "offsets": [float(value) for value in solution[len(lags):]], "rows": int(rows),
+            "condition": condition, "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def cycle_charges(t, current, bounds, origins):
+    """(charges, moments): the integral of current over each span from bounds[k] to bounds[k + 1],
+    and of (t - origins[k]) times current over the same span, by trapezoid sums over the saved
+    points. ngspice's meas integ weights the points as Simpson's rule does and misreads
+    trapezoidal ringing by up to 3 %, so it is not used."""
+    t, current = _series(t, current)
+    bounds = _edges(bounds, "bounds")
+    origins = np.asarray(origins, dtype=float)
+    if bounds.size < 2:
+        raise MeasureError(f"{bounds.size} bounds make no span")
+    if origins.shape != (bounds.size - 1,) or not np.all(np.isfinite(origins)):
+        raise MeasureError(f"{origins.size} origins for {bounds.size - 1} spans")
+    _window(t, bounds[0], bounds[-1])
+    charges = np.array([_integral(t, current, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])])
+    moments = np.array([_integral(t, (t - origin) * current, start, stop)
+                        for start, stop, origin in zip(bounds[:-1], bounds[1:], origins)])
+    return charges, moments
+
+
+def code_centroid(charges, moments, designed, least=0.25):
+    """(pooled, latest) centroid (s) of the charge after each cycle's origin, over the cycles with
+    a designed charge: pooled is the sum of sign * moment over the sum of sign * charge, with the
+    sign of each designed charge, and latest the largest of the cycles' own moment over charge.
+    A cycle whose charge is not at least `least` of its designed charge, in its sign, has no
+    centroid to speak of, and raises MeasureError."""
+    charges, moments, designed = (np.asarray(values, dtype=float) for values in (charges, moments, designed))
+    if not (charges.ndim == 1 and charges.shape == moments.shape == designed.shape):
+        raise MeasureError("charges, moments and designed charges must be 1-D arrays of one length")
+    if not np.all(np.isfinite(np.concatenate([charges, moments, designed]))):
+        raise MeasureError("charges, moments and designed charges must be finite")
+    kept = designed != 0
+    if not np.any(kept):
+        raise MeasureError("no cycle has a designed charge")
+    sign = np.sign(designed[kept])
+    share = charges[kept] * sign / np.abs(designed[kept])
+    if np.any(share < least):
+        worst = int(np.argmin(share))
+        raise MeasureError(f"a cycle carries {share[worst] * 100:.1f} % of its designed charge, "
+                           f"under the {least * 100:.0f} % that a centroid needs")
+    pooled = float(np.sum(sign * moments[kept]) / np.sum(sign * charges[kept]))
+    return pooled, float(np.max(moments[kept] / charges[kept]))
