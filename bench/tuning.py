@@ -21,10 +21,12 @@ PLOT_POINTS = (0.6, 0.75, 0.9, 1.05, 1.2)
 COUNT_CASES = (("static_4", 4, 0, 20), ("static_15", 15, 0, 12), ("static_15_slow", 15, 0, 12, 0, 0.6),
                ("mash_6p1", 6, 6554, 30), ("mash_7p2", 7, 13107, 30))
 
-# Edges of a MASH run left out of the code's correlation: the dividers' start-up and the
+# Edges of a MASH run left out of the code fit: the dividers' start-up and the
 # modulator's load after its reset
 CODE_SKIP = 8
 LAGS = (-1, 0, 1)
+# One code step is a sixteenth of an output period
+CODE_STEP = 1 / 16
 
 
 def band_table(setup, points, bands=range(8)):
@@ -39,10 +41,10 @@ def band_table(setup, points, bands=range(8)):
 
 
 def count_case(setup, table, name, n_int, frac, cycles, band=7, vctrl=1.2):
-    """(miscounts, lag pairs) of the multi-modulus divider against the ratio that the logic
-    presented. The run's length comes from the band table's clk_out frequency at that band and
-    control voltage. A MASH case also gives, for each lag, the pairs of each edge's correction and
-    measured edge error (code_lags), once from the transistor run and once from the ratio pins."""
+    """(miscounts, edge errors and codes) of the multi-modulus divider against the ratio that the
+    logic presented. The run's length comes from the band table's clk_out frequency at that band
+    and control voltage. A MASH case also gives each edge's error and the code presented for it
+    (code_lags), once from the transistor run and once from the ratio pins."""
     setup_case = setup.subfolder(name)
     f_clock = 0.95 * table[band][vctrl]
     # Step at 50 a cycle of the oscillator at this band, which the slowest band runs three times longer
@@ -69,13 +71,13 @@ def count_case(setup, table, name, n_int, frac, cycles, band=7, vctrl=1.2):
 
 
 def code_lags(name, time, table, clock, divider, expected, ratio, level):
-    """{"run": pairs, "ratios": pairs}, each {lag: (corrections, errors)}, for the edges after CODE_SKIP.
+    """{"run": (edge errors, codes), "ratios": (edge errors, codes)} for the edges after CODE_SKIP.
 
     The cancel cell takes a code at div_out's rising edge and spends it on that edge, so each edge
-    pairs with the code on the pins just before it. Its correction is -code, the sign of its
-    charge in UP units. The run's edge error is the measured edge time less the ideal at the mean
-    ratio, in clk_fb periods; the ratio pins' own is the running sum of ratio - N of the intervals
-    before the edge.
+    pairs with the code on the pins just before it. The run's edge error is the measured edge time
+    less the ideal at the mean ratio, in clk_fb periods; the ratio pins' own is the running sum of
+    ratio - N of the intervals before the edge. Each is fitted jointly on the codes at lags -1, 0
+    and +1 against c/16 periods, since neighbouring MASH 1-1 codes correlate about -0.5.
     """
     words = measure.presented_ratios(time, [table[f"v(cancel{bit})"] for bit in range(5)], divider, level)
     try:
@@ -85,16 +87,17 @@ def code_lags(name, time, table, clock, divider, expected, ratio, level):
     edges = divider[CODE_SKIP:]
     inside = clock[(clock >= edges[0]) & (clock <= edges[-1])]
     period = (inside[-1] - inside[0]) / (inside.size - 1)
-    corrections = -codes[CODE_SKIP:]
     run = tuning.edge_errors(edges, period, ratio)
     from_ratios = np.concatenate([[0.0], np.cumsum(np.asarray(expected, dtype=float) - ratio)])[CODE_SKIP:]
-    lags = {"run": tuning.lag_pairs(corrections, run, LAGS), "ratios": tuning.lag_pairs(corrections, from_ratios, LAGS)}
-    for source, pairs in lags.items():
-        values = ", ".join(f"{lag:+d}: {tuning.correlation([pairs[lag]]):.3f}" for lag in LAGS)
-        print(f"{name}: correction against edge error ({source}), {corrections.size} edges, lags {values}", flush=True)
+    sequences = {"run": (run, codes[CODE_SKIP:]), "ratios": (from_ratios, codes[CODE_SKIP:])}
+    for source, (errors, kept) in sequences.items():
+        fit = measure.lagged_code_fit(errors, kept, CODE_STEP, LAGS)
+        values = ", ".join(f"{lag:+d}: {fit['weights'][lag]:.3f}" for lag in LAGS)
+        print(f"{name}: edge error ({source}) on the codes, {fit['rows']} edges, weights at lags {values}",
+              flush=True)
     print(f"{name}: codes {codes[CODE_SKIP:].min()} to {codes[CODE_SKIP:].max()}, edge error "
           f"{run.min():.3f} to {run.max():.3f} periods", flush=True)
-    return lags
+    return sequences
 
 
 # The logic counts div_out over this many reference cycles at the ratio in force
@@ -119,13 +122,21 @@ def record_bands(setup, folder):
 
 
 def code_figures(cases):
-    """Correlation of correction and edge error at each lag over every MASH case's edges, from the
-    run and from the ratio pins."""
+    """Weights of the joint fit of the edge error on the codes at each lag, over every MASH case's
+    edges with an offset for each case, from the run and from the ratio pins; and the run's lag
+    weights relative to lag 0's."""
     figures = {}
     for source, suffix in (("run", ""), ("ratios", "_ratios")):
+        fit = measure.pooled_code_fit([(*case[source], CODE_STEP) for case in cases], LAGS)
         for lag in LAGS:
-            key = f"cancel_corr_{'m' if lag < 0 else 'p' if lag > 0 else ''}{abs(lag)}{suffix}"
-            figures[key] = tuning.correlation([case[source][lag] for case in cases])
+            figures[f"cancel_weight_{'m' if lag < 0 else 'p' if lag > 0 else ''}{abs(lag)}{suffix}"] = \
+                fit["weights"][lag]
+    gain = figures["cancel_weight_0"]
+    if abs(gain) >= 0.5:
+        figures["cancel_lag_m1_rel"] = figures["cancel_weight_m1"] / gain
+        figures["cancel_lag_p1_rel"] = figures["cancel_weight_p1"] / gain
+    else:
+        print(f"note: no lag weights relative to lag 0: its weight {gain:.3f} is under 0.5", flush=True)
     return figures
 
 

@@ -59,24 +59,3 @@ def edge_errors(edges, period, ratio):
         raise TuningError(f"output period must be positive, not {period}")
     errors = (edges - edges[0]) / period - ratio * np.arange(edges.size)
     return errors - errors.mean()
-
-
-def lag_pairs(corrections, errors, lags=(-1, 0, 1)):
-    """{lag: (corrections[k], errors[k + lag]) arrays}, every lag over the same k."""
-    corrections, errors = np.asarray(corrections, dtype=float), np.asarray(errors, dtype=float)
-    if corrections.shape != errors.shape or corrections.ndim != 1:
-        raise TuningError("corrections and errors must be 1-D and of one length")
-    first, last = max(0, -min(lags)), corrections.size - max(0, max(lags))
-    if last - first < 3:
-        raise TuningError(f"{corrections.size} edges are too few for lags {lags}")
-    return {lag: (corrections[first:last], errors[first + lag:last + lag]) for lag in lags}
-
-
-def correlation(pairs):
-    """Correlation coefficient over (x, y) array pairs pooled, each pair with its own mean removed."""
-    x = np.concatenate([a - np.mean(a) for a, _ in pairs])
-    y = np.concatenate([b - np.mean(b) for _, b in pairs])
-    scale = np.sqrt(np.sum(x * x) * np.sum(y * y))
-    if not scale > 0:
-        raise TuningError("a sequence without variation has no correlation")
-    return float(np.sum(x * y) / scale)

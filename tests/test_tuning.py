@@ -76,26 +76,3 @@ def test_edge_errors_of_a_sequence_read_back():
 def test_edge_errors_refuse_a_bad_period():
     with pytest.raises(tuning.TuningError):
         tuning.edge_errors([0.0, 1.0, 2.0], 0.0, 6.0)
-
-
-def test_lag_pairs_align_codes_with_their_edges():
-    rng = np.random.default_rng(5)
-    errors = rng.normal(size=200)
-    aligned = tuning.lag_pairs(-errors, errors)
-    late = tuning.lag_pairs(-np.roll(errors, 1), errors)
-    assert tuning.correlation([aligned[0]]) == pytest.approx(-1.0)
-    assert abs(tuning.correlation([aligned[1]])) < 0.2
-    assert tuning.correlation([late[-1]]) == pytest.approx(-1.0)
-    assert abs(tuning.correlation([late[0]])) < 0.2
-    assert len({pair[0].size for pair in aligned.values()}) == 1
-
-
-def test_pooled_correlation_removes_each_case_mean():
-    first = (np.array([1.0, 2.0, 3.0]), np.array([11.0, 12.0, 13.0]))
-    second = (np.array([5.0, 6.0, 7.0]), np.array([-3.0, -2.0, -1.0]))
-    assert tuning.correlation([first, second]) == pytest.approx(1.0)
-
-
-def test_flat_sequence_has_no_correlation():
-    with pytest.raises(tuning.TuningError):
-        tuning.correlation([(np.zeros(5), np.arange(5.0))])
