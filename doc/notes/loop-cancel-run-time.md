@@ -1,0 +1,21 @@
+# The in-loop cancel bench costs far more than the plan's five minutes
+
+## Failure
+The plan gives `loop_cancel` 5 minutes a corner. Its first run at tt cost 2,290 CPU s in its
+ngspice runs: 309 s for the tuning point, 1,280 s for the behavioural settling run of 1.2 µs with
+its 80 ns quiet run, 21 s for the damping DAC and 680 s for the ten transistor cycles with their
+40 ns first-edge run, on a machine that other benches shared.
+
+## Cause
+The behavioural settling run keeps bias, detector, pump, damping DAC, cancel cell and C1 on
+transistors and the modulator in d_cosim, and cost 1,113 CPU s for 1.2 µs; its quiet run cost 90 s
+for 80 ns. The transistor runs cost about 2,700 CPU s per simulated µs at reltol 1e-4 with the
+machine loaded.
+
+## Fix
+The settling run stops at 0.7 µs instead of 1.2 µs: at tt the 1.2 µs run entered the lock window
+at 0.54 µs, and after that its slow tail moved vctrl by about 0.5 mV every 0.1 µs, which the cancel
+charge does not depend on. Both first-edge runs stop at 20 ns, since the first div_out edge comes
+at 3 ns (behavioural) and 7 ns (transistors, tt). With that, ss cost 232 + 775 + 22 + 614 s and ff
+269 + 790 + 27 s plus its cycles. The tuning point and the settling run are still two thirds of
+the bench; sharing the tuning point with `loop_frac`, which finds the same one, is not done.
