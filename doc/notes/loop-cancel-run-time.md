@@ -17,5 +17,6 @@ The settling run stops at 0.7 µs instead of 1.2 µs: at tt the 1.2 µs run ente
 at 0.54 µs, and after that its slow tail moved vctrl by about 0.5 mV every 0.1 µs, which the cancel
 charge does not depend on. Both first-edge runs stop at 20 ns, since the first div_out edge comes
 at 3 ns (behavioural) and 7 ns (transistors, tt). With that, ss cost 232 + 775 + 22 + 614 s and ff
-269 + 790 + 27 s plus its cycles. The tuning point and the settling run are still two thirds of
+269 + 790 + 27 + 928 s (tuning point, settling, damping DAC, transistor cycles), about 27 and
+34 CPU minutes, with other benches on the machine. The tuning point and the settling run are still two thirds of
 the bench; sharing the tuning point with `loop_frac`, which finds the same one, is not done.
