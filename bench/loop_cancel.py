@@ -27,10 +27,11 @@ CYCLES = 10
 LEAD = 0.0
 # The first div_out edge comes 3 ns (behavioural) to 7 ns (transistors, tt) into a run
 FIRST_EDGE_STOP = 20e-9
-# The settling run of the two-run form is cut from 1.2 to 0.7 us: at tt it entered the lock
-# window at 0.54 us, and its slow tail moves vctrl by about 0.5 mV every 0.1 us after that, which
-# the cancel charge does not depend on
-SETTLE_STOP = 0.7e-6
+# The settling run of the two-run form is cut from 1.2 to 0.5 us: with the divider's first ratio
+# taken from its pins, it enters the lock window at 0.32 to 0.36 us at ss and ff, and its slow
+# tail after that moves vctrl by about 0.5 mV every 0.1 us, which the cancel charge does not
+# depend on
+SETTLE_STOP = 0.5e-6
 # Cycles at the settling run's end whose phase error, less the modulator's, is printed
 END_CYCLES = 10
 # Each cycle's charge is taken from a little before its div_out rise to a little before the next
@@ -163,6 +164,12 @@ def settle(setup, point, stop):
     table = loop.run_table(setup, "settling", deck.text(loop.reference_delay(start, loop.PHASE_STEP), stop,
                                                         record="settling.txt"))
     _, _, trace = loop.judge_run(MODE, table, setup.vdd)
+
+    # Fail a settling run that counts other ratios than those presented
+    _, divider, _ = loop.edges(table, setup.vdd)
+    wrong, count_notes = loop.miscounts("settling run", table, divider, setup.vdd)
+    if wrong:
+        raise measure.MeasureError("; ".join(count_notes))
     residual = trace[1][np.isfinite(trace[1])]
     if residual.size < END_CYCLES:
         raise measure.MeasureError(f"the settling run has {residual.size} paired cycles, {END_CYCLES} needed")
@@ -190,7 +197,9 @@ def first_edge(setup, deck):
 def transistor_cycles(setup, end):
     """CYCLES reference cycles on transistors from the settling run's end state: the run's table."""
     run = setup.subfolder("cycles")
-    deck = CancelDeck(run, MODE, end, reltol=loop.SHORT_RELTOL)
+    # The cancel charge is read through its own probe, so the short runs' tight reltol, which
+    # their vctrl change needs, is not needed here
+    deck = CancelDeck(run, MODE, end)
     start = first_edge(run, deck)
     stop = start + (CYCLES + 0.5) / MODES[MODE]["f_ref"]
     return loop.run_table(run, "cycles", deck.text(loop.reference_delay(start, LEAD), stop, record="cycles.txt"))
@@ -200,17 +209,15 @@ def cancel_figures(table, vdd, i_d):
     """Gain, lag weights, sign and centroid of the cancel charge in a run's table, with i_d the
     damping DAC's current: (figures, notes)."""
     time, level = table["time"], vdd / 2
-    _, divider, output = loop.edges(table, vdd)
+    _, divider, _ = loop.edges(table, vdd)
     clock = measure.crossings(time, table["v(xcore.clk_fb)"], level, "rise")
     if divider.size < CYCLES:
         raise measure.MeasureError(f"the divider made {divider.size} edges in {CYCLES} reference cycles")
 
-    # Count each cycle against the ratio presented, as every loop run does
-    counts = measure.divider_counts(output, divider)
-    ratios = loop.presented(table, divider, vdd)
-    miscounts = measure.count_errors(counts[1:], ratios[1:], latency_search=False)
-    if miscounts:
-        raise measure.MeasureError(f"the divider counted {counts} where {ratios} was presented")
+    # Count each cycle against the ratio presented, the first included, as every loop run does
+    wrong, count_notes = loop.miscounts("transistor cycles", table, divider, vdd)
+    if wrong:
+        raise measure.MeasureError("; ".join(count_notes))
 
     # Take each cycle's cancel charge in the UP sense, drawn from the pole node
     codes = np.array(measure.presented_codes(time, [table[f"v(cancel{bit})"] for bit in range(5)], divider, level))
@@ -256,6 +263,7 @@ def main():
     parser.add_argument("--settle-us", type=float, default=SETTLE_STOP * 1e6,
                         help="length of the behavioural settling run")
     args = parser.parse_args()
+    spice.report_cpu_at_exit()
     setup = spice.Setup.from_environment(args.out or "build/loop_cancel", args.corner)
     figures = {}
 
