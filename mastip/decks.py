@@ -98,7 +98,7 @@ QUICK_SETTLE_TIME = 30e-9
 QUICK_WINDOW = 30e-9
 QUICK_TOLERANCE = 1e-3
 POLE_AC_FREQUENCY = 10e6
-TUNING_RECORDED = "v(vco_out) v(idamp) i(vreplica)"
+TUNING_RECORDED = "v(vco_out) v(idamp) i(vreplica) v(xvco.nbias_filtered) v(xvco.nbias_mid)"
 STEPS_PER_CYCLE = 50
 F_MAX = 1.68e9
 
@@ -133,8 +133,8 @@ def tuning_deck(setup, points, name="point", stop=SETTLE_TIME + WINDOW):
 
 
 def read_point(path, level, start=SETTLE_TIME, stop=SETTLE_TIME + WINDOW, tolerance=SETTLED_TOLERANCE):
-    """{f, pole, irep} of one tuning run, all over the same late window. The frequency is that of
-    vco_out, and a change of more than tolerance between the window's halves fails."""
+    """{f, pole, irep, bias_filter} of one tuning run, all over the same late window. The frequency
+    is that of vco_out, and a change of more than tolerance between the window's halves fails."""
     table = measure.read_table(path)
     time = table["time"]
     try:
@@ -143,7 +143,9 @@ def read_point(path, level, start=SETTLE_TIME, stop=SETTLE_TIME + WINDOW, tolera
         raise measure.MeasureError(f"{path}: {error}") from error
     return {"f": frequency,
             "pole": measure.mean(time, table["v(idamp)"], start, stop),
-            "irep": measure.mean(time, table["i(vreplica)"], start, stop)}
+            "irep": measure.mean(time, table["i(vreplica)"], start, stop),
+            "bias_filter": {node: measure.mean(time, table[f"v({node})"], start, stop)
+                            for node in ("xvco.nbias_filtered", "xvco.nbias_mid")}}
 
 
 def run_points(setup, name, points, settle, window, tolerance):
@@ -237,7 +239,7 @@ def tuning_point(setup, f_vco, bands=range(8)):
             "replica_a": preset["irep"],
             "node_gain_hz_per_a": (probed["f"] - preset["f"]) / PROBE_CURRENT,
             "pole_conductance_s": PROBE_CURRENT / (preset["pole"] - probed["pole"]),
-            "pole_capacitance_f": preset["cpole"]}
+            "pole_capacitance_f": preset["cpole"], "bias_filter": preset["bias_filter"]}
 
 
 def pole_capacitance(setup, band=0, vctrl=0.9):
@@ -324,15 +326,26 @@ class LoopDeck:
     # The reference pulse rises in 100 ps, so it crosses vdd/2 50 ps after its delay
     REFERENCE_EDGE_TO_MIDPOINT = 50e-12
     RECORDED = ("v(ref_in) v(div_out) v(clk_out) v(xcore.clk_fb) i(vdd) v(xcore.vctrl) v(xcore.idamp) "
-                "v(ratio0) v(ratio1) v(ratio2) v(ratio3) v(cancel0) v(cancel1) v(cancel2) v(cancel3) v(cancel4)")
+                "v(ratio0) v(ratio1) v(ratio2) v(ratio3) v(cancel0) v(cancel1) v(cancel2) v(cancel3) v(cancel4) "
+                "i(v.xcore.vc1) i(v.xcore.vdamp) i(v.xcore.vcancel)")
+    # The transistor oscillator's bias filter, absent from the behavioural one
+    BIAS_FILTER = ("xvco.nbias_filtered", "xvco.nbias_mid")
 
-    def __init__(self, setup, mode, point, models=(), reltol=None):
+    def __init__(self, setup, mode, point, models=(), reltol=None, bias_filter=None):
+        if models and bias_filter:
+            raise spice.SimulationError("the behavioural oscillator has no bias filter to preset")
         self.setup = setup
+        self.bias_filter = bias_filter or {}
         self.mode = mode
         self.settings = MODES[mode]
         self.point = point
         self.models = models
         self.reltol = reltol
+
+    def recorded(self):
+        if self.models:
+            return self.RECORDED
+        return self.RECORDED + "".join(f" v(xcore.{node})" for node in self.BIAS_FILTER)
 
     def ratio_logic(self):
         settings = self.settings
@@ -372,15 +385,17 @@ clogic div_out 0 10f
         if self.reltol is not None:
             deck += f".option reltol={self.reltol:.3g}\n"
         cells = ("pfd_cp",) if self.models else tuple(INNER_START)
-        deck += start_conditions("xcore.", setup.vdd, {"vctrl": point["vctrl"], "idamp": point["pole"]}, cells)
+        deck += start_conditions("xcore.", setup.vdd,
+                                 {"vctrl": point["vctrl"], "idamp": point["pole"], **self.bias_filter}, cells)
         # 50 steps a cycle of the oscillator on transistors. The behavioural one places its edges
         # as breakpoints, so its step is left to the simulator.
         f_vco = 2 * (self.settings["n_int"] + self.settings["frac"] / 65536) * self.settings["f_ref"]
         step = 2e-10 if self.models else 1 / (50 * f_vco)
-        return deck + f".save {self.RECORDED}\n" + spice.control(
+        recorded = self.recorded()
+        return deck + f".save {recorded}\n" + spice.control(
             f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
             "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-            f"wrdata {record} {self.RECORDED}",
+            f"wrdata {record} {recorded}",
             "rusage")
 
 

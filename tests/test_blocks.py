@@ -115,8 +115,8 @@ def test_short_run_that_still_moves_fails(tmp_path):
     path = tmp_path / "run.txt"
     time = [index * 5e-12 for index in range(8000)]
     chirp = [1.8 * (math.sin(2 * math.pi * 700e6 * t * (1 + 0.05 * t / 40e-9)) > 0) for t in time]
-    path.write_text(" time v(vco_out) v(idamp) i(vreplica)\n" + "".join(
-        f" {t:.6e} {v:.4f} 0.95 1.2e-05\n" for t, v in zip(time, chirp)))
+    path.write_text(f" time {decks.TUNING_RECORDED}\n" + "".join(
+        f" {t:.6e} {v:.4f} 0.95 1.2e-05 0.61 0.62\n" for t, v in zip(time, chirp)))
     with pytest.raises(measure.MeasureError, match="moved"):
         decks.read_point(path, 0.9, blocks.SHORT[0], sum(blocks.SHORT), blocks.BAND_TOLERANCE)
 
@@ -125,11 +125,22 @@ def test_short_run_known_frequency(tmp_path):
     path = tmp_path / "run.txt"
     time = [index * 5e-12 for index in range(8000)]
     wave = [0.9 + 0.9 * math.sin(2 * math.pi * 700e6 * t) for t in time]
-    path.write_text(" time v(vco_out) v(idamp) i(vreplica)\n" + "".join(
-        f" {t:.6e} {v:.6f} 0.95 1.2e-05\n" for t, v in zip(time, wave)))
+    path.write_text(f" time {decks.TUNING_RECORDED}\n" + "".join(
+        f" {t:.6e} {v:.6f} 0.95 1.2e-05 0.61 0.62\n" for t, v in zip(time, wave)))
     found = decks.read_point(path, 0.9, blocks.SHORT[0], sum(blocks.SHORT), blocks.BAND_TOLERANCE)
     assert found["f"] == pytest.approx(700e6, rel=1e-5)
     assert found["pole"] == pytest.approx(0.95) and found["irep"] == pytest.approx(12e-6)
+    assert found["bias_filter"] == {"xvco.nbias_filtered": pytest.approx(0.61), "xvco.nbias_mid": pytest.approx(0.62)}
+
+
+def test_short_run_without_the_bias_filter_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    time = [index * 5e-12 for index in range(8000)]
+    wave = [0.9 + 0.9 * math.sin(2 * math.pi * 700e6 * t) for t in time]
+    path.write_text(" time v(vco_out) v(idamp) i(vreplica)\n" + "".join(
+        f" {t:.6e} {v:.6f} 0.95 1.2e-05\n" for t, v in zip(time, wave)))
+    with pytest.raises(measure.MeasureError, match="nbias_filtered"):
+        decks.read_point(path, 0.9, blocks.SHORT[0], sum(blocks.SHORT), blocks.BAND_TOLERANCE)
 
 
 def full_rows():

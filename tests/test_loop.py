@@ -225,7 +225,8 @@ def synthetic_oscillator(centres, gain=2e13, conductance=0.3e-3):
         for band, vctrl, *probe in points:
             drawn = probe[0] if probe else 0.0
             found.append({"f": centres[band] * (1 + 0.4 * (vctrl - 0.9)) + gain * drawn,
-                          "pole": 0.9 - drawn / conductance, "irep": 20e-6, "cpole": 18e-12})
+                          "pole": 0.9 - drawn / conductance, "irep": 20e-6, "cpole": 18e-12,
+                          "bias_filter": {"xvco.nbias_filtered": 0.61, "xvco.nbias_mid": 0.62}})
         return found
     return measure_points, calls
 
