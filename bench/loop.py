@@ -24,6 +24,11 @@ SHORT_OFFSET = 0.3e-9
 SHORT_CYCLES = 10
 SHORT_RELTOL = 1e-4
 QUIET_STOP = 80e-9
+BALANCE_SHIFTS = (-100e-12, 0.0, 100e-12)
+BALANCE_CYCLES = 6
+BALANCE_DROPPED = 2
+# Sign-off runs the three balance runs at once; a run by hand may ask for fewer
+BALANCE_RUNS = 3
 
 
 def quiet_run(setup, deck):
@@ -166,7 +171,7 @@ def whole_run(setup, mode, point, plot_path):
     """The whole transistor loop from the preset, with a 2 ns phase step."""
     deck = LoopDeck(setup, mode, point)
     first_edge, frequency = quiet_run(setup, deck)
-    table, (model_loop, _, _) = long_run(setup, mode, point, deck, "loop", first_edge)
+    table, (model_loop, pump, _) = long_run(setup, mode, point, deck, "loop", first_edge)
     print(f"cpu_s_per_us = {spice.cpu_seconds(table.log) / (MODES[mode]['stop'] * 1e6):.1f}", flush=True)
 
     figures, notes, trace = judge_run(mode, table, setup.vdd)
@@ -180,6 +185,7 @@ def whole_run(setup, mode, point, plot_path):
                  f"initial frequency error, which comes from the same deck run with the reference copying div_out")
     for path in filter(None, (setup.folder / "lock.png", plot_path)):
         plot(path, mode, table, trace, f"transistor loop, {setup.corner}", figures.get("lock_time_us"))
+    whole_run_charges(setup, mode, table, pump, figures, notes)
     return figures, notes
 
 
@@ -264,7 +270,8 @@ def two_run(setup, mode, point):
     settled = figures["locked"]
     figures["locked"] = int(settled == 1 and passed)
     figures["initial_freq_error_pct"] = frequency_error(mode, frequency) * 100
-    notes.append(f"figures at {setup.corner} come from the two-run form: lock, lock time, static phase error and "
+    two_run_charges(setup, mode, end, pump, figures, notes)
+    notes.append(f"figures at {setup.corner} come from the two-run form: lock, lock time and "
                  f"the model's agreement from the settling run on the behavioural oscillator and dividers fitted "
                  f"here (locked {settled}); "
                  f"the short-run figures from {SHORT_CYCLES} reference cycles on transistors from its end state with "
@@ -272,6 +279,147 @@ def two_run(setup, mode, point):
                  f"DN {pump['down'] * 1e6:.2f} uA and C1 {c1 * 1e12:.2f} pF measured here; the initial frequency "
                  f"error from the transistor run from that end state with the reference copying div_out")
     return figures, notes
+
+
+def settled_state(table, mode, vdd, bias_filter=True):
+    """The end of a loop run as a starting point: vctrl, the pole node and (on transistors) the
+    oscillator's bias filter mid-way through the last reference cycle, and the mean phase error
+    (div_out less ref_in) of the last SETTLED_CYCLES cycles."""
+    period = 1 / MODES[mode]["f_ref"]
+    reference, divider, _ = edges(table, vdd)
+    _, errors = measure.phase_errors(reference, divider, period)
+    if errors.size < SETTLED_CYCLES:
+        raise measure.MeasureError(f"{errors.size} phase errors, {SETTLED_CYCLES} needed for the settled offset")
+    middle = reference[-1] - period / 2
+    time = table["time"]
+    state = {"vctrl": float(np.interp(middle, time, table["v(xcore.vctrl)"])),
+             "pole": float(np.interp(middle, time, table["v(xcore.idamp)"])),
+             "offset": float(np.mean(errors[-SETTLED_CYCLES:]))}
+    if bias_filter:
+        state["bias_filter"] = {node: float(np.interp(middle, time, table[f"v(xcore.{node})"]))
+                                for node in LoopDeck.BIAS_FILTER}
+    return state
+
+
+def balance_run(setup, deck, first_edge, lead, name):
+    """BALANCE_CYCLES reference cycles on transistors with the reference `lead` ahead of the first
+    div_out edge: (phase errors, charges into C1, charges out of the damping DAC) of the cycles
+    after the first BALANCE_DROPPED, each charge over a reference period centred on its edge."""
+    period = 1 / MODES[deck.mode]["f_ref"]
+    delay = reference_delay(first_edge, lead)
+    last_edge = delay + LoopDeck.REFERENCE_EDGE_TO_MIDPOINT + (BALANCE_CYCLES - 1) * period
+    table = run_table(setup.subfolder(name), name,
+                      deck.text(delay, last_edge + period / 2 + 1e-9, record=f"{name}.txt"))
+    print(f"{name}: {spice.cpu_seconds(table.log):.0f} CPU s\n", end="", flush=True)
+    reference, divider, output = edges(table, setup.vdd)
+    if reference.size != BALANCE_CYCLES:
+        raise measure.MeasureError(f"{name}: {reference.size} reference edges, {BALANCE_CYCLES} expected")
+
+    # Check the divider's count on every whole cycle
+    counts = measure.divider_counts(output, divider)
+    expected = presented(table, divider, setup.vdd)
+    if counts.size == 0 or measure.count_errors(counts[1:], expected[1:], latency_search=False):
+        raise measure.MeasureError(f"{name}: the divider counted {counts.tolist()}, presented {expected.tolist()}")
+
+    # Pair every kept reference edge with its divider edge
+    stamps, errors = measure.phase_errors(reference, divider, period)
+    kept = np.isin(stamps, reference[BALANCE_DROPPED:])
+    if np.count_nonzero(kept) != BALANCE_CYCLES - BALANCE_DROPPED:
+        raise measure.MeasureError(f"{name}: {np.count_nonzero(kept)} kept reference edges have a divider edge, "
+                                   f"{BALANCE_CYCLES - BALANCE_DROPPED} expected")
+    time = table["time"]
+    stamps, errors = stamps[kept], errors[kept]
+    charges = measure.cycle_charges(time, table["i(v.xcore.vc1)"], stamps, period)
+    damping = measure.cycle_charges(time, table["i(v.xcore.vdamp)"], stamps, period)
+    print(f"{name}: phase errors (ps) {np.round(errors * 1e12, 1).tolist()}, charge into C1 (fC) "
+          f"{np.round(charges * 1e15, 2).tolist()}, damping DAC (fC) {np.round(damping * 1e15, 2).tolist()}\n",
+          end="", flush=True)
+    return errors, charges, damping
+
+
+def static_phase_error(setup, mode, state, bias_filter, pump, figures, notes, source):
+    """Static phase error by charge balance: three short transistor runs from the settled state with
+    the reference shifted by BALANCE_SHIFTS from the settled offset, and each kept cycle's charge
+    into C1 fitted against its phase error. Replaces the settling judge's figure and note."""
+    figures.pop("static_phase_error_ps", None)
+    notes[:] = [note for note in notes if not note.startswith("no static_phase_error_ps")]
+    folder = setup.subfolder("balance")
+    deck = LoopDeck(folder, mode, state, reltol=SHORT_RELTOL, bias_filter=bias_filter)
+    first_edge, _ = quiet_run(folder, deck)
+
+    # Run the three shifts side by side, each in its own folder
+    runs = [(state["offset"] + shift, f"balance_{'m' if shift < 0 else 'p'}{abs(shift) * 1e12:.0f}")
+            for shift in BALANCE_SHIFTS]
+    with ThreadPoolExecutor(max_workers=BALANCE_RUNS) as pool:
+        results = list(pool.map(lambda run: balance_run(folder, deck, first_edge, *run), runs))
+    errors, charges, damping = (np.concatenate(parts) for parts in zip(*results))
+
+    # Fit against the mean of the two pump currents
+    current = (pump["up"] + pump["down"]) / 2
+    try:
+        fit = measure.charge_balance(errors, charges, current)
+    except measure.MeasureError as error:
+        notes.append(f"no static_phase_error_ps: {error}")
+        return
+    figures["static_phase_error_ps"] = abs(fit["offset"]) * 1e12
+    figures["static_phase_offset_ps"] = fit["offset"] * 1e12
+    figures["balance_gain_ua"] = fit["gain"] * 1e6
+    figures["balance_gain_to_pump"] = fit["gain"] / current
+    figures["damp_charge_per_cycle_fc"] = float(np.mean(damping)) * 1e15
+    notes.append(f"static phase error at {setup.corner} by charge balance: three runs of {BALANCE_CYCLES} "
+                 f"reference cycles on transistors from {source}, the reference "
+                 f"{', '.join(f'{shift * 1e12:+.0f}' for shift in BALANCE_SHIFTS)} ps from its settled "
+                 f"offset of {state['offset'] * 1e12:+.1f} ps, first {BALANCE_DROPPED} cycles of each dropped; "
+                 f"G {fit['gain'] * 1e6:.3f} uA (standard error {fit['gain_error'] * 1e6:.3f} uA) against "
+                 f"UP {pump['up'] * 1e6:.3f} uA and DN {pump['down'] * 1e6:.3f} uA measured here; the damping "
+                 f"DAC's net charge per cycle over the same cycles, "
+                 f"{figures['damp_charge_per_cycle_fc']:+.3f} fC, is printed only")
+
+
+def integral_path(table, mode, vdd, pump):
+    """(figures, matched) of the whole run's integral path: C1's charge through its probe over every
+    paired reference cycle against the charge that the measured pump currents predict from the
+    phase errors of the same cycles."""
+    period = 1 / MODES[mode]["f_ref"]
+    reference, divider, _ = edges(table, vdd)
+    stamps, errors = measure.phase_errors(reference, divider, period)
+    time = table["time"]
+
+    # Take the run from its start to half a period after the last whole cycle
+    whole = stamps + period / 2 <= time[-1]
+    stop = stamps[whole][-1] + period / 2
+    measured = measure.charge(time, table["i(v.xcore.vc1)"], time[0], stop)
+    predicted = measure.pump_charge(errors[whole], pump["up"], pump["down"])
+    figures = {"integral_charge_fc": measured * 1e15, "integral_predicted_fc": predicted * 1e15}
+    return figures, measure.correction_matches(measured, predicted)
+
+
+def whole_run_charges(setup, mode, table, pump, figures, notes):
+    """The whole run's charge checks: the integral path, which `locked` needs, and the static
+    phase error from the run's end."""
+    try:
+        integral, matched = integral_path(table, mode, setup.vdd, pump)
+    except measure.MeasureError as error:
+        integral, matched = {}, False
+        notes.append(f"not locked: the integral path could not be judged ({error})")
+    figures.update(integral)
+    figures["locked"] = int(figures["locked"] == 1 and matched)
+    if integral and not matched:
+        notes.append(f"not locked: C1 took {integral['integral_charge_fc']:.1f} fC over the run against "
+                     f"{integral['integral_predicted_fc']:.1f} fC from its phase errors")
+    state = settled_state(table, mode, setup.vdd)
+    static_phase_error(setup, mode, state, state["bias_filter"], pump, figures, notes,
+                       "the end of the whole run, its bias filter included")
+
+
+def two_run_charges(setup, mode, end, pump, figures, notes):
+    """The static phase error from the settling run's end. The behavioural oscillator has no bias
+    filter, so the filter starts from the tuning point's late window, where the fitted model's
+    frequency was taken."""
+    table = measure.read_table(setup.folder / "settling.txt", repeated_times="keep_last")
+    state = dict(end, offset=settled_state(table, mode, setup.vdd, bias_filter=False)["offset"])
+    static_phase_error(setup, mode, state, end["bias_filter"], pump, figures, notes,
+                       "the settling run's end, the bias filter from the tuning point")
 
 
 def n_ratio_of(mode):
@@ -313,13 +461,17 @@ def plot(path, mode, table, trace, source, lock_time_us=None):
 
 
 def main():
+    global BALANCE_RUNS
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("--out", default=None, help="run folder outside sign-off")
     parser.add_argument("--corner", default=TYPICAL)
     parser.add_argument("--plot", default=None)
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop at any corner")
+    parser.add_argument("--balance-runs", type=int, default=BALANCE_RUNS, choices=(1, 2, 3),
+                        help="charge-balance runs at once")
     args = parser.parse_args()
+    BALANCE_RUNS = args.balance_runs
 
     setup = spice.Setup.from_environment(args.out or f"build/loop/{args.mode}", args.corner)
     mode = MODES[args.mode]

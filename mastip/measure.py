@@ -543,3 +543,71 @@ def correction_matches(measured, predicted, relative=0.2, floor=5e-15):
     if not predicted > 0:
         raise MeasureError(f"the predicted correction {predicted * 1e15:.2f} fC is not positive")
     return bool(abs(measured - predicted) <= relative * predicted + floor)
+
+
+def charge(t, current, start, stop):
+    """Return the charge (C) of a current from start to stop, by the trapezoid rule over the saved points."""
+    t, current = _series(t, current)
+    _window(t, start, stop)
+    return _integral(t, current, start, stop)
+
+
+def cycle_charges(t, current, centres, period):
+    """Return the charge (C) of a current over one period centred on each of the given times,
+    by the trapezoid rule over the saved points."""
+    t, current = _series(t, current)
+    centres = _edges(centres, "centres")
+    if not period > 0:
+        raise MeasureError(f"period must be positive, not {period}")
+    charges = []
+    for centre in centres:
+        start, stop = centre - period / 2, centre + period / 2
+        _window(t, start, stop)
+        charges.append(_integral(t, current, start, stop))
+    return np.array(charges)
+
+
+def charge_balance(errors, charges, pump_current, relative=0.2, precision=0.1, spread=50e-12, minimum=6):
+    """Fit each cycle's charge into C1 to its phase error (div_out less ref_in), Q = G dt + Q0.
+
+    Returns {"offset": -Q0/G (s), "gain": G (A), "intercept": Q0 (C), "gain_error": the standard
+    error of G (A)}. The phase error at which the pump's net charge vanishes is the static phase
+    error. A fit whose G is not within relative of pump_current, or is known to worse than
+    precision of itself, raises: a dead pump, a scaled or reversed phase error, or too little
+    spread in the phase errors gives no figure.
+    """
+    try:
+        errors = np.asarray(errors, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"phase errors and charges must be numeric ({error})") from error
+    if errors.ndim != 1 or charges.shape != errors.shape:
+        raise MeasureError(f"phase errors ({errors.shape}) and charges ({charges.shape}) must be 1-D and "
+                           f"of one length")
+    if errors.size < minimum:
+        raise MeasureError(f"{errors.size} cycles, {minimum} needed for the charge balance")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a phase error or a charge is not finite")
+    if not (np.isfinite(pump_current) and pump_current > 0):
+        raise MeasureError(f"the pump current must be positive, not {pump_current}")
+    if np.ptp(errors) < spread:
+        raise MeasureError(f"the phase errors span {np.ptp(errors) * 1e12:.1f} ps, {spread * 1e12:.0f} ps needed")
+
+    # Fit the line and the standard error of its slope
+    design = np.column_stack([errors, np.ones_like(errors)])
+    (gain, intercept), *_ = np.linalg.lstsq(design, charges, rcond=None)
+    residual = charges - design @ np.array([gain, intercept])
+    variance = float(residual @ residual) / (errors.size - 2)
+    gain_error = float(np.sqrt(variance / np.sum((errors - errors.mean()) ** 2)))
+
+    # Refuse a slope that the pump current cannot explain
+    described = (f"G = {gain * 1e6:.3f} uA (standard error {gain_error * 1e6:.3f} uA) against a pump "
+                 f"current of {pump_current * 1e6:.3f} uA")
+    if not gain > 0:
+        raise MeasureError(f"the charge into C1 does not rise with the phase error: {described}")
+    if gain_error > precision * gain:
+        raise MeasureError(f"the charge balance is too noisy: {described}")
+    if abs(gain - pump_current) > relative * pump_current:
+        raise MeasureError(f"the charge balance's slope is off the pump current: {described}")
+    return {"offset": float(-intercept / gain), "gain": float(gain), "intercept": float(intercept),
+            "gain_error": gain_error}
