@@ -304,13 +304,13 @@ def settled_state(table, mode, vdd, bias_filter=True):
 def balance_run(setup, deck, first_edge, lead, name):
     """BALANCE_CYCLES reference cycles on transistors with the reference `lead` ahead of the first
     div_out edge: (phase errors, charges into C1, charges out of the damping DAC) of the cycles
-    after the first BALANCE_DROPPED, each charge over a reference period centred on its edge."""
+    after the first BALANCE_DROPPED, each charge over a reference period centred on its edge, and
+    the run's CPU seconds."""
     period = 1 / MODES[deck.mode]["f_ref"]
     delay = reference_delay(first_edge, lead)
     last_edge = delay + LoopDeck.REFERENCE_EDGE_TO_MIDPOINT + (BALANCE_CYCLES - 1) * period
     table = run_table(setup.subfolder(name), name,
                       deck.text(delay, last_edge + period / 2 + 1e-9, record=f"{name}.txt"))
-    print(f"{name}: {spice.cpu_seconds(table.log):.0f} CPU s\n", end="", flush=True)
     reference, divider, output = edges(table, setup.vdd)
     if reference.size != BALANCE_CYCLES:
         raise measure.MeasureError(f"{name}: {reference.size} reference edges, {BALANCE_CYCLES} expected")
@@ -331,10 +331,11 @@ def balance_run(setup, deck, first_edge, lead, name):
     stamps, errors = stamps[kept], errors[kept]
     charges = measure.cycle_charges(time, table["i(v.xcore.vc1)"], stamps, period)
     damping = measure.cycle_charges(time, table["i(v.xcore.vdamp)"], stamps, period)
-    print(f"{name}: phase errors (ps) {np.round(errors * 1e12, 1).tolist()}, charge into C1 (fC) "
+    print(f"{name} ({spice.cpu_seconds(table.log):.0f} CPU s): phase errors (ps) {np.round(errors * 1e12, 1).tolist()}, "
+          f"charge into C1 (fC) "
           f"{np.round(charges * 1e15, 2).tolist()}, damping DAC (fC) {np.round(damping * 1e15, 2).tolist()}\n",
           end="", flush=True)
-    return errors, charges, damping
+    return errors, charges, damping, [spice.cpu_seconds(table.log)]
 
 
 def static_phase_error(setup, mode, state, bias_filter, pump, figures, notes, source):
@@ -352,7 +353,9 @@ def static_phase_error(setup, mode, state, bias_filter, pump, figures, notes, so
             for shift in BALANCE_SHIFTS]
     with ThreadPoolExecutor(max_workers=BALANCE_RUNS) as pool:
         results = list(pool.map(lambda run: balance_run(folder, deck, first_edge, *run), runs))
-    errors, charges, damping = (np.concatenate(parts) for parts in zip(*results))
+    errors, charges, damping, seconds = (np.concatenate(parts) for parts in zip(*results))
+    seconds = float(np.sum(seconds)) + spice.cpu_seconds((folder.folder / "first_edge.log").read_text())
+    print(f"charge balance runs: {seconds:.0f} CPU s with the quiet run\n", end="", flush=True)
 
     # Fit against the mean of the two pump currents
     current = (pump["up"] + pump["down"]) / 2
