@@ -318,8 +318,8 @@ def balance_run(setup, deck, first_edge, lead, name):
     # Check the divider's count on every whole cycle
     counts = measure.divider_counts(output, divider)
     expected = presented(table, divider, setup.vdd)
-    if counts.size == 0 or measure.count_errors(counts[1:], expected[1:], latency_search=False):
-        raise measure.MeasureError(f"{name}: the divider counted {counts.tolist()}, presented {expected.tolist()}")
+    if len(counts) < 2 or measure.count_errors(counts[1:], expected[1:], latency_search=False):
+        raise measure.MeasureError(f"{name}: the divider counted {list(counts)}, presented {list(expected)}")
 
     # Pair every kept reference edge with its divider edge
     stamps, errors = measure.phase_errors(reference, divider, period)
