@@ -259,3 +259,72 @@ def test_behavioural_deck_refuses_a_bias_filter(tmp_path):
     with pytest.raises(spice.SimulationError):
         decks.LoopDeck(loop_setup(tmp_path), "integer", {"band": 3, "vctrl": 0.91, "pole": 1.02},
                        models=[tmp_path / "vco_fitted.sp"], bias_filter={"xvco.nbias_filtered": 0.6})
+
+
+# the bench's charge balance on synthetic runs
+
+def synthetic_run(deck_text, first_edge, skew, pump=True, probe_sign=1.0):
+    """The table of a balance run whose reference pulse is the deck's, for a sampled loop whose
+    first div_out edge comes at first_edge."""
+    delay = float(deck_text.split("pulse(0 {vdd} ")[1].split()[0])
+    reference = delay + decks.LoopDeck.REFERENCE_EDGE_TO_MIDPOINT + PERIOD * np.arange(loop.BALANCE_CYCLES)
+    errors = np.empty(reference.size)
+    errors[0], vctrl = first_edge - reference[0], 0.0
+    for k in range(reference.size - 1):
+        vctrl += CURRENT * (errors[k] - skew) / C1
+        errors[k + 1] = errors[k] - PERIOD * 0.5 * vctrl - 0.13 * (errors[k] - skew)
+    divider = reference + errors
+    pulses = pump_pulses(reference, divider, skew) if pump else []
+    time = time_grid(0.0, reference[-1] + PERIOD / 2 + 1e-9, pulses, step=5e-12)
+    output = np.concatenate([divider[k] + PERIOD / 12 * np.arange(-6, 6) for k in range(divider.size)])
+    columns = {"time": time, "v(ref_in)": square(time, reference), "v(div_out)": square(time, divider),
+               "v(clk_out)": square(time, output + 10e-12, high=PERIOD / 40),
+               "i(v.xcore.vc1)": probe_sign * waveform(time, pulses), "i(v.xcore.vdamp)": 0.1 * waveform(time, pulses)}
+    for bit, level in enumerate((0, 0, 1, 1)):
+        columns[f"v(ratio{bit})"] = np.full(time.size, VDD * level)
+    table = measure.Table(columns, "synthetic")
+    table.log = "Total analysis time (seconds) = 12.5\n"
+    return table
+
+
+@pytest.fixture
+def balance_bench(tmp_path, monkeypatch):
+    """The loop bench with its ngspice runs replaced by a sampled loop with a -41 ps offset."""
+    first_edge, options = 15e-9, {"skew": -41e-12}
+    (tmp_path / "balance").mkdir()
+    (tmp_path / "balance" / "first_edge.log").write_text("Total analysis time (seconds) = 3.5\n")
+    monkeypatch.setattr(loop, "quiet_run", lambda setup, deck: (first_edge, 600e6))
+    monkeypatch.setattr(loop, "run_table", lambda setup, name, text: synthetic_run(text, first_edge, **options))
+    return loop_setup(tmp_path), options
+
+
+def test_bench_recovers_the_offset(balance_bench):
+    setup, _ = balance_bench
+    figures, notes = {"locked": 1, "static_phase_error_ps": 99.0}, ["no static_phase_error_ps: still moving"]
+    state = {"band": 3, "vctrl": 0.91, "pole": 1.02, "offset": -30e-12}
+    loop.static_phase_error(setup, "integer", state, {"xvco.nbias_filtered": 0.85}, {"up": CURRENT, "down": CURRENT},
+                            figures, notes, "a synthetic run")
+    assert figures["static_phase_offset_ps"] == pytest.approx(-41, abs=0.5)
+    assert figures["static_phase_error_ps"] == pytest.approx(41, abs=0.5)
+    assert figures["balance_gain_to_pump"] == pytest.approx(1, abs=0.01)
+    assert np.isfinite(figures["damp_charge_per_cycle_fc"])
+    assert not any(note.startswith("no static_phase_error_ps") for note in notes)
+
+
+def test_bench_gives_no_figure_for_a_dead_pump(balance_bench):
+    setup, options = balance_bench
+    options["pump"] = False
+    figures, notes = {"locked": 1, "static_phase_error_ps": 12.0}, []
+    state = {"band": 3, "vctrl": 0.91, "pole": 1.02, "offset": -30e-12}
+    loop.static_phase_error(setup, "integer", state, None, {"up": CURRENT, "down": CURRENT}, figures, notes, "x")
+    assert "static_phase_error_ps" not in figures
+    assert any(note.startswith("no static_phase_error_ps") for note in notes)
+
+
+def test_bench_catches_a_reversed_probe(balance_bench):
+    setup, options = balance_bench
+    options["probe_sign"] = -1.0
+    figures, notes = {"locked": 1}, []
+    state = {"band": 3, "vctrl": 0.91, "pole": 1.02, "offset": -30e-12}
+    loop.static_phase_error(setup, "integer", state, None, {"up": CURRENT, "down": CURRENT}, figures, notes, "x")
+    assert "static_phase_error_ps" not in figures
