@@ -185,7 +185,7 @@ def whole_run(setup, mode, point, plot_path):
                  f"initial frequency error, which comes from the same deck run with the reference copying div_out")
     for path in filter(None, (setup.folder / "lock.png", plot_path)):
         plot(path, mode, table, trace, f"transistor loop, {setup.corner}", figures.get("lock_time_us"))
-    whole_run_charges(setup, mode, table, pump, figures, notes)
+    whole_run_charges(setup, mode, point, table, pump, figures, notes)
     return figures, notes
 
 
@@ -363,7 +363,7 @@ def static_phase_error(setup, mode, state, bias_filter, pump, figures, notes, so
         fit = measure.charge_balance(errors, charges, current)
     except measure.MeasureError as error:
         notes.append(f"no static_phase_error_ps: {error}")
-        return
+        return None
     figures["static_phase_error_ps"] = abs(fit["offset"]) * 1e12
     figures["static_phase_offset_ps"] = fit["offset"] * 1e12
     figures["balance_gain_ua"] = fit["gain"] * 1e6
@@ -377,12 +377,14 @@ def static_phase_error(setup, mode, state, bias_filter, pump, figures, notes, so
                  f"UP {pump['up'] * 1e6:.3f} uA and DN {pump['down'] * 1e6:.3f} uA measured here; the damping "
                  f"DAC's net charge per cycle over the same cycles, "
                  f"{figures['damp_charge_per_cycle_fc']:+.3f} fC, is printed only")
+    return fit["offset"]
 
 
-def integral_path(table, mode, vdd, pump):
-    """(figures, matched) of the whole run's integral path: C1's charge through its probe over every
-    paired reference cycle against the charge that the measured pump currents predict from the
-    phase errors of the same cycles."""
+def integral_path(table, mode, vdd, pump, offset):
+    """(figures, matched) of the whole run's integral path: C1's charge through its probe from the
+    run's start to the end of its last whole cycle against the charge that the measured pump
+    currents predict from the phase errors of the same cycles, taken from the static phase error
+    `offset`, where the pump's net charge vanishes."""
     period = 1 / MODES[mode]["f_ref"]
     reference, divider, _ = edges(table, vdd)
     stamps, errors = measure.phase_errors(reference, divider, period)
@@ -392,16 +394,24 @@ def integral_path(table, mode, vdd, pump):
     whole = stamps + period / 2 <= time[-1]
     stop = stamps[whole][-1] + period / 2
     measured = measure.charge(time, table["i(v.xcore.vc1)"], time[0], stop)
-    predicted = measure.pump_charge(errors[whole], pump["up"], pump["down"])
-    figures = {"integral_charge_fc": measured * 1e15, "integral_predicted_fc": predicted * 1e15}
+    predicted = measure.pump_charge(errors[whole] - offset, pump["up"], pump["down"])
+    untaken = measure.pump_charge(errors[whole], pump["up"], pump["down"])
+    figures = {"integral_charge_fc": measured * 1e15, "integral_predicted_fc": predicted * 1e15,
+               "integral_predicted_from_zero_fc": untaken * 1e15}
     return figures, measure.correction_matches(measured, predicted)
 
 
-def whole_run_charges(setup, mode, table, pump, figures, notes):
-    """The whole run's charge checks: the integral path, which `locked` needs, and the static
-    phase error from the run's end."""
+def whole_run_charges(setup, mode, point, table, pump, figures, notes):
+    """The whole run's charge checks: the static phase error from the run's end, then the integral
+    path, which `locked` needs. A settled loop still reads the static phase error at the detector,
+    so the phase errors predict the pump's charge only once taken from it."""
+    state = dict(point, **settled_state(table, mode, setup.vdd))
+    offset = static_phase_error(setup, mode, state, state["bias_filter"], pump, figures, notes,
+                                "the end of the whole run, its bias filter included")
     try:
-        integral, matched = integral_path(table, mode, setup.vdd, pump)
+        if offset is None:
+            raise measure.MeasureError("the charge balance gave no static phase error to take the phase errors from")
+        integral, matched = integral_path(table, mode, setup.vdd, pump, offset)
     except measure.MeasureError as error:
         integral, matched = {}, False
         notes.append(f"not locked: the integral path could not be judged ({error})")
@@ -410,9 +420,6 @@ def whole_run_charges(setup, mode, table, pump, figures, notes):
     if integral and not matched:
         notes.append(f"not locked: C1 took {integral['integral_charge_fc']:.1f} fC over the run against "
                      f"{integral['integral_predicted_fc']:.1f} fC from its phase errors")
-    state = settled_state(table, mode, setup.vdd)
-    static_phase_error(setup, mode, state, state["bias_filter"], pump, figures, notes,
-                       "the end of the whole run, its bias filter included")
 
 
 def two_run_charges(setup, mode, end, pump, figures, notes):

@@ -190,38 +190,50 @@ def square(time, edges, high=2e-9, ramp=20e-12):
     return wave
 
 
-def whole_table(pump=True, cycles=40):
+def whole_table(pump=True, cycles=40, skew=0.0):
     """The table of a whole run: a 2 ns step that a sampled loop removes, and C1's probe current."""
     reference = 20e-9 + PERIOD * np.arange(cycles)
     errors = np.empty(cycles)
     errors[0], vctrl = 2e-9, 0.0
     for k in range(cycles - 1):
-        vctrl += CURRENT * errors[k] / C1
-        errors[k + 1] = errors[k] - PERIOD * 0.5 * vctrl - 0.13 * errors[k]
+        vctrl += CURRENT * (errors[k] - skew) / C1
+        errors[k + 1] = errors[k] - PERIOD * 0.5 * vctrl - 0.13 * (errors[k] - skew)
     divider = reference + errors
-    pulses = pump_pulses(reference, divider, 0.0) if pump else []
+    pulses = pump_pulses(reference, divider, skew) if pump else []
     output = np.arange(1e-9, reference[-1] + PERIOD, PERIOD / 12)
     time = np.unique(np.concatenate([time_grid(0.0, reference[-1] + PERIOD, pulses, step=5e-12)]))
     return measure.Table({"time": time, "v(ref_in)": square(time, reference), "v(div_out)": square(time, divider),
                           "v(clk_out)": square(time, output, high=PERIOD / 24),
-                          "i(v.xcore.vc1)": waveform(time, pulses)}, "synthetic")
+                          "i(v.xcore.vc1)": waveform(time, pulses), "v(xcore.vctrl)": np.full(time.size, 0.91),
+                          "v(xcore.idamp)": np.full(time.size, 1.02), "v(xcore.xvco.nbias_filtered)": np.full(time.size, 0.85),
+                          "v(xcore.xvco.nbias_mid)": np.full(time.size, 0.85)}, "synthetic")
 
 
 def test_integral_path_matches_a_working_pump():
-    figures, matched = loop.integral_path(whole_table(), "integer", VDD, {"up": CURRENT, "down": CURRENT})
+    figures, matched = loop.integral_path(whole_table(), "integer", VDD, {"up": CURRENT, "down": CURRENT}, 0.0)
     assert matched
     assert figures["integral_charge_fc"] == pytest.approx(figures["integral_predicted_fc"], rel=1e-3)
     assert figures["integral_predicted_fc"] > 50
 
 
+def test_integral_path_takes_the_phase_errors_from_the_static_offset():
+    table = whole_table(cycles=60, skew=-45e-12)
+    pump = {"up": CURRENT, "down": CURRENT}
+    figures, matched = loop.integral_path(table, "integer", VDD, pump, -45e-12)
+    assert matched
+    assert figures["integral_charge_fc"] == pytest.approx(figures["integral_predicted_fc"], rel=1e-3)
+    # Check that the phase errors taken from zero would miss the settled loop's charge
+    assert figures["integral_predicted_from_zero_fc"] < figures["integral_charge_fc"] - 50
+
+
 def test_integral_path_fails_with_the_pump_charge_zeroed():
-    figures, matched = loop.integral_path(whole_table(pump=False), "integer", VDD, {"up": CURRENT, "down": CURRENT})
+    figures, matched = loop.integral_path(whole_table(pump=False), "integer", VDD, {"up": CURRENT, "down": CURRENT}, 0.0)
     assert not matched
     assert figures["integral_charge_fc"] == pytest.approx(0, abs=1e-6)
 
 
 def test_integral_path_fails_with_half_the_pump():
-    figures, matched = loop.integral_path(whole_table(), "integer", VDD, {"up": 2 * CURRENT, "down": 2 * CURRENT})
+    figures, matched = loop.integral_path(whole_table(), "integer", VDD, {"up": 2 * CURRENT, "down": 2 * CURRENT}, 0.0)
     assert not matched
 
 
@@ -229,7 +241,7 @@ def test_integral_path_needs_the_probe():
     table = whole_table()
     del table["i(v.xcore.vc1)"]
     with pytest.raises(MeasureError):
-        loop.integral_path(table, "integer", VDD, {"up": CURRENT, "down": CURRENT})
+        loop.integral_path(table, "integer", VDD, {"up": CURRENT, "down": CURRENT}, 0.0)
 
 
 # the short runs' deck
@@ -328,3 +340,27 @@ def test_bench_catches_a_reversed_probe(balance_bench):
     state = {"band": 3, "vctrl": 0.91, "pole": 1.02, "offset": -30e-12}
     loop.static_phase_error(setup, "integer", state, None, {"up": CURRENT, "down": CURRENT}, figures, notes, "x")
     assert "static_phase_error_ps" not in figures
+
+
+@pytest.mark.parametrize("pump, locked", [(True, 1), (False, 0)])
+def test_whole_run_locks_only_with_its_integral_path(balance_bench, pump, locked):
+    setup, _ = balance_bench
+    figures, notes = {"locked": 1}, []
+    loop.whole_run_charges(setup, "integer", {"band": 3, "vctrl": 0.9, "pole": 1.0}, whole_table(pump=pump, cycles=60, skew=-41e-12),
+                           {"up": CURRENT, "down": CURRENT}, figures, notes)
+    assert figures["static_phase_offset_ps"] == pytest.approx(-41, abs=0.5)
+    assert figures["locked"] == locked
+
+
+def test_two_run_form_starts_from_the_settling_run(balance_bench):
+    setup, _ = balance_bench
+    table = whole_table(cycles=60, skew=-41e-12)
+    names = ["time"] + [name for name in table if name != "time"]
+    rows = np.column_stack([table[name] for name in names])
+    (setup.folder / "settling.txt").write_text(" ".join(names) + "\n" + "\n".join(
+        " ".join(f"{value:.15e}" for value in row) for row in rows) + "\n")
+    end = {"band": 3, "vctrl": 0.9, "pole": 1.0, "bias_filter": {"xvco.nbias_filtered": 0.85}}
+    figures, notes = {"locked": 1}, []
+    loop.two_run_charges(setup, "integer", end, {"up": CURRENT, "down": CURRENT}, figures, notes)
+    assert figures["static_phase_offset_ps"] == pytest.approx(-41, abs=0.5)
+    assert figures["locked"] == 1
