@@ -398,6 +398,13 @@ def integral_path(table, mode, vdd, pump, offset):
     untaken = measure.pump_charge(errors[whole], pump["up"], pump["down"])
     figures = {"integral_charge_fc": measured * 1e15, "integral_predicted_fc": predicted * 1e15,
                "integral_predicted_from_zero_fc": untaken * 1e15}
+
+    # Print the same up to the end of the step's pull-in, where the predicted charge peaks
+    per_cycle = [measure.pump_charge([error - offset], pump["up"], pump["down"]) for error in errors[whole]]
+    peak = int(np.argmax(np.cumsum(per_cycle)))
+    figures["integral_step_charge_fc"] = measure.charge(time, table["i(v.xcore.vc1)"], time[0],
+                                                        stamps[whole][peak] + period / 2) * 1e15
+    figures["integral_step_predicted_fc"] = float(np.sum(per_cycle[:peak + 1])) * 1e15
     return figures, measure.correction_matches(measured, predicted)
 
 
