@@ -16,7 +16,8 @@ F_REF = 50e6
 # 801 (integer) and 1,040 (fractional) CPU s per simulated us with six loop benches on eight
 # cores, and up to 2,400 with eleven simulations. The runs therefore stop at 1.2 us: the integer
 # loop locked at 0.50 to 0.56 us at every corner, and the lock criterion's 20 held cycles end by
-# 0.95 us. The static phase error is printed only where the run has settled.
+# 0.95 us. The static phase error therefore comes from short runs from the end state, by charge
+# balance, not from the run's own last cycles.
 MODES = {
     "integer": {"title": "integer N = 12", "n_int": 12, "frac": 0, "f_ref": F_REF, "stop": 1.2e-6},
     "fractional": {"title": "fractional N = 10.08", "n_int": 10, "frac": 5243, "f_ref": F_REF, "stop": 1.2e-6},
