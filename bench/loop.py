@@ -19,11 +19,15 @@ PHASE_LIMIT = 0.5e-9
 FREQUENCY_LIMIT = 1e-3
 HOLD_CYCLES = 20
 SETTLED_CYCLES = 20
-SETTLED_DRIFT = 5e-12
 SHORT_OFFSET = 0.3e-9
 SHORT_CYCLES = 10
 SHORT_RELTOL = 1e-4
 QUIET_STOP = 80e-9
+BALANCE_SHIFTS = (-100e-12, 0.0, 100e-12)
+BALANCE_CYCLES = 6
+BALANCE_DROPPED = 2
+# Sign-off runs the three balance runs at once; a run by hand may ask for fewer
+BALANCE_RUNS = 3
 
 # Benches that build the model loop for step_error_pct. Only the integer one is judged (the
 # model_agreement row); the fractional one is printed as the record of the modulator's case.
@@ -138,11 +142,6 @@ def judge(mode, reference, divider, output, ratios, codes=None):
     aligned_frequency = measure.on_reference(reference, windows, frequency_errors)
     index = measure.lock_index(aligned_phase, aligned_frequency, PHASE_LIMIT, FREQUENCY_LIMIT, hold=HOLD_CYCLES)
 
-    # Judge settling on the cycles that have a divider edge at the end of the run
-    paired = np.flatnonzero(np.isfinite(aligned_phase))
-    tail = aligned_phase[:paired[-1] + 1]
-    static, reason = measure.settled_static_phase_error(tail, SETTLED_CYCLES, SETTLED_DRIFT)
-
     figures = {"locked": 0 if index is None else 1, "first_phase_error_ps": errors[0] * 1e12}
     notes = []
 
@@ -161,10 +160,6 @@ def judge(mode, reference, divider, output, ratios, codes=None):
         correction = -np.asarray(codes, dtype=float)[np.clip(edge_index, 0, len(codes) - 1)]
         for lag, value in measure.lag_correlations(correction[kept], errors[kept]).items():
             figures[f"cancel_corr_{'m1' if lag < 0 else 'p1' if lag > 0 else '0'}"] = value
-    if static is None:
-        notes.append(f"no static_phase_error_ps: {reason}")
-    else:
-        figures["static_phase_error_ps"] = static * 1e12
     if index is not None:
         figures["lock_time_us"] = reference[index] * 1e6
 
@@ -223,7 +218,7 @@ def whole_run(setup, mode, point, plot_path):
     """The whole transistor loop from the preset, with a 2 ns phase step."""
     deck = LoopDeck(setup, mode, point)
     first_edge, frequency = quiet_run(setup, deck)
-    table, (model_loop, _, _) = long_run(setup, mode, point, deck, "loop", first_edge, pump_and_c1=False)
+    table, (model_loop, pump, _) = long_run(setup, mode, point, deck, "loop", first_edge)
     print(f"cpu_s_per_us = {spice.cpu_seconds(table.log) / (MODES[mode]['stop'] * 1e6):.1f}", flush=True)
 
     figures, notes, trace = judge_run(mode, table, setup.vdd)
@@ -240,6 +235,7 @@ def whole_run(setup, mode, point, plot_path):
                  f"initial frequency error, which comes from the same deck run with the reference copying div_out")
     for path in filter(None, (setup.folder / "lock.png", plot_path)):
         plot(path, mode, table, trace, f"transistor loop, {setup.corner}", figures.get("lock_time_us"))
+    whole_run_charges(setup, mode, point, table, pump, figures, notes)
     return figures, notes
 
 
@@ -329,7 +325,8 @@ def two_run(setup, mode, point):
     figures["short_lead_miscounts"], figures["short_lag_miscounts"] = lead[0], lag[0]
     settled = figures["locked"]
     figures["locked"] = int(settled == 1 and passed)
-    notes.append(f"figures at {setup.corner} come from the two-run form: lock, lock time, static phase error and "
+    two_run_charges(setup, mode, end, pump, figures, notes)
+    notes.append(f"figures at {setup.corner} come from the two-run form: lock, lock time and "
                  f"the model's agreement from the settling run on the behavioural oscillator and dividers fitted "
                  f"here (locked {settled}); "
                  f"the short-run figures from {SHORT_CYCLES} reference cycles on transistors from its end state with "
@@ -337,6 +334,162 @@ def two_run(setup, mode, point):
                  f"DN {pump['down'] * 1e6:.2f} uA and C1 {c1 * 1e12:.2f} pF measured here; the initial frequency "
                  f"error from the settling deck run from the preset with the reference copying div_out")
     return figures, notes
+
+
+def settled_state(table, mode, vdd, bias_filter=True):
+    """The end of a loop run as a starting point: vctrl, the pole node and (on transistors) the
+    oscillator's bias filter mid-way through the last reference cycle, and the mean phase error
+    (div_out less ref_in) of the last SETTLED_CYCLES cycles."""
+    period = 1 / MODES[mode]["f_ref"]
+    reference, divider, _ = edges(table, vdd)
+    _, errors = measure.phase_errors(reference, divider, period)
+    if errors.size < SETTLED_CYCLES:
+        raise measure.MeasureError(f"{errors.size} phase errors, {SETTLED_CYCLES} needed for the settled offset")
+    middle = reference[-1] - period / 2
+    time = table["time"]
+    state = {"vctrl": float(np.interp(middle, time, table["v(xcore.vctrl)"])),
+             "pole": float(np.interp(middle, time, table["v(xcore.idamp)"])),
+             "offset": float(np.mean(errors[-SETTLED_CYCLES:]))}
+    if bias_filter:
+        state["bias_filter"] = {node: float(np.interp(middle, time, table[f"v(xcore.{node})"]))
+                                for node in LoopDeck.BIAS_FILTER}
+    return state
+
+
+def balance_run(setup, deck, first_edge, lead, name):
+    """BALANCE_CYCLES reference cycles on transistors with the reference `lead` ahead of the first
+    div_out edge: (phase errors, charges into C1, charges out of the damping DAC) of the cycles
+    after the first BALANCE_DROPPED, each charge over a reference period centred on its edge, and
+    the run's CPU seconds."""
+    period = 1 / MODES[deck.mode]["f_ref"]
+    delay = reference_delay(first_edge, lead)
+    last_edge = delay + LoopDeck.REFERENCE_EDGE_TO_MIDPOINT + (BALANCE_CYCLES - 1) * period
+    table = run_table(setup.subfolder(name), name,
+                      deck.text(delay, last_edge + period / 2 + 1e-9, record=f"{name}.txt"))
+    reference, divider, output = edges(table, setup.vdd)
+    if reference.size != BALANCE_CYCLES:
+        raise measure.MeasureError(f"{name}: {reference.size} reference edges, {BALANCE_CYCLES} expected")
+
+    # Check the divider's count on every whole cycle
+    counts = measure.divider_counts(output, divider)
+    expected = presented(table, divider, setup.vdd)
+    if len(counts) < 2 or measure.count_errors(counts[1:], expected[1:], latency_search=False):
+        raise measure.MeasureError(f"{name}: the divider counted {list(counts)}, presented {list(expected)}")
+
+    # Pair every kept reference edge with its divider edge
+    stamps, errors = measure.phase_errors(reference, divider, period)
+    kept = np.isin(stamps, reference[BALANCE_DROPPED:])
+    if np.count_nonzero(kept) != BALANCE_CYCLES - BALANCE_DROPPED:
+        raise measure.MeasureError(f"{name}: {np.count_nonzero(kept)} kept reference edges have a divider edge, "
+                                   f"{BALANCE_CYCLES - BALANCE_DROPPED} expected")
+    time = table["time"]
+    stamps, errors = stamps[kept], errors[kept]
+    charges = measure.period_charges(time, table["i(v.xcore.vc1)"], stamps, period)
+    damping = measure.period_charges(time, table["i(v.xcore.vdamp)"], stamps, period)
+    print(f"{name} ({spice.cpu_seconds(table.log):.0f} CPU s): phase errors (ps) {np.round(errors * 1e12, 1).tolist()}, "
+          f"charge into C1 (fC) "
+          f"{np.round(charges * 1e15, 2).tolist()}, damping DAC (fC) {np.round(damping * 1e15, 2).tolist()}\n",
+          end="", flush=True)
+    return errors, charges, damping, [spice.cpu_seconds(table.log)]
+
+
+def static_phase_error(setup, mode, state, bias_filter, pump, figures, notes, source):
+    """Static phase error by charge balance: three short transistor runs from the settled state with
+    the reference shifted by BALANCE_SHIFTS from the settled offset, and each kept cycle's charge
+    into C1 fitted against its phase error."""
+    folder = setup.subfolder("balance")
+    deck = LoopDeck(folder, mode, state, reltol=SHORT_RELTOL, bias_filter=bias_filter)
+    first_edge, _ = quiet_run(folder, deck)
+
+    # Run the three shifts side by side, each in its own folder
+    runs = [(state["offset"] + shift, f"balance_{'m' if shift < 0 else 'p'}{abs(shift) * 1e12:.0f}")
+            for shift in BALANCE_SHIFTS]
+    with ThreadPoolExecutor(max_workers=BALANCE_RUNS) as pool:
+        results = list(pool.map(lambda run: balance_run(folder, deck, first_edge, *run), runs))
+    errors, charges, damping, seconds = (np.concatenate(parts) for parts in zip(*results))
+    seconds = float(np.sum(seconds)) + spice.cpu_seconds((folder.folder / "first_edge.log").read_text())
+    print(f"charge balance runs: {seconds:.0f} CPU s with the quiet run\n", end="", flush=True)
+
+    # Fit against the mean of the two pump currents
+    current = (pump["up"] + pump["down"]) / 2
+    try:
+        fit = measure.charge_balance(errors, charges, current)
+    except measure.MeasureError as error:
+        notes.append(f"no static_phase_error_ps: {error}")
+        return None
+    figures["static_phase_error_ps"] = abs(fit["offset"]) * 1e12
+    figures["static_phase_offset_ps"] = fit["offset"] * 1e12
+    figures["balance_gain_ua"] = fit["gain"] * 1e6
+    figures["balance_gain_to_pump"] = fit["gain"] / current
+    figures["damp_charge_per_cycle_fc"] = float(np.mean(damping)) * 1e15
+    notes.append(f"static phase error at {setup.corner} by charge balance: three runs of {BALANCE_CYCLES} "
+                 f"reference cycles on transistors from {source}, the reference "
+                 f"{', '.join(f'{shift * 1e12:+.0f}' for shift in BALANCE_SHIFTS)} ps from its settled "
+                 f"offset of {state['offset'] * 1e12:+.1f} ps, first {BALANCE_DROPPED} cycles of each dropped; "
+                 f"G {fit['gain'] * 1e6:.3f} uA (standard error {fit['gain_error'] * 1e6:.3f} uA) against "
+                 f"UP {pump['up'] * 1e6:.3f} uA and DN {pump['down'] * 1e6:.3f} uA measured here; the damping "
+                 f"DAC's net charge per cycle over the same cycles, "
+                 f"{figures['damp_charge_per_cycle_fc']:+.3f} fC, is printed only")
+    return fit["offset"]
+
+
+def integral_path(table, mode, vdd, pump, offset):
+    """(figures, matched) of the whole run's integral path: C1's charge through its probe from the
+    run's start to the end of its last whole cycle against the charge that the measured pump
+    currents predict from the phase errors of the same cycles, taken from the static phase error
+    `offset`, where the pump's net charge vanishes."""
+    period = 1 / MODES[mode]["f_ref"]
+    reference, divider, _ = edges(table, vdd)
+    stamps, errors = measure.phase_errors(reference, divider, period)
+    time = table["time"]
+
+    # Take the run from its start to half a period after the last whole cycle
+    whole = stamps + period / 2 <= time[-1]
+    stop = stamps[whole][-1] + period / 2
+    measured = measure.charge(time, table["i(v.xcore.vc1)"], time[0], stop)
+    predicted = measure.pump_charge(errors[whole] - offset, pump["up"], pump["down"])
+    untaken = measure.pump_charge(errors[whole], pump["up"], pump["down"])
+    figures = {"integral_charge_fc": measured * 1e15, "integral_predicted_fc": predicted * 1e15,
+               "integral_predicted_from_zero_fc": untaken * 1e15}
+
+    # Print the same up to the end of the step's pull-in, where the predicted charge peaks
+    per_cycle = [measure.pump_charge([error - offset], pump["up"], pump["down"]) for error in errors[whole]]
+    peak = int(np.argmax(np.cumsum(per_cycle)))
+    figures["integral_step_charge_fc"] = measure.charge(time, table["i(v.xcore.vc1)"], time[0],
+                                                        stamps[whole][peak] + period / 2) * 1e15
+    figures["integral_step_predicted_fc"] = float(np.sum(per_cycle[:peak + 1])) * 1e15
+    return figures, measure.correction_matches(measured, predicted)
+
+
+def whole_run_charges(setup, mode, point, table, pump, figures, notes):
+    """The whole run's charge checks: the static phase error from the run's end, then the integral
+    path, which `locked` needs. A settled loop still reads the static phase error at the detector,
+    so the phase errors predict the pump's charge only once taken from it."""
+    state = dict(point, **settled_state(table, mode, setup.vdd))
+    offset = static_phase_error(setup, mode, state, state["bias_filter"], pump, figures, notes,
+                                "the end of the whole run, its bias filter included")
+    try:
+        if offset is None:
+            raise measure.MeasureError("the charge balance gave no static phase error to take the phase errors from")
+        integral, matched = integral_path(table, mode, setup.vdd, pump, offset)
+    except measure.MeasureError as error:
+        integral, matched = {}, False
+        notes.append(f"not locked: the integral path could not be judged ({error})")
+    figures.update(integral)
+    figures["locked"] = int(figures["locked"] == 1 and matched)
+    if integral and not matched:
+        notes.append(f"not locked: C1 took {integral['integral_charge_fc']:.1f} fC over the run against "
+                     f"{integral['integral_predicted_fc']:.1f} fC from its phase errors")
+
+
+def two_run_charges(setup, mode, end, pump, figures, notes):
+    """The static phase error from the settling run's end. The behavioural oscillator has no bias
+    filter, so the filter starts from the tuning point's late window, where the fitted model's
+    frequency was taken."""
+    table = measure.read_table(setup.folder / "settling.txt", repeated_times="keep_last")
+    state = dict(end, offset=settled_state(table, mode, setup.vdd, bias_filter=False)["offset"])
+    static_phase_error(setup, mode, state, end["bias_filter"], pump, figures, notes,
+                       "the settling run's end, the bias filter from the tuning point")
 
 
 def n_ratio_of(mode):
@@ -379,13 +532,17 @@ def plot(path, mode, table, trace, source, lock_time_us=None):
 
 def main():
     spice.report_cpu_at_exit()
+    global BALANCE_RUNS
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("--out", default=None, help="run folder outside sign-off")
     parser.add_argument("--corner", default=TYPICAL)
     parser.add_argument("--plot", default=None)
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop at any corner")
+    parser.add_argument("--balance-runs", type=int, default=BALANCE_RUNS, choices=(1, 2, 3),
+                        help="charge-balance runs at once")
     args = parser.parse_args()
+    BALANCE_RUNS = args.balance_runs
 
     setup = spice.Setup.from_environment(args.out or f"build/loop/{args.mode}", args.corner)
     mode = MODES[args.mode]

@@ -53,7 +53,6 @@ def test_integer_lock_window(error, locked):
     reference, divider, output = integer_edges(error)
     figures, _, _ = loop.judge("integer", reference, divider, output, [12] * (CYCLES - 1))
     assert figures["locked"] == locked
-    assert figures["static_phase_error_ps"] == pytest.approx(abs(error) * 1e12, rel=1e-6)
 
 
 def test_integer_lock_time_is_the_first_cycle_inside():
@@ -87,11 +86,10 @@ def test_integer_wrong_frequency_is_not_locked():
     assert figures["locked"] == 0
 
 
-def test_drifting_run_gives_no_static_phase_error():
-    reference, divider, output = integer_edges(0.1e-9 + 0.4e-12 * np.arange(CYCLES))
-    figures, notes, _ = loop.judge("integer", reference, divider, output, [12] * (CYCLES - 1))
+def test_judge_leaves_the_static_phase_error_to_the_charge_balance():
+    reference, divider, output = integer_edges(0.1e-9)
+    figures, _, _ = loop.judge("integer", reference, divider, output, [12] * (CYCLES - 1))
     assert "static_phase_error_ps" not in figures
-    assert any("moved" in note for note in notes)
 
 
 # fractional lock after the modulator's phase
@@ -103,7 +101,6 @@ def test_fractional_lock_after_subtracting_the_modulator():
     figures, _, (_, residual, _, _) = loop.judge("fractional", reference, divider, output, ratios)
     assert figures["locked"] == 1
     assert residual[1:] == pytest.approx(0.2e-9, abs=1e-15)
-    assert figures["static_phase_error_ps"] == pytest.approx(200, rel=1e-6)
 
 
 @pytest.mark.parametrize("offset", [4e-9, -4e-9, 0.6e-9])
@@ -240,7 +237,8 @@ def synthetic_oscillator(centres, gain=2e13, conductance=0.3e-3):
         for band, vctrl, *probe in points:
             drawn = probe[0] if probe else 0.0
             found.append({"f": centres[band] * (1 + 0.4 * (vctrl - 0.9)) + gain * drawn,
-                          "pole": 0.9 - drawn / conductance, "irep": 20e-6, "cpole": 18e-12})
+                          "pole": 0.9 - drawn / conductance, "irep": 20e-6, "cpole": 18e-12,
+                          "bias_filter": {"xvco.nbias_filtered": 0.61, "xvco.nbias_mid": 0.62}})
         return found
     return measure_points, calls
 

@@ -586,39 +586,6 @@ def test_edge_delay_skips_causes_without_a_near_effect():
         measure.edge_delay(causes, effects, 0.2e-9)
 
 
-# static phase error once settled
-
-def test_settled_static_phase_error_reads_the_tail():
-    errors = np.concatenate([np.linspace(2e-9, 0, 60), np.full(40, -30e-12)])
-    value, reason = measure.settled_static_phase_error(errors)
-    assert reason is None
-    assert value == near(30e-12)
-
-
-@pytest.mark.parametrize("slope", [0.3e-12, -0.3e-12])
-def test_settled_static_phase_error_drifting_gives_no_figure(slope):
-    # 0.3 ps a cycle moves the mean 6 ps between the two 20-cycle spans
-    errors = 40e-12 + slope * np.arange(100)
-    value, reason = measure.settled_static_phase_error(errors)
-    assert value is None
-    assert "moved" in reason
-
-
-def test_settled_static_phase_error_just_inside_the_limit():
-    errors = 40e-12 + 0.2e-12 * np.arange(100)
-    value, _ = measure.settled_static_phase_error(errors)
-    assert value == near(40e-12 + 0.2e-12 * 89.5, rel=1e-6)
-
-
-def test_settled_static_phase_error_short_or_unpaired():
-    assert measure.settled_static_phase_error(np.zeros(39))[0] is None
-    errors = np.zeros(60)
-    errors[45] = np.nan
-    assert measure.settled_static_phase_error(errors)[0] is None
-    with pytest.raises(MeasureError):
-        measure.settled_static_phase_error(np.zeros(60), count=0)
-
-
 # modulator phase
 
 def test_sequence_start_skips_the_reset_value():
