@@ -25,8 +25,9 @@ MODE = "fractional"
 CYCLES = 10
 # The reference's first edge meets the first div_out edge, as the settled loop left it
 LEAD = 0.0
-# The first div_out edge comes 3 ns (behavioural) to 7 ns (transistors, tt) into a run
-FIRST_EDGE_STOP = 20e-9
+# The first div_out edge comes about 7 ns into a transistor run, and one whole count after the
+# behavioural divider arms at 2.2 ns, about 24 ns at N = 10
+FIRST_EDGE_STOP = 40e-9
 # The settling run of the two-run form is cut from 1.2 to 0.5 us: with the divider's first ratio
 # taken from its pins, it enters the lock window at 0.32 to 0.36 us at ss and ff, and its slow
 # tail after that moves vctrl by about 0.5 mV every 0.1 us, which the cancel charge does not
