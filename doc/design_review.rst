@@ -7,7 +7,8 @@ row gives the failing case, how bad it is, the fix, and the test or run that cov
 nothing covers a finding yet, the row says so, and the item stands in ``signoff/pending``. The
 review of the first transistor loop added B1 to B10, and a review of the revised plan D1 to D5.
 The review of the calibrated loop and of the cancellation plan added E1 to E14 and G1 to G5, of
-which E1 to E3 and G1 are built so far. The rest come with the issues that build them.
+which E1 to E5, G1 and G4 are built so far, and the review of the cancellation H1 to H14 and
+J1 to J4, of which H6, H7 and J4 are built. The rest come with the changes that build them.
 
 Findings of the first review
 ----------------------------
@@ -345,7 +346,98 @@ Review of the calibrated loop and the cancellation
        at div_out edge k is that of edge k.
      - Logic bench code checks over at least 10,000 edges at N = 6.1, 9.6 and 10.08 with dither
        on and off; ``tests/test_logic.py`` applies a patch that bypasses the extra register and
-       checks that the comparison catches it; the tuning bench's MASH runs print the correlation
-       of each edge's correction with its measured edge error (−0.999 at lag 0 at tt, schematic,
-       commit a1d9fa0); ``loop_frac`` prints the same correlation against the detector's phase
-       error.
+       checks that the comparison catches it; the tuning bench's MASH runs fit each cycle's
+       measured edge error jointly on the codes at lags −1, 0 and +1 (weights 0.005, 1.025 and
+       0.006 at tt, schematic, commit 5631a39; project rows ``code_alignment*``).
+   * - E4
+     - The static phase error printed no figure at any corner: the 1.2 µs runs ended before the
+       mean phase error stopped moving by 5 ps, and the ±0.5 ns lock window would accept 3.3 times
+       the row's limit.
+     - the row had no figure
+     - Charge balance: three six-cycle transistor runs from the settled state with the reference
+       shifted by −100, 0 and +100 ps, each kept cycle's charge into C1 read through a 0 V probe,
+       the fit Q = G · Δt + Q0, and the static phase error −Q0/G. The fit refuses a slope more
+       than 20 % off the pump's current or known to worse than 10 %.
+     - Loop bench ``static_phase_error_ps`` at every corner: 43.0 ps (tt, commit 4d01881),
+       127.7 ps (ss, commit c88dc07), FF_SPE (schematic, extracted pfd_cp);
+       ``tests/test_charge_balance.py``: a known offset, a dead pump and noise alone refused.
+   * - E5
+     - With a dead pump the damping path alone removes the 2 ns step and holds about 20 ps of
+       steady error, inside both lock windows, so the whole typical run never checked the
+       integral path.
+     - a broken pump passed the typical lock rows
+     - C1's charge over the whole run, through the same probe, is held to the charge that the
+       pump currents predict from the run's phase errors within ±20 % plus 5 fC, and ``locked``
+       needs the match. The phase errors are taken from the static phase error, since a settled
+       loop holds that offset at the detector with no net charge.
+     - Loop bench at tt: 115.2 fC against 101.3 fC predicted (commit 4d01881);
+       ``tests/test_charge_balance.py``: the pump charge zeroed, half the pump and a missing probe
+       fail.
+   * - G4
+     - Fitted against the applied reference shift, the charge balance reads about zero whatever
+       the pump does, since the settled state already holds the offset; against the divider edge
+       with a frequency mismatch at the hand-off it puts −81 to −297 ps into the intercept.
+     - misreports the static phase error row
+     - Each kept cycle's charge is fitted against its measured div_out less ref_in time at the
+       detector's pins, never the applied shift.
+     - Loop bench ``balance_gain_to_pump``: 1.046 (tt) and 1.093 (ss);
+       ``tests/test_charge_balance.py``: a loop drifting ±0.3 % in frequency gives the offset
+       within 5 ps, and a phase error doubled, halved or reversed is caught.
+
+Review of the cancellation
+--------------------------
+
+The loop with the cancel cell in it was reviewed by reading the cells, benches, model and RTL,
+and by simulation. Its findings H6, H7 and J4 are built. The range bit, the capture on the
+divider's load signal, the cancel cell's redrawing and the crossings come with later changes, and
+their rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H6
+     - In the two-run form at ss and ff the behavioural mmd's start pulse loaded its register at
+       10 to 40 ps, while the co-simulated modulator's pins read 0000 until about 1.5 ns, so its
+       first cycle counted 12 where 10 was presented and added about 4 ns to the intended 2 ns
+       step. The ripple printed there was the tail of that step.
+     - misreported ripple and lock margin at ss and ff
+     - The behavioural mmd holds its counter until the modulator has left reset (2.2 ns) and
+       takes its first ratio from its pins at the next clk_fb edge. Every loop run counts from its
+       first cycle and is not locked on a miscount. The ripple is taken after the transient's
+       mean path is subtracted, the step error is counted from the step's cycle, and the initial
+       frequency error at ss and ff comes from the settling run's start.
+     - ``loop_frac`` at ss and ff, commit fc04966: 0 miscounts in the settling run and both short
+       runs, first phase error 2002 and 1993 ps, ripple 0.017 and 0.011 % peak;
+       ``tests/test_loop.py``: a first cycle of 12 where 10 is presented fails, and the ripple
+       metric on a decaying tail with a known ripple.
+   * - H7
+     - No loop figure saw the cancel cell. The code's correlation with the raw edge error read
+       −0.998 at a cancellation gain of 1, 0 or 0.5, the fractional lock test passed with the cell
+       off in 77, 94 and 48 % of modulator states, and a miswired cancel instance passed every row.
+     - the cancellation could be dead in the loop while every row passed
+     - A 0 V probe in series with the cancel output in the core. The ``loop_cancel`` bench fits
+       each transistor cycle's cancel charge jointly on the codes at lags −1, 0 and +1 against
+       −c · I_d · T_out/16 and prints the gain, sign and centroid. The planted fault
+       ``cancel_output_open`` leaves the cancel output open in the core.
+     - Project rows ``loop_cancel_gain``, ``loop_cancel_sign``, ``loop_cancel_lag_m1``,
+       ``loop_cancel_lag_p1`` and ``loop_cancel_centroid``: gain 1.033 (tt), 1.073 (ss), 1.014
+       (ff), sign +1, latest centroid 2.32, 2.57 and 2.11 ns (commit cdb7ab5); the fault read gain
+       0 and sign 0 on a patched copy at tt; ``tests/test_code_fit.py`` and
+       ``tests/test_loop_cancel.py``.
+   * - J4
+     - A separate 16-cycle transistor core run at every corner, with a planted fault that reruns
+       it, costs 3.6 to 16 minutes a corner at 669 to 3,026 CPU seconds per simulated µs, on a CI
+       whose clean-clone runs took 4,284 and 7,083 s of their 7,200.
+     - CI could overrun and the work not land
+     - ``loop_cancel`` runs ten transistor cycles a corner from the end of a behavioural
+       settling run, no bench adds a whole loop run, and the cancel deck integrates in the
+       circuit at a coarser step.
+     - ``.ci/run``'s printed length and its CPU table. The bench costs about 27 to 38 CPU minutes
+       a corner as first measured (design note "The in-loop cancel bench costs far more than the
+       plan's five minutes"), well over the plan's 5 minutes.

@@ -196,10 +196,11 @@ reference.
 | Output range covered | 227.8 to 714.8 MHz (tt), 220.2 to 670.9 MHz (ss), 249.6 to 789.6 MHz (ff) | 300 to 600 MHz | `make tuning` at tt (commit 907eabf), `signoff sim signoff/mastip.toml tuning --corner NAME` at ss and ff (commit 46c328f) | schematic |
 | Overlap of adjacent bands, worst pair | 69.7 % (tt), 54.5 % (ss), 78.7 % (ff) | ≥ 10 % | as above | schematic |
 | Divider miscounts | 0 at tt, ss and ff for ratio 4, ratio 15 at the top band and at band 0 and 0.6 V, and MASH N = 6.1 and 7.2 | 0 | as above | schematic, modulator in d_cosim |
-| Cancellation code alignment | correlation of each edge's correction (−c) with its measured edge error −0.999 at lag 0, +0.48 at lag −1 and +0.51 at lag +1 over MASH N = 6.1 and 7.2 (72 edges), where the ratio pins alone give −0.999, +0.48 and +0.51 | none; lag 0 near −1 and lags ±1 as the ratio pins give | `python bench/tuning.py --count mash_6p1 --count mash_7p2`, tt, commit a1d9fa0 | schematic, modulator in d_cosim |
-| Cancel charge per code against I_d · T_out · c/16, worst code at 300 and 600 MHz | 8.22 % (tt), 9.63 % (ss), 8.20 % (ff); mean gain 0.994 / 1.012 at tt; charge at c = 0 under 0.03 % of I_d · T_out | ≤ 10 % | `signoff sim signoff/mastip.toml cancel --corner NAME --samples 0`, commit ae2851d | schematic |
-| Cancel charge per code, mismatch samples | 8.50, 7.29, 10.08 and 9.62 % in four samples at tt | ≤ 10 %, **not met** in one | as above, `--samples 4` at tt | schematic |
-| Cancel charge centroid after div_out's rise | 2.88 ns (tt), 3.01 ns (ss), 2.54 ns (ff) | ≤ 3 ns, **not met** at ss | as above | schematic |
+| Cancellation code alignment | joint least-squares fit of each div_out edge's measured error on the codes at lags −1, 0 and +1 against c/16 output periods, over MASH N = 6.1 and 7.2 (68 edges): weights 0.005, 1.025 and 0.006, where the ratio pins alone give 0.004, 1.025 and 0.007 | lag 0 within 0.9 to 1.1, lags ±1 under a tenth of lag 0's (project rows `code_alignment*`) | `python3 bench/tuning.py --count mash_6p1 --count mash_7p2`, tt, commit 5631a39 | schematic, modulator in d_cosim |
+| Cancel charge per code against I_d · T_out · c/16, worst code at 300 and 600 MHz | 7.91 % (tt), 9.91 % (ss), 9.06 % (ff); mean gain 1.009 / 1.010 at tt; charge at c = 0 under 0.03 % of I_d · T_out | ≤ 10 % | `signoff sim signoff/mastip.toml cancel --corner tt_27C_1v80 --samples 0`, and the same deck at ss and ff through the model bench's wrapper, commit be8eefa, charge integrated in the circuit | schematic |
+| Cancel charge per code, mismatch samples | 33 of 60 samples over 10 %: 6.7 to 18.4 % (tt), 8.3 to 38.1 % (ss), 6.3 to 17.1 % (ff) | ≤ 10 %, **not met** | CI run of commit 869a721, 20 samples a corner, with the deck's former `meas integ` (not run again with the charge integrated in the circuit) | schematic |
+| Cancel charge centroid after div_out's rise | 2.75 ns (tt), 2.99 ns (ss), 2.62 ns (ff) | ≤ 3 ns | as the charge per code, commit be8eefa; the former deck's 3.01 ns at ss was a misreading of `meas integ`, and a run at a fixed 2 ps step gives 2.98 ns | schematic |
+| Cancellation in the loop, each cycle's cancel charge through its probe fitted jointly on the codes at lags −1, 0 and +1 against −c · I_d · T_out/16 | weights at lags −1, 0, +1: 0.017, 1.033, 0.000 (tt), 0.045, 1.073, −0.006 (ss), 0.011, 1.014, −0.000 (ff); sign +1 at every corner; latest centroid after div_out's rise 2.32 ns (tt), 2.57 ns (ss), 2.11 ns (ff) | lag 0 0.9 to 1.1, sign +1, lags ±1 under a tenth of lag 0's, centroid ≤ 3 ns (project rows `loop_cancel_*`) | `python3 bench/loop_cancel.py --corner NAME`, commit cdb7ab5, ten transistor cycles at reltol 1e-4 from a 0.7 µs settling run (at tt and ss the transistor cycles were run again from the settling run's end state) | schematic, extracted pfd_cp, settling run fitted |
 | Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, previous revision (div2 and mmd unchanged), clk_en gate in the path | schematic |
 | Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, previous revision | schematic |
 | UP/DOWN mismatch, 0.6 to 1.2 V | 0.56 % (tt), 0.98 % (ss), 0.60 % (ff) | ≤ 4 % | `pump`, each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml pump -j 3`) | extracted pfd_cp, schematic bias |
@@ -221,9 +222,10 @@ reference.
 | Logic bench | 0 failures in 215 cases | 0 | `python bench/logic.py`, this revision, with this revision's band tables | RTL in Icarus around a Python plant |
 | Reset test | 0 unknown outputs | 0 | `reset`, this revision | RTL in Icarus |
 | Lock, fractional N = 10.08 | locked at tt at 0.35 µs with the cancellation on; eight-cycle ripple in the run's second half 0.036 % peak, 0.020 % rms; correlation of each edge's correction (−c) with the detector's phase error −0.997 at lag 0, +0.61 and +0.60 at lags −1 and +1 | locks and holds | `python3 bench/loop.py fractional`, tt, commit 367ebb3, whole transistor loop of 1.2 µs with the cancel cell of commit 92e9001 and the modulator's code in d_cosim | schematic, extracted pfd_cp |
-| Lock, fractional, two-run form at ss and ff | locked with the cancellation on: settling runs lock at 0.56 µs (ss) and 0.54 µs (ff), eight-cycle ripple in their second half 0.061 % and 0.085 % peak, correlation of the correction with the detector's phase error −0.994 and −0.986 at lag 0; the short transistor runs count right and correct by 95.9 against 92.9 fC predicted (ss) and 75.0 against 72.5 fC (ff) | locks and holds | `python3 bench/loop.py fractional --corner NAME`, commit 367ebb3, with the cancel cell of commit 92e9001 | fitted, extracted pfd_cp |
+| Lock, fractional, two-run form at ss and ff | locked with the cancellation on and the divider's first ratio taken from its pins: settling runs lock at 0.36 µs (ss) and 0.32 µs (ff) with 0 miscounts in every run; eight-cycle ripple in their second half, less the transient's mean path, 0.017 % and 0.011 % peak (0.0079 and 0.0044 % rms); worst eight-cycle error over the last 20 held cycles 0.014 % and 0.017 %, worst residual phase after lock 98 and 178 ps; the short transistor runs correct by 96.1 against 92.8 fC predicted (ss) and 74.8 against 72.3 fC (ff) | locks and holds | `python3 bench/loop.py fractional --corner NAME`, commit fc04966 | fitted, extracted pfd_cp |
 | Lock, integer, two-run form at ss and ff | ss: locked at 0.56 µs, short runs 0 miscounts, charge 102.6 fC against 94.4 fC predicted. ff: locked at 0.52 µs, short runs 0 miscounts, charge 84.9 fC against 73.1 fC | locks and holds | `loop` at ss and ff, commit a4ce9f1 (`signoff sim signoff/mastip.toml loop -j 3`, with `loop_frac` at tt and `model` beside it), judged by the bench's own functions | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp |
-| Lock, integer N = 12, tt | locked at 0.52 µs after the 2 ns step; the mean phase error still moved 64 ps between the last two 20-cycle spans (no static phase error figure) | locks and holds | `loop`, tt, whole transistor loop of 1.2 µs, commit a4ce9f1 (as above), 669 CPU s per µs | schematic, extracted pfd_cp |
+| Lock, integer N = 12, tt | locked at 0.524 µs after the 2 ns step; C1's charge over the run 115.2 fC against 101.3 fC that the pump currents predict from the run's phase errors taken from the static phase error | locks and holds, charge within ±20 % plus 5 fC | `python3 bench/loop.py integer`, tt, commit 4d01881, whole transistor loop of 1.2 µs | schematic, extracted pfd_cp |
+| Static phase error, integer, charge balance | 43.0 ps (tt), 127.7 ps (ss), FF_SPE; fitted slope G 1.046 (tt) and 1.093 (ss) times the pump's mean current; damping DAC's net charge +1.08 fC (tt) and +0.68 fC (ss) a cycle | ≤ 150 ps (≤ 50 ps stretch, **not met** at ss) | `python3 bench/loop.py integer --corner NAME`, commits 4d01881 (tt) and c88dc07 (ss), FF_RUN | schematic, extracted pfd_cp |
 | Power at 600 MHz | 3.77 mW from lock to the end of that run | ≤ 11 mW | as above | schematic, extracted pfd_cp |
 | Model against transistors, 2 ns phase step | 7.5 % (tt, whole transistor loop), 2.7 % (ss, settling run), 2.0 % (ff, settling run) | ≤ 20 % | `loop` at each corner, commit a4ce9f1 (as above) | model against schematic, extracted pfd_cp |
 
@@ -266,16 +268,43 @@ last 20 reference cycles, every phase error at the detector inputs (div_out edge
 edge) is within ±0.5 ns and every eight-cycle average output frequency is within 0.1 % of
 N · 50 MHz. In the fractional setting the modulator's own phase, summed from the ratios presented
 to the divider from its known start, is subtracted first, and the rest is judged at the same
-±0.5 ns. The lock time is the time of that first cycle. The static phase error is read only once
-the run has settled: the mean phase error of the last 20 cycles must differ from that of the 20
-before by under 5 ps, or the bench prints no figure and says why. Power is the mean supply power
-of the core from the lock time to the end.
+±0.5 ns. The lock time is the time of that first cycle. Power is the mean supply power of the core from
+the lock time to the end. Every loop run, whole, settling or short, counts clk_fb between
+div_out edges from the first cycle on and prints its miscounts, and a run whose counts differ from
+the ratios presented is not locked. The ripple is the eight-cycle average over the run's second
+half less its mean path, a least-squares quadratic in time, so the tail of the step's transient
+is not read as ripple.
+
+The static phase error is the phase error at which the pump's net charge into C1 per reference
+cycle is zero, since vctrl stops moving exactly there. The core has 0 V probes in series with
+C1 (`vc1`), with the damping DAC's output (`vdamp`) and with the cancel cell's output
+(`vcancel`). From the settled state at the corner (the end of the whole run at tt, the end of the
+settling run at ss and ff), the integer bench makes three runs of six reference cycles on
+transistors at reltol 1e-4, with vctrl, the pole node and the oscillator's bias filter preset
+and the reference shifted by −100, 0 and +100 ps from the settled phase error, and drops the
+first two cycles of each. For every kept cycle it takes the phase error at the detector's inputs
+and the charge into C1 through `vc1` over the reference period centred on that edge, and fits
+Q = G · Δt + Q0. `static_phase_error_ps` is the magnitude of −Q0/G and `static_phase_offset_ps`
+its sign. No figure is printed unless G is within 20 % of the mean of the pump's UP and DN
+currents measured at the corner and known to 10 %, so a dead pump, or a phase error read at twice
+its size or reversed, fails the row. G is printed beside the pump currents, and the damping DAC's
+net charge per cycle through `vdamp` beside it. At ss and ff the behavioural oscillator has no
+bias filter, so the filter starts from its value in the tuning point's late window.
+
+At tt, `locked` also needs the integral path. C1's charge over the whole run, read through
+`vc1`, must match the charge that the pump currents predict from the run's phase errors, taken
+from the static phase error, within ±20 % plus 5 fC. Taken from zero, the prediction would
+charge every settled cycle with the detector's own offset (design note "Integral path judged
+from phase errors taken from zero").
 
 The same bench then builds the phase-domain model from that corner's measured blocks (pump
 current, C1, the damping DAC's pulse current, the oscillator's gain and the pole node at the
 tuning point) and starts it from the same state. `step_error_pct` is the largest difference
 between the model's and the run's phase-error trajectories after the 2 ns step, as a share of
-the step.
+the step, both counted from the step's own cycle. In the fractional setting the model divides by
+the ratios that the run presented from the step's div_out edge, so the raw phase errors are
+compared, the modulator's included. At ss and ff the initial frequency error comes from the
+settling deck, from the preset.
 
 At ss and ff a whole transistor run would take over the 30 minutes a corner that the
 specification allows, so the two-run form stands in for the loop rows there:
@@ -291,6 +320,29 @@ specification allows, so the two-run form stands in for the loop rows there:
    measured at that corner and the phase errors of the two runs, within ±20 % plus 5 fC.
 
 `locked` at those corners needs all three, and the bench's output says which run made each figure.
+
+The `loop_cancel` bench (`bench/loop_cancel.py`) shows what the cancel cell does inside the loop.
+At each corner it finds the tuning point for N = 10.08 and runs a 0.5 µs settling run on the
+fitted behavioural oscillator and dividers with the 2 ns step and the cancellation on, whose
+counts are checked as in every loop run. It measures the damping DAC's steady current I_d on
+transistors at the end state, then runs ten reference cycles on transistors from that state. A
+burst of twelve clock pulses into the modulator before the first div_out edge runs its start, so
+every cycle carries a live code (design note "Ten transistor cycles from reset carry almost no
+cancel code"). Each cycle's charge through `vcancel` is fitted jointly on the codes presented at
+lags −1, 0 and +1 against −c · I_d · T_out/16, with T_out each cycle's own clk_fb period. MASH
+1-1's edge error is a first difference, so neighbouring codes correlate about −0.5, and a fit at
+lag 0 alone would read a code one edge off as a gain of about −0.5, like a reversed sign. The
+bench prints the three weights, the sign (0 for a weight at lag 0 under 0.5) and the charge's
+centroid after div_out's rise. The project's rows hold the weight at lag 0 to 0.9 to 1.1, the
+plan's ±10 % per code, the lags ±1 to under a tenth of it, the sign to +1 and the centroid to
+3 ns. The planted fault `cancel_output_open` leaves the cancel output open in the core, and the
+gain row catches it.
+
+The tuning bench judges the code's alignment the same way. Each cycle's measured div_out edge
+error in its MASH count cases is fitted on the codes at lags −1, 0 and +1, which gives full weight
+at lag 0 within 10 % of T_out/16 per code step and under a tenth of it at lags ±1 when the code
+meets its own edge. No plain correlation can show that, since each code correlates about +0.5
+with its neighbours' edge errors whatever the cell does.
 
 ## Model bench
 
@@ -434,21 +486,31 @@ table is in, the tuning bench's four band decks and five
 divider count cases, and the logic bench's four Icarus processes. The model bench runs again in
 the faults.
 
-The CI run of commit f6a1aa0 passed in 5,498 s. The cancel bench adds about 3 minutes of one
-thread a run (182 s at tt, commit ae2851d), 66 runs with its 20 mismatch samples a corner and its
-planted fault, and the model bench runs the same deck at each corner, so this revision's CI is
-expected to be about 1,500 s longer. The CI run of commit 8c4df95 took 7,083 s of its 7,200, and a local `.ci/run` of the same commit
-(fresh clone, empty HOME) about 6,540 s, of which the spec phase of `signoff/mastip.toml` took
-5,291 s and its faults 1,064 s. The design note on sign-off's core sharing gives the causes and
-the changes made since. On the machine alone, at tt, the model bench now takes 6.2 minutes (10.9
-in that CI run), the tuning bench 11.0 minutes (18.8), and the logic bench 112 s (282 s at the end
-of that run). No whole `.ci/run` of this revision has been made before its CI, and `.ci/run`
-prints its own length at its end.
+A clean-clone `.ci/run` of commit 869a721 took 4,284 s after its package install on one
+machine and 5,964 s on another, where the spec phase of `signoff/mastip.toml` kept every core busy
+for 5,060 s and its faults took 779 s. The cancel deck was then the largest item: about 5 CPU
+minutes a run at tt, 72 runs with its mismatch samples, its planted fault and the model bench's
+runs of it at each corner and in the pole-capacitor fault. It now integrates its charge in the
+circuit and steps at a 100th of a clk_fb period with trtol 1, and run beside the former deck it
+took 190 against 270 CPU seconds at tt and 233 against 319 at ff (commit be8eefa, design note
+"Cancel bench time and its charge integral"). The loop bench's charge-balance runs add about
+800 to 950 CPU seconds a corner (three six-cycle runs and their quiet run), and `loop_cancel`
+adds a tuning point, a 0.5 µs settling run and ten transistor cycles at every corner, once in the
+spec phase and once in its fault (design note "The in-loop cancel bench costs far more than the
+plan's five minutes").
+
+`.ci/run` ends with a table of the CPU minutes of every bench and fault at each corner
+(`bench/cpu_table.py`). Deck benches print their ngspice process's own CPU time
+(`bench/ngspice_cpu.sh`, called from their `.control` blocks), since ngspice's `rusage` gives
+the wall time as analysis time, and command benches print the CPU time of every simulation they
+ran as `simulation_cpu_s` when they exit. A run folder whose figure is missing or garbled is
+listed as unread, never counted. CI's own length and table are in the closing notes of each
+change, not here, since they move with the machine's load.
 
 Earlier CI runs of commits a9f37a9 and 3deae9f overran their 7,200 s and did not land. Every deck
 with an XSPICE device in it (the modulator's d_cosim and bridges, the behavioural oscillator and
 dividers) had run with ngspice's trtol lowered from 7 to 1, at two to three times the time points
-of the transistor decks, and every deck now keeps trtol at 7 (design note on the XSPICE time
+of the transistor decks, and every such deck now keeps trtol at 7 (design note on the XSPICE time
 step). The pump deck's forced runs, which each of its 60 mismatch samples makes, let the time step
 grow to 0.5 ns between the staircase's edges, where the currents are steady (tt sample 1: 21.8 s
 against 71.5 s, mismatch 0.7231 % against 0.7227 %, commit 08ae756).

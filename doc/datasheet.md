@@ -168,13 +168,14 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | Integrated jitter, worst fractional setting | 300 to 600 MHz, cancellation on | 24.3 ps (ss) | 28.0 ps | 32.3 ps (ff) | ≤ 60 ps (stretch) | model estimate | M |
 | Worst fractional spur | dither off, cancellation on | −42.1 dBc (ff) | −43.6 dBc | −44.2 dBc (ss) | ≤ −35 dBc (stretch) | model | C |
 | Lock time, integer N = 12 | from a 2 ns phase step, preset band and vctrl | 0.52 µs (ff) | 0.52 µs | 0.56 µs (ss) | | schematic, extracted pfd_cp (tt); fitted (ss, ff) | L |
-| Lock, fractional N = 10.08 | cancellation on, from a 2 ns phase step | 0.35 µs (tt) | 0.35 µs | 0.56 µs (ss) | locks and holds | schematic with the extracted pfd_cp (tt); fitted (ss, ff) | C |
-| Static phase error | integer | | no figure | | ≤ 150 ps, **not met** | schematic, extracted pfd_cp | L |
+| Lock, fractional N = 10.08 | cancellation on, from a 2 ns phase step | 0.32 µs (ff) | 0.35 µs | 0.36 µs (ss) | locks and holds | schematic with the extracted pfd_cp (tt); fitted (ss, ff) | C, H |
+| Static phase error | integer, charge balance | 43.0 ps (tt) | 43.0 ps | 127.7 ps (ss) | ≤ 150 ps (FF_DS) | schematic, extracted pfd_cp | S |
 | Model against transistors | 2 ns phase step | 2.0 % (ff) | 7.5 % | 7.5 % (tt) | ≤ 20 % | model against schematic | L |
-| Cancel charge per code | against I_d · T_out · c/16, worst code, 300 and 600 MHz | 8.20 % (ff) | 8.22 % | 9.63 % (ss) | ≤ 10 % | schematic | X |
-| Cancel charge per code, mismatch | worst of four samples at tt | | 7.29 to 10.08 % | | ≤ 10 %, **not met** | schematic | X |
-| Cancel charge centroid after div_out's rise | worst code, 300 and 600 MHz | 2.54 ns (ff) | 2.88 ns | 3.01 ns (ss) | ≤ 3 ns, **not met** at ss | schematic | X |
+| Cancel charge per code | against I_d · T_out · c/16, worst code, 300 and 600 MHz | 7.91 % (tt) | 7.91 % | 9.91 % (ss) | ≤ 10 % | schematic | X |
+| Cancel charge per code, mismatch | worst of 20 samples a corner | 17.1 % (ff) | 18.4 % | 38.1 % (ss) | ≤ 10 %, **not met** | schematic | Y |
+| Cancel charge centroid after div_out's rise | worst code, 300 and 600 MHz | 2.62 ns (ff) | 2.75 ns | 2.99 ns (ss) | ≤ 3 ns | schematic | X |
 | Cancel charge at c = 0 | against I_d · T_out | 0.011 % (ss) | 0.014 % | 0.021 % (ff) | 0.5 % (plan) | schematic | X |
+| Cancellation in the loop | N = 10.08, ten transistor cycles, weight at lag 0 of the joint fit; sign; latest centroid | 1.014 (ff) | 1.033, +1, 2.32 ns | 1.073 (ss) | 0.9 to 1.1, +1, ≤ 3 ns (project rows) | schematic, extracted pfd_cp, settling run fitted | K |
 | Damping DAC, UP against DN charge | 300 ps pulses | −0.96 % (ss) | −0.13 % | −0.13 % (tt) | 2 % (plan) | schematic | M |
 | Power of the analog core | 600 MHz, lock to end of run | | 3.77 mW | | ≤ 11 mW with the logic | schematic, extracted pfd_cp | L |
 | Power of the control logic | 504 MHz lock case, typical Liberty, cancel_en set | | 1.267 mW | | ≤ 1 mW, **not met** | flow | F |
@@ -186,7 +187,11 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | P | `signoff sim signoff/mastip.toml pump -j 3`, commit a4ce9f1 (the pfd_cp of this revision); the 20 samples in the same run |
 | M | `signoff sim signoff/mastip.toml model -j 3`, commit a4ce9f1 |
 | C | `signoff sim signoff/mastip.toml model --corner NAME`, one corner a run, commit c92c3c6 (cancel cell of commit 92e9001, gain 0.997 and 0.992, centroid 2.56 and 1.73 ns at 300 and 600 MHz at tt); `python3 bench/loop.py fractional --corner NAME`, commit 367ebb3: the whole transistor loop of 1.2 µs at tt and the two-run form at ss and ff, with the cancel cell and the modulator's code in d_cosim |
-| X | `signoff sim signoff/mastip.toml cancel --corner NAME --samples 0`, and `--samples 4` at tt, commit ae2851d |
+| X | `signoff sim signoff/mastip.toml cancel --corner tt_27C_1v80 --samples 0`, and the same deck at ss and ff through the model bench's wrapper, commit be8eefa, with the charge integrated in the circuit |
+| Y | the CI run of commit 869a721, 20 mismatch samples a corner, with the cancel deck's former `meas integ` |
+| S | `python3 bench/loop.py integer` at tt (commit 4d01881, with the runs of commits c88dc07 and a47d615 where their decks were the same) and `--corner ss_125C_1v71` (commit c88dc07), FF_KEY |
+| H | `python3 bench/loop.py fractional --corner NAME`, commit fc04966, two-run form with the divider's first ratio taken from its pins |
+| K | `python3 bench/loop_cancel.py --corner NAME`, commit cdb7ab5, ten transistor cycles at reltol 1e-4 from a 0.7 µs settling run |
 | L | `signoff sim signoff/mastip.toml loop -j 3` and `loop_frac`, commit a4ce9f1: whole transistor loops of 1.2 µs at tt, two-run form at ss and ff |
 | F | `python3 bench/flow.py` with NUM_CORES=1, commit 31a5610, with the cancellation code registers in the logic (1.228 mW without them, commit 9576d2e) |
 | B | `signoff sim signoff/mastip.toml bias_startup -j 6`, commit 7e0a983 |
@@ -362,10 +367,9 @@ These figures miss the specification's limits or the plan's budgets today. Each 
 
 | Row | Best figure | Limit | Cause |
 |---|---|---|---|
-| Static phase error | no figure | ≤ 150 ps | the loop runs stop before the phase step has settled to 5 ps |
+| Static phase error, stretch | 127.7 ps at ss (charge balance, schematic, commit c88dc07) | ≤ 50 ps (stretch) | not traced; the behavioural settling run implies about 20 ps, so the transistor divider and detector at 125 °C and 1.71 V set it |
 | Logic power | 1.267 mW (flow, with cancel_en set) | ≤ 1 mW | the modulator, the div_out cycle counter and its Gray copy, the window timer and the read port run in lock, with their clock trees |
-| Cancel charge per code, mismatch | 10.08 % in one of four samples at tt (schematic, commit ae2851d) | ≤ 10 % | a split between the source and sink arrays, a few percent each way, not traced |
-| Cancel charge centroid | 3.01 ns (ss, schematic, commit ae2851d) | ≤ 3 ns | the delay from div_out through the code register and the matched switch delays |
+| Cancel charge per code, mismatch | 33 of 60 samples over 10 %, worst 38.1 % at ss (CI run of commit 869a721) | ≤ 10 % | the code register settles after the window opens, so a source code after a sink code loses part of its window to the wrong array |
 | Cancel cell power | 77 to 135 µW (schematic, commit ae2851d) | 50 µW (plan) | standing current of about 36 µW, and the window flop at the clk_fb rate |
 | Range at ss, −40 °C, 1.71 V | top band 530.9 MHz | ≥ 600 MHz | the ring's current falls and its inverters slow down at cold |
 | Range at ff, 125 °C, 1.71 V | band 0 from 359.5 MHz | ≤ 300 MHz | the bias current and the fixed pole current double from cold to hot |
