@@ -530,6 +530,14 @@ def plot(path, mode, table, trace, source, lock_time_us=None):
     figure.savefig(path, dpi=80)
 
 
+def report(figures, notes):
+    """Print the notes, then every figure as name = value for sign-off."""
+    for note in notes:
+        print(f"note: {note}", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     spice.report_cpu_at_exit()
     global BALANCE_RUNS
@@ -563,10 +571,7 @@ def main():
     figures["band"] = point["band"]
     figures["vctrl_preset_v"] = point["vctrl"]
     figures["preset_freq_error_pct"] = point["initial_freq_error"] * 100
-    for note in notes:
-        print(f"note: {note}", flush=True)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures, notes)
     return 0
 
 

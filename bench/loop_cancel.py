@@ -289,10 +289,7 @@ def main():
                  f"from the end state of a {args.settle_us:.2f} us settling run on the behavioural oscillator "
                  f"and dividers fitted here, with I_d the damping DAC's steady current at code {DAMP_CODE} "
                  f"measured here on transistors")
-    for note in notes:
-        print(f"note: {note}", flush=True)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    loop.report(figures, notes)
     return 0
 
 
