@@ -235,7 +235,9 @@ def whole_run(setup, mode, point, plot_path):
                  f"initial frequency error, which comes from the same deck run with the reference copying div_out")
     for path in filter(None, (setup.folder / "lock.png", plot_path)):
         plot(path, mode, table, trace, f"transistor loop, {setup.corner}", figures.get("lock_time_us"))
-    whole_run_charges(setup, mode, point, table, pump, figures, notes)
+    # Judge the static phase error and the integral path in the integer setting, as the rows ask
+    if not MODES[mode]["frac"]:
+        whole_run_charges(setup, mode, point, table, pump, figures, notes)
     return figures, notes
 
 
@@ -325,7 +327,8 @@ def two_run(setup, mode, point):
     figures["short_lead_miscounts"], figures["short_lag_miscounts"] = lead[0], lag[0]
     settled = figures["locked"]
     figures["locked"] = int(settled == 1 and passed)
-    two_run_charges(setup, mode, end, pump, figures, notes)
+    if not MODES[mode]["frac"]:
+        two_run_charges(setup, mode, end, pump, figures, notes)
     notes.append(f"figures at {setup.corner} come from the two-run form: lock, lock time and "
                  f"the model's agreement from the settling run on the behavioural oscillator and dividers fitted "
                  f"here (locked {settled}); "

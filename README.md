@@ -291,7 +291,7 @@ its size or reversed, fails the row. G is printed beside the pump currents, and 
 net charge per cycle through `vdamp` beside it. At ss and ff the behavioural oscillator has no
 bias filter, so the filter starts from its value in the tuning point's late window.
 
-At tt, `locked` also needs the integral path. C1's charge over the whole run, read through
+At tt the integer bench's `locked` also needs the integral path. C1's charge over the whole run, read through
 `vc1`, must match the charge that the pump currents predict from the run's phase errors, taken
 from the static phase error, within ±20 % plus 5 fC. Taken from zero, the prediction would
 charge every settled cycle with the detector's own offset (design note "Integral path judged
