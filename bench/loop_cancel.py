@@ -62,10 +62,8 @@ def burst_wave(vdd, start=BURST_START, period=BURST_PERIOD, pulses=BURST_PULSES)
 
 
 class CancelDeck(LoopDeck):
-    """The loop deck with the currents through the cancel cell's and the damping DAC's probes,
-    and the modulator's start run on a clock burst before the first div_out edge."""
+    """The loop deck with the modulator's start run on a clock burst before the first div_out edge."""
 
-    RECORDED = LoopDeck.RECORDED + " i(v.xcore.vcancel) i(v.xcore.vdamp)"
     CLOCK_INPUT = "abridge_in [div_out reset_a one_a 0]"
 
     def ratio_logic(self):

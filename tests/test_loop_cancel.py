@@ -155,3 +155,9 @@ def test_burst_clocks_the_modulator_before_the_first_edge():
     rises = sum(1 for low, high in zip(levels, levels[1:]) if low < VDD / 2 <= high)
     assert rises == loop_cancel.BURST_PULSES
     assert times[-1] < 5e-9 and times[1] > 1.02e-9
+
+
+def test_cancel_deck_records_each_vector_once():
+    names = loop_cancel.CancelDeck.RECORDED.split()
+    assert len(names) == len(set(names))
+    assert "i(v.xcore.vcancel)" in names
