@@ -426,9 +426,9 @@ their rows stand in ``signoff/pending``.
        −c · I_d · T_out/16 and prints the gain, sign and centroid. The planted fault
        ``cancel_output_open`` leaves the cancel output open in the core.
      - Project rows ``loop_cancel_gain``, ``loop_cancel_sign``, ``loop_cancel_lag_m1``,
-       ``loop_cancel_lag_p1`` and ``loop_cancel_centroid``: gain 1.033 (tt), 1.073 (ss), 1.014
-       (ff), sign +1, latest centroid 2.32, 2.57 and 2.11 ns (commit cdb7ab5); the fault read gain
-       0 and sign 0 on a patched copy at tt; ``tests/test_code_fit.py`` and
+       ``loop_cancel_lag_p1`` and ``loop_cancel_centroid``: gain 1.031 (tt), 1.073 (ss), 1.014
+       (ff), sign +1, latest centroid 2.25, 2.53 and 2.11 ns (commit a469de2 at tt and ss, cdb7ab5
+       at ff); the fault read gain 0 and sign 0 on a patched copy at tt; ``tests/test_code_fit.py`` and
        ``tests/test_loop_cancel.py``.
    * - J4
      - A separate 16-cycle transistor core run at every corner, with a planted fault that reruns
@@ -438,6 +438,7 @@ their rows stand in ``signoff/pending``.
      - ``loop_cancel`` runs ten transistor cycles a corner from the end of a behavioural
        settling run, no bench adds a whole loop run, and the cancel deck integrates in the
        circuit at a coarser step.
-     - ``.ci/run``'s printed length and its CPU table. The bench costs about 27 to 38 CPU minutes
-       a corner as first measured (design note "The in-loop cancel bench costs far more than the
-       plan's five minutes"), well over the plan's 5 minutes.
+     - ``.ci/run``'s printed length and its CPU table. The bench cost 27 to 38 CPU minutes a
+       corner as first built, and 16 to 17 with a 0.5 µs settling run and its cycles at the usual
+       reltol (978 and 1,036 CPU s at ss and tt, commit a469de2), still well over the plan's 5 minutes
+       (design note "The in-loop cancel bench costs far more than the plan's five minutes").

@@ -200,7 +200,7 @@ reference.
 | Cancel charge per code against I_d · T_out · c/16, worst code at 300 and 600 MHz | 7.91 % (tt), 9.91 % (ss), 9.06 % (ff); mean gain 1.009 / 1.010 at tt; charge at c = 0 under 0.03 % of I_d · T_out | ≤ 10 % | `signoff sim signoff/mastip.toml cancel --corner tt_27C_1v80 --samples 0`, and the same deck at ss and ff through the model bench's wrapper, commit be8eefa, charge integrated in the circuit | schematic |
 | Cancel charge per code, mismatch samples | 33 of 60 samples over 10 %: 6.7 to 18.4 % (tt), 8.3 to 38.1 % (ss), 6.3 to 17.1 % (ff) | ≤ 10 %, **not met** | CI run of commit 869a721, 20 samples a corner, with the deck's former `meas integ` (not run again with the charge integrated in the circuit) | schematic |
 | Cancel charge centroid after div_out's rise | 2.75 ns (tt), 2.99 ns (ss), 2.62 ns (ff) | ≤ 3 ns | as the charge per code, commit be8eefa; the former deck's 3.01 ns at ss was a misreading of `meas integ`, and a run at a fixed 2 ps step gives 2.98 ns | schematic |
-| Cancellation in the loop, each cycle's cancel charge through its probe fitted jointly on the codes at lags −1, 0 and +1 against −c · I_d · T_out/16 | weights at lags −1, 0, +1: 0.017, 1.033, 0.000 (tt), 0.045, 1.073, −0.006 (ss), 0.011, 1.014, −0.000 (ff); sign +1 at every corner; latest centroid after div_out's rise 2.32 ns (tt), 2.57 ns (ss), 2.11 ns (ff) | lag 0 0.9 to 1.1, sign +1, lags ±1 under a tenth of lag 0's, centroid ≤ 3 ns (project rows `loop_cancel_*`) | `python3 bench/loop_cancel.py --corner NAME`, commit cdb7ab5, ten transistor cycles at reltol 1e-4 from a 0.7 µs settling run (at tt and ss the transistor cycles were run again from the settling run's end state) | schematic, extracted pfd_cp, settling run fitted |
+| Cancellation in the loop, each cycle's cancel charge through its probe fitted jointly on the codes at lags −1, 0 and +1 against −c · I_d · T_out/16 | weights at lags −1, 0, +1: 0.016, 1.031, 0.000 (tt), 0.044, 1.073, −0.005 (ss), 0.011, 1.014, −0.000 (ff); sign +1 at every corner; latest centroid after div_out's rise 2.25 ns (tt), 2.53 ns (ss), 2.11 ns (ff) | lag 0 0.9 to 1.1, sign +1, lags ±1 under a tenth of lag 0's, centroid ≤ 3 ns (project rows `loop_cancel_*`) | `python3 bench/loop_cancel.py --corner NAME`, commit a469de2 at tt and ss (0.5 µs settling run, ten transistor cycles at the usual reltol); ff from commit cdb7ab5 (0.7 µs settling run, cycles at reltol 1e-4) | schematic, extracted pfd_cp, settling run fitted |
 | Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, previous revision (div2 and mmd unchanged), clk_en gate in the path | schematic |
 | Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, previous revision | schematic |
 | UP/DOWN mismatch, 0.6 to 1.2 V | 0.56 % (tt), 0.98 % (ss), 0.60 % (ff) | ≤ 4 % | `pump`, each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml pump -j 3`) | extracted pfd_cp, schematic bias |

@@ -175,7 +175,7 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | Cancel charge per code, mismatch | worst of 20 samples a corner | 17.1 % (ff) | 18.4 % | 38.1 % (ss) | ≤ 10 %, **not met** | schematic | Y |
 | Cancel charge centroid after div_out's rise | worst code, 300 and 600 MHz | 2.62 ns (ff) | 2.75 ns | 2.99 ns (ss) | ≤ 3 ns | schematic | X |
 | Cancel charge at c = 0 | against I_d · T_out | 0.011 % (ss) | 0.014 % | 0.021 % (ff) | 0.5 % (plan) | schematic | X |
-| Cancellation in the loop | N = 10.08, ten transistor cycles, weight at lag 0 of the joint fit; sign; latest centroid | 1.014 (ff) | 1.033, +1, 2.32 ns | 1.073 (ss) | 0.9 to 1.1, +1, ≤ 3 ns (project rows) | schematic, extracted pfd_cp, settling run fitted | K |
+| Cancellation in the loop | N = 10.08, ten transistor cycles, weight at lag 0 of the joint fit; sign; latest centroid | 1.014 (ff) | 1.031, +1, 2.25 ns | 1.073 (ss) | 0.9 to 1.1, +1, ≤ 3 ns (project rows) | schematic, extracted pfd_cp, settling run fitted | K |
 | Damping DAC, UP against DN charge | 300 ps pulses | −0.96 % (ss) | −0.13 % | −0.13 % (tt) | 2 % (plan) | schematic | M |
 | Power of the analog core | 600 MHz, lock to end of run | | 3.77 mW | | ≤ 11 mW with the logic | schematic, extracted pfd_cp | L |
 | Power of the control logic | 504 MHz lock case, typical Liberty, cancel_en set | | 1.267 mW | | ≤ 1 mW, **not met** | flow | F |
@@ -191,7 +191,7 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | Y | the CI run of commit 869a721, 20 mismatch samples a corner, with the cancel deck's former `meas integ` |
 | S | `python3 bench/loop.py integer` at tt (commit 4d01881, with the runs of commits c88dc07 and a47d615 where their decks were the same) and `--corner ss_125C_1v71` (commit c88dc07), FF_KEY |
 | H | `python3 bench/loop.py fractional --corner NAME`, commit fc04966, two-run form with the divider's first ratio taken from its pins |
-| K | `python3 bench/loop_cancel.py --corner NAME`, commit cdb7ab5, ten transistor cycles at reltol 1e-4 from a 0.7 µs settling run |
+| K | `python3 bench/loop_cancel.py --corner NAME`, commit a469de2 at tt and ss (0.5 µs settling run); ff from commit cdb7ab5 (0.7 µs settling run, cycles at reltol 1e-4) |
 | L | `signoff sim signoff/mastip.toml loop -j 3` and `loop_frac`, commit a4ce9f1: whole transistor loops of 1.2 µs at tt, two-run form at ss and ff |
 | F | `python3 bench/flow.py` with NUM_CORES=1, commit 31a5610, with the cancellation code registers in the logic (1.228 mW without them, commit 9576d2e) |
 | B | `signoff sim signoff/mastip.toml bias_startup -j 6`, commit 7e0a983 |

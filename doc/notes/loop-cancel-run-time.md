@@ -20,3 +20,14 @@ at 3 ns (behavioural) and 7 ns (transistors, tt). With that, ss cost 232 + 775 +
 269 + 790 + 27 + 928 s (tuning point, settling, damping DAC, transistor cycles), about 27 and
 34 CPU minutes, with other benches on the machine. The tuning point and the settling run are still two thirds of
 the bench; sharing the tuning point with `loop_frac`, which finds the same one, is not done.
+
+## Second fix
+With the behavioural divider taking its first ratio from its pins, its first div_out edge comes
+one whole count after it arms at 2.2 ns, about 24 ns at N = 10, so the 20 ns first-edge run found
+no edge and the bench stopped. Both first-edge runs now stop at 40 ns. The settling run stops at
+0.5 µs, since with that start it enters the lock window at 0.32 to 0.36 µs at ss and ff, and the
+ten transistor cycles run at the usual reltol, since the cancel charge is read through its own
+probe and not from vctrl. At commit a469de2 the bench cost 248 + 365 + 18 + 405 s at tt and
+235 + 377 + 17 + 350 s at ss (tuning point, settling, damping DAC, transistor cycles), 17 and 16
+CPU minutes, with its figures within 0.002 of the first runs' (gain 1.031 at tt against 1.033,
+1.073 at ss against 1.073).
