@@ -169,7 +169,7 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | Worst fractional spur | dither off, cancellation on | −42.1 dBc (ff) | −43.6 dBc | −44.2 dBc (ss) | ≤ −35 dBc (stretch) | model | C |
 | Lock time, integer N = 12 | from a 2 ns phase step, preset band and vctrl | 0.52 µs (ff) | 0.52 µs | 0.56 µs (ss) | | schematic, extracted pfd_cp (tt); fitted (ss, ff) | L |
 | Lock, fractional N = 10.08 | cancellation on, from a 2 ns phase step | 0.32 µs (ff) | 0.35 µs | 0.36 µs (ss) | locks and holds | schematic with the extracted pfd_cp (tt); fitted (ss, ff) | C, H |
-| Static phase error | integer, charge balance | 43.0 ps (tt) | 43.0 ps | 127.7 ps (ss) | ≤ 150 ps (FF_DS) | schematic, extracted pfd_cp | S |
+| Static phase error | integer, charge balance | 3.0 ps (ff) | 43.0 ps | 127.7 ps (ss) | ≤ 150 ps | schematic, extracted pfd_cp | S |
 | Model against transistors | 2 ns phase step | 2.0 % (ff) | 7.5 % | 7.5 % (tt) | ≤ 20 % | model against schematic | L |
 | Cancel charge per code | against I_d · T_out · c/16, worst code, 300 and 600 MHz | 7.91 % (tt) | 7.91 % | 9.91 % (ss) | ≤ 10 % | schematic | X |
 | Cancel charge per code, mismatch | worst of 20 samples a corner | 17.1 % (ff) | 18.4 % | 38.1 % (ss) | ≤ 10 %, **not met** | schematic | Y |
@@ -189,7 +189,7 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | C | `signoff sim signoff/mastip.toml model --corner NAME`, one corner a run, commit c92c3c6 (cancel cell of commit 92e9001, gain 0.997 and 0.992, centroid 2.56 and 1.73 ns at 300 and 600 MHz at tt); `python3 bench/loop.py fractional --corner NAME`, commit 367ebb3: the whole transistor loop of 1.2 µs at tt and the two-run form at ss and ff, with the cancel cell and the modulator's code in d_cosim |
 | X | `signoff sim signoff/mastip.toml cancel --corner tt_27C_1v80 --samples 0`, and the same deck at ss and ff through the model bench's wrapper, commit be8eefa, with the charge integrated in the circuit |
 | Y | the CI run of commit 869a721, 20 mismatch samples a corner, with the cancel deck's former `meas integ` |
-| S | `python3 bench/loop.py integer` at tt (commit 4d01881, with the runs of commits c88dc07 and a47d615 where their decks were the same) and `--corner ss_125C_1v71` (commit c88dc07), FF_KEY |
+| S | `python3 bench/loop.py integer --corner NAME`, commit 15aeaa2 at tt and ff, commit c88dc07 at ss |
 | H | `python3 bench/loop.py fractional --corner NAME`, commit fc04966, two-run form with the divider's first ratio taken from its pins |
 | K | `python3 bench/loop_cancel.py --corner NAME`, commit a469de2 at tt and ss (0.5 µs settling run); ff from commit cdb7ab5 (0.7 µs settling run, cycles at reltol 1e-4) |
 | L | `signoff sim signoff/mastip.toml loop -j 3` and `loop_frac`, commit a4ce9f1: whole transistor loops of 1.2 µs at tt, two-run form at ss and ff |
