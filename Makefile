@@ -9,7 +9,7 @@ CELLS := bias pfd_cp damp cancel lf vco div2 mmd
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/mastip_mash_cosim.so
 
-.PHONY: all netlist cosim layout layout-plot extract test loop tuning crossings logic reset flow logic-layout hops area programming signoff clean
+.PHONY: all netlist cosim layout layout-plot extract test loop loop-cancel tuning crossings logic reset flow logic-layout hops area programming signoff clean
 
 all: $(VENV)/.installed netlist cosim layout extract
 
@@ -68,6 +68,11 @@ test: all
 loop: all
 	$(PYTHON) bench/loop.py integer --out build/loop/integer --plot doc/plots/lock_integer.png
 	$(PYTHON) bench/loop.py fractional --out build/loop/fractional --plot doc/plots/lock_fractional.png
+
+# Run the in-loop cancellation bench at the three corners, one after the other
+loop-cancel: all
+	for corner in tt_27C_1v80 ss_125C_1v71 ff_m40C_1v89; do \
+	  $(PYTHON) bench/loop_cancel.py --corner $$corner --out build/loop_cancel/$$corner || exit 1; done
 
 # Run the tuning bench at typical, with its plot
 tuning: all

@@ -425,8 +425,8 @@ their rows stand in ``signoff/pending``.
        each transistor cycle's cancel charge jointly on the codes at lags −1, 0 and +1 against
        −c · I_d · T_out/16 and prints the gain, sign and centroid. The planted fault
        ``cancel_output_open`` leaves the cancel output open in the core.
-     - Project rows ``loop_cancel_gain``, ``loop_cancel_sign``, ``loop_cancel_lag_m1``,
-       ``loop_cancel_lag_p1`` and ``loop_cancel_centroid``: gain 1.031 (tt), 1.073 (ss), 1.014
+     - ``make loop-cancel``, outside sign-off in this revision for CI's time (its rows and the
+       fault stand in ``signoff/pending``): gain 1.031 (tt), 1.073 (ss), 1.014
        (ff), sign +1, latest centroid 2.25, 2.53 and 2.11 ns (commit a469de2 at tt and ss, cdb7ab5
        at ff); the fault read gain 0 and sign 0 on a patched copy at tt; ``tests/test_code_fit.py`` and
        ``tests/test_loop_cancel.py``.

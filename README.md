@@ -57,6 +57,7 @@ OPEN means that every failure stands on the pending list, `signoff/pending`.
 |---|---|
 | `make loop` | builds everything and runs the closed loop on transistors at the typical corner, integer (N = 12) and fractional (N = 10.08), writing `doc/plots/lock_integer.png` and `doc/plots/lock_fractional.png` |
 | `make test` | builds everything and runs the unit tests (`python3 -m pytest -q tests`) |
+| `make loop-cancel` | runs the in-loop cancellation bench `bench/loop_cancel.py` at tt, ss and ff, about 17 CPU minutes a corner |
 | `make tuning` | runs the tuning bench at typical and writes `doc/plots/tuning.png` |
 | `make logic`, `make reset` | run the logic bench and the reset test in Icarus |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
@@ -200,7 +201,7 @@ reference.
 | Cancel charge per code against I_d · T_out · c/16, worst code at 300 and 600 MHz | 7.91 % (tt), 9.91 % (ss), 9.06 % (ff); mean gain 1.009 / 1.010 at tt; charge at c = 0 under 0.03 % of I_d · T_out | ≤ 10 % | `signoff sim signoff/mastip.toml cancel --corner tt_27C_1v80 --samples 0`, and the same deck at ss and ff through the model bench's wrapper, commit be8eefa, charge integrated in the circuit | schematic |
 | Cancel charge per code, mismatch samples | 33 of 60 samples over 10 %: 6.7 to 18.4 % (tt), 8.3 to 38.1 % (ss), 6.3 to 17.1 % (ff) | ≤ 10 %, **not met** | CI run of commit 869a721, 20 samples a corner, with the deck's former `meas integ` (not run again with the charge integrated in the circuit) | schematic |
 | Cancel charge centroid after div_out's rise | 2.75 ns (tt), 2.99 ns (ss), 2.62 ns (ff) | ≤ 3 ns | as the charge per code, commit be8eefa; the former deck's 3.01 ns at ss was a misreading of `meas integ`, and a run at a fixed 2 ps step gives 2.98 ns | schematic |
-| Cancellation in the loop, each cycle's cancel charge through its probe fitted jointly on the codes at lags −1, 0 and +1 against −c · I_d · T_out/16 | weights at lags −1, 0, +1: 0.016, 1.031, 0.000 (tt), 0.044, 1.073, −0.005 (ss), 0.011, 1.014, −0.000 (ff); sign +1 at every corner; latest centroid after div_out's rise 2.25 ns (tt), 2.53 ns (ss), 2.11 ns (ff) | lag 0 0.9 to 1.1, sign +1, lags ±1 under a tenth of lag 0's, centroid ≤ 3 ns (project rows `loop_cancel_*`) | `python3 bench/loop_cancel.py --corner NAME`, commit a469de2 at tt and ss (0.5 µs settling run, ten transistor cycles at the usual reltol); ff from commit cdb7ab5 (0.7 µs settling run, cycles at reltol 1e-4) | schematic, extracted pfd_cp, settling run fitted |
+| Cancellation in the loop, each cycle's cancel charge through its probe fitted jointly on the codes at lags −1, 0 and +1 against −c · I_d · T_out/16 | weights at lags −1, 0, +1: 0.016, 1.031, 0.000 (tt), 0.044, 1.073, −0.005 (ss), 0.011, 1.014, −0.000 (ff); sign +1 at every corner; latest centroid after div_out's rise 2.25 ns (tt), 2.53 ns (ss), 2.11 ns (ff) | lag 0 0.9 to 1.1, sign +1, lags ±1 under a tenth of lag 0's, centroid ≤ 3 ns (not in sign-off in this revision) | `python3 bench/loop_cancel.py --corner NAME`, commit a469de2 at tt and ss (0.5 µs settling run, ten transistor cycles at the usual reltol); ff from commit cdb7ab5 (0.7 µs settling run, cycles at reltol 1e-4) | schematic, extracted pfd_cp, settling run fitted |
 | Output duty cycle at 600 MHz | 50.04 % (tt), 49.72 % (ss), 49.82 % (ff) | 48 to 52 % | `divider`, each corner, previous revision (div2 and mmd unchanged), clk_en gate in the path | schematic |
 | Output duty cycle, 20 mismatch samples | 49.35 to 50.92 % (tt), 48.70 to 50.93 % (ss), 49.34 to 50.45 % (ff) | 48 to 52 % | `divider`, 20 samples a corner, previous revision | schematic |
 | UP/DOWN mismatch, 0.6 to 1.2 V | 0.56 % (tt), 0.98 % (ss), 0.60 % (ff) | ≤ 4 % | `pump`, each corner, commit a4ce9f1 (`signoff sim signoff/mastip.toml pump -j 3`) | extracted pfd_cp, schematic bias |
@@ -333,10 +334,12 @@ lags −1, 0 and +1 against −c · I_d · T_out/16, with T_out each cycle's own
 1-1's edge error is a first difference, so neighbouring codes correlate about −0.5, and a fit at
 lag 0 alone would read a code one edge off as a gain of about −0.5, like a reversed sign. The
 bench prints the three weights, the sign (0 for a weight at lag 0 under 0.5) and the charge's
-centroid after div_out's rise. The project's rows hold the weight at lag 0 to 0.9 to 1.1, the
-plan's ±10 % per code, the lags ±1 to under a tenth of it, the sign to +1 and the centroid to
-3 ns. The planted fault `cancel_output_open` leaves the cancel output open in the core, and the
-gain row catches it.
+centroid after div_out's rise. Its limits are the weight at lag 0 within 0.9 to 1.1, the plan's
+±10 % per code, the lags ±1 under a tenth of it, the sign +1 and the centroid within 3 ns. The
+planted fault `tests/faults/cancel_output_open.patch` leaves the cancel output open in the core.
+In this revision the bench, its rows and the fault are not in sign-off, because the bench runs
+last in sign-off's order and a clean-clone `.ci/run` with them was on course to pass CI's
+120 minutes. `make loop-cancel` runs it, and `signoff/pending` says so.
 
 The tuning bench judges the code's alignment the same way. Each cycle's measured div_out edge
 error in its MASH count cases is fitted on the codes at lags −1, 0 and +1, which gives full weight
@@ -494,10 +497,12 @@ runs of it at each corner and in the pole-capacitor fault. It now integrates its
 circuit and steps at a 100th of a clk_fb period with trtol 1, and run beside the former deck it
 took 190 against 270 CPU seconds at tt and 233 against 319 at ff (commit be8eefa, design note
 "Cancel bench time and its charge integral"). The loop bench's charge-balance runs add about
-800 to 950 CPU seconds a corner (three six-cycle runs and their quiet run), and `loop_cancel`
-adds a tuning point, a 0.5 µs settling run and ten transistor cycles at every corner, once in the
-spec phase and once in its fault (design note "The in-loop cancel bench costs far more than the
-plan's five minutes").
+800 to 950 CPU seconds a corner (three six-cycle runs and their quiet run). `loop_cancel` costs
+a tuning point, a 0.5 µs settling run and ten transistor cycles at every corner, 16 to 17 CPU
+minutes, and its fault as much again (design note "The in-loop cancel bench costs far more than
+the plan's five minutes"). A clean-clone `.ci/run` of commit f4ca0a6, which held them, had spent
+about an hour of its 120 minutes before its cancel samples started, and was on course to end
+after its limit, so this revision leaves `loop_cancel` and its fault out of sign-off.
 
 `.ci/run` ends with a table of the CPU minutes of every bench and fault at each corner
 (`bench/cpu_table.py`). Deck benches print their ngspice process's own CPU time

@@ -175,7 +175,7 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | Cancel charge per code, mismatch | worst of 20 samples a corner | 17.1 % (ff) | 18.4 % | 38.1 % (ss) | ≤ 10 %, **not met** | schematic | Y |
 | Cancel charge centroid after div_out's rise | worst code, 300 and 600 MHz | 2.62 ns (ff) | 2.75 ns | 2.99 ns (ss) | ≤ 3 ns | schematic | X |
 | Cancel charge at c = 0 | against I_d · T_out | 0.011 % (ss) | 0.014 % | 0.021 % (ff) | 0.5 % (plan) | schematic | X |
-| Cancellation in the loop | N = 10.08, ten transistor cycles, weight at lag 0 of the joint fit; sign; latest centroid | 1.014 (ff) | 1.031, +1, 2.25 ns | 1.073 (ss) | 0.9 to 1.1, +1, ≤ 3 ns (project rows) | schematic, extracted pfd_cp, settling run fitted | K |
+| Cancellation in the loop | N = 10.08, ten transistor cycles, weight at lag 0 of the joint fit; sign; latest centroid | 1.014 (ff) | 1.031, +1, 2.25 ns | 1.073 (ss) | 0.9 to 1.1, +1, ≤ 3 ns (outside sign-off) | schematic, extracted pfd_cp, settling run fitted | K |
 | Damping DAC, UP against DN charge | 300 ps pulses | −0.96 % (ss) | −0.13 % | −0.13 % (tt) | 2 % (plan) | schematic | M |
 | Power of the analog core | 600 MHz, lock to end of run | | 3.77 mW | | ≤ 11 mW with the logic | schematic, extracted pfd_cp | L |
 | Power of the control logic | 504 MHz lock case, typical Liberty, cancel_en set | | 1.267 mW | | ≤ 1 mW, **not met** | flow | F |
