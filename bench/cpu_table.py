@@ -16,11 +16,19 @@ class Unread(ValueError):
     pass
 
 
+def run_log(folder):
+    """The log of one run: run.log for a deck, command.log for a command bench."""
+    for name in ("run.log", "command.log"):
+        if (folder / name).is_file():
+            return folder / name
+    return folder / "run.log"
+
+
 def run_seconds(log):
     """CPU seconds that a run's log reports: the last simulation_cpu_s line of a command bench,
     else the last ngspice_cpu_s line of a deck."""
     if not log.is_file():
-        raise Unread("no run.log")
+        raise Unread("no run.log or command.log")
     text = log.read_text(errors="replace")
     for name in CPU_LINES:
         lines = re.findall(rf"^{name}\s*=\s*(\S*)\s*$", text, re.MULTILINE)
@@ -60,7 +68,7 @@ def collect(roots):
         name = Path(root).name
         for section, bench, folder in run_folders(root):
             try:
-                seconds = run_seconds(folder / "run.log")
+                seconds = run_seconds(run_log(folder))
             except Unread as reason:
                 unread.append((name, section, bench, folder, str(reason)))
                 continue
