@@ -359,7 +359,7 @@ Review of the calibrated loop and the cancellation
        the fit Q = G · Δt + Q0, and the static phase error −Q0/G. The fit refuses a slope more
        than 20 % off the pump's current or known to worse than 10 %.
      - Loop bench ``static_phase_error_ps`` at every corner: 43.0 ps (tt), 127.7 ps (ss) and
-       3.0 ps (ff), commit 15aeaa2 at tt and ff and c88dc07 at ss (schematic, extracted pfd_cp);
+       3.0 ps (ff), commit 3bbd627 at tt and ff and c88dc07 at ss (schematic, extracted pfd_cp);
        ``tests/test_charge_balance.py``: a known offset, a dead pump and noise alone refused.
    * - E5
      - With a dead pump the damping path alone removes the 2 ns step and holds about 20 ps of
@@ -370,7 +370,7 @@ Review of the calibrated loop and the cancellation
        pump currents predict from the run's phase errors within ±20 % plus 5 fC, and ``locked``
        needs the match. The phase errors are taken from the static phase error, since a settled
        loop holds that offset at the detector with no net charge.
-     - Loop bench at tt: 115.2 fC against 101.3 fC predicted (commit 15aeaa2);
+     - Loop bench at tt: 115.2 fC against 101.3 fC predicted (commit 3bbd627);
        ``tests/test_charge_balance.py``: the pump charge zeroed, half the pump and a missing probe
        fail.
    * - G4

@@ -225,8 +225,8 @@ reference.
 | Lock, fractional N = 10.08 | locked at tt at 0.35 µs with the cancellation on; eight-cycle ripple in the run's second half 0.036 % peak, 0.020 % rms; correlation of each edge's correction (−c) with the detector's phase error −0.997 at lag 0, +0.61 and +0.60 at lags −1 and +1 | locks and holds | `python3 bench/loop.py fractional`, tt, commit 367ebb3, whole transistor loop of 1.2 µs with the cancel cell of commit 92e9001 and the modulator's code in d_cosim | schematic, extracted pfd_cp |
 | Lock, fractional, two-run form at ss and ff | locked with the cancellation on and the divider's first ratio taken from its pins: settling runs lock at 0.36 µs (ss) and 0.32 µs (ff) with 0 miscounts in every run; eight-cycle ripple in their second half, less the transient's mean path, 0.017 % and 0.011 % peak (0.0079 and 0.0044 % rms); worst eight-cycle error over the last 20 held cycles 0.014 % and 0.017 %, worst residual phase after lock 98 and 178 ps; the short transistor runs correct by 96.1 against 92.8 fC predicted (ss) and 74.8 against 72.3 fC (ff) | locks and holds | `python3 bench/loop.py fractional --corner NAME`, commit fc04966 | fitted, extracted pfd_cp |
 | Lock, integer, two-run form at ss and ff | ss: locked at 0.56 µs, short runs 0 miscounts, charge 102.6 fC against 94.4 fC predicted. ff: locked at 0.52 µs, short runs 0 miscounts, charge 84.9 fC against 73.1 fC | locks and holds | `loop` at ss and ff, commit a4ce9f1 (`signoff sim signoff/mastip.toml loop -j 3`, with `loop_frac` at tt and `model` beside it), judged by the bench's own functions | schematic with fitted behavioural oscillator, then transistors with the extracted pfd_cp |
-| Lock, integer N = 12, tt | locked at 0.524 µs after the 2 ns step; C1's charge over the run 115.2 fC against 101.3 fC that the pump currents predict from the run's phase errors taken from the static phase error | locks and holds, charge within ±20 % plus 5 fC | `python3 bench/loop.py integer`, tt, commit 15aeaa2, whole transistor loop of 1.2 µs (the same figures as commit 4d01881) | schematic, extracted pfd_cp |
-| Static phase error, integer, charge balance | 43.0 ps (tt), 127.7 ps (ss), 3.0 ps (ff); fitted slope G 1.046 (tt), 1.093 (ss) and 1.052 (ff) times the pump's mean current; damping DAC's net charge +1.08 fC (tt), +0.68 fC (ss) and +0.94 fC (ff) a cycle | ≤ 150 ps (≤ 50 ps stretch, **not met** at ss) | `python3 bench/loop.py integer --corner NAME`, commit 15aeaa2 at tt and ff, commit c88dc07 at ss | schematic, extracted pfd_cp |
+| Lock, integer N = 12, tt | locked at 0.524 µs after the 2 ns step; C1's charge over the run 115.2 fC against 101.3 fC that the pump currents predict from the run's phase errors taken from the static phase error | locks and holds, charge within ±20 % plus 5 fC | `python3 bench/loop.py integer`, tt, commit 3bbd627, whole transistor loop of 1.2 µs (the same figures as commit 4d01881) | schematic, extracted pfd_cp |
+| Static phase error, integer, charge balance | 43.0 ps (tt), 127.7 ps (ss), 3.0 ps (ff); fitted slope G 1.046 (tt), 1.093 (ss) and 1.052 (ff) times the pump's mean current; damping DAC's net charge +1.08 fC (tt), +0.68 fC (ss) and +0.94 fC (ff) a cycle | ≤ 150 ps (≤ 50 ps stretch, **not met** at ss) | `python3 bench/loop.py integer --corner NAME`, commit 3bbd627 at tt and ff, commit c88dc07 at ss | schematic, extracted pfd_cp |
 | Power at 600 MHz | 3.77 mW from lock to the end of that run | ≤ 11 mW | as above | schematic, extracted pfd_cp |
 | Model against transistors, 2 ns phase step | 7.5 % (tt, whole transistor loop), 2.7 % (ss, settling run), 2.0 % (ff, settling run) | ≤ 20 % | `loop` at each corner, commit a4ce9f1 (as above) | model against schematic, extracted pfd_cp |
 

@@ -189,7 +189,7 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 | C | `signoff sim signoff/mastip.toml model --corner NAME`, one corner a run, commit c92c3c6 (cancel cell of commit 92e9001, gain 0.997 and 0.992, centroid 2.56 and 1.73 ns at 300 and 600 MHz at tt); `python3 bench/loop.py fractional --corner NAME`, commit 367ebb3: the whole transistor loop of 1.2 µs at tt and the two-run form at ss and ff, with the cancel cell and the modulator's code in d_cosim |
 | X | `signoff sim signoff/mastip.toml cancel --corner tt_27C_1v80 --samples 0`, and the same deck at ss and ff through the model bench's wrapper, commit be8eefa, with the charge integrated in the circuit |
 | Y | the CI run of commit 869a721, 20 mismatch samples a corner, with the cancel deck's former `meas integ` |
-| S | `python3 bench/loop.py integer --corner NAME`, commit 15aeaa2 at tt and ff, commit c88dc07 at ss |
+| S | `python3 bench/loop.py integer --corner NAME`, commit 3bbd627 at tt and ff, commit c88dc07 at ss |
 | H | `python3 bench/loop.py fractional --corner NAME`, commit fc04966, two-run form with the divider's first ratio taken from its pins |
 | K | `python3 bench/loop_cancel.py --corner NAME`, commit a469de2 at tt and ss (0.5 µs settling run); ff from commit cdb7ab5 (0.7 µs settling run, cycles at reltol 1e-4) |
 | L | `signoff sim signoff/mastip.toml loop -j 3` and `loop_frac`, commit a4ce9f1: whole transistor loops of 1.2 µs at tt, two-run form at ss and ff |
