@@ -501,8 +501,8 @@ took 190 against 270 CPU seconds at tt and 233 against 319 at ff (commit be8eefa
 a tuning point, a 0.5 µs settling run and ten transistor cycles at every corner, 16 to 17 CPU
 minutes, and its fault as much again (design note "The in-loop cancel bench costs far more than
 the plan's five minutes"). A clean-clone `.ci/run` of commit f4ca0a6, which held them, had spent
-54 minutes of its 120 before its cancel samples started, and was on course to end after its
-limit, so this revision leaves `loop_cancel` and its fault out of sign-off.
+54 minutes of its 120 before its cancel samples started, and was on course to end at or past
+its limit, so this revision leaves `loop_cancel` and its fault out of sign-off.
 
 `.ci/run` ends with a table of the CPU minutes of every bench and fault at each corner
 (`bench/cpu_table.py`). Deck benches print their ngspice process's own CPU time
