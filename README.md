@@ -154,9 +154,9 @@ and hold voltage to settle. The ratio is N_INT with the fraction off during a se
 never changed while a window is open. A band holds a target f when
 1.05 · f(0.6 V) ≤ f ≤ f(1.2 V) / 1.05, with f(0.6 V) and f(1.2 V) extrapolated from the two counts.
 Of the bands that hold f, the one whose centre is nearest f is chosen. The damping code is
-round(8 · 2π · f_c / (f_ref · r)), clamped to 1 to 15, where r is the relative cal step
-interpolated in frequency to f. The target f_c is 1.05 MHz, or 1.0 MHz for a fractional target
-below 400 MHz. `mastip/calibration.py` is the reference of both rules.
+round(8 · 2π · f_c / (f_ref · r)), where r is the relative cal step interpolated in frequency to
+f, clamped to 1 to 15, then one code higher (up to 15) where the rounded code's crossover falls
+under 0.97 MHz. The target f_c is 1.05 MHz, or 1.0 MHz for a fractional target below 400 MHz. `mastip/calibration.py` is the reference of both rules.
 
 | State | Code | Outputs | Leaves when |
 |---|---|---|---|
@@ -216,7 +216,7 @@ reference.
 | Damping DAC, UP and DN charge per 300 ps pulse | −0.13 % (tt), −0.96 % (ss), −0.93 % (ff); pulsed current per code within 2.4 % of the steady one | 2 % (plan budget) | `model` block measurement at each corner, this revision | schematic |
 | Bias start-up from a supply ramp of 10 ns and 20 µs | starts at nine corners, among them ss and tt at −40 °C and 1.71 V, where the cell stayed off before its start-up was mended; working currents unchanged within 0.001 % | starts | `signoff sim bench/bias_corners.toml bias_startup -j 2`, commit 9557a18 | schematic |
 | Hops between the scaling points | in band 17 (tt), 12 (ss), 21 (ff) of 56; in-band settling within 3 µs on 3, 1 and 6 of them; up to 8.5 µs from the CTRL write to the new ratio; clk_en low 414 to 420 µs for a searched hop | none; settling ≤ 3 µs is held on 480 to 504 MHz only | `make hops`, commit bdf7707, table in `doc/hops.md` | model, and RTL in Icarus around the logic bench's plant |
-| Block benches at the crossing corners | range missed at ss −40 °C 1.71 V (top 530.9 MHz) and ff 125 °C 1.71 V (bottom 359.5 MHz); damping DAC −111 % at ss −40 °C and −14.8 % at ff 125 °C; every other figure met | the rows of each block | `make crossings`, commits 169e6f8 and f52155b, ss at −40 °C again on commit 67bb948 with the mended bias; table in `doc/crossings.md` | schematic, extracted pfd_cp |
+| Block benches at the crossing corners | range missed at ss −40 °C 1.71 V (top 530.9 MHz) and ff 125 °C 1.71 V (bottom 359.5 MHz), and band 0 also starts above 300 MHz at ff 125 °C 1.89 V, a crossing these benches don't run; damping DAC −111 % at ss −40 °C and −14.8 % at ff 125 °C; every other figure met | the rows of each block | `make crossings`, commits 169e6f8 and f52155b, ss at −40 °C again on commit 67bb948 with the mended bias; table in `doc/crossings.md` | schematic, extracted pfd_cp |
 | Logic slack, slow / fast corner, 5 % derate | setup 0.368 / 3.139 ns, hold 0.283 / 0.098 ns | ≥ 0 | `python3 bench/flow.py` with NUM_CORES=1, commit 31a5610 | flow, routed |
 | Logic routing | 0 detailed-route violations | 0 | as above | flow |
 | Logic power, 504 MHz lock case | 1.267 mW with cancel_en set | ≤ 1 mW | as above, typical Liberty, toggle rates from the logic bench's lock case | flow, **not met** |
@@ -230,25 +230,22 @@ reference.
 | Power at 600 MHz | 3.77 mW from lock to the end of that run | ≤ 11 mW | as above | schematic, extracted pfd_cp |
 | Model against transistors, 2 ns phase step | 7.5 % (tt, whole transistor loop), 2.7 % (ss, settling run), 2.0 % (ff, settling run) | ≤ 20 % | `loop` at each corner, commit a4ce9f1 (as above) | model against schematic, extracted pfd_cp |
 
-The first CI run, on the first cut (C1 60 pF, pole MIM 16.4 pF), locked at tt in both settings
-(lock 0.83 µs integer, 1.09 µs fractional) with 3.50 mW at 600 MHz, but that loop peaked at up to
-3.4 dB at ff. The loop was then resized (C1 106 pF), and in this revision the pole MIM grew to
-12.3 pF and the damping DAC was mended, so its pulsed current now matches the steady current that
-the calibration counts and the crossover lands on the calibration's target. The zero sits at
-f_c/6.6 (tt) to f_c/10 (ss), and the MASH ripple of the eight-cycle average frequency still reaches
-0.1 %, which fails the fractional lock rows as well as the settling row (see the notes on
-fractional lock and on settling).
+The loop has C1 106 pF and a pole MIM of 12.3 pF, and the damping DAC's pulsed current matches
+the steady current that the calibration counts, so the crossover lands on the calibration's
+target. With the cancellation on, the fractional lock rows, the settling row and the spur row
+are met (table above). With it off, the MASH ripple still fails the model's settling and spur
+(the same rows give both figures).
 
 The plots are generated files, each drawn by a bench's own plot function. `doc/plots/tuning.png`
 comes from `bench/tuning.py` at tt (`make tuning`, commit 907eabf), `doc/plots/hops.png` from
 `bench/hops.py` (`make hops`, commit bdf7707),
 `doc/plots/phase_noise.png` from `bench/model.py --plot` at tt on commit 62debb7 (model estimate,
-reference taken as clean), and `doc/plots/lock_integer.png` and `doc/plots/lock_fractional.png`
-from `bench/loop.py`'s plot of the whole transistor runs of 1.2 µs at tt of commit a4ce9f1, with
-the extracted pfd_cp (`signoff sim signoff/mastip.toml loop` and `loop_frac`, copied from the
-runs' `lock.png`).
-The fractional run did not lock by the frequency window. The lock plots mark the ±0.5 ns and
-±0.1 % lock windows and, where there is one, the lock time.
+reference taken as clean), `doc/plots/lock_integer.png` from `bench/loop.py`'s plot of the
+whole transistor run of 1.2 µs at tt of commit a4ce9f1, with the extracted pfd_cp (`signoff sim signoff/mastip.toml loop`,
+copied from the run's `lock.png`), and `doc/plots/lock_fractional.png` from the same plot of the
+fractional run at tt of commit 367ebb3 with the cancellation on, the run of the fractional lock
+row above, which locked at 0.35 µs. The lock plots mark the ±0.5 ns and ±0.1 % lock windows and,
+where there is one, the lock time.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending` with their reasons.
 

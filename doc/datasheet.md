@@ -114,6 +114,16 @@ logic bench's plant, `make hops`, commit bdf7707). Poll STATUS for locked, or fo
 Every CTRL write also writes cancel_en, so keep bit 6 set in each one unless you want the
 cancellation off.
 
+A band search holds for the die temperature at which it ran. At a fixed control voltage the
+oscillator's frequency moves strongly with temperature (see Crossings of the corners), so a
+large change of die temperature after the search can take the target out of the chosen band's
+0.6 to 1.2 V span. The loop then runs vctrl to a rail and loses lock: STATUS sets lol and
+clears locked, while clk_en stays high and the tile runs off its target. After `loss windows`
+misses in a row the logic takes clk_en low, searches again and raises clk_en at lock, which
+leaves the tile without a clock for about 420 µs (the searched hops in the Hops section). You
+can search again yourself, at a time that suits the tile, by clearing start in CTRL and setting
+it again.
+
 To hop, write N_INT and FRAC, then CTRL with hop set and the mode bits of the new target. A target
 that the chosen band holds with its margin is loaded with the loop closed and clk_en high. Any
 other target takes clk_en low, searches again and raises clk_en at lock. The Hops section gives
@@ -199,11 +209,6 @@ table. Rows marked **not met** miss the specification's limit and are listed in 
 The bias cell's start-up was mended after the runs P, M and L. Its working currents and hold
 voltages moved by under 0.001 % at the three corners (`bias_startup` deck, commits ef98d9e and
 9557a18), so those figures stand.
-
-The static phase error has no figure yet. The loop runs stop at 1.2 µs to fit the time of a
-sign-off run, before the 2 ns step has settled to the 5 ps criterion, so no bench prints it. The
-fractional lock, the settling and the spur all miss through the MASH ripple, which the
-proportional path passes almost unfiltered to the oscillator (see the last section).
 
 ## Hops
 
@@ -350,8 +355,12 @@ The passives alone move nothing out of range. The crossings of temperature with 
   a quarter of its value at the other corners. Its cause is not traced yet.
 - The oscillator's frequency rises steeply with temperature, because the bias current doubles
   from ss cold (7.15 µA) to ff hot (14.50 µA) and the ring's fixed pole current follows it. At
-  ff and 125 °C band 0 starts at 359.5 MHz, and at ss and −40 °C band 7 reaches only 530.9 MHz,
-  so neither end of 300 to 600 MHz is covered at every crossing.
+  ff, 125 °C and 1.71 V band 0 starts at 359.5 MHz. Band 0 also starts above 300 MHz at ff,
+  125 °C and 1.89 V with the resistors and capacitors low, a crossing that these benches don't
+  run (seen on the oscillator with div2 driving 200 fF and the mmd as its load, vctrl held at
+  0.6 V), so the bottom of the range is not covered fast and hot at either supply. At ss and
+  −40 °C band 7 reaches only 530.9 MHz, so neither end of 300 to 600 MHz is covered at every
+  crossing.
   A bias with a flatter temperature coefficient for the ring, or more bands, is needed.
 - At ff and 125 °C the damping DAC's DN pulses carry 14.8 % more charge than its UP pulses. About
   0.9 µA leaks through the three switched-off PMOS steering devices, and the rest is not traced
@@ -372,6 +381,6 @@ These figures miss the specification's limits or the plan's budgets today. Each 
 | Cancel charge per code, mismatch | 33 of 60 samples over 10 %, worst 38.1 % at ss (CI run of commit 869a721) | ≤ 10 % | the code register settles after the window opens, so a source code after a sink code loses part of its window to the wrong array |
 | Cancel cell power | 77 to 135 µW (schematic, commit ae2851d) | 50 µW (plan) | standing current of about 36 µW, and the window flop at the clk_fb rate |
 | Range at ss, −40 °C, 1.71 V | top band 530.9 MHz | ≥ 600 MHz | the ring's current falls and its inverters slow down at cold |
-| Range at ff, 125 °C, 1.71 V | band 0 from 359.5 MHz | ≤ 300 MHz | the bias current and the fixed pole current double from cold to hot |
+| Range at ff, 125 °C, 1.71 V and 1.89 V | band 0 from 359.5 MHz at 1.71 V; above 300 MHz at 1.89 V too, with no figure from the crossing benches | ≤ 300 MHz | the bias current and the fixed pole current double from cold to hot |
 | Damping DAC balance at the crossings | −14.84 % (ff, 125 °C, 1.71 V), −111 % (ss, −40 °C, 1.71 V) | 2 % (plan) | at ff hot, leakage of the switched-off steering devices in part; at ss cold, not traced |
 | In-band hops of large steps | phase error up to 33.8 ns (ff), linear model | under one reference period (20 ns) | the in-band rule takes steps of up to about 30 % with clk_en high |

@@ -42,8 +42,12 @@ representative) give:
 | ff, 125 °C, 1.71 V | 14.50 µA | 54.8 µA | 7.76 / 30.1 µA | 0.409 V |
 
 The bias cell's current doubles from ss cold to ff hot, and the fixed pole current and the bleed
-follow it, so the bottom of every band moves with it. At ff hot band 0 starts at 359.5 MHz. At ss
-cold the ring's regular-Vt inverters are slow as well, and band 7 spans 300.9 to 530.8 MHz.
+follow it, so the bottom of every band moves with it. At ff hot band 0 starts at 359.5 MHz at
+1.71 V, and above 300 MHz at 1.89 V as well (resistors and capacitors low; a crossing that the
+crossing benches don't run, seen on the oscillator with div2 driving 200 fF and the mmd as its
+load, vctrl held at 0.6 V), so the bottom of the range is not covered fast and hot at either
+supply. At ss cold the ring's regular-Vt inverters are slow as well, and band 7 spans 300.9 to
+530.8 MHz.
 
 ## Fix
 None made. The band plan needs a VCO bias that is flatter over temperature (or a ring current set
